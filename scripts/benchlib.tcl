@@ -1,0 +1,110 @@
+# Bench run library
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pdk [file join $::env(PDK_ROOT) sky130A]
+    variable combined [file join $pdk libs.tech combined]
+
+    # Corners as the locked limits give them: process, vdd, temp, rescap files, parameter files
+    variable corners {
+        tt {tt 1.8 27 typical nom}
+        ss {ss 1.71 105 high high}
+        ff {ff 1.89 -40 low low}
+    }
+}
+
+proc bench::readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::writeFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc bench::cornerValues {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "unknown corner $corner"
+    }
+    return [dict get $corners $corner]
+}
+
+# Write the corner's model header, as signoff writes it
+proc bench::writeHeader {path corner temp vdd} {
+    variable combined
+    lassign [cornerValues $corner] process - - rescap parameter
+    set text "* $corner\n"
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} { append text ".param $name=0\n" }
+    foreach name {corner_factor process_mc_factor mismatch_factor} { append text ".param $name=1\n" }
+    append text ".include $combined/continuous/parameters_fet_$process.spice\n"
+    append text ".include $combined/continuous/parameters_res_$parameter.spice\n"
+    append text ".include $combined/continuous/parameters_cap_$parameter.spice\n"
+    foreach part {global fet bjt diodes resistors capacitors} {
+        append text ".include $combined/continuous/models_$part.spice\n"
+    }
+    append text ".include $combined/corners/$process.spice\n"
+    append text ".include $combined/corners/$process/specialized_cells.spice\n"
+    append text ".include $combined/rescap/res_${rescap}__cap_${rescap}.spice\n"
+    append text ".include $combined/rescap/res_${rescap}__cap_${rescap}__lin.spice\n"
+    append text ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
+    writeFile $path $text
+}
+
+# Gather the leaf cells, the parents and the kit's standard cells
+proc bench::writeCells {path} {
+    variable root
+    variable pdk
+    set text "* Cells of the project\n"
+    foreach file [lsort [glob -nocomplain [file join $root cells *.sp]]] {
+        append text [readFile $file] "\n"
+    }
+    append text ".include [file join $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\n"
+    writeFile $path $text
+}
+
+# Fill a run folder with header, cells and the deck
+# Under signoff the header and the leaf cells come from $SIGNOFF_HEADER and
+# $SIGNOFF_NETLIST, so a bench sees exactly what signoff simulates. The parents
+# are not listed cells and are added from cells/.
+proc bench::prepare {folder deck corner temp vdd} {
+    variable root
+    file mkdir $folder
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set header [readFile $::env(SIGNOFF_HEADER)]
+        regsub -line {^\.temp .*$} $header ".temp $temp" header
+        regsub -line {^\.param vdd=.*$} $header ".param vdd=$vdd" header
+        writeFile [file join $folder header.spice] $header
+        set cells [readFile $::env(SIGNOFF_NETLIST)]
+        foreach parent {qvco clocks himqo} {
+            set file [file join $root cells $parent.sp]
+            if {[file exists $file]} { append cells "\n" [readFile $file] }
+        }
+        writeFile [file join $folder cells.spice] $cells
+    } else {
+        writeHeader [file join $folder header.spice] $corner $temp $vdd
+        writeCells [file join $folder cells.spice]
+    }
+    file copy -force $deck [file join $folder bench.sp]
+    writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+# Run ngspice on the folder's deck; an error in its log is a failure
+proc bench::run {folder} {
+    set log [file join $folder bench.log]
+    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b bench.sp > bench.log 2>&1"} message]
+    set text [expr {[file exists $log] ? [readFile $log] : ""}]
+    if {$status} {
+        error "ngspice failed in $folder: [lindex [split $message \n] 0]"
+    }
+    foreach pattern {{^Error.*$} {^.*[Ff]atal.*$} {^.*simulation\(s\) aborted.*$} {^.*Timestep too small.*$}} {
+        if {[regexp -line $pattern $text line]} {
+            error "ngspice failed in $folder: $line"
+        }
+    }
+    return $text
+}

@@ -1,0 +1,247 @@
+# Waveform measurements
+
+namespace eval measure {}
+
+# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames
+proc measure::readTable {path} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "$path holds no samples"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set count [llength $names]
+    if {$count < 2} {
+        error "$path has no vector names on its first line"
+    }
+    foreach name $names { set columns($name) {} }
+    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$path line $row has [llength $fields] fields, not $count"
+        }
+        foreach name $names field $fields {
+            if {![regexp $number $field]} {
+                error "$path line $row: '$field' is not a number"
+            }
+            lappend columns($name) $field
+        }
+    }
+    set table [dict create]
+    foreach name $names { dict set table $name $columns($name) }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no vector $name in the waveform (has: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Times where values cross level on the given edge, by linear interpolation
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not $edge"
+    }
+    set result {}
+    set previousTime [lindex $times 0]
+    set previousValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previousValue < $level && $value >= $level}]
+        set down [expr {$previousValue > $level && $value <= $level}]
+        if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+            set fraction [expr {($level - $previousValue) / double($value - $previousValue)}]
+            lappend result [expr {$previousTime + $fraction * ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return $result
+}
+
+proc measure::within {edges from to} {
+    set result {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} { lappend result $edge }
+    }
+    return $result
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc measure::differences {edges} {
+    set result {}
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        lappend result [expr {$second - $first}]
+    }
+    return $result
+}
+
+# Duty cycle in percent from rising and falling edges
+proc measure::dutyPct {rises falls} {
+    if {[llength $rises] < 2 || [llength $falls] < 1} {
+        error "duty cycle needs two rising edges and a falling edge"
+    }
+    set highs {}
+    foreach first [lrange $rises 0 end-1] second [lrange $rises 1 end] {
+        foreach fall $falls {
+            if {$fall > $first && $fall < $second} {
+                lappend highs [expr {($fall - $first) / ($second - $first)}]
+                break
+            }
+        }
+    }
+    if {[llength $highs] == 0} {
+        error "no falling edge lies between two rising edges"
+    }
+    return [expr {100.0 * [mean $highs]}]
+}
+
+# Mean delay of each lagging edge after its leading edge, in degrees of the period
+proc measure::lagDeg {leading lagging} {
+    if {[llength $leading] < 2 || [llength $lagging] < 1} {
+        error "phase needs two leading edges and a lagging edge"
+    }
+    set phases {}
+    foreach first [lrange $leading 0 end-1] second [lrange $leading 1 end] {
+        foreach edge $lagging {
+            if {$edge >= $first && $edge < $second} {
+                lappend phases [expr {360.0 * ($edge - $first) / ($second - $first)}]
+                break
+            }
+        }
+    }
+    if {[llength $phases] == 0} {
+        error "no lagging edge lies between two leading edges"
+    }
+    return [mean $phases]
+}
+
+# Phase error of each reference edge: the nearest feedback edge less the reference edge
+proc measure::phaseErrors {references feedbacks period} {
+    set result {}
+    foreach reference $references {
+        set best {}
+        foreach feedback $feedbacks {
+            set error [expr {$feedback - $reference}]
+            if {abs($error) <= $period / 2.0 && ($best eq {} || abs($error) < abs($best))} {
+                set best $error
+            }
+        }
+        if {$best ne {}} { lappend result [list $reference $best] }
+    }
+    return $result
+}
+
+# Lock rule
+# The loop is locked when, over the last `window` reference cycles, every
+# reference edge has a feedback edge, the phase error moves by at most
+# `settleBand` peak to peak, its mean is within `staticLimit`, and every
+# feedback period is within `periodTolerance` of the reference period.
+proc measure::judgeLock {references feedbacks period window settleBand staticLimit periodTolerance} {
+    if {[llength $references] < $window + 1 || [llength $feedbacks] < $window + 1} {
+        error "lock needs more than $window reference and feedback edges"
+    }
+    set errors [phaseErrors $references $feedbacks $period]
+    set last [lrange $references end-[expr {$window - 1}] end]
+    set lastErrors {}
+    foreach pair $errors {
+        if {[lindex $pair 0] >= [lindex $last 0]} { lappend lastErrors [lindex $pair 1] }
+    }
+    set start [lindex $last 0]
+    set feedbackPeriods [differences [within $feedbacks [expr {$start - $period}] [lindex $references end]]]
+    set complete [expr {[llength $lastErrors] == $window}]
+    if {[llength $lastErrors] == 0} {
+        set lastErrors {0}
+        set complete 0
+    }
+    set staticError [mean $lastErrors]
+    set spread [expr {[tcl::mathfunc::max {*}$lastErrors] - [tcl::mathfunc::min {*}$lastErrors]}]
+    set periodError 0.0
+    foreach value $feedbackPeriods {
+        set periodError [expr {max($periodError, abs($value - $period))}]
+    }
+    set locked [expr {$complete && $spread <= $settleBand && abs($staticError) <= $staticLimit
+                      && [llength $feedbackPeriods] >= $window - 1 && $periodError <= $periodTolerance}]
+
+    # Settling time: the first reference edge after which the error stays in band
+    set settle [lindex $references 0]
+    foreach pair $errors {
+        if {abs([lindex $pair 1] - $staticError) > $settleBand / 2.0} {
+            set settle [lindex $pair 0]
+        }
+    }
+    return [dict create locked $locked static $staticError spread $spread \
+                period_error $periodError settle $settle errors $errors]
+}
+
+# Open-loop unity-gain frequency and phase margin of a charge-pump loop
+# The filter is R1 in series with C1, both across C2; the loop gain is
+# Icp/(2 pi) * Z(s) * 2 pi Kvco / s / N with Kvco in Hz/V.
+proc measure::loopGain {frequency icp r1 c1 c2 kvco divider} {
+    set pi [expr {acos(-1)}]
+    set omega [expr {2 * $pi * $frequency}]
+    # Z = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+    set tauZero [expr {$r1 * $c1}]
+    set tauPole [expr {$r1 * $c1 * $c2 / ($c1 + $c2)}]
+    set magnitudeZ [expr {hypot(1, $omega * $tauZero) / ($omega * ($c1 + $c2) * hypot(1, $omega * $tauPole))}]
+    set gain [expr {$icp / (2 * $pi) * $magnitudeZ * 2 * $pi * $kvco / $omega / $divider}]
+    set phase [expr {-180.0 + 180.0 / $pi * (atan($omega * $tauZero) - atan($omega * $tauPole))}]
+    return [list $gain $phase]
+}
+
+proc measure::loopEstimate {icp r1 c1 c2 kvco divider} {
+    foreach value [list $icp $r1 $c1 $c2 $kvco $divider] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "loop estimate needs positive numbers, not '$value'"
+        }
+    }
+    set low 1e3
+    set high 1e9
+    if {[lindex [loopGain $low $icp $r1 $c1 $c2 $kvco $divider] 0] < 1 ||
+        [lindex [loopGain $high $icp $r1 $c1 $c2 $kvco $divider] 0] > 1} {
+        error "unity gain lies outside 1 kHz to 1 GHz"
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [loopGain $middle $icp $r1 $c1 $c2 $kvco $divider] 0] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set phase [lindex [loopGain $low $icp $r1 $c1 $c2 $kvco $divider] 1]
+    return [list $low [expr {180.0 + $phase}]]
+}
+
+# Values at the given times, by linear interpolation; times must rise
+proc measure::sampleAt {times values at} {
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    foreach time $at {
+        if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+            error "time $time lies outside the waveform"
+        }
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} { incr index }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend result [expr {$t1 == $t0 ? $v0 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}

@@ -1,0 +1,43 @@
+#!/usr/bin/env tclsh
+# Bench runner
+#
+# Usage: tclsh scripts/runbench.tcl BENCH CORNER ?temp=T? ?vdd=V? ?dir=D?
+
+source [file join [file dirname [info script]] benchlib.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh scripts/runbench.tcl BENCH CORNER ?temp=T? ?vdd=V? ?dir=D?"
+    exit 2
+}
+
+if {[llength $argv] < 2} usage
+lassign $argv name corner
+if {[catch {bench::cornerValues $corner} values]} {
+    puts stderr "runbench: $values"
+    exit 2
+}
+lassign $values - vdd temp
+set folder [file join $bench::root build bench $name $corner]
+foreach option [lrange $argv 2 end] {
+    if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} usage
+    switch $key {
+        temp { set temp $value }
+        vdd { set vdd $value }
+        dir { set folder [file normalize $value] }
+    }
+}
+
+set deck [file join $bench::root benches $name.sp]
+if {![file exists $deck]} {
+    puts stderr "runbench: no bench $deck"
+    exit 2
+}
+
+# Prepare and run
+bench::prepare $folder $deck $corner $temp $vdd
+puts "runbench: $name at $corner, $vdd V, $temp C in $folder"
+if {[catch {bench::run $folder} message]} {
+    puts stderr "runbench: $message"
+    exit 1
+}
+puts "runbench: done, log in [file join $folder bench.log]"

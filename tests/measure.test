@@ -1,0 +1,208 @@
+# Tests of the waveform measurements
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Sample a square wave with finite edges
+proc squareWave {period high delay edge stop step} {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
+        set phase [expr {fmod($time - $delay + 10 * $period, $period)}]
+        if {$phase < $edge} {
+            set value [expr {$phase / $edge}]
+        } elseif {$phase < $high} {
+            set value 1.0
+        } elseif {$phase < $high + $edge} {
+            set value [expr {1.0 - ($phase - $high) / $edge}]
+        } else {
+            set value 0.0
+        }
+        lappend times $time
+        lappend values [expr {1.8 * $value}]
+    }
+    return [list $times $values]
+}
+
+test crossings-rise {rising edges of a sine fall at its zero crossings} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2050} {incr index} {
+        set time [expr {$index * 1e-11}]
+        lappend times $time
+        lappend values [expr {0.9 + 0.5 * sin(2 * acos(-1) * 1e8 * ($time - 0.3e-9))}]
+    }
+    set edges [measure::crossings $times $values 0.9 rise]
+    list [llength $edges] [near [lindex $edges 0] 0.3e-9 1e-12] [near [lindex $edges 2] 20.3e-9 1e-12]
+} -result {3 1 1}
+
+test crossings-fall {falling edges of the same sine lie half a period later} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2050} {incr index} {
+        set time [expr {$index * 1e-11}]
+        lappend times $time
+        lappend values [expr {0.9 + 0.5 * sin(2 * acos(-1) * 1e8 * ($time - 0.3e-9))}]
+    }
+    set edges [measure::crossings $times $values 0.9 fall]
+    list [llength $edges] [near [lindex $edges 0] 5.3e-9 1e-12] [near [lindex $edges 1] 15.3e-9 1e-12]
+} -result {2 1 1}
+
+test crossings-edge-name {an unknown edge name fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {edge must be*}
+
+test duty-30 {a 30 % pulse reads 30 %, not its complement} -body {
+    lassign [squareWave 1e-9 0.3e-9 0.1e-9 0.02e-9 10e-9 1e-12] times values
+    set duty [measure::dutyPct [measure::crossings $times $values 0.9 rise] [measure::crossings $times $values 0.9 fall]]
+    near $duty 30.0 0.2
+} -result 1
+
+test duty-swapped {falls taken as rises read 70 %} -body {
+    lassign [squareWave 1e-9 0.3e-9 0.1e-9 0.02e-9 10e-9 1e-12] times values
+    set duty [measure::dutyPct [measure::crossings $times $values 0.9 fall] [measure::crossings $times $values 0.9 rise]]
+    near $duty 70.0 0.2
+} -result 1
+
+test duty-empty {a duty cycle of no edges fails} -body {
+    measure::dutyPct {} {}
+} -returnCodes error -match glob -result {duty cycle needs*}
+
+test lag-quarter {Q a quarter period after I reads 90 degrees} -body {
+    set period 312.5e-12
+    set iEdges {}
+    set qEdges {}
+    for {set index 0} {$index < 20} {incr index} {
+        lappend iEdges [expr {$index * $period}]
+        lappend qEdges [expr {($index + 0.25) * $period}]
+    }
+    near [measure::lagDeg $iEdges $qEdges] 90.0 1e-6
+} -result 1
+
+test lag-leading {Q a quarter period before I reads 270 degrees} -body {
+    set period 312.5e-12
+    set iEdges {}
+    set qEdges {}
+    for {set index 0} {$index < 20} {incr index} {
+        lappend iEdges [expr {$index * $period}]
+        lappend qEdges [expr {($index - 0.25) * $period}]
+    }
+    near [measure::lagDeg $iEdges $qEdges] 270.0 1e-6
+} -result 1
+
+test phase-sign {a late feedback edge gives a positive error, an early one a negative error} -body {
+    set late [measure::phaseErrors {10e-9 20e-9} {11e-9 21e-9} 10e-9]
+    set early [measure::phaseErrors {10e-9 20e-9} {9e-9 19e-9} 10e-9]
+    list [near [lindex $late 0 1] 1e-9 1e-15] [near [lindex $early 1 1] -1e-9 1e-15]
+} -result {1 1}
+
+# Build reference and feedback edges for the lock rule
+proc lockEdges {count period feedbackPeriod errorAt} {
+    set references {}
+    set feedbacks {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend references [expr {$index * $period}]
+        lappend feedbacks [expr {$index * $feedbackPeriod + [$errorAt $index]}]
+    }
+    return [list $references $feedbacks]
+}
+proc settling {index} { expr {1e-9 * exp(-$index / 10.0)} }
+proc steady {index} { expr {20e-12} }
+
+test lock-settled {a decaying phase error settles and locks} -body {
+    lassign [lockEdges 150 10e-9 10e-9 settling] references feedbacks
+    set result [measure::judgeLock $references $feedbacks 10e-9 30 20e-12 100e-12 20e-12]
+    list [dict get $result locked] [expr {[dict get $result settle] > 0.3e-6 && [dict get $result settle] < 0.7e-6}]
+} -result {1 1}
+
+test lock-slipping {a feedback 0.2 % fast slips and is not locked} -body {
+    lassign [lockEdges 150 10e-9 9.98e-9 steady] references feedbacks
+    dict get [measure::judgeLock $references $feedbacks 10e-9 30 20e-12 100e-12 20e-12] locked
+} -result 0
+
+test lock-half-rate {a feedback at half the reference rate is not locked} -body {
+    set references {}
+    set feedbacks {}
+    for {set index 1} {$index <= 150} {incr index} {
+        lappend references [expr {$index * 10e-9}]
+        if {$index % 2 == 0} { lappend feedbacks [expr {$index * 10e-9}] }
+    }
+    dict get [measure::judgeLock $references $feedbacks 10e-9 30 20e-12 100e-12 20e-12] locked
+} -result 0
+
+test lock-static {a steady error of 300 ps is not locked} -body {
+    proc offset {index} { expr {300e-12} }
+    lassign [lockEdges 150 10e-9 10e-9 offset] references feedbacks
+    dict get [measure::judgeLock $references $feedbacks 10e-9 30 20e-12 100e-12 20e-12] locked
+} -result 0
+
+test lock-worst-period {the worst feedback period is found first or last in the window} -body {
+    set references {}
+    for {set index 1} {$index <= 60} {incr index} { lappend references [expr {$index * 10e-9}] }
+    set early $references
+    set late $references
+    lset early end-24 [expr {[lindex $early end-24] + 40e-12}]
+    lset late end-1 [expr {[lindex $late end-1] + 40e-12}]
+    set first [measure::judgeLock $references $early 10e-9 25 100e-12 100e-12 20e-12]
+    set last [measure::judgeLock $references $late 10e-9 25 100e-12 100e-12 20e-12]
+    list [dict get $first locked] [dict get $last locked] \
+        [near [dict get $first period_error] 40e-12 1e-15] [near [dict get $last period_error] 40e-12 1e-15]
+} -result {0 0 1 1}
+
+test lock-short {too few edges fail} -body {
+    measure::judgeLock {1e-8 2e-8} {1e-8 2e-8} 10e-9 30 20e-12 100e-12 20e-12
+} -returnCodes error -match glob -result {lock needs*}
+
+test loop-estimate {bandwidth follows Icp R1 Kvco / 2 pi N and doubles with Icp} -body {
+    lassign [measure::loopEstimate 300e-6 12e3 35e-12 1.0e-12 125e6 32] bandwidth margin
+    lassign [measure::loopEstimate 600e-6 12e3 35e-12 1.0e-12 125e6 32] doubled -
+    set hand [expr {300e-6 * 12e3 * 125e6 / (2 * acos(-1) * 32)}]
+    list [expr {abs($bandwidth / $hand - 1) < 0.1}] [expr {abs($doubled / $bandwidth - 2) < 0.15}] \
+        [expr {$margin > 50 && $margin < 80}]
+} -result {1 1 1}
+
+test loop-margin {phase margin matches the zero and pole of the filter} -body {
+    lassign [measure::loopEstimate 300e-6 12e3 35e-12 1.0e-12 125e6 32] bandwidth margin
+    set omega [expr {2 * acos(-1) * $bandwidth}]
+    set expected [expr {180 / acos(-1) * (atan($omega * 12e3 * 35e-12) - atan($omega * 12e3 * 35e-12 * 1e-12 / 36e-12))}]
+    near $margin $expected 0.01
+} -result 1
+
+test loop-garbled {a missing parameter fails} -body {
+    measure::loopEstimate 300e-6 {} 35e-12 1e-12 125e6 32
+} -returnCodes error -match glob -result {loop estimate needs*}
+
+test table-missing {a missing waveform file fails} -body {
+    measure::readTable /nonexistent/loop.txt
+} -returnCodes error -match glob -result {no waveform file*}
+
+test table-garbled {a garbled waveform line fails} -body {
+    set path [makeFile "time v(ref)\n0 0\n1e-9 0.5\n2e-9 nan(ind)\n" garbled.txt]
+    measure::readTable $path
+} -returnCodes error -match glob -result {*is not a number}
+
+test table-short-line {a line with a missing field fails} -body {
+    set path [makeFile "time v(ref) v(fb)\n0 0 0\n1e-9 0.5\n2e-9 1 1\n" short.txt]
+    measure::readTable $path
+} -returnCodes error -match glob -result {*has 2 fields, not 3}
+
+test table-read {a good waveform file reads back by name} -body {
+    set path [makeFile "time v(ref)\n0 0\n1e-9 0.5\n2e-9 1.8\n" good.txt]
+    set table [measure::readTable $path]
+    list [measure::column $table time] [measure::column $table v(ref)]
+} -result {{0 1e-9 2e-9} {0 0.5 1.8}}
+
+test sample-linear {samples between points are interpolated} -body {
+    measure::sampleAt {0 1 2 3} {0.0 10.0 20.0 10.0} {0.5 2.5 3}
+} -result {5.0 15.0 10.0}
+
+test sample-outside {a time outside the waveform fails} -body {
+    measure::sampleAt {0 1 2} {0 1 2} {2.5}
+} -returnCodes error -match glob -result {*outside the waveform}
+
+cleanupTests
