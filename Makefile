@@ -3,13 +3,17 @@
 CONFIG := signoff/himqo.toml
 CORNER ?= tt
 
-.PHONY: all loop test unit signoff behavioural bench plots clean
+.PHONY: all loop loop-whole test unit signoff behavioural bench plots clean
 
 all: loop
 
 # Closed loop on transistors at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Whole loop on transistors at tt, outside CI (over an hour)
+loop-whole:
+	tclsh scripts/loop.tcl tt whole dir=build/loop/whole
 
 # Unit tests of the measurement code, then the whole sign-off
 test: unit signoff
@@ -31,7 +35,7 @@ bench:
 
 # Plots from the last runs
 plots:
-	python3 scripts/plot_loop.py build/signoff/himqo.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	python3 scripts/plot_loop.py build/loop/whole doc/plots/lock_tt.png
 
 clean:
 	rm -rf build

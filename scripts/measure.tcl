@@ -245,3 +245,46 @@ proc measure::sampleAt {times values at} {
     }
     return $result
 }
+
+# Time average of a sampled waveform between two times, by the trapezoid rule
+proc measure::average {times values from to} {
+    if {$to <= $from} {
+        error "average needs a window that ends after it starts"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "average window lies outside the waveform"
+    }
+    set area 0.0
+    set previousTime {}
+    foreach time $times value $values {
+        if {$previousTime ne {}} {
+            set start [expr {max($previousTime, $from)}]
+            set stop [expr {min($time, $to)}]
+            if {$stop > $start} {
+                set slope [expr {($value - $previousValue) / double($time - $previousTime)}]
+                set first [expr {$previousValue + $slope * ($start - $previousTime)}]
+                set last [expr {$previousValue + $slope * ($stop - $previousTime)}]
+                set area [expr {$area + 0.5 * ($first + $last) * ($stop - $start)}]
+            }
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Number of fast edges in each interval between consecutive slow edges
+proc measure::countsBetween {slow fast} {
+    if {[llength $slow] < 2} {
+        error "counting needs two slow edges"
+    }
+    set result {}
+    foreach first [lrange $slow 0 end-1] second [lrange $slow 1 end] {
+        set count 0
+        foreach edge $fast {
+            if {$edge >= $first && $edge < $second} { incr count }
+        }
+        lappend result $count
+    }
+    return $result
+}

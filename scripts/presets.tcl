@@ -1,12 +1,34 @@
 # Loop presets and filter values
 
 # Preset band, vctrl and codes at each corner, from the oscillator bench
-# ref_delay_ns places the first reference edge, which sets the phase error.
+# phase_error_ns is the feedback edge's delay after the reference at the start.
 set presets {
-    tt {band 16 vctrl 0.9 trim 0 icp 3 ref_delay_ns 14.0}
-    ss {band 16 vctrl 0.9 trim 0 icp 3 ref_delay_ns 14.0}
-    ff {band 16 vctrl 0.9 trim 0 icp 3 ref_delay_ns 14.0}
+    tt {band 15 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
+    ss {band 15 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
+    ff {band 15 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
 }
+
+# Largest time step of the decks that hold the QVCO
+# The kit varactor model overflows a cosh when a Newton step overshoots, and
+# 6 ps steps ran into it. The whole loop ran at 5 ps to fit its run time.
+set stepPs 4
+set wholeStepPs 5
+
+# Ten-cycle transistor run: feedback late by this much at the start
+set transistorError 0.1
+
+# Whole transistor loop: phase error at the start and length of the run
+set wholeError 0.2
+set wholeStopNs 1050
+
+# Least Kvco at the preset band for a loop run (MHz/V)
+set minimumKvco 20
+
+# Lock rule over the last reference cycles: spread, static error, period
+set lockWindow 25
+set settleBand 20e-12
+set staticLimit 100e-12
+set periodTolerance 20e-12
 
 # Loop filter as drawn in the lpf cell, nominal
 set filterR1 12e3

@@ -205,4 +205,26 @@ test sample-outside {a time outside the waveform fails} -body {
     measure::sampleAt {0 1 2} {0 1 2} {2.5}
 } -returnCodes error -match glob -result {*outside the waveform}
 
+test average-ramp {a ramp from 0 to 2 averages 1, and a window of its second half 1.5} -body {
+    list [measure::average {0 1 2} {0.0 1.0 2.0} 0 2] [measure::average {0 1 2} {0.0 1.0 2.0} 1 2]
+} -result {1.0 1.5}
+
+test average-inside {a window inside one sample interval is interpolated} -body {
+    measure::average {0 10} {0.0 10.0} 2 4
+} -result 3.0
+
+test average-outside {a window past the waveform fails} -body {
+    measure::average {0 1} {0.0 1.0} 0 2
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test counts-divide {32 fast edges in each slow period are counted, not 16 or 64} -body {
+    set fast {}
+    for {set index 0} {$index < 96} {incr index} { lappend fast [expr {$index * 0.3125e-9 + 0.1e-9}] }
+    measure::countsBetween {0 10e-9 20e-9 30e-9} $fast
+} -result {32 32 32}
+
+test counts-short {counting with one slow edge fails} -body {
+    measure::countsBetween {0} {1 2 3}
+} -returnCodes error -match glob -result {counting needs*}
+
 cleanupTests

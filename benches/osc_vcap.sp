@@ -1,0 +1,111 @@
+* QVCO control capacitance bench
+.include header.spice
+.include cells.spice
+
+.param band=15 vc=0.9 trimi=16 trimq=16 varshare=0.79
+.param tstop=26n tsettle=12n kicki=0.0006 kickdir=1 cmic=0.9
+
+* Supply, with an ammeter on the oscillator
+V1 vdd 0 {vdd}
+Vmeter vdd vddq 0
+
+* Bias block stand-in, a kit PMOS mirror of a 20 uA reference
+Iref pbias 0 20u
+XPref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPsi ib_swi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPci ib_cpli pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPsq ib_swq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPcq ib_cplq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Varactor bias as a share of VDD through 3 kOhm
+Vvar vvsrc 0 {varshare*vdd}
+XRvv vvsrc vvar 0 sky130_fd_pr__res_high_po_0p69 l=6
+XCvv vvar 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Control voltage through 1 kOhm, as the pump preset holds it
+Vc vcsrc 0 pwl(0 {vc-0.05} 14n {vc-0.05} 24n {vc+0.05} 26n {vc+0.05})
+XRc vcsrc vctrl 0 sky130_fd_pr__res_high_po_0p69 l=2
+XCc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Codes through 1 kOhm from static logic levels
+.param bb0={floor(band/1)-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
+.param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)-2*floor(band/16)}
+.param bb4={floor(band/16)-2*floor(band/32)}
+.param ti0={floor(trimi/1)-2*floor(trimi/2)} ti1={floor(trimi/2)-2*floor(trimi/4)}
+.param ti2={floor(trimi/4)-2*floor(trimi/8)} ti3={floor(trimi/8)-2*floor(trimi/16)}
+.param ti4={floor(trimi/16)-2*floor(trimi/32)}
+.param tq0={floor(trimq/1)-2*floor(trimq/2)} tq1={floor(trimq/2)-2*floor(trimq/4)}
+.param tq2={floor(trimq/4)-2*floor(trimq/8)} tq3={floor(trimq/8)-2*floor(trimq/16)}
+.param tq4={floor(trimq/16)-2*floor(trimq/32)}
+Vb0 sb0 0 {vdd*bb0}
+Vb1 sb1 0 {vdd*bb1}
+Vb2 sb2 0 {vdd*bb2}
+Vb3 sb3 0 {vdd*bb3}
+Vb4 sb4 0 {vdd*bb4}
+Rb0 sb0 b0 1k
+Rb1 sb1 b1 1k
+Rb2 sb2 b2 1k
+Rb3 sb3 b3 1k
+Rb4 sb4 b4 1k
+Vti0 sti0 0 {vdd*ti0}
+Vti1 sti1 0 {vdd*ti1}
+Vti2 sti2 0 {vdd*ti2}
+Vti3 sti3 0 {vdd*ti3}
+Vti4 sti4 0 {vdd*ti4}
+Rti0 sti0 ti0 1k
+Rti1 sti1 ti1 1k
+Rti2 sti2 ti2 1k
+Rti3 sti3 ti3 1k
+Rti4 sti4 ti4 1k
+Vtq0 stq0 0 {vdd*tq0}
+Vtq1 stq1 0 {vdd*tq1}
+Vtq2 stq2 0 {vdd*tq2}
+Vtq3 stq3 0 {vdd*tq3}
+Vtq4 stq4 0 {vdd*tq4}
+Rtq0 stq0 tq0 1k
+Rtq1 stq1 tq1 1k
+Rtq2 stq2 tq2 1k
+Rtq3 stq3 tq3 1k
+Rtq4 stq4 tq4 1k
+Ven sen 0 {vdd}
+Ren sen en 1k
+
+* Oscillator
+Vcmeter vctrl vctrlq 0
+Xqvco vddq 0 ip in qp qn vctrlq vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ ib_swi ib_cpli ib_swq ib_cplq en qvco
+
+* Tank loads, an estimate for the divider, buffer and phase-order inputs
+Clip ip 0 40f
+Clin in 0 40f
+Clqp qp 0 40f
+Clqn qn 0 40f
+
+* Start in the mode with Q lagging (kickdir = -1 aims at the other mode)
+* The .ic sets a small current in the I coil and the step then puts a charge on the Q
+* tank, which makes the start a quarter period apart in phase. A kick of one tank alone
+* excites both quadrature modes equally and their contest can last tens of ns.
+.ic v(ip)={cmic+kicki} v(in)={cmic-kicki} v(qp)={cmic} v(qn)={cmic}
+Vkick kup 0 pwl(0 0 20p 0 50p {kickdir*vdd})
+Ekick kdn 0 kup 0 -1
+Ckqp kup qp 10f
+Ckqn kdn qn 10f
+Ckip 0 ip 10f
+Ckin 0 in 10f
+
+.options method=trap
+.tran 3p {tstop} 0 3p
+
+.control
+run
+
+* Compare the control current on the ramp with the current held flat
+meas tran iflat avg i(Vcmeter) from=8n to=14n
+meas tran iramp avg i(Vcmeter) from=16n to=24n
+let slope = 0.1/10e-9
+let vctrl_cap_pf = (iramp-iflat)/slope*1e12
+let i_flat_ua = iflat*1e6
+echo "i_flat_ua = $&i_flat_ua"
+echo "vctrl_cap_pf = $&vctrl_cap_pf"
+.endc
+.end

@@ -1,0 +1,24 @@
+* Oscillator, divider chain and output buffers
+.subckt clocks vdd vss en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
++ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags
+
+* Oscillator
+Xqvco vdd vss ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ ib_swi ib_cpli ib_swq ib_cplq en qvco
+
+* Divider on I, matched load on Q
+Xdiv vdd vss ip in div2p div2n ib_div en cml_div2
+Xdummy vdd vss qp qn dummyp dummyn ib_dum en cml_div2
+Cdummyp dummyp vss 6f $ c2c input estimate
+Cdummyn dummyn vss 6f $ c2c input estimate
+Xbufd vdd vss div2p div2n vss ib_bufd en clk_div c2c
+Xrst rst_n vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
+Xtspc vdd vss clk_div rst clk_800 tspc_div2
+Xdiv8 vdd vss clk_800 rst_n fb ph0 ph1 ph2 ph3 div8
+
+* Outputs and phase order
+Xbufi vdd vss ip in vss ib_bufi en clk_i c2c
+Xbufq vdd vss qp qn swap ib_bufq en clk_q c2c
+Xorder vdd vss ip in qp qn en q_lags ib_qord qorder
+.ends clocks

@@ -1,0 +1,19 @@
+* HIMQO quadrature clock PLL
+.subckt himqo vdd vss en ref clk_i clk_q rst_n b0 b1 b2 b3 b4
++ ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4 icp0 icp1 icp2 preset swap
++ fb ph0 ph1 ph2 ph3 q_lags vlo vhi vctrl
+
+* Bias
+Xbias vdd vss en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
++ ib_pump vmid vvar vpump bias
+
+* Clocks
+Xclocks vdd vss en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
++ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags clocks
+
+* Phase detector, pump and filter
+Xpfd vdd vss ref fb up upb dn dnb pfd
+Xpump vdd vss up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
+Xlpf vctrl vss lpf
+.ends himqo

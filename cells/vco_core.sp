@@ -1,0 +1,41 @@
+* Split-source LC VCO core
+.subckt vco_core vdd vss outp outn cplp cpln vctrl vvar ib_sw ib_cpl en
+
+* Junction areas and perimeters are estimates (ad=as=0.29*W, pd=ps=2*(W+0.29)).
+
+* PMOS cross-coupled pair
+XP1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ sets tank common mode near 0.9 V
+XP2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XP1
+
+* NMOS cross-coupled pair on the switching tail
+XN1 outp outn sw vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ steers 2.5 mA with small overdrive
+XN2 outn outp sw vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ matches XN1
+
+* Coupling pair on its own tail
+XN3 outp cplp cpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ half of XN1 for m = 0.5
+XN4 outn cpln cpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ matches XN3
+
+* Tail mirrors
+XD1 ib_sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode for 20 uA at low overdrive
+XT1 sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.5 ad=145.00 as=145.00 pd=1000.58 ps=1000.58 $ 125 units for 2.5 mA
+XD2 ib_cpl ib_cpl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode for 20 uA at low overdrive
+XT2 cpl ib_cpl vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 ad=72.50 as=72.50 pd=500.58 ps=500.58 $ 62.5 units for 1.25 mA
+
+* Disable the tails
+XI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter, no speed needed
+XI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter, no speed needed
+XE1 ib_sw enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the 20 uA far below the diode voltage
+XE2 ib_cpl enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the 20 uA far below the diode voltage
+
+* Varactors, AC-coupled and biased from vvar
+XC1 outp gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, limits the varactor share of the tank
+XC2 outn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XC1
+XR1 gp vvar vss sky130_fd_pr__res_high_po_0p35 l=4 $ 4.5 kOhm, well above the varactor reactance
+XR2 gn vvar vss sky130_fd_pr__res_high_po_0p35 l=4 $ matches XR1
+XV1 gp vctrl vss sky130_fd_pr__cap_var_lvt w=8.8 l=1 vm=4 $ sets Kvco near 125 MHz/V at vmid
+XV2 gn vctrl vss sky130_fd_pr__cap_var_lvt w=8.8 l=1 vm=4 $ matches XV1
+
+* Wire estimates
+Cwp outp vss 10f $ wire estimate
+Cwn outn vss 10f $ wire estimate
+.ends vco_core

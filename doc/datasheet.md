@@ -1,0 +1,135 @@
+# HIMQO datasheet
+
+HIMQO multiplies a 100 MHz reference by 32 and delivers 3.2 GHz clocks at 0°
+(clk_i) and 90° (clk_q). Every figure on this page comes from a schematic
+simulation in ngspice with the kit's models, junction areas and estimated wire
+loads, unless it says model. No layout is extracted yet. Each figure names the
+bench that made it: `tclsh scripts/runbench.tcl BENCH CORNER` or the sign-off
+bench `loop`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and
+capacitors high) and ff (1.89 V, -40 °C, low).
+
+## Pins of the PLL (himqo)
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5 % |
+| en | in | enables the bias and every block |
+| ref | in | 100 MHz reference, CMOS |
+| clk_i, clk_q | out | 3.2 GHz clocks, each for a sky130_fd_sc_hd__clkbuf_16 and 100 fF of wire |
+| rst_n | in | holds the divider until the oscillator runs |
+| b0..b4 | in | band code (b4 is the MSB) |
+| ti0..ti4, tq0..tq4 | in | trim units on the I and Q banks (16 + t and 16 - t) |
+| icp0..icp2 | in | pump current, (3 + code) × 50 µA |
+| preset | in | joins vctrl to vmid and keeps the pump's currents off vctrl |
+| swap | in | selects the crossed input pair of the Q buffer |
+| fb, ph0..ph3 | out | 100 MHz feedback and the Johnson phase, for the logic |
+| q_lags | out | 1 when Q lags I |
+| vlo, vhi | out | vctrl within 50 mV of the pump window's edges |
+| vctrl | analog | control voltage, for test |
+
+The control logic that drives the codes is not built yet. Its description is
+in [the logic page](logic.md).
+
+## Loop
+
+LOOP_TABLE
+
+## Blocks
+
+### Bias (bias)
+
+A constant-gm reference with start-up, 8.4 kΩ res_high_po, sources eleven
+20 µA outputs through cascoded PMOS mirrors. vmid, vvar (13/16 of VDD) and
+vpump (VDD/4) come from a 200 kΩ res_high_po string.
+
+| Figure (bench bias) | tt | ss | ff |
+|---|---|---|---|
+| Output current (µA) | 19.95 | 20.33 | 19.61 |
+| Start from en to 95 % (ns) | 105 | 142 | 76 |
+| Supply power (mW) | 0.464 | 0.443 | 0.486 |
+
+The plan's budget is 0.4 mW. Eleven outputs of 20 µA alone take 0.40 mW, so
+the block is 0.06 mW over. Outside the three corners the current moves from
+0.67 times nominal (ss, -40 °C) to 1.45 times (ff, 1.71 V, 105 °C), because
+the constant-gm current goes as 1/(mobility × R²).
+
+### Loop filter (lpf)
+
+| Figure (bench lpf) | tt | ss | ff |
+|---|---|---|---|
+| R1 (kΩ) | 12.00 | 14.18 | 10.03 |
+| C1 (pF) | 35.01 | 39.09 | 31.11 |
+| C2 (pF) | 0.103 | 0.119 | 0.089 |
+
+### CML divide-by-2 (cml_div2)
+
+| Figure (bench cml_div2) | tt | ss | ff |
+|---|---|---|---|
+| Power (mW) | 2.21 | 2.12 | 2.26 |
+| Output swing, differential peak to peak (V) | 1.41 | 1.58 | 1.24 |
+| Divides from 1.0 to 6.5 GHz | yes | yes | yes |
+
+Each clock input loads its tank by about 37 fF.
+
+### CML-to-CMOS buffer (c2c)
+
+| Figure (bench c2c) | tt | ss | ff |
+|---|---|---|---|
+| Duty at the clkbuf_16 output, swap 0 (%) | 49.2 | 49.4 | 51.6 |
+| Duty at the clkbuf_16 output, swap 1 (%) | 49.2 | 49.4 | 51.5 |
+| Delay, buffer and clkbuf_16 (ps) | 180 + 120 | 229 + 145 | 140 + 98 |
+| Power at 3.2 GHz (mW) | 1.25 | 1.04 | 1.44 |
+
+At ss the clkbuf_16 cannot swing its 100 fF rail to rail at 3.2 GHz, so it
+multiplies a duty error at its input by about 8. The margin at ss rests on a
+skew of about 0.4 %, and mismatch has not been run.
+
+### Phase-order detector (qorder)
+
+Two CML flip-flops, I sampling Q and Q sampling I. q_lags reads 1 with Q
+lagging by 90° and 0 with Q leading at tt, ss and ff (bench qorder). It draws
+1.05 mW at tt and loads each tank by about 12 fF.
+
+### TSPC divide-by-2 (tspc_div2)
+
+Divides by 2 from 1.35 to 1.95 GHz at tt, ss and ff (bench tspc_div2), with
+84 µW at 1.6 GHz and tt.
+
+### Johnson divide-by-8 (div8)
+
+Four sky130_fd_sc_hd__dfrtp_1 with the feedback D0 = ~Q3 & (Q0 | ~Q2).
+Divides by 8 at 800 MHz at every corner with one bit changing per edge. From
+each of the eight illegal states it reaches the legal cycle within 5 clock
+edges at tt, ss and ff (bench div8).
+
+### Phase-frequency detector (pfd)
+
+Two sky130_fd_sc_hd__dfrtp_1 with a reset through a kit delay gate, driving
+the pump's switch gates (bench pfd, loaded by the pump and filter).
+
+| Figure (bench pfd) | tt | ss | ff |
+|---|---|---|---|
+| Reset delay (ps) | 260 | 371 | 189 |
+| Shortest UP pulse in lock (ps) | 708 | 933 | 591 |
+| Worst true to complement skew (ps) | 3.1 | 8.1 | 7.8 |
+| Gain near zero phase error, relative | 1.03 | 1.07 | 1.04 |
+
+### Charge pump (pump)
+
+Current steering with a replica amplifier of complementary low-threshold
+input pairs, a preset follower and the vlo and vhi comparators. Icp is
+VDD/4 across an 18 kΩ res_high_po of R1's width, so Icp·R1 follows VDD.
+
+| Figure (benches pump and pump_transient) | tt | ss | ff |
+|---|---|---|---|
+| Icp at code 3, vmid (µA) | 298 | 239 | 374 |
+| Icp·R1 at code 3 (V) | 3.57 | 3.39 | 3.75 |
+| UP/DN mismatch, worst over 0.45 V to VDD - 0.45 V (%) | 0.066 | 0.049 | 0.084 |
+| vlo / vhi threshold (V) | 0.499 / 1.295 | 0.474 / 1.234 | 0.524 / 1.356 |
+| vctrl error 0.2 µs after preset, worst (mV) | 2.5 | 2.7 | 3.1 |
+| Net charge of a 0.3 ns overlap pulse (fC) | +11.6 | +5.5 | +12.2 |
+
+Once, outside CI, at ff, 1.71 V, 105 °C the mismatch was 0.78 % and at ss,
+1.71 V, -40 °C 0.018 %.
+
+OSC_SECTION
