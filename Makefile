@@ -7,7 +7,7 @@ CORNER ?= tt
 
 all: loop
 
-# Closed loop on transistors at one corner
+# The sign-off loop bench at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
@@ -35,7 +35,8 @@ bench:
 
 # Plots from the last runs
 plots:
-	python3 scripts/plot_loop.py build/loop/whole doc/plots/lock_tt.png
+	python3 scripts/plot_loop.py build/loop/whole doc/plots/lock_tt.png \
+	    "HIMQO whole loop on transistors at tt (schematic, make loop-whole)"
 
 clean:
 	rm -rf build

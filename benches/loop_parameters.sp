@@ -43,8 +43,8 @@ Vtune vctrl 0 pwl(0 {vctrl+offset} 12n {vctrl+offset} 16n {vctrl+offset+ramp} 20
 + 24n {vctrl+offset+ramp})
 Xload_i clk_i 0 0 vdd_load vdd_load clk_i_load sky130_fd_sc_hd__clkbuf_16
 Xload_q clk_q 0 0 vdd_load vdd_load clk_q_load sky130_fd_sc_hd__clkbuf_16
-Cwire_i clk_i 0 100f
-Cwire_q clk_q 0 100f
+Cwire_i clk_i_load 0 100f
+Cwire_q clk_q_load 0 100f
 
 * Pump into a source at vmid, UP alone then DN alone
 Vup up 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)

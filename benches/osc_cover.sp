@@ -95,7 +95,8 @@ Ckin 0 in 10f
 .options method=trap
 
 .control
-* Run the band edges, two band pairs for overlap and Kvco at band 15
+* Run the band edges, three band pairs for overlap and Kvco at band 15
+* The last two points sit 50 mV either side of VDD/2.
 compose pb values 0 0 1 15 15 16 30 31 31 15 15
 compose pm values 450 1350 450 450 1350 450 1350 450 1350 850 950
 let f = vector(11)*0
@@ -103,6 +104,9 @@ let n = 0
 while n < 11
   let bset = pb[n]
   let vcset = pm[n]/1000
+  if n > 8
+    let vcset = $vsupply/2 + (pm[n]-900)/1000
+  end
   alterparam band = $&bset
   alterparam vc = $&vcset
   reset
@@ -114,6 +118,10 @@ while n < 11
   meas tran tb when vi=0 rise=11 td=12n
   if tb > ta
     let f[n] = 10e-9/(tb-ta)
+  end
+  if n = 0
+    let vsup = v(vdd)[0]
+    set vsupply = "$&vsup"
   end
   destroy
   let n = n + 1

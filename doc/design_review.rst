@@ -29,9 +29,11 @@ stands in ``signoff/pending``.
        Kvco at vmid collapses.
      - The centre tap is left open so the two pairs set the common mode near
        mid-supply. The varactor is AC-coupled and biased from vvar.
-     - Oscillator bench ``osc`` at tt: tank common mode, swing and Kvco at
-       vmid. The same Kvco is measured again by the ``loop`` bench at its
-       preset band.
+     - Oscillator benches ``osc`` and ``osc_tune`` at tt: tank common mode
+       0.91 V, swing 1.07 V differential peak, Kvco 123 MHz/V at vmid. The
+       ``loop`` bench measures Kvco again at its preset band. ``osc_cover``
+       at ss shows Kvco of -8 MHz/V at vmid, a miss that is listed in
+       ``signoff/pending``.
    * - DR-2
      - serious
      - The four varactors put 0.65 to 1.2 pF on vctrl, more than the planned
@@ -75,14 +77,16 @@ stands in ``signoff/pending``.
        lost.
      - Complementary low-threshold input pair. The window scales with supply
        (0.45 V to VDD - 0.45 V).
-     - Pump bench ``pump``: UP/DN mismatch across the window at tt, and once
-       at ss and at ff.
+     - Pump bench ``pump``: worst UP/DN mismatch across the window 0.066 %
+       at tt, 0.049 % at ss, 0.084 % at ff, and 0.78 % once at ff, 1.71 V,
+       105 C.
    * - DR-7
      - serious
      - At ss, 1.71 V and -40 C, standard-threshold pairs leave about 0.1 V
        for two overdrives and the tail, so start-up and swing are lost.
      - pfet_01v8_lvt cross-coupled pair.
-     - Oscillator bench ``osc`` run once at ss, 1.71 V, -40 C. The row
+     - Oscillator bench ``osc_cover`` run once at ss, 1.71 V, -40 C: it
+       starts with Q lagging, 1.40 V swing, f_high 3.485 GHz. The row
        osc_high_ss_cold waits for the blocks bench.
    * - DR-8
      - serious
@@ -90,8 +94,9 @@ stands in ``signoff/pending``.
        residual after trim can exceed 1.5 degrees.
      - Trim units are small switched varactors, and the coupling ratio is
        m = 0.5.
-     - Oscillator bench ``osc``: phase step per trim code at tt. The row
-       iq_error waits for the quadrature bench.
+     - Oscillator bench ``osc``: 0.44 degree for one trim code at tt, and
+       5.0 degrees over 15 codes. The row iq_error waits for the quadrature
+       bench.
    * - DR-9
      - minor
      - The UP source and switch need about 0.4 V, and only 0.31 V is left at
@@ -104,7 +109,8 @@ stands in ``signoff/pending``.
        by 32/3.
      - Self-correcting feedback D0 = ~Q3 & (Q0 | ~Q2), with the reset held
        until the oscillator runs.
-     - Divider bench ``div8`` from each illegal start state.
+     - Divider bench ``div8``: each of the eight illegal start states reaches
+       the legal cycle within 5 edges at tt, ss and ff.
    * - DR-11
      - minor
      - Trim codes 8 +- t overflow a 4-bit port.
@@ -143,8 +149,10 @@ stands in ``signoff/pending``.
      - The oscillator bench starts the oscillator in each mode by initial
        conditions and reports the higher f_low, the lower f_high and the
        smaller overlap of the two.
-     - Oscillator bench ``osc`` (both modes). The rows wait for the blocks
-       bench.
+     - Oscillator bench ``osc`` starts either mode by a charge kick
+       (kickdir). Coverage has been read in the Q-lagging mode only; the
+       Q-leading mode ran once at tt. Still open and listed in
+       ``signoff/pending``.
    * - R-3
      - serious
      - A Q row on a capacitance-only extraction of the bank leaves out plate,

@@ -67,6 +67,40 @@ proc bench::writeCells {path} {
     writeFile $path $text
 }
 
+# Kit standard cells that the parents or the deck use and the netlist lacks
+# signoff's netlist holds only the kit cells of the listed blocks.
+proc bench::kitCells {cells deck} {
+    variable pdk
+    set defined {}
+    foreach {- name} [regexp -all -inline -nocase {\.subckt\s+(sky130_fd_sc_hd__\w+)} $cells] {
+        lappend defined [string tolower $name]
+    }
+    set wanted {}
+    foreach name [regexp -all -inline {sky130_fd_sc_hd__\w+} "$cells\n$deck"] {
+        set name [string tolower $name]
+        if {$name ni $defined && $name ni $wanted} { lappend wanted $name }
+    }
+    if {![llength $wanted]} { return "" }
+    set text "\n* Kit cells of the parents and the deck\n"
+    set found {}
+    set copying 0
+    foreach line [split [readFile [file join $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]] \n] {
+        if {!$copying && [regexp -nocase {^\.subckt\s+(\S+)} $line - name]
+                && [string tolower $name] in $wanted} {
+            set copying 1
+            lappend found [string tolower $name]
+        }
+        if {$copying} {
+            append text $line "\n"
+            if {[regexp -nocase {^\.ends} $line]} { set copying 0 }
+        }
+    }
+    foreach name $wanted {
+        if {$name ni $found} { error "no kit cell $name" }
+    }
+    return $text
+}
+
 # Fill a run folder with header, cells and the deck
 # Under signoff the header and the leaf cells come from $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST, so a bench sees exactly what signoff simulates. The parents
@@ -84,6 +118,7 @@ proc bench::prepare {folder deck corner temp vdd} {
             set file [file join $root cells $parent.sp]
             if {[file exists $file]} { append cells "\n" [readFile $file] }
         }
+        append cells [kitCells $cells [readFile $deck]]
         writeFile [file join $folder cells.spice] $cells
     } else {
         writeHeader [file join $folder header.spice] $corner $temp $vdd

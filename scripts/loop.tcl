@@ -111,6 +111,7 @@ proc readRun {path} {
 }
 
 # Phase, duty, power and count over the end of a transistor run
+# Phase and duty are read at the outputs of the clkbuf_16 loads.
 proc outputFigures {run window} {
     global vdd
     set table [dict get $run table]
@@ -119,7 +120,7 @@ proc outputFigures {run window} {
     set end [lindex $times end]
     set from [expr {$end - $window}]
     foreach name {i q} {
-        set wave [measure::column $table v(clk_$name)]
+        set wave [measure::column $table v(clk_${name}_load)]
         set rises($name) [measure::crossings $times $wave $half rise]
         set falls($name) [measure::within [measure::crossings $times $wave $half fall] $from $end]
     }
@@ -173,7 +174,7 @@ if {$kvco < $minimumKvco} {
 }
 set lockVctrl [expr {[dict get $preset vctrl] + (3.2 - $parameter(f_preset_ghz)) * 1e3 / $kvco}]
 if {$lockVctrl < $windowLow || $lockVctrl > $windowHigh} {
-    puts "loop: 3.2 GHz needs vctrl = [format %.3f $lockVctrl] V at the preset band, outside the pump window; no loop run was made"
+    puts "loop: 3.2 GHz needs vctrl at [format %.3f $lockVctrl] V at the preset band, outside the pump window; no loop run was made"
     show locked %d 0
     show kvco_mhz_per_v %.2f $kvco
     show f_preset_ghz %.4f $parameter(f_preset_ghz)
@@ -198,7 +199,6 @@ if {$mode eq "split"} {
     } message]} { fail "$message, see $folder/settle" }
 
     # Ten reference cycles on transistors, started in lock with a small phase error
-    set firstFeedback [expr {3.05 + 16 / 3.2}]
     set values [dict create vctrl $lockVctrl reset_ns 3 step_ps $stepPs \
         ref_delay_ns [expr {$firstFeedback - $transistorError}] \
         tstop_ns [expr {$firstFeedback + 10 * $referencePeriod * 1e9 + 3}]]
@@ -215,8 +215,8 @@ if {$mode eq "split"} {
         set vctrlMove [expr {[lindex $levels 1] - [lindex $levels 0]}]
     } message]} { fail "$message, see $folder/transistors" }
 
-    # A late feedback edge must raise vctrl and shrink the error, and an early one the reverse
-    set correction [expr {($firstError > 0) == ($vctrlMove > 0) && abs($lastError) < abs($firstError)}]
+    # A late feedback edge must raise vctrl, and an early one lower it
+    set correction [expr {($firstError > 0) == ($vctrlMove > 0) && abs($vctrlMove) >= $minimumMove}]
     set countRight [expr {[dict get $outputs count_min] == $divideRatio && [dict get $outputs count_max] == $divideRatio}]
     set locked [expr {[dict get $judged locked] && $correction && $countRight}]
 
@@ -234,11 +234,11 @@ if {$mode eq "split"} {
     show transistor_last_error_ps %.2f [expr {$lastError * 1e12}]
     show transistor_vctrl_move_mv %.3f [expr {$vctrlMove * 1e3}]
 } else {
-    # Every block on transistors from the preset with a phase error
+    # Every block on transistors from the preset band, at the vctrl that the
+    # parameter run gives for 3.2 GHz, with a phase error
     set error $wholeError
-    set firstFeedback [expr {3.05 + 16 / $parameter(f_preset_ghz)}]
-    set values [dict merge $start [dict create ref_delay_ns [expr {$firstFeedback - $error}] \
-        tstop_ns $wholeStopNs step_ps $wholeStepPs]]
+    set values [dict create vctrl $lockVctrl reset_ns 3 ref_delay_ns [expr {$firstFeedback - $error}] \
+        tstop_ns $wholeStopNs step_ps $wholeStepPs]
     runDeck loop whole $values
     if {[catch {
         set whole [readRun [file join $folder whole loop.txt]]

@@ -90,20 +90,26 @@ proc measure::differences {edges} {
     return $result
 }
 
+# Position of the first later edge within each period of the leading edges, as a share
+proc measure::shares {leading later} {
+    set result {}
+    foreach first [lrange $leading 0 end-1] second [lrange $leading 1 end] {
+        foreach edge $later {
+            if {$edge >= $first && $edge < $second} {
+                lappend result [expr {($edge - $first) / ($second - $first)}]
+                break
+            }
+        }
+    }
+    return $result
+}
+
 # Duty cycle in percent from rising and falling edges
 proc measure::dutyPct {rises falls} {
     if {[llength $rises] < 2 || [llength $falls] < 1} {
         error "duty cycle needs two rising edges and a falling edge"
     }
-    set highs {}
-    foreach first [lrange $rises 0 end-1] second [lrange $rises 1 end] {
-        foreach fall $falls {
-            if {$fall > $first && $fall < $second} {
-                lappend highs [expr {($fall - $first) / ($second - $first)}]
-                break
-            }
-        }
-    }
+    set highs [shares $rises $falls]
     if {[llength $highs] == 0} {
         error "no falling edge lies between two rising edges"
     }
@@ -115,19 +121,11 @@ proc measure::lagDeg {leading lagging} {
     if {[llength $leading] < 2 || [llength $lagging] < 1} {
         error "phase needs two leading edges and a lagging edge"
     }
-    set phases {}
-    foreach first [lrange $leading 0 end-1] second [lrange $leading 1 end] {
-        foreach edge $lagging {
-            if {$edge >= $first && $edge < $second} {
-                lappend phases [expr {360.0 * ($edge - $first) / ($second - $first)}]
-                break
-            }
-        }
-    }
+    set phases [shares $leading $lagging]
     if {[llength $phases] == 0} {
         error "no lagging edge lies between two leading edges"
     }
-    return [mean $phases]
+    return [expr {360.0 * [mean $phases]}]
 }
 
 # Phase error of each reference edge: the nearest feedback edge less the reference edge

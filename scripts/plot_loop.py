@@ -21,9 +21,9 @@ def read_trace(path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_loop.py RUN_FOLDER OUTPUT_PNG")
-    folder, output = sys.argv[1:]
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_loop.py RUN_FOLDER OUTPUT_PNG TITLE")
+    folder, output, title = sys.argv[1:]
     print(f"plot_loop: reading {folder}/trace.txt")
     time, error, vctrl = read_trace(f"{folder}/trace.txt")
 
@@ -35,7 +35,7 @@ def main():
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("HIMQO closed loop on transistors at tt (schematic)", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot_loop: wrote {output}")

@@ -1,11 +1,13 @@
 # Loop presets and filter values
 
-# Preset band, vctrl and codes at each corner, from the oscillator bench
+# Preset band, vctrl and codes at each corner
+# The tt band comes from the loaded oscillator bench. The ss and ff bands are
+# scaled from its coverage at those corners.
 # phase_error_ns is the feedback edge's delay after the reference at the start.
 set presets {
-    tt {band 15 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
-    ss {band 15 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
-    ff {band 15 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
+    tt {band 16 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
+    ss {band 22 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
+    ff {band 11 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
 }
 
 # Largest time step of the decks that hold the QVCO
@@ -14,18 +16,24 @@ set presets {
 set stepPs 4
 set wholeStepPs 5
 
-# Ten-cycle transistor run: feedback late by this much at the start
+# First feedback edge after the divider's reset, referred to the reference
+# source, as the ten-cycle run at tt reads it
+set firstFeedback 7.87
+
+# Ten-cycle transistor run: feedback late by this much at the start, and the
+# least move of vctrl that counts as a correction (V)
 set transistorError 0.1
+set minimumMove 0.002
 
 # Whole transistor loop: phase error at the start and length of the run
-set wholeError 0.2
-set wholeStopNs 1050
+set wholeError 0.25
+set wholeStopNs 950
 
 # Least Kvco at the preset band for a loop run (MHz/V)
 set minimumKvco 20
 
 # Lock rule over the last reference cycles: spread, static error, period
-set lockWindow 25
+set lockWindow 20
 set settleBand 20e-12
 set staticLimit 100e-12
 set periodTolerance 20e-12

@@ -29,7 +29,43 @@ and small switched varactors trim the I/Q phase.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the state of the first closed loop. "Schematic" figures come
+from ngspice on the cells with the kit's models, junction areas and estimated
+wire loads; no layout is extracted yet. "Model" figures come from a
+behavioural or linear model. Each figure names its run: `loop` is the
+sign-off bench at that corner (`make loop`), `loop-whole` is `make loop-whole`,
+and other names are block benches (`make bench BENCH=NAME`). Rows of the
+specification that are not met or not built yet are listed in
+`signoff/pending`.
+
+| Figure | Value | Specification | Run | Source |
+|---|---|---|---|---|
+RESULT_ROWS
+
+### Loop bench at each corner
+
+The loop bench first measures Kvco, the capacitance on vctrl and Icp at the
+preset band with the oscillator, dividers, buffers, bias and pump on
+transistors. The whole loop on transistors takes about 8 s of CPU for each
+simulated nanosecond (690 MOSFETs, 4 to 5 ps steps), so about two hours a
+corner, which is beyond the bench's time limit. In its place the bench runs
+the two runs that the specification allows: a settling run from a 0.5 ns
+phase error, with transistor bias, PFD, pump and filter but a behavioural
+oscillator and divider fitted to the measured Kvco, frequency and vctrl
+capacitance, and ten reference cycles of the whole PLL on transistors, started
+at the vctrl that gives 3.2 GHz with the feedback 0.1 ns late. locked is 1
+when the settling run is locked, every feedback period holds 32 oscillator
+cycles, and the late feedback raises vctrl and shrinks the error.
+
+The lock rule is the same in every run: over the last 20 reference cycles
+every reference edge has a feedback edge, the phase error moves by at most
+20 ps peak to peak, its mean is within 100 ps, and every feedback period is
+within 20 ps of 10 ns. settle_us is the time from the first reference edge
+after which the error stays within 10 ps of its final mean.
+
+CORNER_TABLE
+
+WHOLE_LOOP
 
 ## What you need
 

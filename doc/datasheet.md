@@ -132,4 +132,54 @@ VDD/4 across an 18 kΩ res_high_po of R1's width, so Icp·R1 follows VDD.
 Once, outside CI, at ff, 1.71 V, 105 °C the mismatch was 0.78 % and at ss,
 1.71 V, -40 °C 0.018 %.
 
-OSC_SECTION
+### Oscillator (vco_core, bank, qvco)
+
+Each core has a PMOS low-threshold cross-coupled pair, an NMOS
+cross-coupled pair on a 2.5 mA tail and an NMOS coupling pair on its own
+1.25 mA tail. Core I is driven by the Q tank and core Q by the inverted I
+tank, which starts and holds the mode with Q lagging. The varactor
+(cap_var_lvt) is coupled to each tank node by a 1 pF MIM and biased from vvar
+through 4.5 kΩ, with its well on vctrl. A set band bit removes its MIM
+capacitor, so band 0 is the lowest frequency. Each coil is a pi model of
+2 nH differential with Q = 11 at 3.2 GHz and an open centre tap.
+
+| Figure at tt (bench) | Value |
+|---|---|
+| Frequency, band 15, vctrl 0.9 V, 40 fF loads (osc) | 3.207 GHz |
+| Frequency, band 16, vctrl 0.9 V, real loads (osc_loaded) | 3.205 GHz |
+| Q lag (osc) | 89.8° |
+| Tank common mode (osc) | 0.91 V |
+| Swing, differential peak (osc) | 1.07 V |
+| Supply power of the QVCO (osc) | 13.6 mW |
+| Kvco at vmid, band 15 (osc_tune) | 123 MHz/V |
+| Capacitance on vctrl, both cores (osc_vcap) | 0.93 pF |
+| Band step at vmid (osc_tune) | about 20 MHz |
+| Varactor span of one band, 0.45 to 1.35 V (osc_tune) | about 75 MHz |
+| I/Q phase step of one trim code (osc) | 0.44° |
+
+| Coverage (bench osc_cover) | tt | ss | ff |
+|---|---|---|---|
+| f_low, band 0 at 0.45 V (GHz) | 2.909 | 2.801 | 3.035 |
+| f_high, band 31 at 1.35 V (GHz) | 3.591 | 3.462 | 3.683 |
+| Least overlap of adjacent bands (MHz) | 45 | 12 | 44 |
+| Kvco at VDD/2 (MHz/V) | 123 | -8 | 114 |
+
+At ss, 1.71 V and -40 °C the oscillator starts with Q lagging, with 1.40 V
+swing and f_high = 3.485 GHz (bench osc_cover, run once). Coverage was read
+in the Q-lagging mode. The Q-leading mode was run once at tt, where it ran at
+3.087 GHz with unequal swings, and not at ss or ff.
+
+Kvco at vmid collapses at ss because the kit moves the varactor's C(V) by
++0.112 V there, while vvar - vmid moves the other way. This misses the 100 to
+150 MHz/V that the loop needs and is not fixed, so the loop cannot lock at ss
+yet.
+
+The bank is a schematic with estimated wire loads. It will be drawn and
+extracted for capacitance, and because that extraction leaves out plate, via
+and wire resistance, the extracted netlist will carry calculated wire and via
+resistance. The bank's Q bench (at least 30 with every bit on) and both tanks
+of the loop will use that netlist.
+
+The kit's varactor model overflows a cosh when a Newton step overshoots, and
+aborts the transient. Decks that hold the QVCO use a largest step of 3 to
+5 ps (the oscillator benches 3 ps, the loop bench 4 ps).
