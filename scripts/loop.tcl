@@ -210,8 +210,11 @@ if {$mode eq "split"} {
         if {[llength $errors] < 10} { error "only [llength $errors] reference edges found a feedback edge" }
         set firstError [lindex $errors 0 1]
         set lastError [lindex $errors end 1]
+
+        # Read vctrl just before the first reference edge and after its pump pulse
+        set firstEdge [lindex $errors 0 0]
         set levels [measure::sampleAt [dict get $cycles times] [measure::column [dict get $cycles table] v(vctrl)] \
-                        [list [lindex $errors 0 0] [lindex $errors end 0]]]
+                        [list [expr {$firstEdge - 0.3e-9}] [expr {$firstEdge + 3e-9}]]]
         set vctrlMove [expr {[lindex $levels 1] - [lindex $levels 0]}]
     } message]} { fail "$message, see $folder/transistors" }
 
@@ -232,7 +235,7 @@ if {$mode eq "split"} {
     show transistor_correction %d $correction
     show transistor_first_error_ps %.2f [expr {$firstError * 1e12}]
     show transistor_last_error_ps %.2f [expr {$lastError * 1e12}]
-    show transistor_vctrl_move_mv %.3f [expr {$vctrlMove * 1e3}]
+    show transistor_vctrl_step_mv %.3f [expr {$vctrlMove * 1e3}]
 } else {
     # Every block on transistors from the preset band, at the vctrl that the
     # parameter run gives for 3.2 GHz, with a phase error

@@ -21,9 +21,11 @@ set wholeStepPs 5
 set firstFeedback 7.87
 
 # Ten-cycle transistor run: feedback late by this much at the start, and the
-# least move of vctrl that counts as a correction (V)
-set transistorError 0.1
-set minimumMove 0.002
+# least step of vctrl over the first pump pulse that counts as a correction (V)
+# The oscillator's start moves vctrl by about 20 mV through the varactors, so
+# the error is large enough to step vctrl well past that.
+set transistorError 0.3
+set minimumMove 0.01
 
 # Whole transistor loop: phase error at the start and length of the run
 set wholeError 0.25
