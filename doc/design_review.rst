@@ -67,9 +67,10 @@ stands in ``signoff/pending``.
        flip after a supply step goes unflagged and clk_q leads clk_i.
      - qorder stays on and is read before every search. A change of q_lags
        in lock is loss of lock.
-     - ``loop`` bench at tt: iq_phase_deg (Q must lag I by 90 degrees) and
-       q_lags at the outputs of the closed loop, with swap taken from
-       q_lags. The logic case is not yet covered.
+     - ``loop`` bench: iq_phase_deg and q_lags at the clkbuf_16 outputs of
+       the ten reference cycles on transistors, with swap taken from q_lags
+       (Q lags I by 90.1 degrees at tt and 90.4 degrees at ff, q_lags = 1).
+       The logic case is not yet covered.
    * - DR-6
      - serious
      - A single-pair replica amplifier at 1.71 V leaves a dead band just

@@ -32,7 +32,31 @@ in [the logic page](logic.md).
 
 ## Loop
 
-LOOP_TABLE
+The loop is integer-N with a divide ratio of 32 (CML ÷2, TSPC ÷2, Johnson
+÷8), a tri-state PFD, a current-steering pump and a passive filter (R1 12 kΩ,
+C1 35 pF, C2 0.1 pF, plus the varactors on vctrl). The figures below come from
+the sign-off bench `loop` in the CI run recorded in the README. Settling
+figures come from its settling run, whose oscillator and divider are
+behavioural and fitted to the measured Kvco, frequency and vctrl capacitance.
+Power, phase and duty come from its ten reference cycles of the whole PLL on
+transistors.
+
+| Figure (bench loop) | tt | ff |
+|---|---|---|
+| Preset band | 16 | 11 |
+| Kvco at the lock vctrl (MHz/V) | 140.7 | 79.5 |
+| Capacitance on vctrl (pF) | 0.79 | 0.89 |
+| Icp at code 3 (µA) | 295 | 367 |
+| Bandwidth and margin, linear estimate (model) | 2.42 MHz, 72.1° | 1.72 MHz, 70.5° |
+| Settling from a 0.5 ns phase error (µs) | 0.81 | 0.96 |
+| Static phase error (ps) | -28.9 | -12.2 |
+| Supply power in lock (mW) | 24.16 | 26.47 |
+| Q lag at the clkbuf_16 outputs | 90.13° | 90.43° |
+| Duty at the clkbuf_16 outputs, I / Q (%) | 48.76 / 48.78 | 50.77 / 50.80 |
+
+At ss Kvco at vmid is -11.5 MHz/V and the loop cannot lock (see the
+oscillator below). The static phase error comes mostly from the net charge of
+the pump's overlap pulse (about +12 fC at tt in the pump_transient bench).
 
 ## Blocks
 
