@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
+The plan went through a design review before design work, in passes given only the
 specification and the plan, each working concrete cases through it at the
 worst corner. A second reading of the plan and the specification added cases
 R-1 to R-3. The table keeps every case that held, its severity, the fix taken
