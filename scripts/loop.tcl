@@ -113,7 +113,7 @@ proc readRun {path} {
 # Phase, duty, power and count over the end of a transistor run
 # Phase and duty are read at the outputs of the clkbuf_16 loads.
 proc outputFigures {run window} {
-    global vdd
+    global vdd divideRatio
     set table [dict get $run table]
     set times [dict get $run times]
     set half [expr {$vdd / 2.0}]
@@ -135,7 +135,8 @@ proc outputFigures {run window} {
         q_lags [expr {[lindex [measure::column $table v(q_lags)] end] > $half}] \
         power_mw [expr {-1e3 * $vdd * $current}] \
         count_min [tcl::mathfunc::min {*}$counts] \
-        count_max [tcl::mathfunc::max {*}$counts]]
+        count_max [tcl::mathfunc::max {*}$counts] \
+        count_right [expr {[tcl::mathfunc::min {*}$counts] == $divideRatio && [tcl::mathfunc::max {*}$counts] == $divideRatio}]]
 }
 
 # Keep the phase error and vctrl at each reference edge for the plot
@@ -165,21 +166,21 @@ set kvco $parameter(kvco_mhz_per_v)
 # Stop with locked = 0 where the preset band cannot reach 3.2 GHz in the window
 set windowLow 0.45
 set windowHigh [expr {$vdd - 0.45}]
-if {$kvco < $minimumKvco} {
-    puts "loop: Kvco is $kvco MHz/V at the preset band, so the loop cannot lock; no loop run was made"
+proc cannotLock {reason} {
+    global kvco parameter
+    puts "loop: $reason, so the loop cannot lock; no loop run was made"
     show locked %d 0
     show kvco_mhz_per_v %.2f $kvco
     show f_preset_ghz %.4f $parameter(f_preset_ghz)
     exit 0
 }
+if {$kvco < $minimumKvco} {
+    cannotLock "Kvco is $kvco MHz/V at the preset band"
+}
 set lockVctrl [expr {[dict get $preset vctrl] + (3.2 - $parameter(f_preset_ghz)) * 1e3 / $kvco}]
 if {$lockVctrl < $windowLow || $lockVctrl > $windowHigh} {
-    puts "loop: 3.2 GHz needs vctrl at [format %.3f $lockVctrl] V at the preset band, outside the pump window; no loop run was made"
-    show locked %d 0
-    show kvco_mhz_per_v %.2f $kvco
-    show f_preset_ghz %.4f $parameter(f_preset_ghz)
     show vctrl_lock_v %.4f $lockVctrl
-    exit 0
+    cannotLock "3.2 GHz needs vctrl at [format %.3f $lockVctrl] V at the preset band, outside the pump window"
 }
 lassign [measure::loopEstimate [expr {$parameter(icp_ua) * 1e-6}] $filterR1 $filterC1 \
              [expr {$filterC2 + $parameter(vctrl_cap_pf) * 1e-12}] [expr {$kvco * 1e6}] $divideRatio] bandwidth margin
@@ -220,8 +221,7 @@ if {$mode eq "split"} {
 
     # A late feedback edge must raise vctrl, and an early one lower it
     set correction [expr {($firstError > 0) == ($vctrlMove > 0) && abs($vctrlMove) >= $minimumMove}]
-    set countRight [expr {[dict get $outputs count_min] == $divideRatio && [dict get $outputs count_max] == $divideRatio}]
-    set locked [expr {[dict get $judged locked] && $correction && $countRight}]
+    set locked [expr {[dict get $judged locked] && $correction && [dict get $outputs count_right]}]
 
     puts "loop: settle_us, static_phase_error_ps and settle_locked come from the settling run with behavioural oscillator and dividers"
     puts "loop: the other figures come from the transistor runs"
@@ -250,8 +250,7 @@ if {$mode eq "split"} {
         set outputs [outputFigures $whole 20e-9]
         writeTrace [file join $folder trace.txt] $whole [dict get $judged errors]
     } message]} { fail "$message, see $folder/whole" }
-    set countRight [expr {[dict get $outputs count_max] == $divideRatio && [dict get $outputs count_min] == $divideRatio}]
-    set locked [expr {[dict get $judged locked] && $countRight}]
+    set locked [expr {[dict get $judged locked] && [dict get $outputs count_right]}]
 
     puts "loop: every figure comes from the whole loop on transistors"
     show locked %d $locked
