@@ -169,8 +169,10 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-CI (`bash .ci/run` on a clean clone) took 2084 s, of which the loop bench
-takes almost all. The loop bench runs its three corners side by side, one
+CI (`bash .ci/run` on a clean clone) took 2084 s with one other simulation
+running beside it, and 1425 s on its own after the last change to the loop
+script, which printed the same figures. The loop bench takes almost all of
+it. The loop bench runs its three corners side by side, one
 core each.
 
 Other targets:
