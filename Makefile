@@ -3,7 +3,7 @@
 CONFIG := signoff/himqo.toml
 CORNER ?= tt
 
-.PHONY: all loop loop-whole test unit signoff behavioural bench plots clean
+.PHONY: all loop blocks logic loop-whole test unit signoff behavioural bench plots clean
 
 all: loop
 
@@ -11,15 +11,24 @@ all: loop
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# Whole loop on transistors at tt, outside CI (over an hour)
-loop-whole:
-	tclsh scripts/loop.tcl tt whole dir=build/loop/whole
+# The blocks bench and the model at one corner
+blocks:
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-# Unit tests of the measurement code, then the whole sign-off
+# The logic bench, reset test and lint
+logic:
+	tclsh scripts/logic.tcl
+
+# Whole loop on transistors at one corner, outside CI (over an hour)
+loop-whole:
+	tclsh scripts/pll.tcl whole $(CORNER) dir=build/pll/whole/$(CORNER)
+
+# Unit tests of the measurement code and the model, then the whole sign-off
 test: unit signoff
 
 unit:
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 signoff:
 	cat signoff/pending
@@ -35,7 +44,7 @@ bench:
 
 # Plots from the last runs
 plots:
-	python3 scripts/plot_loop.py build/loop/whole doc/plots/lock_tt.png \
+	python3 scripts/plot_loop.py build/pll/whole/tt doc/plots/lock_tt.png \
 	    "HIMQO whole loop on transistors at tt (schematic, make loop-whole)"
 
 clean:

@@ -5,6 +5,7 @@ HIMQO closed loop on transistors
 
 * Supplies
 Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
 Vref_supply vdd_ref 0 {vdd}
 Vload_supply vdd_load 0 {vdd}
 
@@ -13,32 +14,52 @@ Vref_source ref_source 0 pulse(0 {vdd} {ref_delay_ns*1n} 60p 60p 4.94n 10n)
 Xref1 ref_source 0 0 vdd_ref vdd_ref ref_b sky130_fd_sc_hd__inv_2
 Xref2 ref_b 0 0 vdd_ref vdd_ref ref sky130_fd_sc_hd__inv_4
 
-* Register outputs held at the preset codes
-Ven en 0 {vdd}
-Vrst rst_n 0 pwl(0 0 {reset_ns*1n} 0 {reset_ns*1n+50p} {vdd})
-Vpreset preset 0 0
-Vb0 b0 0 {band0}
-Vb1 b1 0 {band1}
-Vb2 b2 0 {band2}
-Vb3 b3 0 {band3}
-Vb4 b4 0 {band4}
-Vti0 ti0 0 {ti0}
-Vti1 ti1 0 {ti1}
-Vti2 ti2 0 {ti2}
-Vti3 ti3 0 {ti3}
-Vti4 ti4 0 {ti4}
-Vtq0 tq0 0 {tq0}
-Vtq1 tq1 0 {tq1}
-Vtq2 tq2 0 {tq2}
-Vtq3 tq3 0 {tq3}
-Vtq4 tq4 0 {tq4}
-Vicp0 icp0 0 {icp0}
-Vicp1 icp1 0 {icp1}
-Vicp2 icp2 0 {icp2}
+* Register outputs from kit inverters, as the logic drives them
+Ven nen 0 0
+Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
+Vrst nrst 0 pwl(0 {vdd} {reset_ns*1n} {vdd} {reset_ns*1n+50p} 0)
+Xrst nrst 0 0 vdd_logic vdd_logic rst_n sky130_fd_sc_hd__inv_1
+Vb0 nb0 0 {vdd-band0}
+Vb1 nb1 0 {vdd-band1}
+Vb2 nb2 0 {vdd-band2}
+Vb3 nb3 0 {vdd-band3}
+Vb4 nb4 0 {vdd-band4}
+Xb0 nb0 0 0 vdd_logic vdd_logic b0 sky130_fd_sc_hd__inv_1
+Xb1 nb1 0 0 vdd_logic vdd_logic b1 sky130_fd_sc_hd__inv_1
+Xb2 nb2 0 0 vdd_logic vdd_logic b2 sky130_fd_sc_hd__inv_1
+Xb3 nb3 0 0 vdd_logic vdd_logic b3 sky130_fd_sc_hd__inv_1
+Xb4 nb4 0 0 vdd_logic vdd_logic b4 sky130_fd_sc_hd__inv_1
+Vti0 nti0 0 {vdd-ti0}
+Vti1 nti1 0 {vdd-ti1}
+Vti2 nti2 0 {vdd-ti2}
+Vti3 nti3 0 {vdd-ti3}
+Vti4 nti4 0 {vdd-ti4}
+Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
+Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
+Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
+Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
+Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Vtq0 ntq0 0 {vdd-tq0}
+Vtq1 ntq1 0 {vdd-tq1}
+Vtq2 ntq2 0 {vdd-tq2}
+Vtq3 ntq3 0 {vdd-tq3}
+Vtq4 ntq4 0 {vdd-tq4}
+Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
+Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
+Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
+Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
+Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Vicp0 nicp0 0 {vdd-icp0}
+Vicp1 nicp1 0 {vdd-icp1}
+Vicp2 nicp2 0 {vdd-icp2}
+Xicp0 nicp0 0 0 vdd_logic vdd_logic icp0 sky130_fd_sc_hd__inv_1
+Xicp1 nicp1 0 0 vdd_logic vdd_logic icp1 sky130_fd_sc_hd__inv_1
+Xicp2 nicp2 0 0 vdd_logic vdd_logic icp2 sky130_fd_sc_hd__inv_1
+Vpreset npreset 0 {vdd}
+Xpreset npreset 0 0 vdd_logic vdd_logic preset sky130_fd_sc_hd__inv_1
 
-* Swap taken from q_lags
-* The sequencer is not built, so a kit inverter sets swap when Q leads.
-Xswap q_lags 0 0 vdd vdd swap sky130_fd_sc_hd__inv_1
+* Swap from q_lags through a kit inverter, as the sequencer sets it when Q leads
+Xswap q_lags 0 0 vdd_logic vdd_logic swap sky130_fd_sc_hd__inv_1
 
 * PLL
 Xdut vdd 0 en ref clk_i clk_q rst_n b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
@@ -56,20 +77,17 @@ Cph0 ph0 0 3f
 Cph1 ph1 0 3f
 Cph2 ph2 0 3f
 Cph3 ph3 0 3f
+Cvlo vlo 0 3f
+Cvhi vhi 0 3f
 
-* Start from the preset vctrl
+* Start from the lock vctrl, with the oscillator in the mode with Q lagging
+* The .ic leaves a small current in the I coil and a 30 ps current pulse then
+* charges the Q tank a quarter period later, which starts that mode alone. The
+* divider stays in reset while the oscillator settles.
 .ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}
-
-* Start in the mode with Q lagging
-* A small current in the I coil and a charge step on the Q tank start the two
-* tanks a quarter period apart. A kick of one tank alone excites both modes.
 .ic v(xdut.xclocks.ip)=0.9006 v(xdut.xclocks.in)=0.8994 v(xdut.xclocks.qp)=0.9 v(xdut.xclocks.qn)=0.9
-Vkick_up kick_up 0 pwl(0 0 20p 0 50p {vdd})
-Vkick_down kick_down 0 pwl(0 0 20p 0 50p {-vdd})
-Ckick_qp kick_up xdut.xclocks.qp 10f
-Ckick_qn kick_down xdut.xclocks.qn 10f
-Ckick_ip 0 xdut.xclocks.ip 10f
-Ckick_in 0 xdut.xclocks.in 10f
+Ikick_p 0 xdut.xclocks.qp pulse(0 0.6m 20p 1p 1p 30p 1)
+Ikick_n xdut.xclocks.qn 0 pulse(0 0.6m 20p 1p 1p 30p 1)
 
 .tran {step_ps*1p} {tstop_ns*1n} 0 {step_ps*1p}
 .save v(ref) v(fb) v(clk_i_load) v(clk_q_load) v(q_lags) v(vctrl) i(vdd)

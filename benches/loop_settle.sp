@@ -5,6 +5,7 @@ HIMQO settling run with behavioural oscillator and dividers
 
 * Supplies
 Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
 Vref_supply vdd_ref 0 {vdd}
 
 * Reference through kit inverters
@@ -12,12 +13,17 @@ Vref_source ref_source 0 pulse(0 {vdd} {ref_delay_ns*1n} 60p 60p 4.94n 10n)
 Xref1 ref_source 0 0 vdd_ref vdd_ref ref_b sky130_fd_sc_hd__inv_2
 Xref2 ref_b 0 0 vdd_ref vdd_ref ref sky130_fd_sc_hd__inv_4
 
-* Register outputs held at the preset codes
-Ven en 0 {vdd}
-Vpreset preset 0 0
-Vicp0 icp0 0 {icp0}
-Vicp1 icp1 0 {icp1}
-Vicp2 icp2 0 {icp2}
+* Register outputs from kit inverters, as the logic drives them
+Ven nen 0 0
+Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
+Vicp0 nicp0 0 {vdd-icp0}
+Vicp1 nicp1 0 {vdd-icp1}
+Vicp2 nicp2 0 {vdd-icp2}
+Xicp0 nicp0 0 0 vdd_logic vdd_logic icp0 sky130_fd_sc_hd__inv_1
+Xicp1 nicp1 0 0 vdd_logic vdd_logic icp1 sky130_fd_sc_hd__inv_1
+Xicp2 nicp2 0 0 vdd_logic vdd_logic icp2 sky130_fd_sc_hd__inv_1
+Vpreset npreset 0 {vdd}
+Xpreset npreset 0 0 vdd_logic vdd_logic preset sky130_fd_sc_hd__inv_1
 
 * Bias, phase detector, pump and filter on transistors
 Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
@@ -26,28 +32,44 @@ Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
 Xlpf vctrl 0 lpf
 
-* Loads of the unused bias outputs, as the blocks' diodes
-XDswi ib_swi ib_swi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDcpli ib_cpli ib_cpli 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDswq ib_swq ib_swq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDcplq ib_cplq ib_cplq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDdum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDbufd ib_bufd ib_bufd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDqord ib_qord ib_qord 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+* Wire estimates on the nets between blocks, as in the PLL
+Cw_vctrl vctrl 0 20f
+Cw_up up 0 5f
+Cw_upb upb 0 5f
+Cw_dn dn 0 5f
+Cw_dnb dnb 0 5f
 
-* Oscillator and divider, behavioural, fitted to the parameter run
-* The excess phase of fb is integrated apart from its 100 MHz carrier, in
-* reference cycles, so edges keep picosecond resolution over microseconds.
+* Loads of the unused bias outputs, as the blocks' diodes
+XDswi ib_swi ib_swi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDcpli ib_cpli ib_cpli 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDswq ib_swq ib_swq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDcplq ib_cplq ib_cplq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDdum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufd ib_bufd ib_bufd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDqord ib_qord ib_qord 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Oscillator and divider, behavioural, fitted at this corner
+* f(vctrl) = f0 + f1 (v - vmid_fit) + f2 (v - vmid_fit)^2 comes from the
+* oscillator bench at the preset band. The excess phase over 3.2 GHz is
+* integrated in reference cycles, apart from the 100 MHz carrier, so edges keep
+* picosecond resolution over microseconds.
 Cvaractor vctrl 0 {vctrl_cap_pf*1p}
-Gexcess 0 excess cur = ({f_preset_ghz*1e9} + {kvco_mhz_per_v*1e6}*(v(vctrl) - {vctrl}) - 3.2e9)/32
+Gexcess 0 excess cur = ({f0} + {f1}*(v(vctrl) - {vmid_fit}) + {f2}*(v(vctrl) - {vmid_fit})^2 - 3.2e9)/32
 Cexcess excess 0 1
 Rexcess excess 0 1e15
-Bfb fb_ideal 0 v = {vdd}*(0.5 + 0.5*tanh(40*sin(2*pi*(1e8*time - {fb_delay_ns*0.1} + v(excess)))))
-Xfb1 fb_ideal 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
-Xfb2 fb_b 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+
+* Delay the divided phase by the divider's delay from tank to fb
+* The buffered line is matched at both ends, so its far end is half the excess phase.
+Ebuffer excess_buffer 0 excess 0 1
+Rsend excess_buffer excess_line 1k
+Tdivider excess_line 0 excess_delayed 0 z0=1k td={div_delay_ns*1n}
+Rterminate excess_delayed 0 1k
+Bfb fb_ideal 0 v = {vdd}*(0.5 + 0.5*tanh(40*sin(2*pi*(1e8*time - {fb_delay_ns*0.1} + 2*v(excess_delayed)))))
+Xfb1 fb_ideal 0 0 vdd_logic vdd_logic fb_b sky130_fd_sc_hd__inv_1
+Xfb2 fb_b 0 0 vdd_logic vdd_logic fb sky130_fd_sc_hd__inv_2
 
 .ic v(vctrl)={vctrl} v(xlpf.zero)={vctrl} v(excess)=0
 .tran 10p {tstop_ns*1n} 0 40p

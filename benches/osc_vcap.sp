@@ -2,32 +2,33 @@
 .include header.spice
 .include cells.spice
 
-.param band=15 vc=0.9 trimi=16 trimq=16 varshare=0.79
-.param tstop=26n tsettle=12n kicki=0.0006 kickdir=1 cmic=0.9
+.param band=16 vc={vdd/2} trimi=16 trimq=16
+.param tstop=54n kicki=0.0006 kickdir=1 cmic=0.9
 
-* Supply, with an ammeter on the oscillator
+* Supplies, with an ammeter on the oscillator
 V1 vdd 0 {vdd}
 Vmeter vdd vddq 0
+Vlogic vdd_logic 0 {vdd}
 
-* Bias block stand-in, a kit PMOS mirror of a 20 uA reference
-Iref pbias 0 20u
-XPref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPsi ib_swi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPci ib_cpli pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPsq ib_swq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPcq ib_cplq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Bias block, enabled from the start as in the PLL
+Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
++ ib_pump vmid vvar vpump bias
 
-* Varactor bias as a share of VDD through 3 kOhm
-Vvar vvsrc 0 {varshare*vdd}
-XRvv vvsrc vvar 0 sky130_fd_pr__res_high_po_0p69 l=6
-XCvv vvar 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Receiving diodes for the bias outputs that feed no block here
+XDdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDdum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufd ib_bufd ib_bufd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDqord ib_qord ib_qord 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Control voltage through 1 kOhm, as the pump preset holds it
-Vc vcsrc 0 pwl(0 {vc-0.05} 14n {vc-0.05} 24n {vc+0.05} 26n {vc+0.05})
+Vc vcsrc 0 pwl(0 {vc-0.05} 42n {vc-0.05} 52n {vc+0.05} 54n {vc+0.05})
 XRc vcsrc vctrl 0 sky130_fd_pr__res_high_po_0p69 l=2
 XCc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* Codes through 1 kOhm from static logic levels
+* Codes and enable from kit inverters, as the logic drives them
 .param bb0={floor(band/1)-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
 .param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)-2*floor(band/16)}
 .param bb4={floor(band/16)-2*floor(band/32)}
@@ -37,40 +38,40 @@ XCc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .param tq0={floor(trimq/1)-2*floor(trimq/2)} tq1={floor(trimq/2)-2*floor(trimq/4)}
 .param tq2={floor(trimq/4)-2*floor(trimq/8)} tq3={floor(trimq/8)-2*floor(trimq/16)}
 .param tq4={floor(trimq/16)-2*floor(trimq/32)}
-Vb0 sb0 0 {vdd*bb0}
-Vb1 sb1 0 {vdd*bb1}
-Vb2 sb2 0 {vdd*bb2}
-Vb3 sb3 0 {vdd*bb3}
-Vb4 sb4 0 {vdd*bb4}
-Rb0 sb0 b0 1k
-Rb1 sb1 b1 1k
-Rb2 sb2 b2 1k
-Rb3 sb3 b3 1k
-Rb4 sb4 b4 1k
-Vti0 sti0 0 {vdd*ti0}
-Vti1 sti1 0 {vdd*ti1}
-Vti2 sti2 0 {vdd*ti2}
-Vti3 sti3 0 {vdd*ti3}
-Vti4 sti4 0 {vdd*ti4}
-Rti0 sti0 ti0 1k
-Rti1 sti1 ti1 1k
-Rti2 sti2 ti2 1k
-Rti3 sti3 ti3 1k
-Rti4 sti4 ti4 1k
-Vtq0 stq0 0 {vdd*tq0}
-Vtq1 stq1 0 {vdd*tq1}
-Vtq2 stq2 0 {vdd*tq2}
-Vtq3 stq3 0 {vdd*tq3}
-Vtq4 stq4 0 {vdd*tq4}
-Rtq0 stq0 tq0 1k
-Rtq1 stq1 tq1 1k
-Rtq2 stq2 tq2 1k
-Rtq3 stq3 tq3 1k
-Rtq4 stq4 tq4 1k
-Ven sen 0 {vdd}
-Ren sen en 1k
+Vb0 nb0 0 {vdd-vdd*bb0}
+Vb1 nb1 0 {vdd-vdd*bb1}
+Vb2 nb2 0 {vdd-vdd*bb2}
+Vb3 nb3 0 {vdd-vdd*bb3}
+Vb4 nb4 0 {vdd-vdd*bb4}
+Vti0 nti0 0 {vdd-vdd*ti0}
+Vti1 nti1 0 {vdd-vdd*ti1}
+Vti2 nti2 0 {vdd-vdd*ti2}
+Vti3 nti3 0 {vdd-vdd*ti3}
+Vti4 nti4 0 {vdd-vdd*ti4}
+Vtq0 ntq0 0 {vdd-vdd*tq0}
+Vtq1 ntq1 0 {vdd-vdd*tq1}
+Vtq2 ntq2 0 {vdd-vdd*tq2}
+Vtq3 ntq3 0 {vdd-vdd*tq3}
+Vtq4 ntq4 0 {vdd-vdd*tq4}
+Xb0 nb0 0 0 vdd_logic vdd_logic b0 sky130_fd_sc_hd__inv_1
+Xb1 nb1 0 0 vdd_logic vdd_logic b1 sky130_fd_sc_hd__inv_1
+Xb2 nb2 0 0 vdd_logic vdd_logic b2 sky130_fd_sc_hd__inv_1
+Xb3 nb3 0 0 vdd_logic vdd_logic b3 sky130_fd_sc_hd__inv_1
+Xb4 nb4 0 0 vdd_logic vdd_logic b4 sky130_fd_sc_hd__inv_1
+Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
+Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
+Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
+Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
+Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
+Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
+Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
+Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
+Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Ven nen 0 0
+Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
 
-* Oscillator
+* Oscillator, with an ammeter on vctrl
 Vcmeter vctrl vctrlq 0
 Xqvco vddq 0 ip in qp qn vctrlq vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
 + ib_swi ib_cpli ib_swq ib_cplq en qvco
@@ -100,8 +101,9 @@ Ckin 0 in 10f
 run
 
 * Compare the control current on the ramp with the current held flat
-meas tran iflat avg i(Vcmeter) from=8n to=14n
-meas tran iramp avg i(Vcmeter) from=16n to=24n
+* Both windows come after 30 ns, once the varactor gates and vvar have settled.
+meas tran iflat avg i(Vcmeter) from=32n to=42n
+meas tran iramp avg i(Vcmeter) from=44n to=52n
 let slope = 0.1/10e-9
 let vctrl_cap_pf = (iramp-iflat)/slope*1e12
 let i_flat_ua = iflat*1e6

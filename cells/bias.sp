@@ -57,7 +57,7 @@ XMc11 ib_pump pc d11 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 
 * Supply divider of 16 equal segments
 * The string is 200 kohm, so vmid has a 50 kohm source resistance.
-* Move vvar or vpump to another tap by renaming the node on its isolation resistor.
+* Move vpump to another tap by renaming the node on its isolation resistor.
 XMdivp top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 0.3 % of the string
 XMdivn bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the top switch
 XRd16 top tap15 vss sky130_fd_pr__res_high_po w=0.69 l=25.4 $ 12.5 kohm unit
@@ -79,7 +79,25 @@ XRd1 tap1 bottom vss sky130_fd_pr__res_high_po w=0.69 l=25.4 $ 12.5 kohm unit
 
 * Tap outputs
 * The isolation resistors carry no DC current, so each output sits at its tap.
-XRvvar tap13 vvar vss sky130_fd_pr__res_high_po w=0.69 l=25.4 $ 13/16 of VDD, puts the varactor slope at vmid
 XRvpump tap4 vpump vss sky130_fd_pr__res_high_po w=0.69 l=25.4 $ VDD/4
+
+* Varactor bias from its own string
+* vvar sits at 8/11 of VDD, 0.41 V above vmid at tt, where the varactor's gain is flat
+* enough to take the kit's 0.112 V shift at ss and ff. The string is 33 kohm and vvar
+* carries a 10 pF MIM, because the varactors draw their start-up charge through vvar.
+XMvarp vartop enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 0.5 % of the string
+XMvarn varbottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the top switch
+XRv11 vartop var10 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv10 var10 var9 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv9 var9 vvar vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv8 vvar var7 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv7 var7 var6 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv6 var6 var5 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv5 var5 var4 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv4 var4 var3 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv3 var3 var2 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv2 var2 var1 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv1 var1 varbottom vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XCvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, holds vvar while the varactors take their charge
 
 .ends bias

@@ -21,4 +21,24 @@ Xdiv8 vdd vss clk_800 rst_n fb ph0 ph1 ph2 ph3 div8
 Xbufi vdd vss ip in vss ib_bufi en clk_i c2c
 Xbufq vdd vss qp qn swap ib_bufq en clk_q c2c
 Xorder vdd vss ip in qp qn en q_lags ib_qord qorder
+
+* Wire estimates on the nets between blocks
+Cw_ip ip vss 10f $ wire estimate, tank to divider, buffer and phase order
+Cw_in in vss 10f $ wire estimate
+Cw_qp qp vss 10f $ wire estimate, tank to matched load, buffer and phase order
+Cw_qn qn vss 10f $ wire estimate
+Cw_div2p div2p vss 5f $ wire estimate
+Cw_div2n div2n vss 5f $ wire estimate
+Cw_clk_div clk_div vss 5f $ wire estimate
+Cw_clk_800 clk_800 vss 5f $ wire estimate
+Cw_ib_swi ib_swi vss 5f $ wire estimate, bias line
+Cw_ib_cpli ib_cpli vss 5f $ wire estimate, bias line
+Cw_ib_swq ib_swq vss 5f $ wire estimate, bias line
+Cw_ib_cplq ib_cplq vss 5f $ wire estimate, bias line
+Cw_ib_div ib_div vss 5f $ wire estimate, bias line
+Cw_ib_dum ib_dum vss 5f $ wire estimate, bias line
+Cw_ib_bufd ib_bufd vss 5f $ wire estimate, bias line
+Cw_ib_bufi ib_bufi vss 5f $ wire estimate, bias line
+Cw_ib_bufq ib_bufq vss 5f $ wire estimate, bias line
+Cw_ib_qord ib_qord vss 5f $ wire estimate, bias line
 .ends clocks

@@ -16,4 +16,16 @@ Xclocks vdd vss en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_buf
 Xpfd vdd vss ref fb up upb dn dnb pfd
 Xpump vdd vss up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
 Xlpf vctrl vss lpf
+
+* Wire estimates on the nets between blocks
+Cw_vctrl vctrl vss 20f $ wire estimate, pump to filter and both cores
+Cw_up up vss 5f $ wire estimate
+Cw_upb upb vss 5f $ wire estimate
+Cw_dn dn vss 5f $ wire estimate
+Cw_dnb dnb vss 5f $ wire estimate
+Cw_fb fb vss 5f $ wire estimate, divider to phase detector
+Cw_vmid vmid vss 10f $ wire estimate
+Cw_vvar vvar vss 10f $ wire estimate
+Cw_vpump vpump vss 5f $ wire estimate
+Cw_ib_pump ib_pump vss 5f $ wire estimate
 .ends himqo

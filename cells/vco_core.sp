@@ -28,12 +28,14 @@ XE1 ib_sw enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XE2 ib_cpl enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the 20 uA far below the diode voltage
 
 * Varactors, AC-coupled and biased from vvar
+* Fingers of 0.5 um keep the varactor's series resistance low enough at ss that the tank
+* still follows its C(V). At 1 um the gain at vmid fell to -11 MHz/V there.
 XC1 outp gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, limits the varactor share of the tank
 XC2 outn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XC1
 XR1 gp vvar vss sky130_fd_pr__res_high_po_0p35 l=4 $ 4.5 kOhm, well above the varactor reactance
 XR2 gn vvar vss sky130_fd_pr__res_high_po_0p35 l=4 $ matches XR1
-XV1 gp vctrl vss sky130_fd_pr__cap_var_lvt w=8.8 l=1 vm=4 $ sets Kvco near 125 MHz/V at vmid
-XV2 gn vctrl vss sky130_fd_pr__cap_var_lvt w=8.8 l=1 vm=4 $ matches XV1
+XV1 gp vctrl vss sky130_fd_pr__cap_var_lvt w=8.4 l=0.5 vm=11 $ sets Kvco at vmid between 100 and 150 MHz/V at every corner
+XV2 gn vctrl vss sky130_fd_pr__cap_var_lvt w=8.4 l=0.5 vm=11 $ matches XV1
 
 * Wire estimates
 Cwp outp vss 10f $ wire estimate

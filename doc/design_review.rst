@@ -6,9 +6,14 @@ specification and the plan, each working concrete cases through it at the
 worst corner. A second reading of the plan and the specification added cases
 R-1 to R-3. The table keeps every case that held, its severity, the fix taken
 and the run or bench that covers it. No limit was eased for any of them.
+The second table holds the cases found once the first loop had locked at tt
+on transistors, from measurements of the kit varactor alone, copies of the
+oscillator bench at five PVT points, a reading of the loop bench against the
+specification and a timing of the whole transistor loop.
 
 Runs named here are the benches in ``benches/`` run with
-``tclsh scripts/runbench.tcl BENCH CORNER`` and the sign-off bench ``loop``.
+``tclsh scripts/runbench.tcl BENCH CORNER`` and the sign-off benches
+``blocks``, ``loop`` and ``logic`` of ``signoff/himqo.toml``.
 A case whose block or bench is not built yet is marked *not yet covered* and
 stands in ``signoff/pending``.
 
@@ -42,17 +47,17 @@ stands in ``signoff/pending``.
      - The varactor capacitance counts as part of C2 and is read from the
        oscillator bench. The filter was sized again (Icp 300 uA, R1 about
        12 kohm, C1 about 35 pF, C2 about 0.1 pF of MIM).
-     - ``loop`` bench: vctrl_cap_pf is measured at the preset band and used
-       with the measured Kvco and Icp in fc_estimate_mhz and
-       pm_estimate_deg. The model rows loop_bandwidth and phase_margin are
-       not yet covered.
+     - Rows loop_bandwidth and phase_margin of the ``blocks`` bench, whose
+       model takes the capacitance on vctrl from a slow ramp of the
+       oscillator bench at the band that the search keeps.
    * - DR-3
      - serious
      - Lock judged from counts per 32-cycle window passes a loop that slips
        one reference cycle every 3.2 us.
      - Lock is judged from the sampled Johnson phase over 128 cycles, and
        the vlo and vhi comparators clear lock and set a drift flag.
-     - Not yet covered (logic not built).
+     - Logic bench cases slip_0p8 (a plant slipping 0.8 counts a window
+       never locks) and drift_restart.
    * - DR-4
      - serious
      - One count is more than half a band, so the search can end 32 MHz
@@ -60,7 +65,8 @@ stands in ``signoff/pending``.
      - The last two steps count 128 cycles, then the final code and its
        nearer neighbour are counted and the closer kept. cal_fail is judged
        on the final count.
-     - Not yet covered (logic and model not built).
+     - Logic bench cases band_0, band_31, between_13_14, out_of_range
+       (cal_fail) and code_zero, and the model row lock_time.
    * - DR-5
      - serious
      - The quadrature order was read once and qorder turned off, so a mode
@@ -69,8 +75,8 @@ stands in ``signoff/pending``.
        in lock is loss of lock.
      - ``loop`` bench: iq_phase_deg and q_lags at the clkbuf_16 outputs of
        the ten reference cycles on transistors, with swap taken from q_lags
-       (Q lags I by 90.1 degrees at tt and 90.4 degrees at ff, q_lags = 1).
-       The logic case is not yet covered.
+       (Q lags I by about 90 degrees at tt, ss and ff, q_lags = 1), and the
+       logic bench case order_flip.
    * - DR-6
      - serious
      - A single-pair replica amplifier at 1.71 V leaves a dead band just
@@ -86,9 +92,7 @@ stands in ``signoff/pending``.
      - At ss, 1.71 V and -40 C, standard-threshold pairs leave about 0.1 V
        for two overdrives and the tail, so start-up and swing are lost.
      - pfet_01v8_lvt cross-coupled pair.
-     - Oscillator bench ``osc_cover`` run once at ss, 1.71 V, -40 C: it
-       starts with Q lagging, 1.40 V swing, f_high 3.485 GHz. The row
-       osc_high_ss_cold waits for the blocks bench.
+     - Row osc_high_ss_cold of the ``blocks`` bench at ss and -40 C.
    * - DR-8
      - serious
      - A minimum MIM trim unit moves the I/Q phase by 1 to 5 degrees, so the
@@ -116,20 +120,22 @@ stands in ``signoff/pending``.
      - minor
      - Trim codes 8 +- t overflow a 4-bit port.
      - t is clamped to +-15 on 5-bit ports (16 +- t).
-     - Not yet covered (logic not built).
+     - Logic bench case trim_ends.
    * - DR-12
      - minor
      - The first coverage rule did not close with the MIM spread and the
        varactor span.
      - tt coverage 2.90 to 3.52 GHz, 32 bands of about 19 MHz.
-     - Not yet covered (rows osc_low, osc_high, osc_overlap wait for the
-       blocks bench).
+     - Rows osc_low, osc_high and osc_overlap of the ``blocks`` bench, from
+       one sweep of all 32 bands at both ends of the pump window in each
+       quadrature mode.
    * - DR-13
      - minor
      - A loop bench that reran the blocks sweep before the whole loop
        reached the run limit.
-     - The loop bench measures only Kvco, vctrl capacitance and Icp at its
-       preset band, with minutes = 40, and the corners run in parallel.
+     - The loop bench measures only the bands that the search visits and the
+       loop parameters at the band it keeps, with minutes = 70, and the
+       corners run in parallel.
      - CI time recorded in the README.
    * - R-1
      - serious
@@ -140,8 +146,8 @@ stands in ``signoff/pending``.
        trips again.
      - Restart from the Start step with the oscillator left on: preset on,
        pump off, band 16. The logic description carries the rule.
-     - Not yet covered (logic not built). The logic bench needs a drift
-       restart case that checks vctrl near vmid before the search.
+     - Logic bench case drift_restart: vctrl must be within 5 mV of vmid
+       when the search starts again.
    * - R-2
      - serious
      - Coverage was given for one quadrature mode, while the other lies about
@@ -150,10 +156,11 @@ stands in ``signoff/pending``.
      - The oscillator bench starts the oscillator in each mode by initial
        conditions and reports the higher f_low, the lower f_high and the
        smaller overlap of the two.
-     - Oscillator bench ``osc`` starts either mode by a charge kick
-       (kickdir). Coverage has been read in the Q-lagging mode only; the
-       Q-leading mode ran once at tt. Still open and listed in
-       ``signoff/pending``.
+     - The ``blocks`` bench sweeps both modes and judges coverage over the
+       bands where each mode holds. The Q-leading mode does not hold in every
+       sweep (doc/notes/qvco-leading-mode.md), so the case stays open in
+       ``signoff/pending`` until a bench holds each mode for several hundred
+       ns.
    * - R-3
      - serious
      - A Q row on a capacitance-only extraction of the bank leaves out plate,
@@ -163,3 +170,115 @@ stands in ``signoff/pending``.
        netlist, which the Q bench and both tanks use, with the limit kept at
        30.
      - Not yet covered (bank not drawn).
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K-1
+     - serious
+     - Kvco at vmid read -11.5 MHz/V at ss and 79 MHz/V at ff against
+       141 MHz/V at tt. At l = 1 um the varactor's series resistance gives
+       omega RC of about 1.8 at ss and 3.2 GHz, so the tank stops seeing its
+       C(V), and the kit moves C(V) by +-0.112 V at ss and ff.
+     - Varactor fingers of 0.5 um (w = 8.4 um, vm = 11), and vvar - vmid of
+       about 0.40 V, which puts tt on the peak of the gain curve and ss and ff
+       either side of it (doc/notes/qvco-kvco-corners.md).
+     - Oscillator bench ``osc_tune`` at tt, ss, ff, ss at -40 C and ff at
+       1.71 V and 105 C (Kvco 111 to 146 MHz/V), and the ``blocks`` bench's
+       kvco_mhz_per_v at the band that the search keeps.
+   * - K-2
+     - serious
+     - vvar was 0.811 VDD from 36 to 51 kohm with no decoupling and settled
+       over about 200 ns, which showed as a creeping phase error in the whole
+       loop.
+     - vvar comes from its own 33 kohm string in the bias block with a 10 pF
+       MIM. The oscillator benches read the frequency 40 ns after the start.
+     - ``vvar_settle``: the frequency is within 1 MHz of its final value by
+       29 ns at tt and 13 ns at ss, against the plan's 20 ns, so the tt
+       figure is listed in ``signoff/pending``. vvar itself creeps for longer
+       (within 1 mV by 45 ns at tt).
+   * - K-3
+     - serious
+     - The loop bench's bandwidth estimate used tt's R1, C1 and C2 at every
+       corner, so ff read 1.72 MHz where its own filter gives 1.49 MHz.
+     - The loop model takes R1, C1 and C2 from the ``lpf`` bench at the same
+       corner, with Icp, Kvco and the capacitance on vctrl measured there too.
+     - Rows loop_bandwidth and phase_margin from the ``blocks`` bench at tt,
+       ss and ff.
+   * - K-4
+     - serious
+     - The ten-cycle transistor run started from a first feedback time read
+       at tt, so ff started 0.8 ns off, and its oscillator started from rest.
+     - The ``loop`` bench measures the first feedback edge of the clocks
+       block at each corner, lets the oscillator run 40 ns before it releases
+       the divider's reset, and judges the correction by the error shrinking
+       over the ten cycles.
+     - ``loop`` bench at tt, ss and ff: transistor_first_error_ps,
+       transistor_last_error_ps and transistor_correction.
+   * - K-5
+     - serious
+     - The settling stand-in's oscillator was one slope and its divider an
+       ideal divide-by-32 with no delay.
+     - f(vctrl) is a quadratic fit to five points of the oscillator bench at
+       the band that the search keeps, and the divider's delay from tank to
+       fb comes from the ``div_delay`` bench at that corner.
+     - ``loop`` bench settling run at tt, ss and ff.
+   * - K-6
+     - minor
+     - Ideal PWL sources drove the pump in the Icp measurement and rst_n and
+       the codes in the loop, 10 fF kick capacitors stayed on every tank node,
+       and the nets between blocks carried no wire estimate.
+     - The PFD drives the pump in ``pump_icp``, kit inverters drive rst_n, en
+       and every code, the kick is a 30 ps current pulse, and the parents
+       clocks and himqo carry commented wire estimates on the nets between
+       blocks.
+     - ``loop`` bench decks and ``pump_icp``.
+   * - W-1
+     - serious
+     - A repair that breaks lock_typical could stand in ``signoff/pending``
+       beside the new rows, and CI would still pass.
+     - A row once met stays met; only rows new to a piece of work may stand
+       pending, with three recorded attempts.
+     - Every CI run: lock_typical and power are not on the pending list.
+   * - W-2
+     - serious
+     - Each fault reruns its row at every corner on a share of the cores, so a
+       fault on a slow bench overruns CI.
+     - The ``blocks`` bench runs two ngspice at a time, the ``loop`` bench
+       simulates only the bands that the search visits, and the faults aim at
+       the filter (a model row of the ``blocks`` bench) and the logic bench.
+     - CI time recorded in the README.
+   * - W-3
+     - serious
+     - The closed loop runs with the logic's outputs held static, so its lock
+       and release are never exercised in ngspice.
+     - The logic is to join the settling and whole-loop runs through
+       d_cosim, releasing preset as its Acquire step does, with its lock
+       output printed beside the bench's rule.
+     - Not yet covered. The codes are driven by kit inverters from the
+       search's result; listed in ``signoff/pending``.
+   * - W-4
+     - serious
+     - Duty and I/Q are read at the output of the kit's clkbuf_16 with the
+       100 fF behind it, where at ss the cell does not swing rail to rail and
+       multiplies any duty error.
+     - Judge duty and I/Q at clk_i and clk_q, loaded by a clkbuf_16 input and
+       100 fF of wire, and print the clkbuf_16 output as a figure that gates
+       nothing.
+     - Not yet covered (the duty and quadrature benches are not built).
+   * - W-5
+     - moderate
+     - The test command runs only ``signoff/himqo.toml``, so the drawn bank's
+       DRC, LVS, Q row and layout fault would never run in CI.
+     - The test command builds the layout and runs every configuration in
+       ``signoff/``.
+     - Not yet covered (the bank is not drawn).

@@ -130,11 +130,63 @@ proc bench::prepare {folder deck corner temp vdd} {
 
 # Run ngspice on the folder's deck; an error in its log is a failure
 proc bench::run {folder} {
+    variable exits
+    set exits($folder) [catch {exec sh -c "cd '$folder' && exec ngspice -b bench.sp > bench.log 2>&1"}]
+    return [checkLog $folder]
+}
+
+# Run several prepared folders, at most `workers` ngspice processes at a time
+# Returns a dict of folder to log; any failed run is an error naming it.
+proc bench::runAll {folders workers} {
+    variable pending $folders
+    variable running 0
+    variable failures {}
+    variable finished 0
+    set logs [dict create]
+    set total [llength $folders]
+    while {$finished < $total} {
+        while {$running < $workers && [llength $pending]} {
+            set folder [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set channel [open "|sh -c {cd '$folder' && exec ngspice -b bench.sp > bench.log 2>&1}" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list bench::reap $channel $folder]
+            incr running
+        }
+        vwait bench::finished
+    }
+    foreach folder $folders {
+        if {[catch {checkLog $folder} log]} {
+            lappend failures $log
+        } else {
+            dict set logs $folder $log
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $logs
+}
+
+proc bench::reap {channel folder} {
+    variable running
+    variable finished
+    variable exits
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set exits($folder) [catch {close $channel}]
+    incr running -1
+    incr finished
+}
+
+# Read a finished run's log; a non-zero exit or an error line is a failure
+proc bench::checkLog {folder} {
+    variable exits
     set log [file join $folder bench.log]
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b bench.sp > bench.log 2>&1"} message]
     set text [expr {[file exists $log] ? [readFile $log] : ""}]
-    if {$status} {
-        error "ngspice failed in $folder: [lindex [split $message \n] 0]"
+    if {[info exists exits($folder)] && $exits($folder)} {
+        error "ngspice failed in $folder"
     }
     foreach pattern {{^Error.*$} {^.*[Ff]atal.*$} {^.*simulation\(s\) aborted.*$} {^.*Timestep too small.*$}} {
         if {[regexp -line $pattern $text line]} {
@@ -142,4 +194,31 @@ proc bench::run {folder} {
         }
     }
     return $text
+}
+
+# Replace .param defaults of a prepared deck; a parameter it does not define is an error
+proc bench::setParams {folder parameters} {
+    set deck [file join $folder bench.sp]
+    set lines {}
+    set inParam 0
+    set found {}
+    foreach line [split [readFile $deck] \n] {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            set inParam 1
+        } elseif {![regexp {^\+} $line]} {
+            set inParam 0
+        }
+        if {$inParam} {
+            dict for {key value} $parameters {
+                if {[regsub "(^|\\s)$key\\s*=\\s*\[^\\s\]+" $line "\\1$key=$value" line]} {
+                    lappend found $key
+                }
+            }
+        }
+        lappend lines $line
+    }
+    dict for {key value} $parameters {
+        if {$key ni $found} { error "[file tail $deck] has no .param $key" }
+    }
+    writeFile $deck [join $lines \n]
 }

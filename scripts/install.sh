@@ -13,8 +13,20 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q $missing
 fi
 
+# Python packages of the loop model, pinned
+pins="numpy==2.4.6 scipy==1.17.1"
+if ! python3 -c 'import numpy, scipy; assert (numpy.__version__, scipy.__version__) == ("2.4.6", "1.17.1")' >/dev/null 2>&1; then
+    echo "install: python3 -m pip install $pins"
+    if ! output=$(python3 -m pip install -q $pins 2>&1); then
+        case $output in
+            *externally-managed*) python3 -m pip install -q --break-system-packages $pins ;;
+            *) echo "$output" >&2; exit 1 ;;
+        esac
+    fi
+fi
+
 # Tools of the machine that no package provides here
-for tool in ngspice signoff; do
+for tool in ngspice signoff iverilog vvp verilator; do
     if ! command -v $tool >/dev/null 2>&1; then
         echo "install: $tool is not on PATH; the project needs it" >&2
         exit 1

@@ -186,45 +186,6 @@ proc measure::judgeLock {references feedbacks period window settleBand staticLim
                 period_error $periodError settle $settle errors $errors]
 }
 
-# Open-loop unity-gain frequency and phase margin of a charge-pump loop
-# The filter is R1 in series with C1, both across C2; the loop gain is
-# Icp/(2 pi) * Z(s) * 2 pi Kvco / s / N with Kvco in Hz/V.
-proc measure::loopGain {frequency icp r1 c1 c2 kvco divider} {
-    set pi [expr {acos(-1)}]
-    set omega [expr {2 * $pi * $frequency}]
-    # Z = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
-    set tauZero [expr {$r1 * $c1}]
-    set tauPole [expr {$r1 * $c1 * $c2 / ($c1 + $c2)}]
-    set magnitudeZ [expr {hypot(1, $omega * $tauZero) / ($omega * ($c1 + $c2) * hypot(1, $omega * $tauPole))}]
-    set gain [expr {$icp / (2 * $pi) * $magnitudeZ * 2 * $pi * $kvco / $omega / $divider}]
-    set phase [expr {-180.0 + 180.0 / $pi * (atan($omega * $tauZero) - atan($omega * $tauPole))}]
-    return [list $gain $phase]
-}
-
-proc measure::loopEstimate {icp r1 c1 c2 kvco divider} {
-    foreach value [list $icp $r1 $c1 $c2 $kvco $divider] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "loop estimate needs positive numbers, not '$value'"
-        }
-    }
-    set low 1e3
-    set high 1e9
-    if {[lindex [loopGain $low $icp $r1 $c1 $c2 $kvco $divider] 0] < 1 ||
-        [lindex [loopGain $high $icp $r1 $c1 $c2 $kvco $divider] 0] > 1} {
-        error "unity gain lies outside 1 kHz to 1 GHz"
-    }
-    for {set step 0} {$step < 200} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[lindex [loopGain $middle $icp $r1 $c1 $c2 $kvco $divider] 0] > 1} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set phase [lindex [loopGain $low $icp $r1 $c1 $c2 $kvco $divider] 1]
-    return [list $low [expr {180.0 + $phase}]]
-}
-
 # Values at the given times, by linear interpolation; times must rise
 proc measure::sampleAt {times values at} {
     set result {}
@@ -285,4 +246,181 @@ proc measure::countsBetween {slow fast} {
         lappend result $count
     }
     return $result
+}
+
+# Least-squares polynomial through points {x y}, about x0, lowest power first
+proc measure::polyFit {points x0 degree} {
+    set size [expr {$degree + 1}]
+    if {[llength $points] < $size} {
+        error "a fit of degree $degree needs $size points, not [llength $points]"
+    }
+
+    # Build the normal equations
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column <= $size} {incr column} { set matrix($row,$column) 0.0 }
+    }
+    foreach point $points {
+        lassign $point x y
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "fit point '$point' is not two numbers"
+        }
+        set u [expr {$x - $x0}]
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + $u ** ($row + $column)}]
+            }
+            set matrix($row,$size) [expr {$matrix($row,$size) + $y * $u ** $row}]
+        }
+    }
+
+    # Solve by elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} { set best $row }
+        }
+        if {abs($matrix($best,$pivot)) < 1e-300} {
+            error "fit points do not fix a polynomial of degree $degree"
+        }
+        for {set column 0} {$column <= $size} {incr column} {
+            set swap $matrix($pivot,$column)
+            set matrix($pivot,$column) $matrix($best,$column)
+            set matrix($best,$column) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor * $matrix($pivot,$column)}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {$matrix($row,$size) / $matrix($row,$row)}]
+    }
+    return $result
+}
+
+proc measure::polyValue {coefficients x0 x} {
+    set value 0.0
+    set power 0
+    foreach coefficient $coefficients {
+        set value [expr {$value + $coefficient * ($x - $x0) ** $power}]
+        incr power
+    }
+    return $value
+}
+
+proc measure::polySlope {coefficients x0 x} {
+    set value 0.0
+    set power 0
+    foreach coefficient $coefficients {
+        if {$power > 0} {
+            set value [expr {$value + $power * $coefficient * ($x - $x0) ** ($power - 1)}]
+        }
+        incr power
+    }
+    return $value
+}
+
+# Where a polynomial that rises through [low, high] reaches level, by bisection
+proc measure::polySolve {coefficients x0 level low high} {
+    set below [expr {[polyValue $coefficients $x0 $low] - $level}]
+    set above [expr {[polyValue $coefficients $x0 $high] - $level}]
+    if {$below > 0 || $above < 0} {
+        error "the fit does not reach $level between $low and $high"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[polyValue $coefficients $x0 $middle] < $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Coverage of a band table: dict band -> {f at the window's low end, f at its high end}
+# Overlap is taken between neighbours in the order of their centre frequency.
+proc measure::coverage {table} {
+    if {[dict size $table] < 2} {
+        error "coverage needs at least two bands"
+    }
+    set centres {}
+    dict for {band ends} $table {
+        lassign $ends low high
+        if {![string is double -strict $low] || ![string is double -strict $high] || $high <= $low} {
+            error "band $band has no rising pair of frequencies: '$ends'"
+        }
+        lappend centres [list $band [expr {($low + $high) / 2.0}]]
+    }
+    set order {}
+    foreach pair [lsort -real -index 1 $centres] { lappend order [lindex $pair 0] }
+    set lowest {}
+    set highest {}
+    set overlap {}
+    set worst {}
+    foreach band $order {
+        lassign [dict get $table $band] low high
+        if {$lowest eq {} || $low < $lowest} { set lowest $low }
+        if {$highest eq {} || $high > $highest} { set highest $high }
+    }
+    foreach lower [lrange $order 0 end-1] upper [lrange $order 1 end] {
+        set gap [expr {[lindex [dict get $table $lower] 1] - [lindex [dict get $table $upper] 0]}]
+        if {$overlap eq {} || $gap < $overlap} {
+            set overlap $gap
+            set worst [list $lower $upper]
+        }
+    }
+    return [dict create low $lowest high $highest overlap $overlap pair $worst]
+}
+
+# Correction over a run started with a phase error: the error must shrink
+# It shrinks when the mean of the last three errors is at most 0.8 of the
+# first error's size and has moved from the first towards zero.
+proc measure::correction {errors} {
+    if {[llength $errors] < 4} {
+        error "the correction needs at least four phase errors"
+    }
+    set first [lindex $errors 0 1]
+    set last [lindex $errors end 1]
+    set tail [mean [lmap pair [lrange $errors end-2 end] {lindex $pair 1}]]
+    set shrinks [expr {abs($tail) <= 0.8 * abs($first) && ($first - $tail) * $first > 0}]
+    return [dict create first $first last $last tail $tail shrinks $shrinks]
+}
+
+# One figure printed by a deck as "name = number"
+proc measure::figure {log name} {
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    if {![regexp -line "^\\s*$name\\s*=\\s*($number)\\s*$" $log - value]} {
+        error "the deck printed no $name"
+    }
+    return $value
+}
+
+# Frequency points printed by the band deck as "point K: vctrl_v = V f_ghz = F"
+# Returns a list of {vctrl f} in volts and hertz; a point that read no frequency fails.
+proc measure::bandPoints {log} {
+    set points {}
+    set expected 0
+    foreach line [split $log \n] {
+        if {![string match "point *" $line]} continue
+        if {![regexp {^point (\d+): vctrl_v = (\S+) f_ghz = (\S+)$} $line - index level frequency]} {
+            error "garbled point line '$line'"
+        }
+        if {$index != $expected} {
+            error "point $index is out of order"
+        }
+        if {![string is double -strict $level] || ![string is double -strict $frequency] || $frequency <= 0} {
+            error "point $index read no frequency"
+        }
+        lappend points [list $level [expr {$frequency * 1e9}]]
+        incr expected
+    }
+    if {![llength $points]} {
+        error "the deck printed no points"
+    }
+    return $points
 }

@@ -9,15 +9,16 @@ import matplotlib.pyplot as plt
 
 
 def read_trace(path):
-    """Read time_us, phase_error_ps and vctrl_v columns of the loop bench's trace."""
+    """Read the loop bench's trace and return time (us), phase error (ps) and vctrl (V)."""
     with open(path) as stream:
         header = stream.readline().split()
-        if header != ["time_us", "phase_error_ps", "vctrl_v"]:
+        if header != ["time_s", "phase_error_s", "vctrl_v"]:
             raise SystemExit(f"{path}: unexpected header {header}")
         rows = [[float(field) for field in line.split()] for line in stream if line.strip()]
     if len(rows) < 2:
         raise SystemExit(f"{path}: too few samples")
-    return [list(column) for column in zip(*rows)]
+    time, error, vctrl = (list(column) for column in zip(*rows))
+    return [value * 1e6 for value in time], [value * 1e12 for value in error], vctrl
 
 
 def main():

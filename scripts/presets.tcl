@@ -1,38 +1,33 @@
-# Loop presets and filter values
+# Loop bench settings
 
-# Preset band, vctrl and codes at each corner
-# The tt band comes from the loaded oscillator bench. The ss and ff bands are
-# scaled from its coverage at those corners.
-# phase_error_ns is the feedback edge's delay after the reference at the start.
-set presets {
-    tt {band 16 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
-    ss {band 22 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
-    ff {band 11 vctrl 0.9 trim 0 icp 3 phase_error_ns 0.5}
-}
+# Preset codes of the loop runs; the band comes from the search at each corner
+set presetTrim 0
+set presetIcp 3
 
 # Largest time step of the decks that hold the QVCO
 # The kit varactor model overflows a cosh when a Newton step overshoots, and
-# 6 ps steps ran into it. The whole loop ran at 5 ps to fit its run time.
+# 6 ps steps ran into it at l = 1 um. The whole loop runs at 5 ps.
 set stepPs 4
 set wholeStepPs 5
 
-# First feedback edge after the divider's reset, referred to the reference
-# source, as the ten-cycle run at tt reads it
-set firstFeedback 7.87
+# Oscillator run time before the divider's reset is released (ns)
+# The oscillator, vvar and the swing settle in this time, so the loop starts
+# from a running oscillator and not from rest.
+set oscillatorSettleNs 40
 
-# Ten-cycle transistor run: feedback late by this much at the start, and the
-# least step of vctrl over the first pump pulse that counts as a correction (V)
-# The oscillator's start moves vctrl by about 20 mV through the varactors, so
-# the error is large enough to step vctrl well past that.
+# Settling run: feedback late by this much at the start (ns)
+set settleError 0.5
+
+# Ten-cycle transistor run: feedback late by this much at the start (ns)
 set transistorError 0.3
-set minimumMove 0.01
 
 # Whole transistor loop: phase error at the start and length of the run
 set wholeError 0.25
 set wholeStopNs 950
 
-# Least Kvco at the preset band for a loop run (MHz/V)
-set minimumKvco 20
+# Points on the preset band for the fit of f(vctrl), about vmid (V)
+set tuneSpan 0.3
+set tunePoints 5
 
 # Lock rule over the last reference cycles: spread, static error, period
 set lockWindow 20
@@ -40,7 +35,12 @@ set settleBand 20e-12
 set staticLimit 100e-12
 set periodTolerance 20e-12
 
-# Loop filter as drawn in the lpf cell, nominal
-set filterR1 12e3
-set filterC1 35e-12
-set filterC2 0.1e-12
+# Parallel ngspice runs of one bench
+set workers 2
+
+# Spacing of the two clocks-block runs about the lock vctrl (V)
+# The first feedback edge is interpolated between them, so they are kept close.
+set clockStep 0.05
+
+# Points on the band for the blocks bench's Kvco, fewer to hold its run time
+set blockTunePoints 3

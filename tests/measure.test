@@ -158,25 +158,6 @@ test lock-short {too few edges fail} -body {
     measure::judgeLock {1e-8 2e-8} {1e-8 2e-8} 10e-9 30 20e-12 100e-12 20e-12
 } -returnCodes error -match glob -result {lock needs*}
 
-test loop-estimate {bandwidth follows Icp R1 Kvco / 2 pi N and doubles with Icp} -body {
-    lassign [measure::loopEstimate 300e-6 12e3 35e-12 1.0e-12 125e6 32] bandwidth margin
-    lassign [measure::loopEstimate 600e-6 12e3 35e-12 1.0e-12 125e6 32] doubled -
-    set hand [expr {300e-6 * 12e3 * 125e6 / (2 * acos(-1) * 32)}]
-    list [expr {abs($bandwidth / $hand - 1) < 0.1}] [expr {abs($doubled / $bandwidth - 2) < 0.15}] \
-        [expr {$margin > 50 && $margin < 80}]
-} -result {1 1 1}
-
-test loop-margin {phase margin matches the zero and pole of the filter} -body {
-    lassign [measure::loopEstimate 300e-6 12e3 35e-12 1.0e-12 125e6 32] bandwidth margin
-    set omega [expr {2 * acos(-1) * $bandwidth}]
-    set expected [expr {180 / acos(-1) * (atan($omega * 12e3 * 35e-12) - atan($omega * 12e3 * 35e-12 * 1e-12 / 36e-12))}]
-    near $margin $expected 0.01
-} -result 1
-
-test loop-garbled {a missing parameter fails} -body {
-    measure::loopEstimate 300e-6 {} 35e-12 1e-12 125e6 32
-} -returnCodes error -match glob -result {loop estimate needs*}
-
 test table-missing {a missing waveform file fails} -body {
     measure::readTable /nonexistent/loop.txt
 } -returnCodes error -match glob -result {no waveform file*}
@@ -226,5 +207,98 @@ test counts-divide {32 fast edges in each slow period are counted, not 16 or 64}
 test counts-short {counting with one slow edge fails} -body {
     measure::countsBetween {0} {1 2 3}
 } -returnCodes error -match glob -result {counting needs*}
+
+test counts-unequal {a short period then a long one, and the reverse, are counted apart} -body {
+    set fast {}
+    for {set index 0} {$index < 63} {incr index} { lappend fast [expr {$index * 0.3125e-9 + 0.1e-9}] }
+    set early [measure::countsBetween [list 0 [expr {31 * 0.3125e-9}] [expr {63 * 0.3125e-9}]] $fast]
+    set late [measure::countsBetween [list 0 [expr {33 * 0.3125e-9}] [expr {63 * 0.3125e-9}]] $fast]
+    list $early $late
+} -result {{31 32} {33 30}}
+
+test correction-shrinks {a late error that decays towards zero shrinks} -body {
+    set errors {}
+    foreach value {300e-12 250e-12 200e-12 160e-12 120e-12 90e-12} { lappend errors [list 0 $value] }
+    dict get [measure::correction $errors] shrinks
+} -result 1
+
+test correction-grows {an error that grows, or crosses far past zero, does not shrink} -body {
+    set growing {}
+    foreach value {100e-12 150e-12 200e-12 260e-12} { lappend growing [list 0 $value] }
+    set crossing {}
+    foreach value {100e-12 -50e-12 -150e-12 -200e-12} { lappend crossing [list 0 $value] }
+    list [dict get [measure::correction $growing] shrinks] [dict get [measure::correction $crossing] shrinks]
+} -result {0 0}
+
+test correction-early {an early error that decays towards zero shrinks too} -body {
+    set errors {}
+    foreach value {-300e-12 -200e-12 -120e-12 -80e-12 -60e-12} { lappend errors [list 0 $value] }
+    dict get [measure::correction $errors] shrinks
+} -result 1
+
+test correction-short {three errors are too few} -body {
+    measure::correction {{0 1e-10} {0 1e-10} {0 1e-10}}
+} -returnCodes error -match glob -result {*at least four*}
+
+test figure-read {a printed figure is read by its whole name} -body {
+    set log "kvco_band15 = 99\nkvco = 1.25e+08\nkvco_mhz = 125\n"
+    list [measure::figure $log kvco] [measure::figure $log kvco_mhz]
+} -result {1.25e+08 125}
+
+test figure-missing {a figure that is not printed, or not a number, fails} -body {
+    list [catch {measure::figure "kvco = \n" kvco}] [catch {measure::figure "icp = 300\n" kvco}] \
+        [catch {measure::figure "kvco = nan\n" kvco}]
+} -result {1 1 1}
+
+test points-read {band points read back in volts and hertz} -body {
+    measure::bandPoints "Circuit\npoint 0: vctrl_v = 0.75 f_ghz = 3.15\npoint 1: vctrl_v = 0.9 f_ghz = 3.2\n"
+} -result {{0.75 3150000000.0} {0.9 3200000000.0}}
+
+test points-garbled {a point that read no frequency, a garbled line or no points fail} -body {
+    list [catch {measure::bandPoints "point 0: vctrl_v = 0.75 f_ghz = 0\n"}] \
+        [catch {measure::bandPoints "point 0: vctrl_v = 0.75 f_ghz =\n"}] \
+        [catch {measure::bandPoints "point 1: vctrl_v = 0.75 f_ghz = 3.1\n"}] \
+        [catch {measure::bandPoints "nothing\n"}]
+} -result {1 1 1 1}
+
+test fit-quadratic {a quadratic through four points comes back exactly} -body {
+    set points {}
+    foreach x {0.7 0.8 1.0 1.1} { lappend points [list $x [expr {3.2e9 + 1.25e8 * ($x - 0.9) - 4e7 * ($x - 0.9) ** 2}]] }
+    lassign [measure::polyFit $points 0.9 2] a0 a1 a2
+    list [near $a0 3.2e9 1] [near $a1 1.25e8 1] [near $a2 -4e7 1]
+} -result {1 1 1}
+
+test fit-slope-solve {the slope and the level crossing of a fit are found, and a level out of reach fails} -body {
+    set coefficients {3.2e9 1.25e8 -4e7}
+    set slope [measure::polySlope $coefficients 0.9 1.0]
+    set level [measure::polySolve $coefficients 0.9 3.2121e9 0.45 1.35]
+    list [near $slope 1.17e8 1] [near $level 1.0 1e-6] \
+        [catch {measure::polySolve $coefficients 0.9 3.5e9 0.45 1.35}]
+} -result {1 1 1}
+
+test fit-short {too few points for the degree fail} -body {
+    measure::polyFit {{0 1} {1 2}} 0 2
+} -returnCodes error -match glob -result {*needs 3 points*}
+
+test coverage-worst-first {the least overlap is found at the start of the order} -body {
+    set table {0 {3.00e9 3.10e9} 1 {3.095e9 3.20e9} 2 {3.15e9 3.25e9}}
+    set cover [measure::coverage $table]
+    list [expr {[dict get $cover low] / 1e9}] [expr {[dict get $cover high] / 1e9}] [expr {round([dict get $cover overlap] / 1e6)}] [dict get $cover pair]
+} -result {3.0 3.25 5 {0 1}}
+
+test coverage-worst-last {the least overlap is found at the end of the order, and a gap is negative} -body {
+    set table {0 {3.00e9 3.10e9} 1 {3.05e9 3.15e9} 2 {3.16e9 3.25e9}}
+    set cover [measure::coverage $table]
+    list [expr {round([dict get $cover overlap] / 1e6)}] [dict get $cover pair]
+} -result {-10 {1 2}}
+
+test coverage-order {bands out of code order are taken in frequency order} -body {
+    set table {0 {3.10e9 3.20e9} 1 {3.00e9 3.11e9}}
+    dict get [measure::coverage $table] pair
+} -result {1 0}
+
+test coverage-garbled {a band whose high end is below its low end fails} -body {
+    measure::coverage {0 {3.1e9 3.0e9} 1 {3.0e9 3.2e9}}
+} -returnCodes error -match glob -result {band 0*}
 
 cleanupTests

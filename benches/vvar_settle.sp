@@ -1,0 +1,149 @@
+* vvar and oscillator settling from the start
+.include header.spice
+.include cells.spice
+
+.param band=16 trimi=16 trimq=16 vc={vdd/2}
+.param kicki=0.0006 kickdir=1 cmic=0.9 tstop=80n
+
+* Supplies, with an ammeter on the oscillator
+V1 vdd 0 {vdd}
+Vmeter vdd vddq 0
+Vlogic vdd_logic 0 {vdd}
+
+* Bias block, enabled from the start as in the PLL
+Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
++ ib_pump vmid vvar vpump bias
+
+* Receiving diodes for the bias outputs that feed no block here
+XDdiv ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDdum ib_dum ib_dum 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufd ib_bufd ib_bufd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDqord ib_qord ib_qord 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Control voltage through 1 kOhm, as the pump preset holds it
+Vc vcsrc 0 {vc}
+XRc vcsrc vctrl 0 sky130_fd_pr__res_high_po_0p69 l=2
+XCc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Codes and enable from kit inverters, as the logic drives them
+.param bb0={floor(band/1)-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
+.param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)-2*floor(band/16)}
+.param bb4={floor(band/16)-2*floor(band/32)}
+.param ti0={floor(trimi/1)-2*floor(trimi/2)} ti1={floor(trimi/2)-2*floor(trimi/4)}
+.param ti2={floor(trimi/4)-2*floor(trimi/8)} ti3={floor(trimi/8)-2*floor(trimi/16)}
+.param ti4={floor(trimi/16)-2*floor(trimi/32)}
+.param tq0={floor(trimq/1)-2*floor(trimq/2)} tq1={floor(trimq/2)-2*floor(trimq/4)}
+.param tq2={floor(trimq/4)-2*floor(trimq/8)} tq3={floor(trimq/8)-2*floor(trimq/16)}
+.param tq4={floor(trimq/16)-2*floor(trimq/32)}
+Vb0 nb0 0 {vdd-vdd*bb0}
+Vb1 nb1 0 {vdd-vdd*bb1}
+Vb2 nb2 0 {vdd-vdd*bb2}
+Vb3 nb3 0 {vdd-vdd*bb3}
+Vb4 nb4 0 {vdd-vdd*bb4}
+Vti0 nti0 0 {vdd-vdd*ti0}
+Vti1 nti1 0 {vdd-vdd*ti1}
+Vti2 nti2 0 {vdd-vdd*ti2}
+Vti3 nti3 0 {vdd-vdd*ti3}
+Vti4 nti4 0 {vdd-vdd*ti4}
+Vtq0 ntq0 0 {vdd-vdd*tq0}
+Vtq1 ntq1 0 {vdd-vdd*tq1}
+Vtq2 ntq2 0 {vdd-vdd*tq2}
+Vtq3 ntq3 0 {vdd-vdd*tq3}
+Vtq4 ntq4 0 {vdd-vdd*tq4}
+Xb0 nb0 0 0 vdd_logic vdd_logic b0 sky130_fd_sc_hd__inv_1
+Xb1 nb1 0 0 vdd_logic vdd_logic b1 sky130_fd_sc_hd__inv_1
+Xb2 nb2 0 0 vdd_logic vdd_logic b2 sky130_fd_sc_hd__inv_1
+Xb3 nb3 0 0 vdd_logic vdd_logic b3 sky130_fd_sc_hd__inv_1
+Xb4 nb4 0 0 vdd_logic vdd_logic b4 sky130_fd_sc_hd__inv_1
+Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
+Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
+Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
+Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
+Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
+Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
+Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
+Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
+Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Ven nen 0 0
+Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
+
+* Oscillator
+Xqvco vddq 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ ib_swi ib_cpli ib_swq ib_cplq en qvco
+
+* Tank loads, an estimate for the divider, buffer and phase-order inputs
+Clip ip 0 40f
+Clin in 0 40f
+Clqp qp 0 40f
+Clqn qn 0 40f
+
+* Start in the mode with Q lagging (kickdir = -1 aims at the other mode)
+* The .ic sets a small current in the I coil and the step then puts a charge on the Q
+* tank, which makes the start a quarter period apart in phase. A kick of one tank alone
+* excites both quadrature modes equally and their contest can last tens of ns.
+.ic v(ip)={cmic+kicki} v(in)={cmic-kicki} v(qp)={cmic} v(qn)={cmic}
+Vkick kup 0 pwl(0 0 20p 0 50p {kickdir*vdd})
+Ekick kdn 0 kup 0 -1
+Ckqp kup qp 10f
+Ckqn kdn qn 10f
+Ckip 0 ip 10f
+Ckin 0 in 10f
+
+.options method=trap
+.tran 3p {tstop} 0 3p
+
+.control
+run
+let vi = v(ip)-v(in)
+
+* Take the final values from the last 4 ns
+meas tran vvar_final avg v(vvar) from=76n to=80n
+meas tran swing_final max vi from=76n to=80n
+meas tran ta when vi=0 rise=1 td=66n
+meas tran tb when vi=0 rise=11 td=66n
+let f_final = 10/(tb-ta)
+let vvar_start_v = v(vvar)[0]
+let vvar_dev = abs(v(vvar)-vvar_final)
+meas tran vvar_dev_max max vvar_dev from=0 to=76n
+let vvar_dip_mv = vvar_dev_max*1e3
+
+* Find the last time vvar is more than 1 mV from its final value
+let vvar_settle_ns = 0
+meas tran tlast when vvar_dev=1m cross=last
+if tlast > 0
+  let vvar_settle_ns = tlast*1e9
+end
+
+* Step a 1 ns window for the swing and a 10-cycle window for the frequency
+let swing_settle_ns = 0
+let freq_settle_ns = 0
+let start = 1n
+while start < 65n
+  let stop = start + 1n
+  meas tran wmax max vi from=$&start to=$&stop
+  if abs(wmax/swing_final-1) > 0.01
+    let swing_settle_ns = stop*1e9
+  end
+  meas tran wa when vi=0 rise=1 td=$&start
+  meas tran wb when vi=0 rise=11 td=$&start
+  let fw = 10/(wb-wa)
+  if abs(fw-f_final) > 1e6
+    let freq_settle_ns = stop*1e9
+  end
+  let start = stop
+end
+let f_final_ghz = f_final/1e9
+echo "vvar_start_v = $&vvar_start_v"
+echo "vvar_final_v = $&vvar_final"
+echo "vvar_dip_mv = $&vvar_dip_mv"
+echo "vvar_settle_ns = $&vvar_settle_ns"
+echo "swing_final_v = $&swing_final"
+echo "swing_settle_ns = $&swing_settle_ns"
+echo "f_final_ghz = $&f_final_ghz"
+echo "freq_settle_ns = $&freq_settle_ns"
+.endc
+.end

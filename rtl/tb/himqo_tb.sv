@@ -1,0 +1,487 @@
+// Control logic testbench
+
+`timescale 1ns / 1ps
+
+module himqo_tb;
+
+    localparam real VMID          = 0.9;
+    localparam real TARGET_GHZ    = 3.2;
+    localparam real NEAR_VMID     = 0.005;
+    localparam real VHI_LEVEL     = 1.30;
+    localparam real BUDGET_US     = 13.0;
+    localparam int  STATE_START   = 2;
+    localparam int  STATE_ORDER   = 3;
+    localparam int  STATE_SEARCH  = 4;
+    localparam int  STATE_CHECK   = 5;
+    localparam int  STATE_LOCK    = 7;
+    localparam logic [3:0] CONTROL = 4'h0;
+    localparam logic [3:0] BAND    = 4'h1;
+    localparam logic [3:0] TRIM    = 4'h2;
+    localparam logic [3:0] STATUS  = 4'h3;
+    localparam logic [3:0] COUNT   = 4'h4;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic [3:0] reg_address = '0;
+    logic [7:0] reg_write_data = '0;
+    logic       reg_write = 1'b0;
+    logic [7:0] reg_read_data;
+    logic       fb;
+    logic [3:0] ph;
+    logic       q_lags;
+    logic       vlo;
+    logic       vhi;
+    logic       en;
+    logic       vco_en;
+    logic       preset;
+    logic       div_rst_n;
+    logic [4:0] band;
+    logic [4:0] trim_i;
+    logic [4:0] trim_q;
+    logic [2:0] icp;
+    logic       swap;
+    logic       lock;
+    logic       cal_fail;
+
+    himqo_logic dut (
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .fb            (fb),
+        .ph            (ph),
+        .q_lags        (q_lags),
+        .vlo           (vlo),
+        .vhi           (vhi),
+        .reg_address   (reg_address),
+        .reg_write_data(reg_write_data),
+        .reg_write     (reg_write),
+        .reg_read_data (reg_read_data),
+        .en            (en),
+        .vco_en        (vco_en),
+        .preset        (preset),
+        .div_rst_n     (div_rst_n),
+        .band          (band),
+        .trim_i        (trim_i),
+        .trim_q        (trim_q),
+        .icp           (icp),
+        .swap          (swap),
+        .lock          (lock),
+        .cal_fail      (cal_fail)
+    );
+
+    himqo_plant plant (
+        .ref_clk  (ref_clk),
+        .en       (en),
+        .vco_en   (vco_en),
+        .preset   (preset),
+        .div_rst_n(div_rst_n),
+        .band     (band),
+        .icp      (icp),
+        .fb       (fb),
+        .ph       (ph),
+        .q_lags   (q_lags),
+        .vlo      (vlo),
+        .vhi      (vhi)
+    );
+
+    // 100 MHz reference
+    always #5 ref_clk = ~ref_clk;
+
+    int    checks;
+    int    failures;
+    int    cases;
+    int    case_failures;
+    string case_name;
+    real   enable_time;
+
+    // Case monitors
+    bit    lock_seen;
+    real   first_lock_time;
+    int    zero_run;
+    int    zero_counted;
+    int    restarts;
+    int    searches;
+    real   search_vctrl [0:7];
+    int    search_band [0:7];
+    int    previous_state;
+
+    always @(posedge ref_clk) begin
+        if (lock && !lock_seen) begin
+            lock_seen       = 1'b1;
+            first_lock_time = $realtime;
+        end
+        if (dut.state == STATE_CHECK && band == 5'd0) begin
+            zero_run++;
+            if (zero_run > zero_counted) zero_counted = zero_run;
+        end else begin
+            zero_run = 0;
+        end
+        if (dut.state == STATE_START && previous_state == STATE_LOCK) restarts++;
+        if (dut.state == STATE_SEARCH && previous_state == STATE_ORDER) begin
+            if (searches < 8) begin
+                search_vctrl[searches] = plant.vctrl;
+                search_band[searches]  = band;
+            end
+            searches++;
+        end
+        previous_state = dut.state;
+    end
+
+    task automatic check(input bit condition, input string what);
+        checks++;
+        if (condition) begin
+            $display("  ok   %s", what);
+        end else begin
+            failures++;
+            case_failures++;
+            $display("  FAIL %s: %s", case_name, what);
+        end
+    endtask
+
+    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_address    = address;
+        reg_write_data = data;
+        reg_write      = 1'b1;
+        @(negedge ref_clk);
+        reg_write      = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+        @(negedge ref_clk);
+        reg_address = address;
+        @(negedge ref_clk);
+        data = reg_read_data;
+    endtask
+
+    task automatic wait_cycles(input int count);
+        repeat (count) @(posedge ref_clk);
+    endtask
+
+    // Reset the logic and the plant, then enable the sequence
+    task automatic begin_case(input string name, input real scale, input bit auto_restart);
+        case_name     = name;
+        case_failures = 0;
+        cases++;
+        $display("case %s: running (frequency scale %0.5f)", name, scale);
+        rst_n = 1'b0;
+        plant.restart(scale);
+        wait_cycles(5);
+        @(negedge ref_clk);
+        rst_n           = 1'b1;
+        lock_seen       = 1'b0;
+        first_lock_time = 0.0;
+        zero_run        = 0;
+        zero_counted    = 0;
+        restarts        = 0;
+        searches        = 0;
+        write_register(CONTROL, {1'b0, 3'd3, 2'b00, auto_restart, 1'b1});
+
+        // Time enable from the rising edge that took the write, half a cycle back
+        enable_time = $realtime - 5.0;
+    endtask
+
+    task automatic end_case();
+        $display("case %s: %s", case_name, case_failures == 0 ? "PASS" : "FAIL");
+    endtask
+
+    // Wait for lock, bounded in reference cycles
+    task automatic wait_lock(input int limit);
+        for (int cycle = 0; cycle < limit && !lock; cycle++) @(posedge ref_clk);
+    endtask
+
+    function automatic real table_ghz(input int code);
+        return plant.table_frequency(code, VMID);
+    endfunction
+
+    function automatic real band_spacing_ghz(input int code);
+        return code == 31 ? table_ghz(31) - table_ghz(30) : table_ghz(code + 1) - table_ghz(code);
+    endfunction
+
+    function automatic int magnitude(input logic [7:0] value);
+        int signed_value;
+        signed_value = $signed(value);
+        return signed_value < 0 ? -signed_value : signed_value;
+    endfunction
+
+    // One band in counts of a 128-cycle window (3.125 MHz a count)
+    function automatic int band_counts(input real scale, input int code);
+        return int'(scale * band_spacing_ghz(code) * 320.0 + 0.5);
+    endfunction
+
+    function automatic int nearest_band(input real scale);
+        int best;
+        best = 0;
+        for (int code = 1; code < 32; code++) begin
+            if ($abs(scale * table_ghz(code) - TARGET_GHZ) < $abs(scale * table_ghz(best) - TARGET_GHZ)) best = code;
+        end
+        return best;
+    endfunction
+
+    // Count feedback edges over a number of reference cycles
+    task automatic count_feedback(input int cycles, output int edges);
+        int first;
+        @(posedge ref_clk);
+        first = plant.fb_edges;
+        wait_cycles(cycles);
+        edges = plant.fb_edges - first;
+    endtask
+
+    // Lock to a target placed on one band
+    task automatic run_band_case(input string name, input int code);
+        real  scale;
+        logic [7:0] value;
+        scale = TARGET_GHZ / table_ghz(code);
+        begin_case(name, scale, 1'b0);
+        wait_lock(2500);
+        check(lock, $sformatf("lock within 25 us (band %0d, cal_fail %0d)", band, cal_fail));
+        check(band == 5'(code), $sformatf("band %0d kept, expected %0d", band, code));
+        check(!cal_fail, "cal_fail clear");
+        read_register(BAND, value);
+        check(value == {3'b000, 5'(code)}, $sformatf("band register reads %0d", value));
+        end_case();
+    endtask
+
+    // Normal lock at 3.2 GHz from the table as delivered
+    task automatic case_normal();
+        logic [7:0] status;
+        logic [7:0] count;
+        int   edges;
+        int   expected;
+        real  lock_us;
+        begin_case("normal_3g2", 1.0, 1'b0);
+        expected = nearest_band(1.0);
+        wait_lock(2500);
+        check(lock, "lock asserted");
+        if (lock_seen) begin
+            lock_us = (first_lock_time - enable_time) / 1000.0;
+            $display("  enable to lock: %0.2f us", lock_us);
+            check(lock_us <= BUDGET_US, $sformatf("enable to lock %0.2f us, at most %0.1f us", lock_us, BUDGET_US));
+        end else begin
+            $display("  enable to lock: never");
+            check(1'b0, "enable to lock time measured");
+        end
+        check(band == 5'(expected) || band == 5'(expected - 1) || band == 5'(expected + 1),
+              $sformatf("band %0d within one of the nearest band %0d", band, expected));
+        check(!cal_fail, "cal_fail clear");
+        count_feedback(200, edges);
+        check(edges >= 199 && edges <= 201, $sformatf("%0d feedback edges in 200 reference cycles", edges));
+        check(lock && !vlo && !vhi, $sformatf("still locked, vctrl %0.3f V inside the window", plant.vctrl));
+        read_register(STATUS, status);
+        check(status[0] && !status[1] && !status[2] && !status[3] && status[7:5] == 3'd7,
+              $sformatf("status reads lock in step Lock with no flag (%08b)", status));
+        read_register(COUNT, count);
+        check(magnitude(count) <= band_counts(1.0, band), $sformatf("last count error %0d within one band (%0d counts)", $signed(count), band_counts(1.0, band)));
+        end_case();
+    endtask
+
+    // Target between bands 13 and 14
+    task automatic case_between();
+        real scale;
+        logic [7:0] count;
+        scale = TARGET_GHZ / ((table_ghz(13) + table_ghz(14)) / 2.0);
+        begin_case("between_13_14", scale, 1'b0);
+        wait_lock(2500);
+        check(lock, "lock asserted");
+        check(band == 5'd13 || band == 5'd14, $sformatf("band %0d is 13 or 14", band));
+        check(!cal_fail, "cal_fail clear");
+        read_register(COUNT, count);
+        check(magnitude(count) <= band_counts(scale, 13), $sformatf("last count error %0d within one band (%0d counts)", $signed(count), band_counts(scale, 13)));
+        end_case();
+    endtask
+
+    // Target three bands above band 31
+    task automatic case_out_of_range();
+        real scale;
+        bit  ever_locked;
+        scale = TARGET_GHZ / (table_ghz(31) + 3.0 * band_spacing_ghz(31));
+        begin_case("out_of_range", scale, 1'b1);
+        ever_locked = 1'b0;
+        for (int cycle = 0; cycle < 2500; cycle++) begin
+            @(posedge ref_clk);
+            ever_locked |= lock;
+        end
+        check(cal_fail, "cal_fail set");
+        check(!ever_locked, "lock never asserted in 25 us");
+        check(band == 5'd31, $sformatf("band %0d is the nearest, 31", band));
+        check(!en && !vco_en, "bias and oscillator turned off");
+        end_case();
+    endtask
+
+    // Loop that slips 0.8 counts a 32-cycle window after release
+    task automatic case_slip();
+        bit  ever_locked;
+        int  cycles;
+        int  failed_at;
+        begin_case("slip_0p8", 1.0, 1'b0);
+        plant.forced_ghz = TARGET_GHZ * (1.0 + 0.8 / 256.0);
+        ever_locked = 1'b0;
+        cycles = 0;
+        while (preset && cycles < 1500) begin
+            @(posedge ref_clk);
+            cycles++;
+        end
+        check(!preset, "preset released");
+        failed_at = 0;
+        for (int cycle = 1; cycle <= 1600; cycle++) begin
+            @(posedge ref_clk);
+            ever_locked |= lock;
+            if (cal_fail && failed_at == 0) failed_at = cycle;
+        end
+        check(!ever_locked, "lock never asserted in 16 us after release");
+        check(failed_at >= 1495 && failed_at <= 1505, $sformatf("cal_fail set %0d cycles after release, 1500 expected", failed_at));
+        end_case();
+    endtask
+
+    // Code 00000 must be counted: target half a band below band 0
+    task automatic case_code_zero();
+        real scale;
+        logic [7:0] count;
+        scale = TARGET_GHZ / (table_ghz(0) - 0.5 * band_spacing_ghz(0));
+        begin_case("code_zero", scale, 1'b0);
+        wait_lock(2500);
+        check(zero_counted >= 128, $sformatf("band 0 counted for %0d cycles in the check", zero_counted));
+        check(band == 5'd0, $sformatf("band %0d kept, expected 0", band));
+        check(!cal_fail, "cal_fail clear, judged on the count of band 0");
+        check(lock, "lock asserted");
+        read_register(COUNT, count);
+        check($signed(count) > 0 && $signed(count) <= band_counts(scale, 0), $sformatf("last count error %0d is band 0's, above the target by less than one band", $signed(count)));
+        end_case();
+    endtask
+
+    // Drift to vhi in lock with auto restart
+    task automatic case_drift();
+        logic [7:0] status;
+        int   locked_band;
+        int   cycle;
+        real  drift_ghz;
+        begin_case("drift_restart", 1.0, 1'b1);
+        wait_lock(2500);
+        check(lock, "first lock");
+        locked_band = band;
+        wait_cycles(100);
+
+        // Slow the oscillator over 3 us by 1.5 times what takes vctrl to vhi
+        drift_ghz = 1.5 * (plant.table_frequency(locked_band, VHI_LEVEL) - plant.table_frequency(locked_band, plant.vctrl));
+        $display("  drift of %0.1f MHz from vctrl %0.3f V", drift_ghz * 1000.0, plant.vctrl);
+        for (cycle = 0; cycle < 300; cycle++) begin
+            @(posedge ref_clk);
+            plant.offset_ghz = -drift_ghz * (cycle + 1) / 300.0;
+        end
+        for (cycle = 0; cycle < 1500 && restarts == 0; cycle++) @(posedge ref_clk);
+        check(restarts == 1, $sformatf("restart from the Start step (%0d)", restarts));
+        for (cycle = 0; cycle < 100 && searches < 2; cycle++) @(posedge ref_clk);
+        check(searches == 2, "search started again");
+        check(searches == 2 && $abs(search_vctrl[1] - VMID) < NEAR_VMID,
+              $sformatf("vctrl %0.4f V at the new search, within %0.0f mV of vmid", search_vctrl[1], NEAR_VMID * 1000.0));
+        check(searches == 2 && search_band[1] == 16, $sformatf("band %0d at the new search", search_band[1]));
+        wait_lock(2500);
+        check(lock, "relocked");
+        check(band > 5'(locked_band), $sformatf("band moved up from %0d to %0d", locked_band, band));
+        read_register(STATUS, status);
+        check(status[1] && status[2], $sformatf("loss of lock and drift flags set (%08b)", status));
+        write_register(STATUS, 8'b0000_0110);
+        read_register(STATUS, status);
+        check(!status[1] && !status[2] && status[0], $sformatf("flags cleared by writing ones (%08b)", status));
+        end_case();
+    endtask
+
+    // Quadrature order flips in lock
+    task automatic case_order_flip();
+        logic [7:0] status;
+        int   cycle;
+        begin_case("order_flip", 1.0, 1'b1);
+        wait_lock(2500);
+        check(lock && !swap, "locked with Q lagging, no swap");
+        wait_cycles(100);
+        plant.q_lags = 1'b0;
+        for (cycle = 0; cycle < 20 && lock; cycle++) @(posedge ref_clk);
+        check(!lock, $sformatf("lock dropped %0d cycles after the flip", cycle));
+        for (cycle = 0; cycle < 100 && searches < 2; cycle++) @(posedge ref_clk);
+        check(swap, "swap set when the order is read again");
+        wait_lock(2500);
+        check(lock, "relocked");
+        read_register(STATUS, status);
+        check(status[1] && !status[2] && status[4], $sformatf("loss of lock and swap set, no drift (%08b)", status));
+        end_case();
+    endtask
+
+    // Forced band skips the search
+    task automatic case_forced_band();
+        int expected;
+        expected = nearest_band(1.0);
+        begin_case("forced_band", 1.0, 1'b0);
+        write_register(BAND, 8'(expected));
+        write_register(CONTROL, {1'b0, 3'd3, 1'b0, 1'b1, 2'b01});
+        wait_lock(2500);
+        check(lock, "lock asserted");
+        check(searches == 0, $sformatf("%0d searches run", searches));
+        check(band == 5'(expected), $sformatf("band %0d kept, forced %0d", band, expected));
+        check(!cal_fail, "cal_fail clear");
+        end_case();
+    endtask
+
+    // Trim ends and clamping
+    task automatic trim_point(input int code, input bit apply, input int clamped);
+        logic [7:0] value;
+        int   applied;
+        applied = apply ? clamped : 0;
+        write_register(CONTROL, {1'b0, 3'd3, apply, 3'b000});
+        write_register(TRIM, 8'(code));
+        wait_cycles(2);
+        read_register(TRIM, value);
+        check(trim_i == 5'(16 + applied) && trim_q == 5'(16 - applied),
+              $sformatf("code %0d %s gives trim_i %0d and trim_q %0d", code, apply ? "forced" : "not forced", trim_i, trim_q));
+        check($signed(value) == 8'(clamped), $sformatf("code %0d reads back %0d", code, $signed(value)));
+    endtask
+
+    task automatic case_trim();
+        begin_case("trim_ends", 1.0, 1'b0);
+        trim_point(0, 1'b1, 0);
+        trim_point(15, 1'b1, 15);
+        trim_point(-15, 1'b1, -15);
+        trim_point(16, 1'b1, 15);
+        trim_point(-16, 1'b1, -15);
+        trim_point(127, 1'b1, 15);
+        trim_point(-128, 1'b1, -15);
+        trim_point(15, 1'b0, 15);
+        end_case();
+    endtask
+
+    initial begin
+        string path;
+        int    rows;
+
+        // Start with reset released so that the first case drops it with an edge
+        #1;
+        if (!$value$plusargs("table=%s", path)) path = "tests/cases/tuning_tt.csv";
+        plant.load_table(path, rows);
+        $display("bench: %0d rows read from %s", rows, path);
+        if (rows == 0) begin
+            $display("bench: no tuning table, nothing run");
+            $finish;
+        end
+
+        case_normal();
+        run_band_case("band_0", 0);
+        run_band_case("band_31", 31);
+        case_between();
+        case_out_of_range();
+        case_slip();
+        case_code_zero();
+        case_drift();
+        case_order_flip();
+        case_forced_band();
+        case_trim();
+
+        $display("bench: checks = %0d, failed = %0d, cases = %0d", checks, failures, cases);
+        $finish;
+    end
+
+    // Stop a runaway run without a summary, which fails the sign-off parse
+    initial begin
+        #5ms;
+        $display("bench: time limit reached");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,523 @@
+#!/usr/bin/env tclsh
+# PLL sign-off benches
+
+set here [file dirname [info script]]
+source [file join $here benchlib.tcl]
+source [file join $here measure.tcl]
+source [file join $here presets.tcl]
+source [file join $here search.tcl]
+
+set referencePeriod 10e-9
+set divideRatio 32
+set target 3.2e9
+set usage "usage: tclsh scripts/pll.tcl blocks|loop|whole ?CORNER? ?temp=T? ?vdd=V? ?dir=D?"
+
+proc show {name format value} {
+    puts "$name = [format $format $value]"
+}
+
+proc fail {message} {
+    puts stderr "pll: $message"
+    exit 1
+}
+
+# Read the bench, corner and folder from signoff or the command line
+set mode [lindex $argv 0]
+if {$mode ni {blocks loop whole}} {
+    puts stderr $usage
+    exit 2
+}
+if {[info exists ::env(SIGNOFF_CORNER)]} {
+    set corner $::env(SIGNOFF_CORNER)
+    set vdd $::env(SIGNOFF_VDD)
+    set temp $::env(SIGNOFF_TEMP)
+    if {![info exists ::env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
+    set folder $::env(SIGNOFF_DIR)
+    set options [lrange $argv 1 end]
+} else {
+    set corner [lindex $argv 1]
+    if {[catch {bench::cornerValues $corner} values]} {
+        puts stderr $usage
+        exit 2
+    }
+    lassign $values - vdd temp
+    set folder [file join $bench::root build pll $mode $corner]
+    set options [lrange $argv 2 end]
+}
+foreach option $options {
+    if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} { fail "unknown option $option" }
+    switch $key {
+        temp { set temp $value }
+        vdd { set vdd $value }
+        dir { set folder [file normalize $value] }
+    }
+}
+set vmid [expr {$vdd / 2.0}]
+set windowLow 0.45
+set windowHigh [expr {$vdd - 0.45}]
+file mkdir $folder
+
+# Copy a deck into its own run folder, with its .param defaults replaced
+proc prepareDeck {name subfolder {parameters {}}} {
+    global folder corner temp vdd
+    set path [file join $folder $subfolder]
+    bench::prepare $path [file join $bench::root benches $name.sp] $corner $temp $vdd
+    if {[catch {bench::setParams $path $parameters} message]} { fail $message }
+    return $path
+}
+
+# Write the loop decks' preset: codes as logic levels and the run's values
+proc writePreset {path band values} {
+    global vdd presetTrim presetIcp
+    set codes [dict create band $band ti [expr {16 + $presetTrim}] tq [expr {16 - $presetTrim}] icp $presetIcp]
+    set text "* Preset of the loop run\n"
+    dict for {name code} $codes {
+        set width [expr {$name eq "icp" ? 3 : 5}]
+        for {set bit 0} {$bit < $width} {incr bit} {
+            append text ".param $name$bit=[expr {(($code >> $bit) & 1) ? $vdd : 0}]\n"
+        }
+    }
+    dict for {key value} $values {
+        append text ".param $key=$value\n"
+    }
+    bench::writeFile [file join $path preset.spice] $text
+}
+
+proc figure {log name} {
+    return [measure::figure $log $name]
+}
+
+proc runOne {path} {
+    set started [clock seconds]
+    if {[catch {bench::run $path} log]} { fail $log }
+    puts "pll: [file tail $path] took [expr {[clock seconds] - $started}] s"
+    return $log
+}
+
+proc runMany {paths} {
+    global workers
+    set started [clock seconds]
+    if {[catch {bench::runAll $paths $workers} logs]} { fail $logs }
+    puts "pll: [join [lmap path $paths {file tail $path}] {, }] took [expr {[clock seconds] - $started}] s"
+    return $logs
+}
+
+# Frequency points of one band: list of {vctrl f}
+proc bandPoints {path log} {
+    if {[catch {measure::bandPoints $log} points]} { fail "$points (band run in $path)" }
+    return $points
+}
+
+# Oscillator frequency of one band at vmid, as the search counts it
+proc searchFrequency {band} {
+    global vmid
+    set path [prepareDeck osc_band search/band$band [dict create band $band vc0 $vmid span 0 npoints 1 vcap 0]]
+    set points [bandPoints $path [runOne $path]]
+    set frequency [lindex $points 0 1]
+    puts "pll: search visits band $band, [format %.4f [expr {$frequency / 1e9}]] GHz"
+    return $frequency
+}
+
+# Fit f(vctrl) on the band, find the lock vctrl and the gain there
+proc fitBand {points} {
+    global vmid windowLow windowHigh target
+    set coefficients [measure::polyFit $points $vmid 2]
+    set levels [lmap point $points {lindex $point 0}]
+    set low [tcl::mathfunc::max $windowLow [tcl::mathfunc::min {*}$levels]]
+    set high [tcl::mathfunc::min $windowHigh [tcl::mathfunc::max {*}$levels]]
+    if {[catch {measure::polySolve $coefficients $vmid $target $low $high} lock]} {
+        fail "3.2 GHz lies outside the band's fitted range $low to $high V"
+    }
+    return [dict create coefficients $coefficients lock $lock \
+                kvco [measure::polySlope $coefficients $vmid $lock]]
+}
+
+# Run the loop model on a parameter file; returns its printed figures
+proc runModel {arguments} {
+    global here
+    set script [file join $here .. model loop.py]
+    if {[catch {exec python3 $script {*}$arguments 2>@1} output]} {
+        fail "the model failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line - name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc writeModelParameters {path values} {
+    set items {}
+    dict for {key value} $values {
+        if {[string is double -strict $value]} {
+            lappend items "\"$key\": $value"
+        } elseif {[string index $value 0] eq "\["} {
+            lappend items "\"$key\": $value"
+        } else {
+            lappend items "\"$key\": \"$value\""
+        }
+    }
+    bench::writeFile $path "{\n  [join $items ",\n  "]\n}\n"
+}
+
+# Edges of a run's waveform file
+proc readRun {path} {
+    global vdd
+    set table [measure::readTable $path]
+    set times [measure::column $table time]
+    set half [expr {$vdd / 2.0}]
+    dict set run table $table
+    dict set run times $times
+    dict set run ref [measure::crossings $times [measure::column $table v(ref)] $half rise]
+    dict set run fb [measure::crossings $times [measure::column $table v(fb)] $half rise]
+    return $run
+}
+
+# Phase, duty, power and count over the end of a transistor run
+# Phase and duty are read at the outputs of the clkbuf_16 loads.
+proc outputFigures {run window} {
+    global vdd divideRatio
+    set table [dict get $run table]
+    set times [dict get $run times]
+    set half [expr {$vdd / 2.0}]
+    set end [lindex $times end]
+    set from [expr {$end - $window}]
+    foreach name {i q} {
+        set wave [measure::column $table v(clk_${name}_load)]
+        set rises($name) [measure::crossings $times $wave $half rise]
+        set falls($name) [measure::within [measure::crossings $times $wave $half fall] $from $end]
+        set late($name) [measure::within $rises($name) $from $end]
+    }
+    set current [measure::average $times [measure::column $table i(vdd)] [expr {$end - 50e-9}] $end]
+    set counts [measure::countsBetween [dict get $run fb] $rises(i)]
+    return [dict create \
+        iq_phase_deg [measure::lagDeg $late(i) $late(q)] \
+        duty_i_pct [measure::dutyPct $late(i) $falls(i)] \
+        duty_q_pct [measure::dutyPct $late(q) $falls(q)] \
+        q_lags [expr {[lindex [measure::column $table v(q_lags)] end] > $half}] \
+        power_mw [expr {-1e3 * $vdd * $current}] \
+        count_min [tcl::mathfunc::min {*}$counts] \
+        count_max [tcl::mathfunc::max {*}$counts] \
+        count_right [expr {[tcl::mathfunc::min {*}$counts] == $divideRatio
+                           && [tcl::mathfunc::max {*}$counts] == $divideRatio}]]
+}
+
+# Keep the phase error and vctrl at each reference edge
+proc writeTrace {path run errors} {
+    set times [lmap pair $errors {lindex $pair 0}]
+    set levels [measure::sampleAt [dict get $run times] [measure::column [dict get $run table] v(vctrl)] $times]
+    set channel [open $path w]
+    puts $channel "time_s phase_error_s vctrl_v"
+    foreach pair $errors level $levels {
+        puts $channel [format "%.6e %.6e %.6f" [lindex $pair 0] [lindex $pair 1] $level]
+    }
+    close $channel
+}
+
+# Figures of the filter, pump and divider benches
+proc blockParameters {logs lpf icp divider} {
+    if {[catch {
+        set values [dict create \
+            r1_ohm [expr {1e3 * [figure [dict get $logs $lpf] r1_kohm]}] \
+            c1_f [expr {1e-12 * [figure [dict get $logs $lpf] c1_pf]}] \
+            c2_f [expr {1e-12 * [figure [dict get $logs $lpf] c2_pf]}] \
+            icp_a [expr {1e-6 * [figure [dict get $logs $icp] icp_ua]}] \
+            icp_mismatch [expr {0.01 * [figure [dict get $logs $icp] icp_mismatch_pct]}] \
+            divider_delay_s [expr {1e-12 * [figure [dict get $logs $divider] div_delay_ps]}]]
+    } message]} { fail "$message (filter, pump or divider bench)" }
+    return $values
+}
+
+if {$mode eq "blocks"} {
+    puts "pll: blocks bench at $corner, $vdd V, $temp C in $folder"
+
+    # Run the coverage sweeps of both quadrature modes, the filter, pump and divider
+    set sweeps [dict create lag [prepareDeck osc_sweep sweep_lag {mode 1 midpass 1}] \
+                    lead [prepareDeck osc_sweep sweep_lead {mode -1}]]
+    set lpf [prepareDeck lpf lpf]
+    set icp [prepareDeck pump_icp icp]
+    set divider [prepareDeck div_delay divider]
+    set logs [runMany [list {*}[dict values $sweeps] $lpf $icp $divider]]
+
+    # Read each mode's band table and its coverage
+    # A point where the oscillator ran in the other mode is left out with its
+    # band, because a part that starts in the Q-leading mode falls into the
+    # Q-lagging mode there, whose own sweep judges it.
+    foreach quadrature {lag lead} {
+        set log [dict get $logs [dict get $sweeps $quadrature]]
+        set table [dict create]
+        set held($quadrature) 0
+        if {[catch {
+            for {set band 0} {$band < 32} {incr band} {
+                if {[figure $log mode_b${band}_lo] != 1 || [figure $log mode_b${band}_hi] != 1} continue
+                dict set table $band [list [expr {1e9 * [figure $log f_b${band}_lo_ghz]}] \
+                                          [expr {1e9 * [figure $log f_b${band}_hi_ghz]}]]
+                incr held($quadrature)
+            }
+        } message]} { fail "$message (sweep of the Q-$quadrature mode)" }
+        puts "pll: the Q-$quadrature mode held at both ends of $held($quadrature) of 32 bands"
+        if {$held($quadrature) >= 2} {
+            set cover($quadrature) [measure::coverage $table]
+        } elseif {$quadrature eq "lag"} {
+            fail "the Q-lagging mode, which the loop runs in, held in only $held(lag) bands"
+        }
+        set tables($quadrature) $table
+    }
+    if {$held(lag) < 32} { fail "the Q-lagging sweep lost its mode in [expr {32 - $held(lag)}] bands" }
+    set modes [expr {[info exists cover(lead)] ? {lag lead} : {lag}}]
+
+    # Pick the band as the search would, from the Q-lagging sweep's pass at vmid
+    set log [dict get $logs [dict get $sweeps lag]]
+    if {[catch {
+        for {set band 0} {$band < 32} {incr band} {
+            set middle($band) [expr {1e9 * [figure $log f_b${band}_mid_ghz]}]
+        }
+    } message]} { fail "$message (pass at vmid of the Q-lagging sweep)" }
+    set found [search::run [list apply {{band} {
+        upvar #0 middle middle
+        return $middle($band)
+    }}]]
+    set band [dict get $found band]
+
+    # Measure f(vctrl), Kvco and the capacitance on vctrl at that band
+    set path [prepareDeck osc_band band [dict create band $band vc0 $vmid span $tuneSpan \
+                                             npoints $blockTunePoints vcap 1]]
+    set log [dict get [runMany [list $path]] $path]
+    set tuning [fitBand [bandPoints $path $log]]
+    if {[catch {set vctrlCap [expr {1e-12 * [figure $log vctrl_cap_pf]}]} message]} {
+        fail "$message (band run)"
+    }
+
+    # Run the PFD, pump and filter in lock with that capacitance on vctrl
+    set spur [prepareDeck spur spur [dict create vcap_pf [expr {$vctrlCap * 1e12}]]]
+    set spurLog [dict get [runMany [list $spur]] $spur]
+
+    # Run the model
+    set parameters [dict merge [dict create corner $corner f_ref_hz 1e8 divide_ratio $divideRatio \
+        vdd_v $vdd kvco_hz_per_v [dict get $tuning kvco] vctrl_cap_f $vctrlCap] \
+        [blockParameters $logs $lpf $icp $divider]]
+    if {[catch {
+        dict set parameters pfd_reset_delay_s [expr {1e-12 * min([figure $spurLog up_width_ps], [figure $spurLog dn_width_ps])}]
+    } message]} { fail "$message (spur run)" }
+    set rows {}
+    dict for {tableBand ends} $tables(lag) {
+        lappend rows "\[$tableBand, $windowLow, [lindex $ends 0]\]" "\[$tableBand, $windowHigh, [lindex $ends 1]\]"
+    }
+    dict set parameters tuning "\[[join $rows {, }]\]"
+    dict set parameters ripple_file [file join $spur ripple.txt]
+    writeModelParameters [file join $folder model.json] $parameters
+    set model [runModel [list figures [file join $folder model.json]]]
+
+    puts "pll: coverage is the worse of the two quadrature modes (higher f_low, lower f_high, smaller overlap)"
+    puts "pll: bandwidth, margin, lock time and spur come from the loop model with this corner's block figures"
+    foreach name {bandwidth_mhz phase_margin_deg lock_time_us spur_dbc} {
+        if {![dict exists $model $name]} { fail "the model printed no $name" }
+    }
+    show f_low_ghz %.4f [expr {[tcl::mathfunc::max {*}[lmap mode $modes {dict get $cover($mode) low}]] / 1e9}]
+    show f_high_ghz %.4f [expr {[tcl::mathfunc::min {*}[lmap mode $modes {dict get $cover($mode) high}]] / 1e9}]
+    show overlap_mhz %.2f [expr {[tcl::mathfunc::min {*}[lmap mode $modes {dict get $cover($mode) overlap}]] / 1e6}]
+    foreach quadrature {lag lead} {
+        show bands_held_q$quadrature %d $held($quadrature)
+        if {![info exists cover($quadrature)]} continue
+        show f_low_q${quadrature}_ghz %.4f [expr {[dict get $cover($quadrature) low] / 1e9}]
+        show f_high_q${quadrature}_ghz %.4f [expr {[dict get $cover($quadrature) high] / 1e9}]
+        show overlap_q${quadrature}_mhz %.2f [expr {[dict get $cover($quadrature) overlap] / 1e6}]
+    }
+    show band %d $band
+    show vctrl_lock_v %.4f [dict get $tuning lock]
+    show kvco_mhz_per_v %.2f [expr {[dict get $tuning kvco] / 1e6}]
+    show vctrl_cap_pf %.3f [expr {$vctrlCap * 1e12}]
+    show icp_ua %.2f [expr {[dict get $parameters icp_a] * 1e6}]
+    show icp_mismatch_pct %.3f [expr {[dict get $parameters icp_mismatch] * 100}]
+    show r1_kohm %.3f [expr {[dict get $parameters r1_ohm] / 1e3}]
+    show c1_pf %.3f [expr {[dict get $parameters c1_f] * 1e12}]
+    show c2_pf %.4f [expr {[dict get $parameters c2_f] * 1e12}]
+    show div_delay_ps %.1f [expr {[dict get $parameters divider_delay_s] * 1e12}]
+    foreach name {static_phase_ns up_width_ps dn_width_ps vctrl_ripple_mv} {
+        if {![catch {figure $spurLog $name} value]} { show $name %.4g $value }
+    }
+    dict for {name value} $model {
+        show $name %.4g $value
+    }
+    exit 0
+}
+
+# Loop and whole: search the band on transistors, as the logic would
+puts "pll: $mode bench at $corner, $vdd V, $temp C in $folder"
+set found [search::run searchFrequency]
+set band [dict get $found band]
+puts "pll: the search keeps band $band (final count [dict get $found final_count] of [search::target $search::checkCycles])"
+
+# Fit f(vctrl) at that band from the oscillator bench
+set path [prepareDeck osc_band tune [dict create band $band vc0 $vmid span $tuneSpan \
+                                         npoints $tunePoints vcap 1]]
+set log [runOne $path]
+set points [bandPoints $path $log]
+set tuning [fitBand $points]
+if {[catch {set vctrlCap [expr {1e-12 * [figure $log vctrl_cap_pf]}]} message]} { fail "$message (band run)" }
+set kvco [dict get $tuning kvco]
+set fitLock [dict get $tuning lock]
+
+# Prepare the two clocks-block runs about a vctrl
+proc clockRuns {band centre attempt} {
+    global folder corner temp vdd clockStep oscillatorSettleNs stepPs
+    set paths {}
+    foreach side {low high} offset [list [expr {-$clockStep / 2}] [expr {$clockStep / 2}]] {
+        set path [file join $folder parameters_${attempt}_$side]
+        bench::prepare $path [file join $bench::root benches loop_parameters.sp] $corner $temp $vdd
+        writePreset $path $band [dict create vctrl [expr {$centre + $offset}] reset_ns $oscillatorSettleNs \
+                                     step_ps $stepPs stop_ns [expr {$oscillatorSettleNs + 15.01}]]
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Lock vctrl, gain and first feedback edge of the clocks block from its two runs
+proc clockLock {logs paths centre} {
+    global clockStep target
+    if {[catch {
+        foreach path $paths {
+            lappend frequencies [expr {1e9 * [figure [dict get $logs $path] f_ghz]}]
+            lappend edges [figure [dict get $logs $path] first_fb_ns]
+        }
+    } message]} { fail "$message (clocks-block runs)" }
+    set gain [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / $clockStep}]
+    if {$gain <= 0} { fail "the clocks block's frequency falls with vctrl" }
+    set middle [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2.0}]
+    set lock [expr {$centre + ($target - $middle) / $gain}]
+    set share [expr {($lock - $centre + $clockStep / 2) / $clockStep}]
+    set edge [expr {[lindex $edges 0] + ([lindex $edges 1] - [lindex $edges 0]) * $share}]
+    return [dict create gain $gain lock $lock first $edge share $share]
+}
+
+# Measure the clocks block near the lock vctrl, with the filter, pump and divider benches
+# The oscillator bench's tank loads are an estimate, so where the clocks block
+# locks outside its two runs, they are run again about its own lock vctrl.
+set runs [clockRuns $band $fitLock 1]
+set lpf [prepareDeck lpf lpf]
+set icp [prepareDeck pump_icp icp]
+set divider [prepareDeck div_delay divider]
+set logs [runMany [list {*}$runs $lpf $icp $divider]]
+set blocks [blockParameters $logs $lpf $icp $divider]
+set clock [clockLock $logs $runs $fitLock]
+if {[dict get $clock share] < 0 || [dict get $clock share] > 1} {
+    set centre [dict get $clock lock]
+    puts "pll: the clocks block locks at [format %.4f $centre] V, outside its first two runs; running them again there"
+    set runs [clockRuns $band $centre 2]
+    set clock [clockLock [runMany $runs] $runs $centre]
+}
+set clockKvco [dict get $clock gain]
+set lockVctrl [dict get $clock lock]
+set firstFeedback [dict get $clock first]
+if {$lockVctrl < $windowLow || $lockVctrl > $windowHigh} {
+    fail "3.2 GHz needs vctrl at [format %.3f $lockVctrl] V on the clocks block, outside the pump's window"
+}
+puts "pll: lock vctrl [format %.4f $lockVctrl] V, first feedback edge at [format %.3f $firstFeedback] ns"
+
+# Write the model's parameters
+set parameters [dict merge [dict create corner $corner f_ref_hz 1e8 divide_ratio $divideRatio \
+    vdd_v $vdd kvco_hz_per_v $kvco vctrl_cap_f $vctrlCap pfd_reset_delay_s 0] $blocks]
+writeModelParameters [file join $folder model.json] $parameters
+
+if {$mode eq "loop"} {
+    # Settle with behavioural oscillator and dividers fitted at this corner
+    lassign [dict get $tuning coefficients] a0 a1 a2
+    set path [file join $folder settle]
+    bench::prepare $path [file join $bench::root benches loop_settle.sp] $corner $temp $vdd
+    writePreset $path $band [dict create vctrl $fitLock vmid_fit $vmid f0 $a0 f1 $a1 f2 $a2 \
+        vctrl_cap_pf [expr {$vctrlCap * 1e12}] div_delay_ns [expr {[dict get $blocks divider_delay_s] * 1e9}] \
+        ref_delay_ns 4 fb_delay_ns [expr {4 + $settleError}] tstop_ns 2000]
+    runOne $path
+    if {[catch {
+        set settle [readRun [file join $path settle.txt]]
+        set judged [measure::judgeLock [dict get $settle ref] [dict get $settle fb] $referencePeriod \
+                        $lockWindow $settleBand $staticLimit $periodTolerance]
+        writeTrace [file join $folder trace.txt] $settle [dict get $judged errors]
+    } message]} { fail "$message, see $path" }
+
+    # Ten reference cycles on transistors, from a settled oscillator, feedback late
+    set path [file join $folder transistors]
+    bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
+    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
+        ref_delay_ns [expr {$firstFeedback - $transistorError}] \
+        tstop_ns [expr {$firstFeedback + 10 * $referencePeriod * 1e9 + 3}]]
+    runOne $path
+    if {[catch {
+        set cycles [readRun [file join $path loop.txt]]
+        set outputs [outputFigures $cycles 20e-9]
+        set errors [measure::phaseErrors [dict get $cycles ref] [dict get $cycles fb] $referencePeriod]
+        if {[llength $errors] < 10} { error "only [llength $errors] reference edges found a feedback edge" }
+        set correction [measure::correction $errors]
+    } message]} { fail "$message, see $path" }
+
+    # Compare the model's phase-step response with the settling run
+    set model [runModel [list compare [file join $folder model.json] [file join $folder trace.txt]]]
+    if {![dict exists $model model_error_pct]} { fail "the model printed no model_error_pct" }
+
+    set locked [expr {[dict get $judged locked] && [dict get $correction shrinks] && [dict get $outputs count_right]}]
+    puts "pll: settle_us, static_phase_error_ps and settle_locked come from the settling run with behavioural oscillator and dividers"
+    puts "pll: the other figures come from the transistor runs; model_error_pct compares the model with the settling run"
+    show locked %d $locked
+    show settle_locked %d [dict get $judged locked]
+    show settle_us %.4f [expr {([dict get $judged settle] - [lindex [dict get $settle ref] 0]) * 1e6}]
+    show static_phase_error_ps %.2f [expr {[dict get $judged static] * 1e12}]
+    show phase_error_spread_ps %.2f [expr {[dict get $judged spread] * 1e12}]
+    show model_error_pct %.2f [dict get $model model_error_pct]
+    show transistor_count_min %d [dict get $outputs count_min]
+    show transistor_count_max %d [dict get $outputs count_max]
+    show transistor_correction %d [dict get $correction shrinks]
+    show transistor_first_error_ps %.2f [expr {[dict get $correction first] * 1e12}]
+    show transistor_last_error_ps %.2f [expr {[dict get $correction last] * 1e12}]
+} else {
+    # Every block on transistors from the search's band, with a phase error
+    set path [file join $folder whole]
+    bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
+    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $wholeStepPs \
+        ref_delay_ns [expr {$firstFeedback - $wholeError}] tstop_ns $wholeStopNs]
+
+    # Bypass unchanged devices, which saves about 15 % of the run time here
+    set channel [open [file join $path preset.spice] a]
+    puts $channel ".options bypass=1"
+    close $channel
+    runOne $path
+    if {[catch {
+        set whole [readRun [file join $path loop.txt]]
+        set judged [measure::judgeLock [dict get $whole ref] [dict get $whole fb] $referencePeriod \
+                        $lockWindow $settleBand $staticLimit $periodTolerance]
+        set outputs [outputFigures $whole 20e-9]
+        writeTrace [file join $folder trace.txt] $whole [dict get $judged errors]
+    } message]} { fail "$message, see $path" }
+    set model [runModel [list compare [file join $folder model.json] [file join $folder trace.txt]]]
+    set locked [expr {[dict get $judged locked] && [dict get $outputs count_right]}]
+
+    puts "pll: every figure comes from the whole loop on transistors"
+    show locked %d $locked
+    show settle_us %.4f [expr {([dict get $judged settle] - [lindex [dict get $whole ref] 0]) * 1e6}]
+    show initial_phase_error_ps %.2f [expr {[lindex [dict get $judged errors] 0 1] * 1e12}]
+    show static_phase_error_ps %.2f [expr {[dict get $judged static] * 1e12}]
+    show phase_error_spread_ps %.2f [expr {[dict get $judged spread] * 1e12}]
+    show fb_period_error_ps %.2f [expr {[dict get $judged period_error] * 1e12}]
+    show count_min %d [dict get $outputs count_min]
+    show count_max %d [dict get $outputs count_max]
+    if {[dict exists $model model_error_pct]} { show model_error_pct %.2f [dict get $model model_error_pct] }
+}
+
+show band %d $band
+show power_mw %.3f [dict get $outputs power_mw]
+show iq_phase_deg %.2f [dict get $outputs iq_phase_deg]
+show q_lags %d [dict get $outputs q_lags]
+show duty_i_pct %.2f [dict get $outputs duty_i_pct]
+show duty_q_pct %.2f [dict get $outputs duty_q_pct]
+show kvco_mhz_per_v %.2f [expr {$kvco / 1e6}]
+show clock_kvco_mhz_per_v %.2f [expr {$clockKvco / 1e6}]
+show vctrl_cap_pf %.3f [expr {$vctrlCap * 1e12}]
+show icp_ua %.2f [expr {[dict get $blocks icp_a] * 1e6}]
+show icp_mismatch_pct %.3f [expr {[dict get $blocks icp_mismatch] * 100}]
+show r1_kohm %.3f [expr {[dict get $blocks r1_ohm] / 1e3}]
+show c1_pf %.3f [expr {[dict get $blocks c1_f] * 1e12}]
+show c2_pf %.4f [expr {[dict get $blocks c2_f] * 1e12}]
+show div_delay_ps %.1f [expr {[dict get $blocks divider_delay_s] * 1e12}]
+show vctrl_lock_v %.4f $lockVctrl
+show first_feedback_ns %.3f $firstFeedback

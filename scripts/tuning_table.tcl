@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+# Tuning table from the band sweep
+#
+# Usage: tclsh scripts/tuning_table.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?
+
+source [file join [file dirname [info script]] benchlib.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh scripts/tuning_table.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?"
+    exit 2
+}
+
+proc fail {message} {
+    puts stderr "tuning_table: $message"
+    exit 1
+}
+
+if {[llength $argv] < 1} usage
+set corner [lindex $argv 0]
+if {[catch {bench::cornerValues $corner} values]} { fail $values }
+lassign $values - vdd temp
+set folder [file join $bench::root build tuning $corner]
+foreach option [lrange $argv 1 end] {
+    if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} usage
+    switch $key {
+        temp { set temp $value }
+        vdd { set vdd $value }
+        dir { set folder [file normalize $value] }
+    }
+}
+
+# Prepare the sweep with its third pass at vmid, Q lagging
+set deck [file join $bench::root benches osc_sweep.sp]
+bench::prepare $folder $deck $corner $temp $vdd
+if {[catch {bench::setParams $folder {mode 1 midpass 1}} message]} { fail $message }
+
+# Run it
+puts "tuning_table: osc_sweep at $corner, $vdd V, $temp C in $folder"
+if {[catch {bench::run $folder} log]} { fail $log }
+
+# Read every band at the three control voltages
+set levels [dict create lo 0.45 mid [expr {$vdd / 2.0}] hi [expr {$vdd - 0.45}]]
+set rows {}
+for {set band 0} {$band < 32} {incr band} {
+    foreach side {lo mid hi} {
+        if {![regexp -line "^f_b${band}_${side}_ghz = (\\S+)" $log - value]
+                || ![string is double -strict $value] || $value <= 0} {
+            fail "no frequency for band $band at $side in [file join $folder bench.log]"
+        }
+        lappend rows [format "%d,%.3f,%.4f" $band [dict get $levels $side] $value]
+    }
+}
+
+# Write the table
+set table [file join $bench::root tests cases tuning_$corner.csv]
+file mkdir [file dirname $table]
+set header "# Measured by scripts/tuning_table.tcl with benches/osc_sweep.sp at $corner, $vdd V, $temp C, Q lagging"
+bench::writeFile $table "$header\nband,vctrl_v,f_ghz\n[join $rows \n]\n"
+puts "tuning_table: wrote [llength $rows] rows to $table"

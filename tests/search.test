@@ -1,0 +1,37 @@
+# Tests of the band search as the logic runs it
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts search.tcl]
+
+# Bands 20 MHz apart from a lowest band at the given frequency
+proc linearBands {lowest} {
+    return [list apply [list {band} "expr {$lowest + 20e6 * \$band}"]]
+}
+
+test count-target {3.2 GHz counts 256 in 32 cycles and 1024 in 128} -body {
+    list [search::count 3.2e9 32] [search::count 3.2e9 128] [search::count 3.19e9 32]
+} -result {256 1024 255}
+
+test search-between {a target 8 MHz above band 13 keeps band 13, and 12 MHz above keeps band 14} -body {
+    set low [dict get [search::run [linearBands [expr {3.2e9 - 13 * 20e6 - 8e6}]]] band]
+    set high [dict get [search::run [linearBands [expr {3.2e9 - 13 * 20e6 - 12e6}]]] band]
+    list $low $high
+} -result {13 14}
+
+test search-visits {the search visits band 16 first and counts both codes of the check} -body {
+    set found [search::run [linearBands [expr {3.2e9 - 13 * 20e6 - 8e6}]]]
+    lsort -integer [dict keys [dict get $found visited]]
+} -result {8 12 13 14 16}
+
+test search-band-zero {a target below band 0 ends on band 0, which is counted} -body {
+    set found [search::run [linearBands 3.25e9]]
+    list [dict get $found band] [dict exists [dict get $found visited] 0] [dict exists [dict get $found visited] 1]
+} -result {0 1 1}
+
+test search-band-31 {a target above band 31 ends on band 31 and counts band 30} -body {
+    set found [search::run [linearBands 2.5e9]]
+    list [dict get $found band] [dict exists [dict get $found visited] 30]
+} -result {31 1}
+
+cleanupTests

@@ -1,56 +1,55 @@
 # QVCO tuning and start-up
 
-The QVCO is two split-source cores (vco_core), two banks (bank) and two pi-model coils, joined in qvco. Core I's coupling pair is driven by the Q tank and core Q's by the inverted I tank, and the oscillator then runs with Q lagging I. Each varactor (cap_var_lvt, w = 8.8 um, l = 1 um, vm = 4) is coupled to its tank node by a 1 pF MIM. Its gate is biased from vvar through 4.5 kOhm and its well sits on vctrl.
+The QVCO is two split-source cores (vco_core), two banks (bank) and two pi-model coils, joined in qvco. Core I's coupling pair is driven by the Q tank and core Q's by the inverted I tank, and the oscillator then runs with Q lagging I. Each varactor (cap_var_lvt, w = 8.4 um, l = 0.5 um, vm = 11) is coupled to its tank node by a 1 pF MIM. Its gate is biased from vvar through 4.5 kOhm and its well sits on vctrl. vvar is 8/11 of VDD from the bias block's own varactor string, decoupled by 10 pF.
 
-All figures are schematic and come from benches/osc.sp, osc_loaded.sp, osc_tune.sp, osc_cover.sp and osc_vcap.sp. Except in osc_loaded.sp, 40 fF on each tank node stands in for the dividers, buffers and phase-order detector. vvar is driven as a share of VDD through 3 kOhm, and the bias currents come from a kit PMOS mirror of a 20 uA reference.
+Every oscillator bench instantiates the bias cell and runs on its currents and vvar, drives the codes and the enable from kit inverters and holds vctrl through 1 kOhm of kit resistor and a small MIM. Except in osc_loaded.sp, 40 fF on each tank node stands in for the dividers, buffers and phase-order detector. A run starts from the operating point, as the PLL decks do, and the oscillator is kicked at t = 0.
 
 ## Operating point at tt
 
-| Quantity | Value |
-|---|---|
-| vvar | 0.79 VDD (1.42 V at tt) |
-| Band for 3.2 GHz at vmid, 40 fF loads | 15 (3.207 GHz) |
-| Band for 3.2 GHz at vmid, real loads | 16 (3.205 GHz, band 15 gives 3.188 GHz) |
-| Kvco at vmid, band 15 | 123 MHz/V (0.85 to 0.95 V) |
-| vctrl capacitance, both cores | 0.93 pF (ramp from 0.85 to 0.95 V over 10 ns) |
-| Phase order | Q lags I by 89.8 degrees |
-| Tank common mode | 0.91 V |
-| Differential swing | 1.07 V peak on both tanks |
-| Supply current | 7.57 mA (13.6 mW) |
-| Trim step | 0.44 degree for code 0 to +1, 5.0 degrees for 0 to +15 |
-
-The real loads (two cml_div2, two c2c and qorder) cost about one band and leave the swing and phase unchanged.
+| Quantity | Value | Bench |
+|---|---|---|
+| Band 16 at vmid, 40 fF loads | 3.210 GHz | osc.sp |
+| Band 16 at vmid, real loads | 3.192 GHz | osc_loaded.sp |
+| Q lag | 89.8 degrees | osc.sp |
+| Differential swing | 1.16 V peak on both tanks | osc.sp |
+| Tank common mode | 0.91 V | osc.sp |
+| Oscillator supply | 7.50 mA (13.5 mW) | osc.sp |
+| vctrl capacitance, both cores | 0.83 pF | osc_vcap.sp |
 
 ## Tuning curve at tt
 
-Frequencies in GHz, measured over 12 to 16 ns of each run.
+Frequencies in GHz from scripts/tuning_table.tcl (tests/cases/tuning_tt.csv), Q lagging.
 
 | Band | vctrl 0.45 V | 0.9 V | 1.35 V |
 |---|---|---|---|
-| 0 | 2.909 | 2.947 | 2.969 |
-| 15 | 3.154 | 3.205 | 3.228 |
-| 16 | 3.170 | 3.222 | 3.245 |
-| 31 | 3.496 | 3.568 | 3.591 |
+| 0 | 2.906 | 2.939 | 2.981 |
+| 15 | 3.148 | 3.189 | 3.237 |
+| 16 | 3.165 | 3.207 | 3.256 |
+| 31 | 3.485 | 3.542 | 3.599 |
 
-The band step is about 20 MHz at vmid. A band spans about 75 MHz from 0.45 V to 1.35 V, less than the 105 MHz of the plan, because the running varactor is steepest just below vmid and flattens above it.
+The band step is 14 to 25 MHz at 0.45 V and a band spans 75 to 115 MHz from 0.45 V to 1.35 V, so adjacent bands overlap by 60 MHz or more.
 
-## Corners
+## Coverage
 
-Coverage from osc_cover.sp. The overlap is f(band, 1.35 V) - f(band + 1, 0.45 V). Kvco at vmid is taken 50 mV either side of VDD/2.
+benches/osc_sweep.sp steps every band at vctrl = 0.45 V and at VDD - 0.45 V in one transient. The overlap is f(band, VDD - 0.45 V) - f(next band up in frequency, 0.45 V).
 
-| Corner | f_low (band 0, 0.45 V) | f_high (band 31, 1.35 V) | Smallest overlap | Kvco at vmid, band 15 |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.909 GHz | 3.591 GHz | 45 MHz | 123 MHz/V |
-| ss, 1.71 V, 105 C | 2.801 GHz | 3.462 GHz | 12 MHz (bands 30 and 31) | -8 MHz/V |
-| ff, 1.89 V, -40 C | 3.035 GHz | 3.683 GHz | 44 MHz | 114 MHz/V |
-| ss, 1.71 V, -40 C | | 3.485 GHz | | |
+| Corner | Mode | f_low (band 0, 0.45 V) | f_high (band 31, VDD - 0.45 V) | Least overlap | Points in the wrong mode |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | Q lagging | 2.906 GHz | 3.599 GHz | 59.9 MHz | 0 |
+| ss, 1.71 V, 105 C | Q lagging | 2.793 GHz | 3.490 GHz | 48.1 MHz | 0 |
+| ff, 1.89 V, -40 C | Q lagging | 3.032 GHz | 3.710 GHz | 64.5 MHz | 0 |
+| ss, 1.71 V, -40 C | Q lagging | 2.793 GHz | 3.518 GHz | 61.0 MHz | 0 |
+| tt, 1.8 V, 27 C | Q leading | 2.809 GHz | 3.464 GHz | not valid | 29 |
+| ss, 1.71 V, 105 C | Q leading | 2.682 GHz | 3.366 GHz | 66.0 MHz | 0 |
+| ff, 1.89 V, -40 C | Q leading | not reached | not reached | not valid | 64 |
+| ss, 1.71 V, -40 C | Q leading | 2.713 GHz | 3.416 GHz | not valid | 23 |
 
-The range covers 3.12 to 3.28 GHz with overlap at all three corners. Kvco fails at ss, as described in the note on Kvco at the slow corner. At ss and -40 C the oscillator starts and runs at band 31 with 1.40 V of swing and Q lagging.
+The Q-lagging rows at tt, ss and ff come from the tuning-table runs, whose first two passes are the default run of the deck. Every row meets f_low at most 3.12 GHz, f_high at least 3.28 GHz and an overlap of at least 10 MHz where it was measured in its mode. In the Q-leading rows the oscillator fell into the Q-lagging mode part way through the sweep, or at ff before the first point (qvco-leading-mode.md), so those overlaps mix the two modes and are not given.
 
-Started toward the other mode (kickdir = -1) at tt and band 15, the oscillator ran at 3.087 GHz with Q leading by 77 degrees and unequal swings (1.10 V and 1.21 V) at 24 ns, 120 MHz below the Q-lagging mode. Whether it stays there was not run. The other mode was not run at ss or ff.
+## Start-up
 
-## Start-up and run time
+The .ic sets 0.9 V on all four tank nodes, with v(ip) and v(in) 0.6 mV above and below, which leaves 0.36 mA in the I coil. Then 10 fF from a 0 to vdd step (20 to 50 ps) on qp, and 10 fF from the opposite step on qn, put a charge on the Q tank a quarter period away in phase (qvco-mode-start.md). With kickdir = -1 the same step starts the Q-leading mode. The swing is full after about 3 ns and its overshoot decays over about 30 ns. The benches read 10 cycles from 40 ns, where benches/vvar_settle.sp shows the frequency within 1 MHz and the swing within 1 % of their final values (qvco-vvar-drift.md).
 
-The .ic sets 0.9 V on all four tank nodes, with v(ip) and v(in) 0.6 mV above and below, which leaves 0.36 mA in the I coil. Then 10 fF from a 0 to vdd step (20 to 50 ps) on qp, and 10 fF from the opposite step on qn, put a charge on the Q tank a quarter period away in phase. The swing is full after about 3 ns. The frequency then drifts by 2 to 5 MHz while the varactor gates recharge through their bias resistors, and it stays within 1 MHz of its final value from about 16 ns.
+## Run time
 
-The benches use a maximum step of 3 ps (about 100 points a cycle), because the kit varactor model aborts at 4 ps and 6 ps. A 24 ns run of osc.sp takes 22 s of CPU, so a 20 ns run takes about 18 s. With the real loads of osc_loaded.sp a 24 ns run takes 72 s. osc_tune.sp (14 runs of 16 ns) takes 229 s and osc_cover.sp (11 runs) about 175 s a corner.
+A 44 ns run of osc.sp at a 3 ps step takes about 41 s of CPU, and osc_tune.sp (five short search runs and four settled runs) 190 to 230 s. osc_sweep.sp runs 594 ns at a 6 ps step, about 50 steps a cycle, in 278 to 313 s of CPU a run. Its frequencies read 3.0 MHz (at most 4.1 MHz) below those of the same deck at a 3 ps step (504 s at tt), and its least overlap agrees within 0.01 MHz. The 6 ps step ran without the varactor model's overflow in every run at tt, ss, ff and ss at -40 C.

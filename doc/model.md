@@ -1,0 +1,111 @@
+# Loop model
+
+The loop model (model/loop.py, with the time-domain loop in model/sampled.py) describes HIMQO's integer-N charge-pump loop: a 100 MHz reference, a tri-state PFD with a reset delay, a pump of current Icp, a passive second-order filter, an oscillator of gain Kvco and a divide-by-32 with a fixed delay from the tank to fb. The filter is R1 in series with C1, both across C2. Here C2 is the filter's own capacitor plus the varactors on vctrl. Every figure it prints is a model figure. It needs Python 3 with NumPy and SciPy (`sh scripts/install.sh` installs them).
+
+## Equations
+
+The open-loop gain is
+
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+    G(s) = (Icp / 2π) Z(s) (2π Kvco / s) / N exp(-s Td),  Td = Tref / 2 + divider delay
+
+Bandwidth is the frequency where |G| = 1 and the phase margin is 180° + arg G there. The zero sits at 1 / (2π R1 C1) and the pole at (C1 + C2) / (2π R1 C1 C2).
+
+The time-domain model follows the loop edge by edge. The PFD sets UP on a reference edge and DN on an fb edge, and clears both one reset delay after both are set. An edge that arrives during the reset is lost, so the detector's range is ±2π and the loop slips cycles when the error grows beyond it. Between events the pump current is constant, and the filter is integrated exactly:
+
+    dq/dt = i,  dd/dt = i / C2 - d / τp,  τp = R1 C1 C2 / (C1 + C2)
+    vctrl = vmid + (q + C1 d) / (C1 + C2)
+
+where q is the charge on both capacitors and d the voltage across R1. UP delivers Icp (1 + m/2) and DN Icp (1 - m/2), with m the pump mismatch. The oscillator runs at N fref + Δf + Kvco (vctrl - vmid), where Δf is the frequency error at vmid, and fb follows each N-th tank cycle by the divider delay. The phase error of reference edge k is fb edge k less reference edge k, positive when fb is late.
+
+The pump holds its current only inside its window, 0.45 V from each rail. Where it would push vctrl beyond, the model holds vctrl at the window's edge and C1 charges through R1 alone. This is a conservative stand-in for a pump whose current falls outside the window. It matters only for large initial errors in acquisition. With the limit at the rails in place of the window, the acquisition of the example below would take 0.17 µs instead of 0.44 µs.
+
+## Inputs
+
+The sign-off bench writes one JSON file at each corner. Every value is in SI units.
+
+| Key | Meaning |
+|---|---|
+| `corner` | corner name, for example tt |
+| `f_ref_hz` | reference frequency |
+| `divide_ratio` | N, a whole number |
+| `kvco_hz_per_v` | Kvco at vmid, which must be positive |
+| `vctrl_cap_f` | varactor capacitance on vctrl, added to C2 |
+| `icp_a` | pump current |
+| `icp_mismatch` | (Iup - Idn) / Icp |
+| `r1_ohm`, `c1_f`, `c2_f` | filter |
+| `divider_delay_s` | delay from tank to fb, shorter than Tref / 2 |
+| `pfd_reset_delay_s` | PFD reset delay, shorter than Tref / 2 |
+| `vdd_v` | supply, which sets vmid = VDD / 2 and the pump window |
+| `tuning` | optional rows `[band, vctrl_v, f_hz]` of the oscillator's tuning |
+| `ripple_file` | optional vctrl in lock, two columns (time_s, vctrl_v), relative to the JSON file's folder unless absolute |
+
+A missing or garbled file, a missing key, or a value of the wrong kind stops the model with a message and a non-zero exit.
+
+## Running it
+
+| Command | Prints |
+|---|---|
+| `python3 model/loop.py figures PARAMS.json` | the figures below |
+| `python3 model/loop.py compare PARAMS.json TRACE` | `model_error_pct` |
+| `python3 model/loop.py step PARAMS.json STEP_S [CYCLES]` | a trace of the phase-step response (`time_s phase_error_s`, 300 cycles unless given) |
+| `python3 model/loop.py budget PARAMS.json` | the bandwidth range and least margin over the spreads |
+
+Figures go to standard output as `name = value` lines and progress goes to standard error. A figure that is not finite fails the run, and nothing is printed as zero in place of a check that could not run.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `bandwidth_mhz` | MHz | unity-gain frequency of G |
+| `phase_margin_deg` | degree | margin at that frequency, with Td |
+| `fc_over_fref` | | bandwidth over fref |
+| `zero_hz`, `pole_hz` | Hz | filter zero and pole |
+| `lock_time_us` | µs | the logic's whole sequence from enable |
+| `steps_us` | µs | the fixed steps, Bias through Check |
+| `search_us` | µs | the Search step alone |
+| `acquire_us` | µs | worst acquisition, up to the start of the lock count |
+| `residual_offset_mhz` | MHz | frequency error that acquisition starts from |
+| `spur_dbc`, `spur_2_dbc` | dBc | reference spur at fref and 2 fref, with a ripple file only |
+
+For the example parameters (tests/cases/model_tt.json, at tt) `figures` prints a bandwidth of 2.1915 MHz, a margin of 67.88°, fc / fref = 0.0219, the zero at 378.9 kHz and the pole at 15.12 MHz, and a lock time of 9.45 µs (7.73 µs of fixed steps, 0.44 µs of acquisition and 1.28 µs of lock count).
+
+## Lock time
+
+The fixed steps follow the sequence of the control logic (doc/logic.md) in reference cycles.
+
+| Step | Cycles |
+|---|---|
+| Bias | 100 |
+| Start | 20 |
+| Order | 10 |
+| Search | 5 × 5 settling, then 32, 32, 32, 128 and 128 counting |
+| Check | 2 × (5 + 128) |
+
+Acquisition starts with vctrl at vmid, the filter at rest and the worst frequency error that the search can leave. That error is half the largest spacing of adjacent bands at vmid, taken from the tuning table by interpolation in each band's rows, plus one count of N fref / 256 (12.5 MHz). Without a table the spacing is taken as 19 MHz. The model tries both signs of the error and eight initial phases from -Tref / 2 in steps of Tref / 8. Each run ends at the first reference edge after which the wrapped phase error stays within ±Tref / 8 (1.25 ns, one Johnson count) for 128 cycles, and the lock count of those 128 cycles is added. A run that has not locked 15 µs after release fails, as cal_fail would.
+
+## Reference spur
+
+The ripple file holds vctrl from a PFD, pump and filter run in lock. The model cuts it to the largest whole number of reference periods, takes the Fourier amplitude V of vctrl at fref (exactly, for the piecewise-linear waveform between samples), and gives the sideband of narrowband FM
+
+    spur_dbc = 20 log10(Kvco V / (2 fref))
+
+and likewise at 2 fref for `spur_2_dbc`. A file that holds less than one reference period fails.
+
+## Agreement with a simulated trace
+
+The trace holds the phase error (fb less reference) at each reference edge of a run started with a phase step. Its columns are time_s and phase_error_s, and a header line may give other units (time_us, phase_error_ps). It must hold at least 10 points. The model starts from the trace's first error with the filter at rest and the oscillator at N fref, and is read at the trace's times. Each response is taken relative to its own final mean (the mean of its last 20 points, or of its last half for a trace shorter than 40 points), because the static phase error is not part of the step response. Then
+
+    model_error_pct = 100 max |e_model(t) - e_sim(t)| / |e_sim(0)|
+
+Note that a trace equal to 1.2 times the model's own response reads about 0 %, because the model then starts from the larger step and the loop is linear. The rule itself reads 20 % where the model's response is 1.2 times the trace's, as tests/test_model.py checks.
+
+## Spread budget
+
+`spread_budget` in model/loop.py evaluates bandwidth and margin at every corner of Kvco ±20 %, Icp ±5 %, R1 ±14 % and C1 and C2 ±11.5 %, optionally over a range of varactor capacitance. By default Icp also moves as 1 / R1, because the pump current is a share of VDD across a resistor of the same kind as R1. It serves documents and is not part of sign-off. For the example parameters `budget` prints 1.675 to 2.753 MHz and at least 65.1°. Over 0.65 to 1.2 pF of varactor (`spread_budget(loop, cvar=(0.65e-12, 1.2e-12))`) it gives 1.646 to 2.775 MHz and at least 61.4°, and without the tracking of Icp 1.456 to 3.107 MHz and at least 59.8°.
+
+## Limits of the model
+
+Kvco is taken as constant at its value at vmid, so the curvature of the tuning is not in the response. The model holds no noise, so it gives no jitter figure. Loss of lock, restart and the logic's own timing are not modelled beyond the fixed cycle counts above.
+
+## Tests
+
+Run `python3 -m unittest discover -s tests -p 'test_*.py'`. The tests check a hand-worked bandwidth and margin, the step response against the linear continuous-time loop at fref / fc = 456, the static error from the pump mismatch, a cycle slip, the spur of a synthetic ripple, the agreement rule, and the failure of missing or garbled inputs.
