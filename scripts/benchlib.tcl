@@ -136,8 +136,11 @@ proc bench::run {folder} {
 }
 
 # Run several prepared folders, at most `workers` ngspice processes at a time
-# Returns a dict of folder to log; any failed run is an error naming it.
-proc bench::runAll {folders workers} {
+# Returns a dict of folder to log; any failed run is an error naming it, except
+# a folder in `optional`, whose failure is kept in bench::failed and has no log.
+proc bench::runAll {folders workers {optional {}}} {
+    variable failed
+    array unset failed
     variable pending $folders
     variable running 0
     variable failures {}
@@ -156,10 +159,12 @@ proc bench::runAll {folders workers} {
         vwait bench::finished
     }
     foreach folder $folders {
-        if {[catch {checkLog $folder} log]} {
-            lappend failures $log
-        } else {
+        if {![catch {checkLog $folder} log]} {
             dict set logs $folder $log
+        } elseif {$folder in $optional} {
+            set failed($folder) $log
+        } else {
+            lappend failures $log
         }
     }
     if {[llength $failures]} {

@@ -424,3 +424,32 @@ proc measure::bandPoints {log} {
     }
     return $points
 }
+
+# Coverage of a second mode that holds in only some bands of the reference table
+# Bands keep the reference's frequency order. The other mode's low end counts
+# only where it holds at the reference's lowest band, its high end only where it
+# holds at the highest, and its overlap only between neighbours that both hold.
+# Returns a dict of the figures that count, and the number of pairs judged.
+proc measure::partialCoverage {reference other} {
+    set centres {}
+    dict for {band ends} $reference {
+        lappend centres [list $band [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}]]
+    }
+    set order [lmap pair [lsort -real -index 1 $centres] {lindex $pair 0}]
+    set result [dict create pairs 0]
+    if {[dict exists $other [lindex $order 0]]} {
+        dict set result low [tcl::mathfunc::min {*}[lmap ends [dict values $other] {lindex $ends 0}]]
+    }
+    if {[dict exists $other [lindex $order end]]} {
+        dict set result high [tcl::mathfunc::max {*}[lmap ends [dict values $other] {lindex $ends 1}]]
+    }
+    foreach lower [lrange $order 0 end-1] upper [lrange $order 1 end] {
+        if {![dict exists $other $lower] || ![dict exists $other $upper]} continue
+        set gap [expr {[lindex [dict get $other $lower] 1] - [lindex [dict get $other $upper] 0]}]
+        if {![dict exists $result overlap] || $gap < [dict get $result overlap]} {
+            dict set result overlap $gap
+        }
+        dict incr result pairs
+    }
+    return $result
+}

@@ -94,10 +94,10 @@ proc runOne {path} {
     return $log
 }
 
-proc runMany {paths} {
+proc runMany {paths {optional {}}} {
     global workers
     set started [clock seconds]
-    if {[catch {bench::runAll $paths $workers} logs]} { fail $logs }
+    if {[catch {bench::runAll $paths $workers $optional} logs]} { fail $logs }
     puts "pll: [join [lmap path $paths {file tail $path}] {, }] took [expr {[clock seconds] - $started}] s"
     return $logs
 }
@@ -239,34 +239,39 @@ if {$mode eq "blocks"} {
     set lpf [prepareDeck lpf lpf]
     set icp [prepareDeck pump_icp icp]
     set divider [prepareDeck div_delay divider]
-    set logs [runMany [list {*}[dict values $sweeps] $lpf $icp $divider]]
+    set logs [runMany [list {*}[dict values $sweeps] $lpf $icp $divider] [list $divider]]
+    set dividerFailure [expr {[info exists bench::failed($divider)] ? $bench::failed($divider) : ""}]
 
     # Read each mode's band table and its coverage
     # A point where the oscillator ran in the other mode is left out with its
     # band, because a part that starts in the Q-leading mode falls into the
-    # Q-lagging mode there, whose own sweep judges it.
+    # Q-lagging mode there.
     foreach quadrature {lag lead} {
         set log [dict get $logs [dict get $sweeps $quadrature]]
         set table [dict create]
-        set held($quadrature) 0
         if {[catch {
             for {set band 0} {$band < 32} {incr band} {
                 if {[figure $log mode_b${band}_lo] != 1 || [figure $log mode_b${band}_hi] != 1} continue
                 dict set table $band [list [expr {1e9 * [figure $log f_b${band}_lo_ghz]}] \
                                           [expr {1e9 * [figure $log f_b${band}_hi_ghz]}]]
-                incr held($quadrature)
             }
         } message]} { fail "$message (sweep of the Q-$quadrature mode)" }
+        set held($quadrature) [dict size $table]
         puts "pll: the Q-$quadrature mode held at both ends of $held($quadrature) of 32 bands"
-        if {$held($quadrature) >= 2} {
-            set cover($quadrature) [measure::coverage $table]
-        } elseif {$quadrature eq "lag"} {
-            fail "the Q-lagging mode, which the loop runs in, held in only $held(lag) bands"
-        }
         set tables($quadrature) $table
     }
-    if {$held(lag) < 32} { fail "the Q-lagging sweep lost its mode in [expr {32 - $held(lag)}] bands" }
-    set modes [expr {[info exists cover(lead)] ? {lag lead} : {lag}}]
+    if {$held(lag) < 32} { fail "the Q-lagging sweep, the loop's mode, lost its mode in [expr {32 - $held(lag)}] bands" }
+    set cover(lag) [measure::coverage $tables(lag)]
+    set cover(lead) [measure::partialCoverage $tables(lag) $tables(lead)]
+
+    # Take the worse of the two modes, where the Q-leading mode's figure counts
+    set worst [dict create low [dict get $cover(lag) low] high [dict get $cover(lag) high] \
+                   overlap [dict get $cover(lag) overlap]]
+    foreach {name pick} {low max high min overlap min} {
+        if {[dict exists $cover(lead) $name]} {
+            dict set worst $name [expr "${pick}([dict get $worst $name], [dict get $cover(lead) $name])"]
+        }
+    }
 
     # Pick the band as the search would, from the Q-lagging sweep's pass at vmid
     set log [dict get $logs [dict get $sweeps lag]]
@@ -290,6 +295,36 @@ if {$mode eq "blocks"} {
         fail "$message (band run)"
     }
 
+    # Print the oscillator's figures
+    puts "pll: coverage is the worse of the two quadrature modes; the Q-leading mode counts over the bands where it holds"
+    show f_low_ghz %.4f [expr {[dict get $worst low] / 1e9}]
+    show f_high_ghz %.4f [expr {[dict get $worst high] / 1e9}]
+    show overlap_mhz %.2f [expr {[dict get $worst overlap] / 1e6}]
+    show f_low_qlag_ghz %.4f [expr {[dict get $cover(lag) low] / 1e9}]
+    show f_high_qlag_ghz %.4f [expr {[dict get $cover(lag) high] / 1e9}]
+    show overlap_qlag_mhz %.2f [expr {[dict get $cover(lag) overlap] / 1e6}]
+    show bands_held_qlead %d $held(lead)
+    show pairs_judged_qlead %d [dict get $cover(lead) pairs]
+    foreach {name figureName scale} {low f_low_qlead_ghz 1e9 high f_high_qlead_ghz 1e9 overlap overlap_qlead_mhz 1e6} {
+        if {[dict exists $cover(lead) $name]} {
+            show $figureName %.4f [expr {[dict get $cover(lead) $name] / $scale}]
+        }
+    }
+    show band %d $band
+    show vctrl_lock_v %.4f [dict get $tuning lock]
+    show kvco_mhz_per_v %.2f [expr {[dict get $tuning kvco] / 1e6}]
+    show vctrl_cap_pf %.3f [expr {$vctrlCap * 1e12}]
+
+    # Stop before the model where the divider chain does not run, and say so
+    # Coverage needs only the oscillator, so its figures stand; the model needs
+    # the divider's delay, so no model figure is printed and its rows get no value.
+    if {$dividerFailure ne ""} {
+        puts "pll: the divider bench failed at this corner ($dividerFailure), so the model is not run"
+        show divider_ok %d 0
+        exit 0
+    }
+    show divider_ok %d 1
+
     # Run the PFD, pump and filter in lock with that capacitance on vctrl
     set spur [prepareDeck spur spur [dict create vcap_pf [expr {$vctrlCap * 1e12}]]]
     set spurLog [dict get [runMany [list $spur]] $spur]
@@ -309,26 +344,11 @@ if {$mode eq "blocks"} {
     dict set parameters ripple_file [file join $spur ripple.txt]
     writeModelParameters [file join $folder model.json] $parameters
     set model [runModel [list figures [file join $folder model.json]]]
-
-    puts "pll: coverage is the worse of the two quadrature modes (higher f_low, lower f_high, smaller overlap)"
-    puts "pll: bandwidth, margin, lock time and spur come from the loop model with this corner's block figures"
     foreach name {bandwidth_mhz phase_margin_deg lock_time_us spur_dbc} {
         if {![dict exists $model $name]} { fail "the model printed no $name" }
     }
-    show f_low_ghz %.4f [expr {[tcl::mathfunc::max {*}[lmap mode $modes {dict get $cover($mode) low}]] / 1e9}]
-    show f_high_ghz %.4f [expr {[tcl::mathfunc::min {*}[lmap mode $modes {dict get $cover($mode) high}]] / 1e9}]
-    show overlap_mhz %.2f [expr {[tcl::mathfunc::min {*}[lmap mode $modes {dict get $cover($mode) overlap}]] / 1e6}]
-    foreach quadrature {lag lead} {
-        show bands_held_q$quadrature %d $held($quadrature)
-        if {![info exists cover($quadrature)]} continue
-        show f_low_q${quadrature}_ghz %.4f [expr {[dict get $cover($quadrature) low] / 1e9}]
-        show f_high_q${quadrature}_ghz %.4f [expr {[dict get $cover($quadrature) high] / 1e9}]
-        show overlap_q${quadrature}_mhz %.2f [expr {[dict get $cover($quadrature) overlap] / 1e6}]
-    }
-    show band %d $band
-    show vctrl_lock_v %.4f [dict get $tuning lock]
-    show kvco_mhz_per_v %.2f [expr {[dict get $tuning kvco] / 1e6}]
-    show vctrl_cap_pf %.3f [expr {$vctrlCap * 1e12}]
+
+    puts "pll: bandwidth, margin, lock time and spur come from the loop model with this corner's block figures"
     show icp_ua %.2f [expr {[dict get $parameters icp_a] * 1e6}]
     show icp_mismatch_pct %.3f [expr {[dict get $parameters icp_mismatch] * 100}]
     show r1_kohm %.3f [expr {[dict get $parameters r1_ohm] / 1e3}]

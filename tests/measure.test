@@ -301,4 +301,25 @@ test coverage-garbled {a band whose high end is below its low end fails} -body {
     measure::coverage {0 {3.1e9 3.0e9} 1 {3.0e9 3.2e9}}
 } -returnCodes error -match glob -result {band 0*}
 
+test partial-held {a second mode that holds everywhere is judged in full} -body {
+    set reference {0 {3.00e9 3.10e9} 1 {3.05e9 3.15e9} 2 {3.12e9 3.25e9}}
+    set other {0 {2.90e9 3.00e9} 1 {2.96e9 3.04e9} 2 {3.02e9 3.15e9}}
+    set cover [measure::partialCoverage $reference $other]
+    list [expr {[dict get $cover low] / 1e9}] [expr {[dict get $cover high] / 1e9}] \
+        [expr {round([dict get $cover overlap] / 1e6)}] [dict get $cover pairs]
+} -result {2.9 3.15 20 2}
+
+test partial-gap {a band that does not hold ends no pair, and the ends count only where held} -body {
+    set reference {0 {3.00e9 3.10e9} 1 {3.05e9 3.15e9} 2 {3.12e9 3.25e9} 3 {3.20e9 3.30e9}}
+    set other {1 {2.95e9 3.05e9} 2 {3.02e9 3.15e9} 3 {3.10e9 3.20e9}}
+    set cover [measure::partialCoverage $reference $other]
+    list [dict exists $cover low] [expr {[dict get $cover high] / 1e9}] \
+        [expr {round([dict get $cover overlap] / 1e6)}] [dict get $cover pairs]
+} -result {0 3.2 30 2}
+
+test partial-none {a second mode that never holds gives no figure} -body {
+    set cover [measure::partialCoverage {0 {3.0e9 3.1e9} 1 {3.05e9 3.15e9}} {}]
+    list [dict keys $cover] [dict get $cover pairs]
+} -result {pairs 0}
+
 cleanupTests

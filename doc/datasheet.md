@@ -1,11 +1,14 @@
 # HIMQO datasheet
 
 HIMQO multiplies a 100 MHz reference by 32 and delivers 3.2 GHz clocks at 0°
-(clk_i) and 90° (clk_q). Every figure on this page comes from a schematic
-simulation in ngspice with the kit's models, junction areas and estimated wire
-loads, unless it says model. No layout is extracted yet. Each figure names the
-bench that made it: `tclsh scripts/runbench.tcl BENCH CORNER` or the sign-off
-bench `loop`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and
+(clk_i) and 90° (clk_q). Each figure on this page says where it comes from:
+schematic (ngspice on the cells with the kit's models, junction areas and
+estimated wire loads), behavioural (the loop bench's settling run, whose
+oscillator and divider are behavioural and fitted to the transistor benches)
+or model (the Python loop model fed with the block benches' figures). No
+layout is extracted yet. Each figure names the bench that made it:
+`tclsh scripts/runbench.tcl BENCH CORNER` or the sign-off benches `blocks`
+and `loop`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and
 capacitors high) and ff (1.89 V, -40 °C, low).
 
 ## Pins of the PLL (himqo)
@@ -27,44 +30,40 @@ capacitors high) and ff (1.89 V, -40 °C, low).
 | vlo, vhi | out | vctrl within 50 mV of the pump window's edges |
 | vctrl | analog | control voltage, for test |
 
-The control logic that drives the codes is not built yet. Its description is
-in [the logic page](logic.md).
+The control logic that drives the codes is described in
+[the logic page](logic.md). In the loop benches kit inverters drive the codes
+that the band search on transistors chose.
 
 ## Loop
 
 The loop is integer-N with a divide ratio of 32 (CML ÷2, TSPC ÷2, Johnson
 ÷8), a tri-state PFD, a current-steering pump and a passive filter (R1 12 kΩ,
-C1 35 pF, C2 0.1 pF, plus the varactors on vctrl). The figures below come from
-the sign-off bench `loop` in the CI run recorded in the README. Settling
-figures come from its settling run, whose oscillator and divider are
-behavioural and fitted to the measured Kvco, frequency and vctrl capacitance.
-Power, phase and duty come from its ten reference cycles of the whole PLL on
-transistors.
+C1 35 pF, C2 0.1 pF, plus the varactors on vctrl). The sign-off benches
+`blocks` and `loop` judge it at tt, ss and ff; their figures at each corner,
+from the CI run recorded there, are in the README's results. The bandwidth,
+phase margin, lock time and reference spur come from the loop model
+([the model page](model.md)) fed with the block benches' figures at the same
+corner. Settling and static phase error come from the loop bench's settling
+run (behavioural oscillator and divider fitted to the transistor benches),
+and power, I/Q phase, duty and the divide count from its ten reference cycles
+on transistors (schematic).
 
-| Figure (bench loop) | tt | ff |
-|---|---|---|
-| Preset band | 16 | 11 |
-| Kvco at the lock vctrl (MHz/V) | 140.7 | 79.5 |
-| Capacitance on vctrl (pF) | 0.79 | 0.89 |
-| Icp at code 3 (µA) | 295 | 367 |
-| Bandwidth and margin, linear estimate (model) | 2.42 MHz, 72.1° | 1.72 MHz, 70.5° |
-| Settling from a 0.5 ns phase error (µs) | 0.81 | 0.96 |
-| Static phase error (ps) | -28.9 | -12.2 |
-| Supply power in lock (mW) | 24.16 | 26.47 |
-| Q lag at the clkbuf_16 outputs | 90.13° | 90.43° |
-| Duty at the clkbuf_16 outputs, I / Q (%) | 48.76 / 48.78 | 50.77 / 50.80 |
-
-At ss Kvco at vmid is -11.5 MHz/V and the loop cannot lock (see the
-oscillator below). The static phase error comes mostly from the net charge of
-the pump's overlap pulse (about +12 fC at tt in the pump_transient bench).
+The static phase error (about -35 ps at tt, schematic settling run) is set by
+charge that the pump injects and shares at its switch edges, about 5 fC a
+cycle with aligned edges, which the loop cancels by holding DN about 33 ps
+longer than UP. The pump's current mismatch accounts for about 1 fC of it
+(doc/notes/pump-static-phase.md, bench spur).
 
 ## Blocks
 
 ### Bias (bias)
 
 A constant-gm reference with start-up, 8.4 kΩ res_high_po, sources eleven
-20 µA outputs through cascoded PMOS mirrors. vmid, vvar (13/16 of VDD) and
-vpump (VDD/4) come from a 200 kΩ res_high_po string.
+20 µA outputs through cascoded PMOS mirrors. vmid and vpump (VDD/4) come from
+a 200 kΩ res_high_po string. vvar (8/11 of VDD) comes from its own 33 kΩ
+string and carries a 10 pF MIM, so the varactors' start-up charge moves it
+little and the oscillator's frequency is within 1 MHz of its final value 29 ns
+after the start at tt (bench vvar_settle).
 
 | Figure (bench bias) | tt | ss | ff |
 |---|---|---|---|
@@ -72,8 +71,9 @@ vpump (VDD/4) come from a 200 kΩ res_high_po string.
 | Start from en to 95 % (ns) | 105 | 142 | 76 |
 | Supply power (mW) | 0.464 | 0.443 | 0.486 |
 
-The plan's budget is 0.4 mW. Eleven outputs of 20 µA alone take 0.40 mW, so
-the block is 0.06 mW over. Outside the three corners the current moves from
+These rows were read before the varactor bias string was added, which adds
+about 0.1 mW (0.551 mW at tt, bench bias). The plan's budget is 0.4 mW.
+Eleven outputs of 20 µA alone take 0.40 mW, so the block is over it. Outside the three corners the current moves from
 0.67 times nominal (ss, -40 °C) to 1.45 times (ff, 1.71 V, 105 °C), because
 the constant-gm current goes as 1/(mobility × R²).
 
@@ -107,6 +107,12 @@ Each clock input loads its tank by about 37 fF.
 At ss the clkbuf_16 cannot swing its 100 fF rail to rail at 3.2 GHz, so it
 multiplies a duty error at its input by about 8. The margin at ss rests on a
 skew of about 0.4 %, and mismatch has not been run.
+
+At ss, 1.71 V and -40 °C, a crossing that the blocks bench reaches because
+the oscillator's high end is held there, the buffer does not toggle: its
+mirror output sits near 0.29 V with about 50 mV of swing (benches c2c and
+div_delay, schematic). The divider chain and the outputs stop there. This is
+not fixed and stands in `signoff/pending`.
 
 ### Phase-order detector (qorder)
 
@@ -156,47 +162,59 @@ VDD/4 across an 18 kΩ res_high_po of R1's width, so Icp·R1 follows VDD.
 Once, outside CI, at ff, 1.71 V, 105 °C the mismatch was 0.78 % and at ss,
 1.71 V, -40 °C 0.018 %.
 
+Driven by the PFD through kit inverters with fb 2 ns late and 2 ns early
+(bench pump_icp, schematic), Icp at code 3 is 290.7 µA at tt, 233.5 µA at ss
+and 365.6 µA at ff, and UP/DN differ by 0.49 %, 0.58 % and -0.37 %. The
+loop bench of the first loop printed 1.87 % at tt because it measured UP and
+DN in separate windows while a long one-sided drive pulled the dummy node
+away from vctrl; that figure is not a property of the pump
+(doc/notes/pump-static-phase.md).
+
 ### Oscillator (vco_core, bank, qvco)
 
 Each core has a PMOS low-threshold cross-coupled pair, an NMOS
 cross-coupled pair on a 2.5 mA tail and an NMOS coupling pair on its own
 1.25 mA tail. Core I is driven by the Q tank and core Q by the inverted I
 tank, which starts and holds the mode with Q lagging. The varactor
-(cap_var_lvt) is coupled to each tank node by a 1 pF MIM and biased from vvar
-through 4.5 kΩ, with its well on vctrl. A set band bit removes its MIM
+(cap_var_lvt, w = 8.4 µm, l = 0.5 µm, vm = 11) is coupled to each tank node
+by a 1 pF MIM and biased from vvar through 4.5 kΩ, with its well on vctrl.
+The short fingers keep its series resistance low enough that the tank
+follows its C(V) at ss, and vvar - vmid of about 0.40 V puts tt on the peak of
+the gain curve and ss and ff, whose C(V) the kit moves by ±0.112 V, either
+side of it (doc/notes/qvco-kvco-corners.md). A set band bit removes its MIM
 capacitor, so band 0 is the lowest frequency. Each coil is a pi model of
 2 nH differential with Q = 11 at 3.2 GHz and an open centre tap.
 
-| Figure at tt (bench) | Value |
-|---|---|
-| Frequency, band 15, vctrl 0.9 V, 40 fF loads (osc) | 3.207 GHz |
-| Frequency, band 16, vctrl 0.9 V, real loads (osc_loaded) | 3.205 GHz |
-| Q lag (osc) | 89.8° |
-| Tank common mode (osc) | 0.91 V |
-| Swing, differential peak (osc) | 1.07 V |
-| Supply power of the QVCO (osc) | 13.6 mW |
-| Kvco at vmid, band 15 (osc_tune) | 123 MHz/V |
-| Capacitance on vctrl, both cores (osc_vcap) | 0.93 pF |
-| Band step at vmid (osc_tune) | about 20 MHz |
-| Varactor span of one band, 0.45 to 1.35 V (osc_tune) | about 75 MHz |
-| I/Q phase step of one trim code (osc) | 0.44° |
-
-| Coverage (bench osc_cover) | tt | ss | ff |
+| Kvco at vmid, Q lagging (bench osc_tune, schematic) | Band | f at vmid | Kvco |
 |---|---|---|---|
-| f_low, band 0 at 0.45 V (GHz) | 2.909 | 2.801 | 3.035 |
-| f_high, band 31 at 1.35 V (GHz) | 3.591 | 3.462 | 3.683 |
-| Least overlap of adjacent bands (MHz) | 45 | 12 | 44 |
-| Kvco at VDD/2 (MHz/V) | 123 | -8 | 114 |
+| tt, 1.8 V, 27 °C | 15 | 3.192 GHz | 134 MHz/V |
+| ss, 1.71 V, 105 °C | 20 | 3.193 GHz | 111 MHz/V |
+| ff, 1.89 V, -40 °C | 9 | 3.195 GHz | 112 MHz/V |
+| ss, 1.71 V, -40 °C | 20 | 3.203 GHz | 141 MHz/V |
+| ff, 1.71 V, 105 °C | 9 | 3.201 GHz | 146 MHz/V |
 
-At ss, 1.71 V and -40 °C the oscillator starts with Q lagging, with 1.40 V
-swing and f_high = 3.485 GHz (bench osc_cover, run once). Coverage was read
-in the Q-lagging mode. The Q-leading mode was run once at tt, where it ran at
-3.087 GHz with unequal swings, and not at ss or ff.
+osc_tune searches the band at vmid as the logic does and reads the frequency
+50 mV either side of vmid, 10 cycles from 40 ns after the start, with 40 fF
+on each tank node. Kvco varies along vctrl, so where the search leaves the
+lock vctrl away from vmid the gain there differs: the loop bench reads it at
+its own lock vctrl, and at ff it can fall below 100 MHz/V (listed in
+`signoff/pending`).
 
-Kvco at vmid collapses at ss because the kit moves the varactor's C(V) by
-+0.112 V there, while vvar - vmid moves the other way. This misses the 100 to
-150 MHz/V that the loop needs and is not fixed, so the loop cannot lock at ss
-yet.
+| Figure at tt (bench, schematic) | Value |
+|---|---|
+| Frequency, band 16, vctrl 0.9 V (osc) | 3.210 GHz |
+| Q lag (osc) | 89.8° |
+| Swing, differential peak (osc) | 1.16 V |
+| Supply power of the QVCO (osc) | 13.5 mW |
+| Tank Q at 3.20 GHz with the varactor branch, without it (tank_q) | 7.4, 10.5 |
+| Frequency within 1 MHz of its final value after the start (vvar_settle) | 29 ns (13 ns at ss) |
+| I/Q phase step of one trim code (osc, first oscillator) | 0.44° |
+
+Coverage (osc_low, osc_high, osc_overlap and osc_high_ss_cold) is judged by
+the blocks bench in both quadrature modes; its figures are in the README. The
+Q-leading mode does not hold in every sweep: a start towards it can settle in
+the Q-lagging mode, which the loop is designed for
+(doc/notes/qvco-leading-mode.md).
 
 The bank is a schematic with estimated wire loads. It will be drawn and
 extracted for capacitance, and because that extraction leaves out plate, via
@@ -206,4 +224,5 @@ of the loop will use that netlist.
 
 The kit's varactor model overflows a cosh when a Newton step overshoots, and
 aborts the transient. Decks that hold the QVCO use a largest step of 3 to
-5 ps (the oscillator benches 3 ps, the loop bench 4 ps).
+6 ps (the oscillator benches 3 ps, the band sweep 6 ps, the loop bench 4 ps
+and the whole loop 5 ps). No overflow was seen with the 0.5 µm fingers.
