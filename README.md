@@ -11,8 +11,8 @@ cross-coupled pair (low threshold), the NMOS cross-coupled pair and the NMOS
 coupling pair sit on separate tails, so their common nodes run at twice the
 oscillation frequency and the coupling adds little phase noise (Design of a
 4.224 GHz Quadrature LC-VCO, section 2). The coupling ratio is m = 0.5. An
-AC-coupled accumulation varactor and a 5-bit binary MIM bank tune each tank,
-and small switched varactors trim the I/Q phase.
+AC-coupled accumulation varactor with 0.5 µm fingers and a 5-bit binary MIM
+bank tune each tank, and small switched varactors trim the I/Q phase.
 
 ```
  ref 100 MHz ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────────── QVCO ─────────────────┐
@@ -24,125 +24,200 @@ and small switched varactors trim the I/Q phase.
  │ ÷8     │◄─────┤ TSPC ÷2│◄─────┤ c2c  │◄─────┤ CML ÷2  │             │ matched │
  │Johnson │      └────────┘      └──────┘      └─────────┘             │ load    │
  └──┬─────┘ phase[3:0]                      c2c ─► clk_i      c2c(swap) ─► clk_q
-    └──────► control logic (not built yet) ──► band, trim, icp, swap
+    └──────► control logic: sequencer, band search, trim, lock detector ──► band, trim, icp, swap
 ```
 
 ## Results
 
-The table gives the state of the first closed loop. "Schematic" figures come
-from ngspice on the cells with the kit's models, junction areas and estimated
-wire loads; no layout is extracted yet. "Model" figures come from a
-behavioural or linear model. Each figure names its run: `loop` is the
-sign-off bench at that corner (`make loop`), `loop-whole` is `make loop-whole`,
-and other names are block benches (`make bench BENCH=NAME`). Rows of the
-specification that are not met or not built yet are listed in
-`signoff/pending`.
+The table gives the state of the design as `signoff run signoff/himqo.toml`
+judged it in the CI run on a clean clone of this tree before its
+documents were brought up to date (3167 s in all).
+"Schematic" figures come from ngspice on the cells with the kit's models,
+junction areas and estimated wire loads; no layout is extracted yet.
+"Behavioural" figures come from the loop bench's settling run, whose
+oscillator and divider are behavioural and fitted at that corner to the
+oscillator and divider benches, with the bias, PFD, pump and filter on
+transistors. "Model" figures come from the Python loop model in `model/`, fed
+with the block benches' figures at that corner. `blocks`, `loop` and `logic`
+are the sign-off benches; other names are block benches (`make bench
+BENCH=NAME CORNER=C`). Rows of the specification that are not met or not
+built yet are listed in `signoff/pending`.
 
-| Figure | Value | Specification | Run | Source |
+| Row | Figure at tt / ss / ff | Specification | Run | Source |
 |---|---|---|---|---|
-| Closed loop locks at tt (lock_typical) | locked = 1 | at least 1 | `loop` at tt | schematic, with a behavioural oscillator and divider in the settling run |
-| Settling from a 0.5 ns phase error, tt | 0.81 µs | | `loop` at tt, settling run | behavioural oscillator and divider, transistor bias, PFD, pump and filter |
-| Static phase error, tt | -28.9 ps | | `loop` at tt, settling run | as above |
-| Divide count in each of ten reference cycles, tt | 32 | 32 | `loop` at tt, ten-cycle run | schematic |
-| vctrl step after a 0.30 ns late feedback edge, tt | +89 mV | the sign of the error | `loop` at tt, ten-cycle run | schematic |
-| Whole loop on transistors at tt | locked = 1, static error -66.5 ps and still creeping | at least 1 | `loop-whole` | schematic |
-| Supply power in lock, tt (power) | 24.16 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| Q lag at the clkbuf_16 outputs, tt | 90.13° (q_lags = 1) | 90° | `loop` at tt, ten-cycle run | schematic |
-| Duty cycle at the clkbuf_16 outputs, tt, no mismatch | 48.76 % (I), 48.78 % (Q) | 47 to 53 % under mismatch | `loop` at tt, ten-cycle run | schematic |
-| Kvco at vmid, band 16, tt | 140.7 MHz/V | 100 to 150 MHz/V (plan) | `loop` at tt | schematic |
-| Capacitance on vctrl, both cores, tt | 0.79 pF | 0.65 to 1.2 pF (plan) | `loop` at tt | schematic |
-| Icp at code 3, tt | 295 µA | 300 µA (plan) | `loop` at tt | schematic |
-| Bandwidth and margin from the measured Kvco, vctrl capacitance and Icp, tt | 2.42 MHz, 72.1° | 1.5 to 3 MHz, at least 55° | `loop` at tt | model (linear estimate, no PFD delay) |
-| Bandwidth and margin over the plan's spreads | 1.71 to 2.63 MHz, at least 66.0° | 1.5 to 3 MHz, at least 55° | `loop_behavioural` | model |
-| Oscillator range, band 0 at 0.45 V to band 31 at 1.35 V | 2.909 to 3.591 GHz (tt), 2.801 to 3.462 (ss), 3.035 to 3.683 (ff) | 3.12 to 3.28 GHz covered | `osc_cover` | schematic, Q-lagging mode only |
-| Least overlap of adjacent bands | 45 MHz (tt), 12 (ss), 44 (ff) | at least 10 MHz | `osc_cover` | schematic |
-| Kvco at vmid, ss and ff | -8 MHz/V (ss), 114 (ff); -11.5 at band 22 (ss) and 79 at band 11 (ff) in `loop` | 100 to 150 MHz/V (plan) | `osc_cover`, `loop` | schematic, missed at ss and ff |
-| I/Q phase step of one trim code, tt | 0.44° | at most 0.5° (plan) | `osc` | schematic |
-| Worst UP/DN mismatch over the pump window | 0.066 % (tt), 0.049 % (ss), 0.084 % (ff) | at most 2 % (plan) | `pump` | schematic |
-| Jitter, reference spur, lock time, I/Q error after trim, model agreement | not built yet | | | |
+| osc_low: lowest band at 0.45 V, worse of both modes | 2.892 / 2.781 / 3.017 GHz | at most 3.12 GHz | `blocks` | schematic |
+| osc_high: highest band at VDD - 0.45 V | 3.441 / 3.344 / 3.679 GHz | at least 3.28 GHz | `blocks` | schematic |
+| osc_overlap: least overlap of adjacent bands | 59.1 / 47.6 / 63.8 MHz | at least 10 MHz | `blocks` | schematic |
+| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.393 GHz | at least 3.28 GHz | `blocks` at ss, -40 °C | schematic |
+| loop_bandwidth | 2.213 / 1.734 / 1.575 MHz | 1.5 to 3 MHz | `blocks` | model |
+| phase_margin | 67.0 / 70.1 / 62.6° | at least 55° | `blocks` | model |
+| lock_time: enable to lock, search included | 9.47 / 9.95 / 9.86 µs | at most 20 µs | `blocks` | model |
+| ref_spur (stretch -45 dBc) | -60.4 / -57.6 / -66.1 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
+| power: supply power in lock at tt | 24.33 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
+| model_agreement: phase-step responses, model against the settling run | 10.4 / 13.8 / 6.6 % | at most 20 % | `loop` | model against behavioural |
+| logic_bench, logic_cases, logic_reset | 0 failures, 11 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
+| Kvco at the band the search keeps, at its lock vctrl | 130 / 107 / 86 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic; ff missed, listed |
+| jitter, I/Q error after trim, duty under mismatch | not built | 1.5 ps, 1.5°, 47 to 53 % |  |  |
+
+`signoff run` ended `SIGNOFF OPEN`: every row above is met, and what failed is
+listed in `signoff/pending` (jitter, I/Q error and duty under mismatch, and
+the logic's flow are not built yet).
+
+### Blocks bench at each corner
+
+The blocks bench sweeps all 32 bands at both ends of the pump window
+(0.45 V and VDD - 0.45 V) in one transient for each quadrature mode, with the
+bias cell's own currents and vvar and 79 fF on each tank node for the divider,
+buffer and phase-order inputs and their wires (an estimate that puts a band
+within a few MHz of the clocks block). Coverage is the worse of the two modes
+over the bands where each mode held. It then runs the logic's band search on
+the sweep's pass at vmid, reads f(vctrl), Kvco and the capacitance on vctrl
+at the band it keeps (10 cycles from 40 ns after the start, when the
+frequency is within 1 MHz of its final value; the capacitance from 25 mV
+ramps of 40 ns), the PFD-driven pump current, the filter, the divider's delay
+and a PFD, pump and filter run in lock, and runs the model.
+
+| Figure | tt | ss | ff | ss, -40 °C |
+|---|---|---|---|---|
+| f_low_ghz | 2.8922 | 2.7807 | 3.0168 | 2.7805 |
+| f_high_ghz | 3.4408 | 3.3438 | 3.6786 | 3.3932 |
+| overlap_mhz | 59.10 | 47.61 | 63.77 | 60.44 |
+| f_low_qlag_ghz | 2.8922 | 2.7807 | 3.0168 | 2.7805 |
+| f_high_qlag_ghz | 3.5728 | 3.4664 | 3.6786 | 3.4938 |
+| overlap_qlag_mhz | 59.10 | 47.61 | 63.77 | 60.44 |
+| bands_held_qlead | 4 | 32 | 0 | 9 |
+| pairs_judged_qlead | 3 | 31 | 0 | 8 |
+| f_low_qlead_ghz | not printed | 2.6767 | not printed | not printed |
+| f_high_qlead_ghz | 3.4408 | 3.3438 | not printed | 3.3932 |
+| overlap_qlead_mhz | 82.78 | 65.59 | not printed | 79.50 |
+| band | 17 | 21 | 11 | 21 |
+| vctrl_lock_v | 0.819 | 0.877 | 0.855 | 0.799 |
+| kvco_mhz_per_v | 130.5 | 106.7 | 85.7 | 148.1 |
+| vctrl_cap_pf | 0.817 | 0.657 | 1.044 | 0.566 |
+| divider_ok | 1 | 1 | 1 | 0 |
+| icp_ua | 290.7 | 233.5 | 365.6 | not printed |
+| icp_mismatch_pct | 0.49 | 0.58 | -0.37 | not printed |
+| r1_kohm | 12.00 | 14.18 | 10.03 | not printed |
+| c1_pf | 35.01 | 39.09 | 31.11 | not printed |
+| c2_pf | 0.103 | 0.119 | 0.089 | not printed |
+| div_delay_ps | 925 | 1111 | 805 | not printed |
+| static_phase_ns | -0.0256 | -0.0432 | -0.0224 | not printed |
+| vctrl_ripple_mv | 24.4 | 30.3 | 22.7 | not printed |
+| bandwidth_mhz | 2.213 | 1.734 | 1.575 | not printed |
+| phase_margin_deg | 67.05 | 70.08 | 62.57 | not printed |
+| lock_time_us | 9.47 | 9.95 | 9.86 | not printed |
+| acquire_us | 0.46 | 0.94 | 0.85 | not printed |
+| spur_dbc | -60.38 | -57.57 | -66.13 | not printed |
+| spur_2_dbc | -66.40 | -63.70 | -72.46 | not printed |
+
+A Q-leading figure is not printed where that mode does not hold at the band
+that sets it, and its overlap is judged only between neighbouring bands that
+both hold it. At ss and -40 °C the divider's CML-to-CMOS buffer does not
+toggle (divider_ok = 0, doc/notes/c2c-slow-cold.md), so the bench prints no
+model figures there; only osc_high_ss_cold is judged at that point.
 
 ### Loop bench at each corner
 
-The loop bench first measures Kvco, the capacitance on vctrl and Icp at the
-preset band with the oscillator, dividers, buffers, bias and pump on
-transistors. The whole loop on transistors takes about 8 s of CPU for each
-simulated nanosecond (690 MOSFETs, 4 to 5 ps steps), so about two hours a
-corner, which is beyond the bench's time limit. In its place the bench runs
-the two runs that the specification allows: a settling run from a 0.5 ns
-phase error, with transistor bias, PFD, pump and filter but a behavioural
-oscillator and divider fitted to the measured Kvco, frequency and vctrl
-capacitance, and ten reference cycles of the whole PLL on transistors, started
-at the vctrl that gives 3.2 GHz with the feedback 0.1 ns late. locked is 1
-when the settling run is locked, every feedback period holds 32 oscillator
-cycles, and the late feedback raises vctrl and shrinks the error.
+The whole loop on transistors takes about 5 s of CPU for each simulated
+nanosecond, so about 90 minutes a corner, which is beyond the bench's time
+limit. The loop bench therefore runs the two runs that the specification
+allows in its place. It first runs the logic's band search on transistors at
+vmid (only the bands that the search visits), fits f(vctrl) at the band it
+keeps from five points of the oscillator bench, and reads the clocks block's
+frequency and first feedback edge at two vctrl 50 mV apart about the lock
+point. The settling run starts from that band and vctrl with the feedback
+0.5 ns late, with a behavioural oscillator and divider fitted to those
+benches (a quadratic f(vctrl) and the divider's delay from tank to fb) and
+the bias, PFD, pump and filter on transistors. The ten-cycle run has every
+block on transistors: the oscillator runs 40 ns before the divider's reset is
+released, and the reference starts 0.3 ns before the first feedback edge.
 
-The lock rule is the same in every run: over the last 20 reference cycles
-every reference edge has a feedback edge, the phase error moves by at most
-20 ps peak to peak, its mean is within 100 ps, and every feedback period is
-within 20 ps of 10 ns. settle_us is the time from the first reference edge
-after which the error stays within 10 ps of its final mean.
-
-This is what the loop bench printed at each corner in the CI run of this
-commit's tree on a clean clone (`bash .ci/run`, 2084 s in all on 8 cores, with
-one other simulation running beside it).
+locked is 1 when the settling run is locked, every feedback period of the
+transistor run holds 32 oscillator cycles, and its error shrinks: the mean of
+its last three errors is at most 0.8 of the first and has moved towards zero.
+The lock rule of a run is that over the last 20 reference cycles every
+reference edge has a feedback edge, the phase error moves by at most 20 ps
+peak to peak, its mean is within 100 ps, and every feedback period is within
+20 ps of 10 ns. settle_us is the time from the first reference edge after
+which the error stays within 10 ps of its final mean. model_error_pct is the
+largest difference between the model's and the settling run's phase error at
+each reference edge, each taken from its own final mean, as a share of the
+settling run's first error (doc/model.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 0 | 1 |
-| settle_locked (settling run) | 1 | not run | 1 |
-| settle_us (settling run) | 0.81 | not run | 0.96 |
-| static_phase_error_ps (settling run) | -28.93 | not run | -12.21 |
-| transistor_count_min / max | 32 / 32 | not run | 32 / 32 |
-| transistor_correction | 1 | not run | 1 |
-| transistor_first_error_ps | 302.4 | not run | 802.3 |
-| transistor_vctrl_step_mv | 89.0 | not run | 192.4 |
-| power_mw | 24.16 | not run | 26.47 |
-| iq_phase_deg | 90.13 | not run | 90.43 |
-| q_lags | 1 | not run | 1 |
-| duty_i_pct / duty_q_pct | 48.76 / 48.78 | not run | 50.77 / 50.80 |
-| kvco_mhz_per_v | 140.73 | -11.53 | 79.48 |
-| vctrl_cap_pf | 0.793 | not printed | 0.888 |
-| icp_ua | 295.2 | not printed | 367.3 |
-| f_preset_ghz (band) | 3.1977 (16) | 3.2216 (22) | 3.2044 (11) |
-| fc_estimate_mhz / pm_estimate_deg | 2.417 / 72.08 | not printed | 1.722 / 70.48 |
-| CPU of the bench (s) | 1865 | 441 | 2080 |
+| locked | 1 | 1 | 1 |
+| band | 16 | 21 | 11 |
+| vctrl_lock_v | 0.971 | 0.897 | 0.850 |
+| kvco_mhz_per_v | 129.8 | 106.7 | 87.0 |
+| clock_kvco_mhz_per_v | 133.0 | 110.2 | 84.4 |
+| vctrl_cap_pf | 0.858 | 0.657 | 1.044 |
+| first_feedback_ns | 45.196 | 45.381 | 45.404 |
+| settle_locked | 1 | 1 | 1 |
+| settle_us | 0.88 | 1.36 | 0.95 |
+| static_phase_error_ps | -33.1 | -47.5 | -16.4 |
+| phase_error_spread_ps | 3.79 | 4.34 | 0.54 |
+| model_error_pct | 10.40 | 13.80 | 6.64 |
+| transistor_count_min | 32 | 32 | 32 |
+| transistor_count_max | 32 | 32 | 32 |
+| transistor_correction | 1 | 1 | 1 |
+| transistor_first_error_ps | 227.1 | 247.6 | 264.2 |
+| transistor_last_error_ps | -22.4 | 15.1 | 29.1 |
+| power_mw | 24.33 | 20.94 | 26.56 |
+| iq_phase_deg | 90.41 | 89.93 | 90.96 |
+| q_lags | 1 | 1 | 1 |
+| duty_i_pct | 48.54 | 48.38 | 50.90 |
+| duty_q_pct | 48.56 | 48.39 | 50.91 |
+| icp_ua | 290.7 | 233.5 | 365.6 |
+| div_delay_ps | 925 | 1111 | 805 |
 
-At ss Kvco at vmid is negative, so the bench stops after its parameter run and
-prints locked = 0. The row lock_corners is therefore open, as
-`signoff/pending` says. At ff the feedback's first edge comes 0.5 ns later
-than at tt, so the ten-cycle run starts with a larger error. `signoff run`
-ended `SIGNOFF OPEN`, with lock_typical and power met at tt.
+iq_phase_deg and the duty cycles are read at the outputs of the clkbuf_16
+loads, with the 100 fF wire estimate behind them and without mismatch; the
+specification's duty and I/Q rows wait for the duty and quadrature benches.
+
+Every corner locks. At ff the search keeps band 11 with the lock vctrl
+below vmid, where the ff gain curve is falling, so Kvco there is 87 MHz/V,
+below the plan's 100 MHz/V; the bandwidth still holds (1.575 MHz at ff, model,
+blocks bench). This is listed in `signoff/pending`. The static phase error
+(behavioural settling run) is set by charge that the pump injects and shares
+at its switch edges, which the loop cancels by holding DN longer than UP
+(doc/notes/pump-static-phase.md). The loop bench takes about 30 minutes of CPU
+a corner, two ngspice at a time; the ten-cycle transistor run is about 10 of
+them.
 
 ### Whole loop on transistors
 
-`make loop-whole` runs every block on transistors, from band 16 at the vctrl
-that the parameter run gives for 3.2 GHz, with the feedback edge late, for
-950 ns of simulated time with a 5 ps largest step. Its run at tt took 6479 s
-of CPU for the loop alone and printed:
+`make loop-whole CORNER=tt` runs every block on transistors from the band
+that the search on transistors keeps (16), at the clocks block's lock vctrl
+(0.971 V), with the oscillator running 40 ns before the divider's reset is
+released, for 950 ns with a 5 ps largest step and `.option bypass=1`. It ran
+once with this tree at tt, beside the CI run and at lower priority, and its
+deck took 4595 s of wall time. It printed:
 
 | Figure | Value |
 |---|---|
 | locked | 1 |
-| initial_phase_error_ps | 74.7 |
-| settle_us | 0.69 |
-| static_phase_error_ps (mean of the last 20 cycles) | -66.5 |
-| phase_error_spread_ps (last 20 cycles) | 10.3 |
-| fb_period_error_ps | 0.74 |
+| initial_phase_error_ps | 513.1 |
+| settle_us | 0.65 |
+| static_phase_error_ps (mean of the last 20 cycles) | -83.6 |
+| phase_error_spread_ps (last 20 cycles) | 8.8 |
+| fb_period_error_ps | 2.26 |
 | count_min / count_max | 32 / 32 |
-| power_mw | 25.2 |
-| iq_phase_deg, q_lags | 90.14, 1 |
+| model_error_pct (model against this run) | 18.55 |
+| power_mw | 24.39 |
+| iq_phase_deg, q_lags | 90.15, 1 |
+| duty_i_pct / duty_q_pct (clkbuf_16 outputs, no mismatch) | 48.51 / 48.55 |
 
-The run was made before the 100 fF wire estimate moved from the buffer
-outputs to the clkbuf_16 outputs, so its power and its duty cycle (read then at
-the buffer outputs, where the swing is not rail to rail) are not comparable
-with the loop bench's, and the duty figure is not given here. The phase error
-and vctrl against time are in `doc/plots/lock_tt.png`, made by
-`scripts/plot_loop.py` from this run's trace. The lock rule holds, but the
-error is still creeping towards the settling run's -29 ps by about 5 ps over
-the last 20 cycles. The oscillator's frequency drifts for hundreds of
-nanoseconds after start-up while the varactor bias recharges through the bias
-block's high-impedance vvar divider, and the loop follows that drift
-(doc/notes/qvco-vvar-drift.md).
+The first feedback edge came 0.26 ns later than the clocks-block runs
+predicted, so the run started 0.51 ns late rather than 0.25 ns. The error
+falls to about -120 ps by 0.4 µs and then creeps towards -84 ps over the rest
+of the run, a slower tail than the settling run shows (static -33 ps), which
+points at a drift that the behavioural oscillator does not have, such as vvar
+still settling (it is within 1 mV only about 45 ns after the start, and later
+at ss). The run has not been made at ss or ff. `doc/plots/lock_tt.png`, made
+by `scripts/plot_loop.py` from this run's trace, shows vctrl and the phase
+error against time.
 
 ## What you need
 
@@ -150,9 +225,11 @@ block's high-impedance vvar divider, and the loop follows that drift
 |---|---|
 | `signoff` | the project's sign-off command; it runs every bench at every corner and judges each row of the specification |
 | ngspice 45 | every simulation |
-| the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and the standard cells that the divider and PFD use |
+| the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and the standard cells that the divider, PFD and drivers use |
 | Tcl 8.6 with tcltest, make | the bench scripts and the tests |
-| Python 3 with matplotlib | the lock plot only (`make plots`) |
+| Python 3 with NumPy 2.4.6 and SciPy 1.17.1 | the loop model and its tests (`scripts/install.sh` installs the pinned versions) |
+| Icarus Verilog 13, Verilator | the logic bench, its reset test and the lint |
+| matplotlib | the lock plot only (`make plots`) |
 
 `signoff run signoff/himqo.toml` ends with one verdict line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -161,28 +238,32 @@ is listed in `signoff/pending`, with its reason.
 ## Set-up and use
 
 On a fresh machine these two commands do all the set-up. The first runs the
-main job, the closed loop at tt. The second runs the tests: the unit tests of
-the measurement code and the whole sign-off.
+main job, the loop bench at tt. The second runs the tests: the unit tests of
+the measurement code, the search and the model, and the whole sign-off.
 
 ```
 sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-CI (`bash .ci/run` on a clean clone) took 2084 s with one other simulation
-running beside it, and 1425 s on its own after the last change to the loop
-script, which printed the same figures. The loop bench takes almost all of
-it. The loop bench runs its three corners side by side, one
-core each.
+CI (`bash .ci/run` on a clean clone) took 3167 s on this 8-core machine, with
+the sign-off's spec checks taking 2224 s and its two faults 921 s, while `make
+loop-whole` ran beside it at lower priority. That is over the 30-minute aim:
+the loop bench takes about 30 minutes of CPU a corner and the blocks bench
+about 15, two ngspice at a time each, and the filter fault reruns the blocks
+bench at every corner.
 
 Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=osc CORNER=ss` | one block bench at one corner, in `build/bench/BENCH/CORNER` |
-| `make behavioural` | the behavioural loop that sized the filter (model figures) |
-| `make loop-whole` | the whole loop on transistors at tt from the preset (over an hour of CPU) |
-| `make plots` | the lock plot from the last `make loop-whole` run (needs matplotlib) |
+| `make blocks CORNER=ss` | the blocks bench and the model at one corner |
+| `make logic` | the logic bench, its reset test and the lint |
+| `make bench BENCH=osc_tune CORNER=ss` | one block bench at one corner, in `build/bench/BENCH/CORNER` |
+| `make behavioural` | the behavioural loop that first sized the filter (model figures) |
+| `make loop-whole CORNER=tt` | the whole loop on transistors at one corner (about 80 minutes) |
+| `make plots` | the lock plot from the last `make loop-whole` run at tt (needs matplotlib) |
+| `tclsh scripts/tuning_table.tcl CORNER` | the measured tuning table in `tests/cases/`, which the logic bench reads |
 
 ## Layout of the project
 
@@ -190,7 +271,9 @@ Other targets:
 |---|---|
 | `cells/` | one SPICE subcircuit a file. The leaf blocks are listed cells; `qvco`, `clocks` and `himqo` are the parents |
 | `benches/` | plain ngspice decks: one bench a block, the loop decks and the behavioural loop |
-| `scripts/` | the bench runner, the loop bench and its measurements, the plot script |
+| `scripts/` | the sign-off script `pll.tcl` (benches blocks and loop), the logic bench, the bench runner, measurements and the band search |
+| `rtl/` | the control logic in SystemVerilog, and its testbenches in `rtl/tb/` |
+| `model/` | the Python loop model (doc/model.md) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code |
-| `doc/` | the design review, the logic description, design notes and plots |
+| `tests/` | unit tests, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the design review, the logic and model pages, design notes and plots |

@@ -48,7 +48,7 @@ run (behavioural oscillator and divider fitted to the transistor benches),
 and power, I/Q phase, duty and the divide count from its ten reference cycles
 on transistors (schematic).
 
-The static phase error (about -35 ps at tt, schematic settling run) is set by
+The static phase error (-33 ps at tt in the loop bench's settling run) is set by
 charge that the pump injects and shares at its switch edges, about 5 fC a
 cycle with aligned edges, which the loop cancels by holding DN about 33 ps
 longer than UP. The pump's current mismatch accounts for about 1 fC of it
