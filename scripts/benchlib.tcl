@@ -34,6 +34,23 @@ proc bench::cornerValues {corner} {
     return [dict get $corners $corner]
 }
 
+# Read a runner's corner and its temp=, vdd= and dir= options
+# Returns a dict of vdd, temp and folder; an unknown corner or option is an error.
+proc bench::runOptions {corner options folder} {
+    lassign [cornerValues $corner] - vdd temp
+    foreach option $options {
+        if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} {
+            error "unknown option $option"
+        }
+        switch $key {
+            temp { set temp $value }
+            vdd { set vdd $value }
+            dir { set folder [file normalize $value] }
+        }
+    }
+    return [dict create vdd $vdd temp $temp folder $folder]
+}
+
 # Write the corner's model header, as signoff writes it
 proc bench::writeHeader {path corner temp vdd} {
     variable combined
@@ -137,20 +154,20 @@ proc bench::run {folder} {
 
 # Run several prepared folders, at most `workers` ngspice processes at a time
 # Returns a dict of folder to log; any failed run is an error naming it, except
-# a folder in `optional`, whose failure is kept in bench::failed and has no log.
-proc bench::runAll {folders workers {optional {}}} {
-    variable failed
-    array unset failed
-    variable pending $folders
+# a folder in `optional`, whose failure goes into the caller's dict named by
+# `failedName` (folder to message) and which has no log.
+proc bench::runAll {folders workers {optional {}} {failedName {}}} {
     variable running 0
-    variable failures {}
     variable finished 0
+    if {$failedName ne ""} { upvar 1 $failedName failed }
+    set failed [dict create]
+    set pending $folders
+    set failures {}
     set logs [dict create]
     set total [llength $folders]
     while {$finished < $total} {
         while {$running < $workers && [llength $pending]} {
-            set folder [lindex $pending 0]
-            set pending [lrange $pending 1 end]
+            set pending [lassign $pending folder]
             set channel [open "|sh -c {cd '$folder' && exec ngspice -b bench.sp > bench.log 2>&1}" r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list bench::reap $channel $folder]
@@ -162,7 +179,7 @@ proc bench::runAll {folders workers {optional {}}} {
         if {![catch {checkLog $folder} log]} {
             dict set logs $folder $log
         } elseif {$folder in $optional} {
-            set failed($folder) $log
+            dict set failed $folder $log
         } else {
             lappend failures $log
         }

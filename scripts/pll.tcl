@@ -83,8 +83,14 @@ proc writePreset {path band values} {
     bench::writeFile [file join $path preset.spice] $text
 }
 
-proc figure {log name} {
-    return [measure::figure $log $name]
+# Print the pump, filter and divider figures that a bench measured
+proc showBlocks {blocks} {
+    show icp_ua %.2f [expr {[dict get $blocks icp_a] * 1e6}]
+    show icp_mismatch_pct %.3f [expr {[dict get $blocks icp_mismatch] * 100}]
+    show r1_kohm %.3f [expr {[dict get $blocks r1_ohm] / 1e3}]
+    show c1_pf %.3f [expr {[dict get $blocks c1_f] * 1e12}]
+    show c2_pf %.4f [expr {[dict get $blocks c2_f] * 1e12}]
+    show div_delay_ps %.1f [expr {[dict get $blocks divider_delay_s] * 1e12}]
 }
 
 proc runOne {path} {
@@ -94,10 +100,11 @@ proc runOne {path} {
     return $log
 }
 
-proc runMany {paths {optional {}}} {
+proc runMany {paths {optional {}} {failedName {}}} {
     global workers
+    if {$failedName ne ""} { upvar 1 $failedName failed }
     set started [clock seconds]
-    if {[catch {bench::runAll $paths $workers $optional} logs]} { fail $logs }
+    if {[catch {bench::runAll $paths $workers $optional failed} logs]} { fail $logs }
     puts "pll: [join [lmap path $paths {file tail $path}] {, }] took [expr {[clock seconds] - $started}] s"
     return $logs
 }
@@ -239,8 +246,8 @@ if {$mode eq "blocks"} {
     set lpf [prepareDeck lpf lpf]
     set icp [prepareDeck pump_icp icp]
     set divider [prepareDeck div_delay divider]
-    set logs [runMany [list {*}[dict values $sweeps] $lpf $icp $divider] [list $divider]]
-    set dividerFailure [expr {[info exists bench::failed($divider)] ? $bench::failed($divider) : ""}]
+    set logs [runMany [list {*}[dict values $sweeps] $lpf $icp $divider] [list $divider] failed]
+    set dividerFailure [expr {[dict exists $failed $divider] ? [dict get $failed $divider] : ""}]
 
     # Read each mode's band table and its coverage
     # A point where the oscillator ran in the other mode is left out with its
@@ -251,9 +258,9 @@ if {$mode eq "blocks"} {
         set table [dict create]
         if {[catch {
             for {set band 0} {$band < 32} {incr band} {
-                if {[figure $log mode_b${band}_lo] != 1 || [figure $log mode_b${band}_hi] != 1} continue
-                dict set table $band [list [expr {1e9 * [figure $log f_b${band}_lo_ghz]}] \
-                                          [expr {1e9 * [figure $log f_b${band}_hi_ghz]}]]
+                if {[measure::figure $log mode_b${band}_lo] != 1 || [measure::figure $log mode_b${band}_hi] != 1} continue
+                dict set table $band [list [expr {1e9 * [measure::figure $log f_b${band}_lo_ghz]}] \
+                                          [expr {1e9 * [measure::figure $log f_b${band}_hi_ghz]}]]
             }
         } message]} { fail "$message (sweep of the Q-$quadrature mode)" }
         set held($quadrature) [dict size $table]
@@ -277,7 +284,7 @@ if {$mode eq "blocks"} {
     set log [dict get $logs [dict get $sweeps lag]]
     if {[catch {
         for {set band 0} {$band < 32} {incr band} {
-            set middle($band) [expr {1e9 * [figure $log f_b${band}_mid_ghz]}]
+            set middle($band) [expr {1e9 * [measure::figure $log f_b${band}_mid_ghz]}]
         }
     } message]} { fail "$message (pass at vmid of the Q-lagging sweep)" }
     set found [search::run [list apply {{band} {
@@ -291,7 +298,7 @@ if {$mode eq "blocks"} {
                                              npoints $blockTunePoints vcap 1]]
     set log [dict get [runMany [list $path]] $path]
     set tuning [fitBand [bandPoints $path $log]]
-    if {[catch {set vctrlCap [expr {1e-12 * [figure $log vctrl_cap_pf]}]} message]} {
+    if {[catch {set vctrlCap [expr {1e-12 * [measure::figure $log vctrl_cap_pf]}]} message]} {
         fail "$message (band run)"
     }
 
@@ -334,7 +341,7 @@ if {$mode eq "blocks"} {
         vdd_v $vdd kvco_hz_per_v [dict get $tuning kvco] vctrl_cap_f $vctrlCap] \
         [blockParameters $logs $lpf $icp $divider]]
     if {[catch {
-        dict set parameters pfd_reset_delay_s [expr {1e-12 * min([figure $spurLog up_width_ps], [figure $spurLog dn_width_ps])}]
+        dict set parameters pfd_reset_delay_s [expr {1e-12 * min([measure::figure $spurLog up_width_ps], [measure::figure $spurLog dn_width_ps])}]
     } message]} { fail "$message (spur run)" }
     set rows {}
     dict for {tableBand ends} $tables(lag) {
@@ -349,12 +356,7 @@ if {$mode eq "blocks"} {
     }
 
     puts "pll: bandwidth, margin, lock time and spur come from the loop model with this corner's block figures"
-    show icp_ua %.2f [expr {[dict get $parameters icp_a] * 1e6}]
-    show icp_mismatch_pct %.3f [expr {[dict get $parameters icp_mismatch] * 100}]
-    show r1_kohm %.3f [expr {[dict get $parameters r1_ohm] / 1e3}]
-    show c1_pf %.3f [expr {[dict get $parameters c1_f] * 1e12}]
-    show c2_pf %.4f [expr {[dict get $parameters c2_f] * 1e12}]
-    show div_delay_ps %.1f [expr {[dict get $parameters divider_delay_s] * 1e12}]
+    showBlocks $parameters
     foreach name {static_phase_ns up_width_ps dn_width_ps vctrl_ripple_mv} {
         if {![catch {figure $spurLog $name} value]} { show $name %.4g $value }
     }
@@ -376,7 +378,7 @@ set path [prepareDeck osc_band tune [dict create band $band vc0 $vmid span $tune
 set log [runOne $path]
 set points [bandPoints $path $log]
 set tuning [fitBand $points]
-if {[catch {set vctrlCap [expr {1e-12 * [figure $log vctrl_cap_pf]}]} message]} { fail "$message (band run)" }
+if {[catch {set vctrlCap [expr {1e-12 * [measure::figure $log vctrl_cap_pf]}]} message]} { fail "$message (band run)" }
 set kvco [dict get $tuning kvco]
 set fitLock [dict get $tuning lock]
 
@@ -533,11 +535,6 @@ show duty_q_pct %.2f [dict get $outputs duty_q_pct]
 show kvco_mhz_per_v %.2f [expr {$kvco / 1e6}]
 show clock_kvco_mhz_per_v %.2f [expr {$clockKvco / 1e6}]
 show vctrl_cap_pf %.3f [expr {$vctrlCap * 1e12}]
-show icp_ua %.2f [expr {[dict get $blocks icp_a] * 1e6}]
-show icp_mismatch_pct %.3f [expr {[dict get $blocks icp_mismatch] * 100}]
-show r1_kohm %.3f [expr {[dict get $blocks r1_ohm] / 1e3}]
-show c1_pf %.3f [expr {[dict get $blocks c1_f] * 1e12}]
-show c2_pf %.4f [expr {[dict get $blocks c2_f] * 1e12}]
-show div_delay_ps %.1f [expr {[dict get $blocks divider_delay_s] * 1e12}]
+showBlocks $blocks
 show vctrl_lock_v %.4f $lockVctrl
 show first_feedback_ns %.3f $firstFeedback

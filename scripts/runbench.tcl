@@ -12,20 +12,12 @@ proc usage {} {
 
 if {[llength $argv] < 2} usage
 lassign $argv name corner
-if {[catch {bench::cornerValues $corner} values]} {
-    puts stderr "runbench: $values"
-    exit 2
+if {[catch {bench::runOptions $corner [lrange $argv 2 end] \
+                [file join $bench::root build bench $name $corner]} options]} {
+    puts stderr "runbench: $options"
+    usage
 }
-lassign $values - vdd temp
-set folder [file join $bench::root build bench $name $corner]
-foreach option [lrange $argv 2 end] {
-    if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} usage
-    switch $key {
-        temp { set temp $value }
-        vdd { set vdd $value }
-        dir { set folder [file normalize $value] }
-    }
-}
+dict with options {}
 
 set deck [file join $bench::root benches $name.sp]
 if {![file exists $deck]} {

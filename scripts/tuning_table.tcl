@@ -4,6 +4,7 @@
 # Usage: tclsh scripts/tuning_table.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?
 
 source [file join [file dirname [info script]] benchlib.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh scripts/tuning_table.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?"
@@ -17,17 +18,12 @@ proc fail {message} {
 
 if {[llength $argv] < 1} usage
 set corner [lindex $argv 0]
-if {[catch {bench::cornerValues $corner} values]} { fail $values }
-lassign $values - vdd temp
-set folder [file join $bench::root build tuning $corner]
-foreach option [lrange $argv 1 end] {
-    if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} usage
-    switch $key {
-        temp { set temp $value }
-        vdd { set vdd $value }
-        dir { set folder [file normalize $value] }
-    }
+if {[catch {bench::runOptions $corner [lrange $argv 1 end] \
+                [file join $bench::root build tuning $corner]} options]} {
+    puts stderr "tuning_table: $options"
+    usage
 }
+dict with options {}
 
 # Prepare the sweep with its third pass at vmid, Q lagging
 set deck [file join $bench::root benches osc_sweep.sp]
@@ -43,8 +39,7 @@ set levels [dict create lo 0.45 mid [expr {$vdd / 2.0}] hi [expr {$vdd - 0.45}]]
 set rows {}
 for {set band 0} {$band < 32} {incr band} {
     foreach side {lo mid hi} {
-        if {![regexp -line "^f_b${band}_${side}_ghz = (\\S+)" $log - value]
-                || ![string is double -strict $value] || $value <= 0} {
+        if {[catch {measure::figure $log f_b${band}_${side}_ghz} value] || $value <= 0} {
             fail "no frequency for band $band at $side in [file join $folder bench.log]"
         }
         lappend rows [format "%d,%.3f,%.4f" $band [dict get $levels $side] $value]

@@ -30,30 +30,7 @@ module himqo_reset_tb;
     int unknowns = 0;
     int samples = 0;
 
-    himqo_logic dut (
-        .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
-        .fb            (fb),
-        .ph            (ph),
-        .q_lags        (q_lags),
-        .vlo           (vlo),
-        .vhi           (vhi),
-        .reg_address   (reg_address),
-        .reg_write_data(reg_write_data),
-        .reg_write     (reg_write),
-        .reg_read_data (reg_read_data),
-        .en            (en),
-        .vco_en        (vco_en),
-        .preset        (preset),
-        .div_rst_n     (div_rst_n),
-        .band          (band),
-        .trim_i        (trim_i),
-        .trim_q        (trim_q),
-        .icp           (icp),
-        .swap          (swap),
-        .lock          (lock),
-        .cal_fail      (cal_fail)
-    );
+    himqo_logic dut (.*);
 
     always #5 ref_clk = ~ref_clk;
 

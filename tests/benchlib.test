@@ -1,0 +1,57 @@
+# Tests of the bench runner's options and parallel runs
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts benchlib.tcl]
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+set scratch [file join [temporaryDirectory] benchlib-[pid]]
+file mkdir $scratch
+
+# Write a folder with a bench deck of the given text
+proc deckFolder {name text} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    bench::writeFile [file join $folder bench.sp] $text
+    return $folder
+}
+
+set goodDeck "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho answer = 2.5\n.endc\n.end\n"
+set badDeck "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho Error: planted\n.endc\n.end\n"
+
+test options-default {the corner's supply and temperature stand without options} -body {
+    bench::runOptions ss {} /tmp/x
+} -result {vdd 1.71 temp 105 folder /tmp/x}
+
+test options-override {temp, vdd and dir replace the corner's values} -body {
+    bench::runOptions ff {temp=105 vdd=1.71 dir=/tmp/y} /tmp/x
+} -result {vdd 1.71 temp 105 folder /tmp/y}
+
+test options-unknown {an unknown option or corner is an error} -body {
+    list [catch {bench::runOptions tt {step=5} /tmp/x} message] $message \
+        [catch {bench::runOptions nokit {} /tmp/x}]
+} -result {1 {unknown option step=5} 1}
+
+test run-all-optional {an optional run that fails is returned to the caller, and the good log is kept} -constraints ngspice -body {
+    set good [deckFolder good $goodDeck]
+    set bad [deckFolder bad $badDeck]
+    set logs [bench::runAll [list $good $bad] 2 [list $bad] failed]
+    list [dict keys $logs] [dict keys $failed] [regexp -line {^answer = 2.5$} [dict get $logs $good]]
+} -result [list [list [file join $scratch good]] [list [file join $scratch bad]] 1]
+
+test run-all-fresh {a second call starts with no failure of the first} -constraints ngspice -body {
+    set good [deckFolder good $goodDeck]
+    set bad [deckFolder bad $badDeck]
+    bench::runAll [list $good $bad] 2 [list $bad] failed
+    bench::runAll [list $good] 1 {} failed
+    dict size $failed
+} -result 0
+
+test run-all-required {a run that fails and is not optional is an error naming its folder} -constraints ngspice -body {
+    set bad [deckFolder bad $badDeck]
+    list [catch {bench::runAll [list $bad] 1} message] [string match "*[file join $scratch bad]*" $message]
+} -result {1 1}
+
+cleanupTests
+file delete -force $scratch
