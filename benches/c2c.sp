@@ -51,6 +51,20 @@ tran 1.5p 10n 0 1.5p
 meas tran vsup avg v(vdd) from=1n to=2n
 let half = vsup/2
 
+echo "progress: measuring the output swings"
+meas tran outi_high max v(outi) from=7n to=9.5n
+meas tran outi_low min v(outi) from=7n to=9.5n
+meas tran outd_high max v(outd) from=7n to=9.5n
+meas tran outd_low min v(outd) from=7n to=9.5n
+meas tran clki_high max v(clki) from=7n to=9.5n
+meas tran clki_low min v(clki) from=7n to=9.5n
+let swing_outi_v = outi_high - outi_low
+let swing_outd_v = outd_high - outd_low
+let swing_clki_v = clki_high - clki_low
+echo "swing_outi_v = $&swing_outi_v"
+echo "swing_outd_v = $&swing_outd_v"
+echo "swing_clki_v = $&swing_clki_v"
+
 echo "progress: measuring the 3.2 GHz buffers"
 meas tran ir1 when v(ckp)=v(ckn) rise=1 td=7n
 meas tran ir2 when v(ckp)=v(ckn) rise=2 td=7n

@@ -82,8 +82,8 @@ end
 
 * Trace each of the last four fb edges back through the chain to its tank edge
 * Each step takes the last rising edge of the stage before, which holds while every stage
-* delay is shorter than the period of its input. The c2c delay is longer than half its input
-* period, so an edge of either sense would pick the wrong one.
+* delay is shorter than the period of its input. Only rising edges are taken, because an
+* edge of either sense would pick the wrong one wherever a delay exceeds half that period.
 let total = 0
 let total_cml = 0
 let total_c2c = 0

@@ -21,8 +21,8 @@ Xnormp x inp snorm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=
 Xnormn y inn snorm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ normal pair
 Xcrossp y inp scross vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ crossed pair, equal load on both inputs
 Xcrossn x inn scross vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ crossed pair
-Xmirrd x x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small, keeps the mirror delay short
-Xmirro y x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the diode
+Xmirrd x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ low Vt at its shortest length, holds x near 0.8 V at ss and -40 C
+Xmirro y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches the diode
 
 * AC coupling into a self-biased inverter
 Xcouple y z sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, ten times the inverter gate
@@ -35,7 +35,7 @@ Xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 Xinv2n v w vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ light load on the biased stage
 Xinv2p v w vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same ratio
 Xinv3n u v vss vss sky130_fd_pr__nfet_01v8 w=1.665 l=0.15 ad=0.4829 as=0.4829 pd=3.91 ps=3.91 $ stronger pull-down, sets the clkbuf_16 output duty
-Xinv3p u v vdd vdd sky130_fd_pr__pfet_01v8 w=2.67 l=0.15 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 $ weaker pull-up, sets the clkbuf_16 output duty
+Xinv3p u v vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.15 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ weaker pull-up, sets the clkbuf_16 output duty
 Xinv4n out u vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives clkbuf_16 input and wire
 Xinv4p out u vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same ratio
 

@@ -227,12 +227,12 @@ proc writeTrace {path run errors} {
 proc blockParameters {logs lpf icp divider} {
     if {[catch {
         set values [dict create \
-            r1_ohm [expr {1e3 * [figure [dict get $logs $lpf] r1_kohm]}] \
-            c1_f [expr {1e-12 * [figure [dict get $logs $lpf] c1_pf]}] \
-            c2_f [expr {1e-12 * [figure [dict get $logs $lpf] c2_pf]}] \
-            icp_a [expr {1e-6 * [figure [dict get $logs $icp] icp_ua]}] \
-            icp_mismatch [expr {0.01 * [figure [dict get $logs $icp] icp_mismatch_pct]}] \
-            divider_delay_s [expr {1e-12 * [figure [dict get $logs $divider] div_delay_ps]}]]
+            r1_ohm [expr {1e3 * [measure::figure [dict get $logs $lpf] r1_kohm]}] \
+            c1_f [expr {1e-12 * [measure::figure [dict get $logs $lpf] c1_pf]}] \
+            c2_f [expr {1e-12 * [measure::figure [dict get $logs $lpf] c2_pf]}] \
+            icp_a [expr {1e-6 * [measure::figure [dict get $logs $icp] icp_ua]}] \
+            icp_mismatch [expr {0.01 * [measure::figure [dict get $logs $icp] icp_mismatch_pct]}] \
+            divider_delay_s [expr {1e-12 * [measure::figure [dict get $logs $divider] div_delay_ps]}]]
     } message]} { fail "$message (filter, pump or divider bench)" }
     return $values
 }
@@ -358,7 +358,7 @@ if {$mode eq "blocks"} {
     puts "pll: bandwidth, margin, lock time and spur come from the loop model with this corner's block figures"
     showBlocks $parameters
     foreach name {static_phase_ns up_width_ps dn_width_ps vctrl_ripple_mv} {
-        if {![catch {figure $spurLog $name} value]} { show $name %.4g $value }
+        if {![catch {measure::figure $spurLog $name} value]} { show $name %.4g $value }
     }
     dict for {name value} $model {
         show $name %.4g $value
@@ -401,8 +401,8 @@ proc clockLock {logs paths centre} {
     global clockStep target
     if {[catch {
         foreach path $paths {
-            lappend frequencies [expr {1e9 * [figure [dict get $logs $path] f_ghz]}]
-            lappend edges [figure [dict get $logs $path] first_fb_ns]
+            lappend frequencies [expr {1e9 * [measure::figure [dict get $logs $path] f_ghz]}]
+            lappend edges [measure::figure [dict get $logs $path] first_fb_ns]
         }
     } message]} { fail "$message (clocks-block runs)" }
     set gain [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / $clockStep}]

@@ -97,22 +97,26 @@ Each clock input loads its tank by about 37 fF.
 
 ### CML-to-CMOS buffer (c2c)
 
-| Figure (bench c2c) | tt | ss | ff |
+| Figure (bench c2c, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Duty at the clkbuf_16 output, swap 0 (%) | 49.2 | 49.4 | 51.6 |
-| Duty at the clkbuf_16 output, swap 1 (%) | 49.2 | 49.4 | 51.5 |
-| Delay, buffer and clkbuf_16 (ps) | 180 + 120 | 229 + 145 | 140 + 98 |
-| Power at 3.2 GHz (mW) | 1.25 | 1.04 | 1.44 |
+| Duty at the clkbuf_16 output, swap 0 (%) | 50.3 | 49.1 | 51.9 |
+| Duty at the clkbuf_16 output, swap 1 (%) | 50.1 | 48.7 | 51.6 |
+| Delay, buffer and clkbuf_16 (ps) | 192 + 120 | 239 + 144 | 155 + 98 |
+| Divider buffer duty (%) | 50.8 | 50.5 | 50.6 |
+| Power at 3.2 GHz (mW) | 1.47 | 1.34 | 1.56 |
+| Power on the divider (mW) | 1.35 | 1.26 | 1.42 |
 
 At ss the clkbuf_16 cannot swing its 100 fF rail to rail at 3.2 GHz, so it
 multiplies a duty error at its input by about 8. The margin at ss rests on a
 skew of about 0.4 %, and mismatch has not been run.
 
-At ss, 1.71 V and -40 °C, a crossing that the blocks bench reaches because
-the oscillator's high end is held there, the buffer does not toggle: its
-mirror output sits near 0.29 V with about 50 mV of swing (benches c2c and
-div_delay, schematic). The divider chain and the outputs stop there. This is
-not fixed and stands in `signoff/pending`.
+The mirror is a low-threshold PMOS of 14 µm by 0.35 µm, so the input pair
+stays saturated up to a common mode of 1.51 V at ss and 1.60 V at ss,
+1.71 V, -40 °C (bench c2c_op, schematic), above the CML divider's 1.46 V.
+The buffer toggles at both crossings, and the divider delay is found there
+(doc/notes/c2c-slow-cold.md). At ss, 1.71 V, -40 °C the kit's clkbuf_16
+behind the buffer swings only 0.86 V into its 100 fF at 3.2 GHz, so the c2c
+bench has no output edge to measure there; this stands in `signoff/pending`.
 
 ### Phase-order detector (qorder)
 

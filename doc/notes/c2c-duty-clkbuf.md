@@ -10,8 +10,10 @@ With the mirror output in phase and four inverters the tt result came to 49.5 %,
 
 ## Fix
 
-The mirror devices were halved to 3 um, which shortens the mirror delay and flattens its change across corners, and the third inverter was skewed (1.665 um NMOS, 2.67 um PMOS) to centre the result between ss and ff. The buffer bench now gives 49.2 % at tt, 49.4 % at ss and 51.6 % at ff, for both swap settings.
+The mirror devices were halved to 3 um, which shortens the mirror delay and flattens its change across corners, and the third inverter was skewed (1.665 um NMOS, 2.67 um PMOS) to centre the result between ss and ff. The buffer bench then gave 49.2 % at tt, 49.4 % at ss and 51.6 % at ff, for both swap settings.
+
+The 3 um mirror later stopped the buffer at ss, 1.71 V and -40 C (c2c-slow-cold.md), so it is now a low-threshold PMOS of 14 um by 0.35 um, and the third inverter's PMOS went to 2.86 um to re-centre the duty. The buffer bench now gives 50.3 % at tt, 49.1 % at ss and 51.9 % at ff with swap 0, and 50.1 %, 48.7 % and 51.6 % with swap 1.
 
 ## Margin
 
-The margin rests on the buffer's own output staying within about 0.4 % of its tt value, because the clkbuf_16 multiplies any error there by up to 8 at ss. The bench repeats the duty at 0.40 V and 0.70 V of tank amplitude, and the worst results are 52.6 % and 47.7 %, both at ss. Mismatch has not been run. A larger driver between the buffer and the 100 fF, or a smaller wire load, would remove most of the clkbuf_16's gain on duty error.
+The margin rests on the buffer's own output staying within about 0.4 % of its tt value, because the clkbuf_16 multiplies any error there by up to 8 at ss. The bench repeats the duty at 0.40 V and 0.70 V of tank amplitude, and the worst results are 52.2 % (ff, 0.40 V) and 49.4 % (ss, 0.40 V). Mismatch has not been run. A larger driver between the buffer and the 100 fF, or a smaller wire load, would remove most of the clkbuf_16's gain on duty error.
