@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 
-.param band=15 vvarshare=0.727 cdev=250f
+.param band=15 vvarshare=0.672 cdev=250f
 
 * Supply and static levels
 V1 vdd 0 {vdd}
@@ -49,8 +49,8 @@ XCap ap gap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCan an gan sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRap gap vvar 0 sky130_fd_pr__res_high_po_0p35 l=4
 XRan gan vvar 0 sky130_fd_pr__res_high_po_0p35 l=4
-XVap gap vctrl 0 sky130_fd_pr__cap_var_lvt w=8.4 l=0.5 vm=11
-XVan gan vctrl 0 sky130_fd_pr__cap_var_lvt w=8.4 l=0.5 vm=11
+XVap gap vctrl 0 sky130_fd_pr__cap_var_lvt w=8.4 l=0.25 vm=22
+XVan gan vctrl 0 sky130_fd_pr__cap_var_lvt w=8.4 l=0.25 vm=22
 Ia an ap dc 0 ac 1
 
 * The same tank without the varactor branch

@@ -3,7 +3,7 @@
 .include cells.spice
 
 .param band=16 trimi=16 trimq=16 vc={vdd/2}
-.param kicki=0.0006 kickdir=1 cmic=0.9 tstop=80n
+.param kicki=0.0006 kickdir=1 cmic=0.9 tstop=160n
 
 * Supplies, with an ammeter on the oscillator
 V1 vdd 0 {vdd}
@@ -100,29 +100,38 @@ Ckin 0 in 10f
 run
 let vi = v(ip)-v(in)
 
-* Take the final values from the last 4 ns
-meas tran vvar_final avg v(vvar) from=76n to=80n
-meas tran swing_final max vi from=76n to=80n
-meas tran ta when vi=0 rise=1 td=66n
-meas tran tb when vi=0 rise=11 td=66n
+* Take vvar's reference from the operating point and the other final values from the last 4 ns
+* The varactor gates draw no DC current, so vvar returns exactly to its operating point.
+let vvar_op = v(vvar)[0]
+meas tran swing_final max vi from=156n to=160n
+meas tran ta when vi=0 rise=1 td=146n
+meas tran tb when vi=0 rise=11 td=146n
 let f_final = 10/(tb-ta)
-let vvar_start_v = v(vvar)[0]
-let vvar_dev = abs(v(vvar)-vvar_final)
-meas tran vvar_dev_max max vvar_dev from=0 to=76n
+let vvar_dev = abs(v(vvar)-vvar_op)
+meas tran vvar_dev_max max vvar_dev from=0 to=160n
+meas tran vvar_dev_20 find vvar_dev at=20n
+meas tran vvar_dev_end find vvar_dev at=160n
 let vvar_dip_mv = vvar_dev_max*1e3
+let vvar_error_20ns_mv = vvar_dev_20*1e3
+let vvar_error_end_mv = vvar_dev_end*1e3
 
-* Find the last time vvar is more than 1 mV from its final value
+* Find the last time vvar is more than 1 mV from its operating point
+* A run that ends with vvar still outside 1 mV reports the run's length.
 let vvar_settle_ns = 0
-meas tran tlast when vvar_dev=1m cross=last
-if tlast > 0
-  let vvar_settle_ns = tlast*1e9
+if vvar_dev_end > 1e-3
+  let vvar_settle_ns = 160
+else
+  meas tran tlast when vvar_dev=1e-3 cross=last
+  if tlast > 0
+    let vvar_settle_ns = tlast*1e9
+  end
 end
 
 * Step a 1 ns window for the swing and a 10-cycle window for the frequency
 let swing_settle_ns = 0
 let freq_settle_ns = 0
 let start = 1n
-while start < 65n
+while start < 145n
   let stop = start + 1n
   meas tran wmax max vi from=$&start to=$&stop
   if abs(wmax/swing_final-1) > 0.01
@@ -136,14 +145,21 @@ while start < 65n
   end
   let start = stop
 end
+
+* Read the frequency error at 20 ns
+meas tran wa when vi=0 rise=1 td=20n
+meas tran wb when vi=0 rise=11 td=20n
+let f_error_20ns_mhz = (10/(wb-wa)-f_final)/1e6
 let f_final_ghz = f_final/1e9
-echo "vvar_start_v = $&vvar_start_v"
-echo "vvar_final_v = $&vvar_final"
+echo "vvar_op_v = $&vvar_op"
 echo "vvar_dip_mv = $&vvar_dip_mv"
+echo "vvar_error_20ns_mv = $&vvar_error_20ns_mv"
+echo "vvar_error_end_mv = $&vvar_error_end_mv"
 echo "vvar_settle_ns = $&vvar_settle_ns"
 echo "swing_final_v = $&swing_final"
 echo "swing_settle_ns = $&swing_settle_ns"
 echo "f_final_ghz = $&f_final_ghz"
+echo "f_error_20ns_mhz = $&f_error_20ns_mhz"
 echo "freq_settle_ns = $&freq_settle_ns"
 .endc
 .end

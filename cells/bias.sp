@@ -82,12 +82,14 @@ XRd1 tap1 bottom vss sky130_fd_pr__res_high_po w=0.69 l=25.4 $ 12.5 kohm unit
 XRvpump tap4 vpump vss sky130_fd_pr__res_high_po w=0.69 l=25.4 $ VDD/4
 
 * Varactor bias from its own string
-* vvar sits at 8/11 of VDD, 0.41 V above vmid at tt, where the varactor's gain is flat
-* enough to take the kit's 0.112 V shift at ss and ff. The string is 33 kohm and vvar
-* carries a 10 pF MIM, because the varactors draw their start-up charge through vvar.
+* vvar sits at 0.672 of VDD, 0.31 V above vmid at tt, where the gain curves of ss and ff
+* overlap across the whole lock window. The 40 pF holds vvar within a few mV while the
+* varactor gates take their start-up charge. The string's time constant with it is about
+* 0.32 us, so vvar is within about 13 mV of its value when the band search starts.
 XMvarp vartop enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 0.5 % of the string
 XMvarn varbottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the top switch
-XRv11 vartop var10 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv12 vartop var11 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv11 var11 var10 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
 XRv10 var10 var9 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
 XRv9 var9 vvar vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
 XRv8 vvar var7 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
@@ -97,7 +99,11 @@ XRv5 var5 var4 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
 XRv4 var4 var3 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
 XRv3 var3 var2 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
 XRv2 var2 var1 vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
-XRv1 var1 varbottom vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
-XCvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, holds vvar while the varactors take their charge
+XRv1 var1 vartrim vss sky130_fd_pr__res_high_po w=0.69 l=6 $ 3 kohm unit
+XRv0 vartrim varbottom vss sky130_fd_pr__res_high_po w=0.69 l=1 $ short segment lifts vvar from 2/3 to 0.672 of VDD
+XCvar1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, one of four
+XCvar2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, one of four
+XCvar3 vvar vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, one of four
+XCvar4 vvar vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, one of four
 
 .ends bias

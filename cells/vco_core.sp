@@ -12,8 +12,12 @@ XN1 outp outn sw vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.60 as=11.60 pd=80
 XN2 outn outp sw vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ matches XN1
 
 * Coupling pair on its own tail
-XN3 outp cplp cpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ half of XN1 for m = 0.5
-XN4 outn cpln cpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ matches XN3
+* The gate resistors delay the coupling current by about 8 degrees. Without them the
+* Q-leading mode can also hold, and it moves to the Q-lagging mode after a step.
+XRg3 cplp gcp vss sky130_fd_pr__res_high_po w=2.85 l=1.2 $ 280 Ohm, with the gate capacitance a lag of about 8 degrees
+XRg4 cpln gcn vss sky130_fd_pr__res_high_po w=2.85 l=1.2 $ matches XRg3
+XN3 outp gcp cpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ half of XN1 for m = 0.5
+XN4 outn gcn cpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ matches XN3
 
 * Tail mirrors
 XD1 ib_sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode for 20 uA at low overdrive
@@ -28,14 +32,15 @@ XE1 ib_sw enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XE2 ib_cpl enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the 20 uA far below the diode voltage
 
 * Varactors, AC-coupled and biased from vvar
-* Fingers of 0.5 um keep the varactor's series resistance low enough at ss that the tank
-* still follows its C(V). At 1 um the gain at vmid fell to -11 MHz/V there.
+* Fingers of 0.25 um keep the varactor's series resistance low. The kit raises it by
+* 0.3 % per kelvin, and with 0.5 um fingers that moved the gain at ss by 13 % between
+* -40 C and 105 C.
 XC1 outp gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, limits the varactor share of the tank
 XC2 outn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XC1
 XR1 gp vvar vss sky130_fd_pr__res_high_po_0p35 l=4 $ 4.5 kOhm, well above the varactor reactance
 XR2 gn vvar vss sky130_fd_pr__res_high_po_0p35 l=4 $ matches XR1
-XV1 gp vctrl vss sky130_fd_pr__cap_var_lvt w=8.4 l=0.5 vm=11 $ sets Kvco at vmid between 100 and 150 MHz/V at every corner
-XV2 gn vctrl vss sky130_fd_pr__cap_var_lvt w=8.4 l=0.5 vm=11 $ matches XV1
+XV1 gp vctrl vss sky130_fd_pr__cap_var_lvt w=8.4 l=0.25 vm=22 $ area sets Kvco within 100 to 150 MHz/V over the lock window
+XV2 gn vctrl vss sky130_fd_pr__cap_var_lvt w=8.4 l=0.25 vm=22 $ matches XV1
 
 * Wire estimates
 Cwp outp vss 10f $ wire estimate

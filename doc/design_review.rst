@@ -157,10 +157,11 @@ stands in ``signoff/pending``.
        conditions and reports the higher f_low, the lower f_high and the
        smaller overlap of the two.
      - The ``blocks`` bench sweeps both modes and judges coverage over the
-       bands where each mode holds. The Q-leading mode does not hold in every
-       sweep (doc/notes/qvco-leading-mode.md), so the case stays open in
-       ``signoff/pending`` until a bench holds each mode for several hundred
-       ns.
+       bands where each mode holds. Gate resistors of 280 ohm on the coupling
+       pairs now make the Q-lagging mode the only one that holds: a
+       Q-leading start falls into it within 20 ns at every corner run
+       (``osc_mode``, doc/notes/qvco-leading-mode.md), and the Q-leading
+       sweep holds no band.
    * - R-3
      - serious
      - A Q row on a capacitance-only extraction of the bank leaves out plate,
@@ -189,23 +190,27 @@ Second round
        141 MHz/V at tt. At l = 1 um the varactor's series resistance gives
        omega RC of about 1.8 at ss and 3.2 GHz, so the tank stops seeing its
        C(V), and the kit moves C(V) by +-0.112 V at ss and ff.
-     - Varactor fingers of 0.5 um (w = 8.4 um, vm = 11), and vvar - vmid of
-       about 0.40 V, which puts tt on the peak of the gain curve and ss and ff
-       either side of it (doc/notes/qvco-kvco-corners.md).
-     - Oscillator bench ``osc_tune`` at tt, ss, ff, ss at -40 C and ff at
-       1.71 V and 105 C (Kvco 111 to 146 MHz/V), and the ``blocks`` bench's
-       kvco_mhz_per_v at the band that the search keeps.
+     - Varactor fingers of 0.25 um (w = 8.4 um, vm = 22), and vvar at 0.672
+       of VDD (vvar - vmid of 0.31 V at tt), where the sides of the ss and ff
+       gain curves meet the ends of the lock window at about the same gain
+       (doc/notes/qvco-kvco-corners.md).
+     - Oscillator bench ``osc_window`` at tt, ss, ff, ss at -40 C and ff at
+       1.71 V and 105 C: Kvco 102.6 to 147.7 MHz/V at vmid - 0.1 V, vmid and
+       vmid + 0.1 V. The ``blocks`` bench prints kvco_mhz_per_v at the band
+       that the search keeps.
    * - K-2
      - serious
      - vvar was 0.811 VDD from 36 to 51 kohm with no decoupling and settled
        over about 200 ns, which showed as a creeping phase error in the whole
        loop.
-     - vvar comes from its own 33 kohm string in the bias block with a 10 pF
-       MIM. The oscillator benches read the frequency 40 ns after the start.
+     - vvar comes from its own 36.6 kohm string in the bias block with
+       40 pF of MIM, so the varactors' start-up charge moves it by 4 mV at
+       tt. The oscillator benches read the frequency 40 ns after the start.
      - ``vvar_settle``: the frequency is within 1 MHz of its final value by
-       29 ns at tt and 13 ns at ss, against the plan's 20 ns, so the tt
-       figure is listed in ``signoff/pending``. vvar itself creeps for longer
-       (within 1 mV by 45 ns at tt).
+       28 ns at tt, 14 ns at ss and 28 ns at ff, against the plan's 20 ns. With an
+       ideal source on vvar tt still read 2.4 MHz low at 20 ns, so the rest
+       of the settling is in the core's tail and common mode, and the case
+       stays in ``signoff/pending``.
    * - K-3
      - serious
      - The loop bench's bandwidth estimate used tt's R1, C1 and C2 at every

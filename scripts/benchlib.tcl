@@ -34,21 +34,24 @@ proc bench::cornerValues {corner} {
     return [dict get $corners $corner]
 }
 
-# Read a runner's corner and its temp=, vdd= and dir= options
-# Returns a dict of vdd, temp and folder; an unknown corner or option is an error.
+# Read a runner's corner and its options: temp=, vdd=, dir= and any deck parameter
+# Returns a dict of vdd, temp, folder and params (parameter to value); an unknown
+# corner or a malformed option is an error.
 proc bench::runOptions {corner options folder} {
     lassign [cornerValues $corner] - vdd temp
+    set params [dict create]
     foreach option $options {
-        if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} {
-            error "unknown option $option"
+        if {![regexp {^([A-Za-z_]\w*)=(.+)$} $option - key value]} {
+            error "malformed option $option"
         }
         switch $key {
             temp { set temp $value }
             vdd { set vdd $value }
             dir { set folder [file normalize $value] }
+            default { dict set params $key $value }
         }
     }
-    return [dict create vdd $vdd temp $temp folder $folder]
+    return [dict create vdd $vdd temp $temp folder $folder params $params]
 }
 
 # Write the corner's model header, as signoff writes it

@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Bench runner
 #
-# Usage: tclsh scripts/runbench.tcl BENCH CORNER ?temp=T? ?vdd=V? ?dir=D?
+# Usage: tclsh scripts/runbench.tcl BENCH CORNER ?temp=T? ?vdd=V? ?dir=D? ?PARAMETER=VALUE ...?
 
 source [file join [file dirname [info script]] benchlib.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/runbench.tcl BENCH CORNER ?temp=T? ?vdd=V? ?dir=D?"
+    puts stderr "usage: tclsh scripts/runbench.tcl BENCH CORNER ?temp=T? ?vdd=V? ?dir=D? ?PARAMETER=VALUE ...?"
     exit 2
 }
 
@@ -27,6 +27,10 @@ if {![file exists $deck]} {
 
 # Prepare and run
 bench::prepare $folder $deck $corner $temp $vdd
+if {[catch {bench::setParams $folder $params} message]} {
+    puts stderr "runbench: $message"
+    exit 2
+}
 puts "runbench: $name at $corner, $vdd V, $temp C in $folder"
 if {[catch {bench::run $folder} message]} {
     puts stderr "runbench: $message"

@@ -24,6 +24,7 @@ if {[catch {bench::runOptions $corner [lrange $argv 1 end] \
     usage
 }
 dict with options {}
+if {[dict size $params]} usage
 
 # Prepare the sweep with its third pass at vmid, Q lagging
 set deck [file join $bench::root benches osc_sweep.sp]

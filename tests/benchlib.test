@@ -22,16 +22,16 @@ set badDeck "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho Error: planted\n.end
 
 test options-default {the corner's supply and temperature stand without options} -body {
     bench::runOptions ss {} /tmp/x
-} -result {vdd 1.71 temp 105 folder /tmp/x}
+} -result {vdd 1.71 temp 105 folder /tmp/x params {}}
 
-test options-override {temp, vdd and dir replace the corner's values} -body {
-    bench::runOptions ff {temp=105 vdd=1.71 dir=/tmp/y} /tmp/x
-} -result {vdd 1.71 temp 105 folder /tmp/y}
+test options-override {temp, vdd and dir replace the corner's values, and other names are deck parameters} -body {
+    bench::runOptions ff {temp=105 mode=-1 vdd=1.71 dir=/tmp/y band=0} /tmp/x
+} -result {vdd 1.71 temp 105 folder /tmp/y params {mode -1 band 0}}
 
-test options-unknown {an unknown option or corner is an error} -body {
-    list [catch {bench::runOptions tt {step=5} /tmp/x} message] $message \
-        [catch {bench::runOptions nokit {} /tmp/x}]
-} -result {1 {unknown option step=5} 1}
+test options-malformed {a malformed option or an unknown corner is an error} -body {
+    list [catch {bench::runOptions tt {step5} /tmp/x} message] $message \
+        [catch {bench::runOptions tt {=5} /tmp/x}] [catch {bench::runOptions nokit {} /tmp/x}]
+} -result {1 {malformed option step5} 1 1}
 
 test run-all-optional {an optional run that fails is returned to the caller, and the good log is kept} -constraints ngspice -body {
     set good [deckFolder good $goodDeck]

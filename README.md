@@ -10,8 +10,9 @@ The oscillator is a split-source LC QVCO. In each core the PMOS
 cross-coupled pair (low threshold), the NMOS cross-coupled pair and the NMOS
 coupling pair sit on separate tails, so their common nodes run at twice the
 oscillation frequency and the coupling adds little phase noise (Design of a
-4.224 GHz Quadrature LC-VCO, section 2). The coupling ratio is m = 0.5. An
-AC-coupled accumulation varactor with 0.5 µm fingers and a 5-bit binary MIM
+4.224 GHz Quadrature LC-VCO, section 2). The coupling ratio is m = 0.5, and
+a resistor on each coupling gate leaves Q lagging as the only mode. An
+AC-coupled accumulation varactor with 0.25 µm fingers and a 5-bit binary MIM
 bank tune each tank, and small switched varactors trim the I/Q phase.
 
 ```

@@ -60,10 +60,10 @@ longer than UP. The pump's current mismatch accounts for about 1 fC of it
 
 A constant-gm reference with start-up, 8.4 kΩ res_high_po, sources eleven
 20 µA outputs through cascoded PMOS mirrors. vmid and vpump (VDD/4) come from
-a 200 kΩ res_high_po string. vvar (8/11 of VDD) comes from its own 33 kΩ
-string and carries a 10 pF MIM, so the varactors' start-up charge moves it
-little and the oscillator's frequency is within 1 MHz of its final value 29 ns
-after the start at tt (bench vvar_settle).
+a 200 kΩ res_high_po string. vvar (0.672 of VDD) comes from its own
+36.6 kΩ string and carries 40 pF of MIM, so the varactors' start-up charge
+moves it by about 4 mV at tt, and the oscillator's frequency is within 1 MHz
+of its final value 28 ns after the start at tt (bench vvar_settle, schematic).
 
 | Figure (bench bias) | tt | ss | ff |
 |---|---|---|---|
@@ -179,46 +179,46 @@ away from vctrl; that figure is not a property of the pump
 Each core has a PMOS low-threshold cross-coupled pair, an NMOS
 cross-coupled pair on a 2.5 mA tail and an NMOS coupling pair on its own
 1.25 mA tail. Core I is driven by the Q tank and core Q by the inverted I
-tank, which starts and holds the mode with Q lagging. The varactor
-(cap_var_lvt, w = 8.4 µm, l = 0.5 µm, vm = 11) is coupled to each tank node
-by a 1 pF MIM and biased from vvar through 4.5 kΩ, with its well on vctrl.
-The short fingers keep its series resistance low enough that the tank
-follows its C(V) at ss, and vvar - vmid of about 0.40 V puts tt on the peak of
-the gain curve and ss and ff, whose C(V) the kit moves by ±0.112 V, either
-side of it (doc/notes/qvco-kvco-corners.md). A set band bit removes its MIM
+tank, and each coupling gate has 280 Ω in series, whose lag makes the mode
+with Q lagging the only one that holds (doc/notes/qvco-leading-mode.md). The
+varactor (cap_var_lvt, w = 8.4 µm, l = 0.25 µm, vm = 22) is coupled to each
+tank node by a 1 pF MIM and biased from vvar through 4.5 kΩ, with its well on
+vctrl. The short fingers keep its series resistance and its temperature term
+low, and vvar at 0.672 of VDD puts the sides of the ss and ff gain curves,
+whose C(V) the kit moves by ±0.112 V, at the two ends of the lock window
+(doc/notes/qvco-kvco-corners.md). A set band bit removes its MIM
 capacitor, so band 0 is the lowest frequency. Each coil is a pi model of
 2 nH differential with Q = 11 at 3.2 GHz and an open centre tap.
 
-| Kvco at vmid, Q lagging (bench osc_tune, schematic) | Band | f at vmid | Kvco |
-|---|---|---|---|
-| tt, 1.8 V, 27 °C | 15 | 3.192 GHz | 134 MHz/V |
-| ss, 1.71 V, 105 °C | 20 | 3.193 GHz | 111 MHz/V |
-| ff, 1.89 V, -40 °C | 9 | 3.195 GHz | 112 MHz/V |
-| ss, 1.71 V, -40 °C | 20 | 3.203 GHz | 141 MHz/V |
-| ff, 1.71 V, 105 °C | 9 | 3.201 GHz | 146 MHz/V |
+| Kvco over the lock window, Q lagging (bench osc_window, schematic) | Band | vmid - 0.1 V | vmid | vmid + 0.1 V |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 16 | 124.5 | 126.8 | 123.3 MHz/V |
+| ss, 1.71 V, 105 °C | 21 | 126.1 | 116.5 | 102.6 MHz/V |
+| ff, 1.89 V, -40 °C | 10 | 103.1 | 123.7 | 131.6 MHz/V |
+| ss, 1.71 V, -40 °C | 20 | 129.9 | 124.6 | 112.7 MHz/V |
+| ff, 1.71 V, 105 °C | 10 | 126.8 | 145.5 | 147.7 MHz/V |
 
-osc_tune searches the band at vmid as the logic does and reads the frequency
-50 mV either side of vmid, 10 cycles from 40 ns after the start, with 40 fF
-on each tank node. Kvco varies along vctrl, so where the search leaves the
-lock vctrl away from vmid the gain there differs: the loop bench reads it at
-its own lock vctrl, and at ff it can fall below 100 MHz/V (listed in
-`signoff/pending`).
+osc_window searches the band at vmid as the logic does and reads the
+frequency at vmid - 0.15, - 0.05, + 0.05 and + 0.15 V, 10 cycles from 40 ns
+after the start, with 40 fF on each tank node. Each neighbouring pair gives
+one gain, so the table covers every vctrl where the loop can lock after the
+search (bands lie about 19 MHz apart). The margins are 2.6 % at the low end
+(ss at vmid + 0.1 V) and 1.5 % at the high end (ff, 1.71 V, 105 °C).
 
 | Figure at tt (bench, schematic) | Value |
 |---|---|
-| Frequency, band 16, vctrl 0.9 V (osc) | 3.210 GHz |
-| Q lag (osc) | 89.8° |
-| Swing, differential peak (osc) | 1.16 V |
-| Supply power of the QVCO (osc) | 13.5 mW |
-| Tank Q at 3.20 GHz with the varactor branch, without it (tank_q) | 7.4, 10.5 |
-| Frequency within 1 MHz of its final value after the start (vvar_settle) | 29 ns (13 ns at ss) |
+| Frequency, band 16, vctrl 0.9 V (osc) | 3.194 GHz |
+| Q lag (osc) | 90.0° |
+| Swing, differential peak (osc) | 1.27 V |
+| Supply power of the QVCO (osc) | 13.4 mW |
+| Tank Q at 3.20 GHz with the varactor branch, without it (tank_q) | 8.6, 10.5 |
+| Frequency within 1 MHz of its final value after the start (vvar_settle) | 28 ns (14 ns at ss, 28 ns at ff) |
 | I/Q phase step of one trim code (osc, first oscillator) | 0.44° |
 
 Coverage (osc_low, osc_high, osc_overlap and osc_high_ss_cold) is judged by
-the blocks bench in both quadrature modes; its figures are in the README. The
-Q-leading mode does not hold in every sweep: a start towards it can settle in
-the Q-lagging mode, which the loop is designed for
-(doc/notes/qvco-leading-mode.md).
+the blocks bench in both quadrature modes; its figures are in the README. A
+start towards the Q-leading mode falls into the Q-lagging mode within 20 ns
+at every corner run (bench osc_mode), so the Q-leading sweep holds no band.
 
 The bank is a schematic with estimated wire loads. It will be drawn and
 extracted for capacitance, and because that extraction leaves out plate, via
@@ -229,4 +229,4 @@ of the loop will use that netlist.
 The kit's varactor model overflows a cosh when a Newton step overshoots, and
 aborts the transient. Decks that hold the QVCO use a largest step of 3 to
 6 ps (the oscillator benches 3 ps, the band sweep 6 ps, the loop bench 4 ps
-and the whole loop 5 ps). No overflow was seen with the 0.5 µm fingers.
+and the whole loop 5 ps). No overflow was seen with the 0.25 µm fingers.

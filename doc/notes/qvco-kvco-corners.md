@@ -1,29 +1,62 @@
 # Kvco over corners
 
-Each core's varactor is a cap_var_lvt of w = 8.4 um, l = 0.5 um and vm = 11 on each tank node, coupled by a 1 pF MIM, with its gate biased from vvar through 4.5 kOhm and its well on vctrl. vvar is 8/11 of VDD from its own 33 kOhm string in the bias block, decoupled by a 10 pF MIM, so vvar - vmid is 0.40 V at tt. With these values Kvco at the lock point stays within 100 to 150 MHz/V at every sign-off corner and crossing, from 111 to 146 MHz/V.
+Each core's varactor is a cap_var_lvt of w = 8.4 um, l = 0.25 um and vm = 22 on each tank node, coupled by a 1 pF MIM, with its gate biased from vvar through 4.5 kOhm and its well on vctrl. vvar is 0.672 of VDD from its own string in the bias block, decoupled by 40 pF, so vvar - vmid is 0.31 V at tt. With these values Kvco stays within 100 to 150 MHz/V over the whole lock window (vmid - 0.1 V to vmid + 0.1 V) at every sign-off corner and both crossings, from 102 to 148 MHz/V.
 
 ## The fault
 
-Kvco at vmid read 141 MHz/V at tt, 79 MHz/V at ff and -11.5 MHz/V at ss in the loop bench's parameter run, so the loop could not lock at ss. The varactor then had 1 um fingers (vm = 4), and vvar was 13/16 of VDD from the 200 kOhm reference string through 12.5 kOhm with no decoupling.
+With fingers of 0.5 um and vvar at 8/11 of VDD, Kvco at vmid read 111 to 146 MHz/V over the corners, but the loop locks anywhere within about 0.1 V of vmid, and the loop bench read 87 MHz/V at ff at 0.85 V.
 
 ## Cause
 
-The kit moves the varactor's C(V) by +0.112 V at ss and -0.112 V at ff, with no temperature term. At l = 1 um its series resistance gives an omega RC of about 1.8 at ss and 3.2 GHz, so the tank no longer followed C(V) and ss showed a flat shelf and then a cliff. On top of that, vvar sat on the steep side of the gain curve, and a fixed share of VDD moved vvar - vmid by 28 mV against the kit's shift. vvar also settled over about 200 ns (qvco-vvar-drift.md), and the old benches read the frequency while it was still moving.
+Kvco against the varactor's own voltage (vvar - vctrl) is a hump. The kit moves the varactor's C(V) by +0.112 V at ss and -0.112 V at ff, so the hump peaks at a higher voltage at ss than at ff, and at each corner the lock window reaches down one of its sides. A fixed share of VDD made it worse, because vvar - vmid then falls at 1.71 V (ss) and rises at 1.89 V (ff), the opposite of what each corner needs. The kit also raises the varactor's series resistance by 0.3 % per kelvin. With fingers of 0.5 um that loss was large enough that the gain at ss rose by 13 % from 105 C to -40 C, which left no room for the spread over the window.
 
 ## Fix
 
-Fingers of 0.5 um bring the series resistance down, so Kvco against vvar - vctrl becomes a broad hump at every corner. Slow vctrl ramps of the oscillator (bench-only runs, not kept) put its peak near 0.3 V at ff, 0.35 V at tt and 0.5 V at ss. vvar - vmid of about 0.4 V puts tt near its peak, ss below its peak and ff above it, and the varactor's area sets the level. Note that the kit raises the varactor's series resistance by 0.3 % per degree, so at the same process and supply the cold corner reads higher (141 MHz/V at ss and -40 C against 111 MHz/V at ss and 105 C). The highest corner is ff at 1.71 V and 105 C (146 MHz/V), where the low supply lowers vvar - vmid towards ff's peak.
+Fingers of 0.25 um at the same area cut the series resistance, so the gain at ss moves by 5 % between 105 C and -40 C, and the tank Q rises. vvar then sits at 0.672 of VDD, where the sides of the ss and ff humps meet the window's two ends at about the same gain. Two varactor groups biased about 0.1 to 0.35 V apart were also weighed from the same curves, but they widened the range less than they lowered the peak, so a single bias is kept.
+
+## How the curves were read
+
+Kvco against vvar - vctrl came from a staircase of vctrl at a fixed band (0.05 V steps held 20 ns each, bench-only runs, not kept). These put the gain peaks at about 0.42 V (tt), 0.52 V (ss) and 0.27 V (ff) with 0.5 um fingers. The steps were then combined in a short script to find the share and the finger length with the narrowest spread. Every figure below comes from the kept benches.
 
 ## Results
 
-Kvco comes from benches/osc_tune.sp. It searches the band at vmid as the logic does (five binary steps, then the nearer of the found band and the one above), then reads the frequency 50 mV either side of vmid. Each run starts the oscillator from its operating point with the bias cell's own currents and vvar, and reads 10 cycles from 40 ns. By then the swing is within 1 % and the frequency within 1 MHz of their final values at tt and ss, and vvar is within 1 mV by 45 ns at tt (benches/vvar_settle.sp, qvco-vvar-drift.md). The two runs of a Kvco reading share the same start, so what remains of the settling largely cancels. All runs are in the Q-lagging mode, with 40 fF on each tank node for the real loads.
+benches/osc_window.sp searches the band at vmid as the logic does (five binary steps, then the nearer of the found band and the one above). It then reads the frequency at vmid - 0.15, - 0.05, + 0.05 and + 0.15 V, 10 cycles from 40 ns, and each neighbouring pair gives Kvco at vmid - 0.1 V, vmid and vmid + 0.1 V. Each run starts from the operating point with the bias cell's own currents and vvar, and all runs are in the Q-lagging mode with 40 fF on each tank node.
 
-| Corner | Command | Band | f at vmid | vvar - vmid | Kvco at vmid |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | `tclsh scripts/runbench.tcl osc_tune tt` | 15 | 3.192 GHz | 0.402 V | 134 MHz/V |
-| ss, 1.71 V, 105 C | `tclsh scripts/runbench.tcl osc_tune ss` | 20 | 3.193 GHz | 0.363 V | 111 MHz/V |
-| ff, 1.89 V, -40 C | `tclsh scripts/runbench.tcl osc_tune ff` | 9 | 3.195 GHz | 0.443 V | 112 MHz/V |
-| ss, 1.71 V, -40 C | `tclsh scripts/runbench.tcl osc_tune ss temp=-40` | 20 | 3.203 GHz | 0.366 V | 141 MHz/V |
-| ff, 1.71 V, 105 C | `tclsh scripts/runbench.tcl osc_tune ff temp=105 vdd=1.71` | 9 | 3.201 GHz | 0.370 V | 146 MHz/V |
+| Corner | Command | Band | vvar - vmid | Kvco at vmid - 0.1 V | at vmid | at vmid + 0.1 V |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | `tclsh scripts/runbench.tcl osc_window tt` | 16 | 0.309 V | 124.5 | 126.8 | 123.3 |
+| ss, 1.71 V, 105 C | `tclsh scripts/runbench.tcl osc_window ss` | 21 | 0.287 V | 126.1 | 116.5 | 102.6 |
+| ff, 1.89 V, -40 C | `tclsh scripts/runbench.tcl osc_window ff` | 10 | 0.334 V | 103.1 | 123.7 | 131.6 |
+| ss, 1.71 V, -40 C | `tclsh scripts/runbench.tcl osc_window ss temp=-40` | 20 | 0.288 V | 129.9 | 124.6 | 112.7 |
+| ff, 1.71 V, 105 C | `tclsh scripts/runbench.tcl osc_window ff temp=105 vdd=1.71` | 10 | 0.288 V | 126.8 | 145.5 | 147.7 |
 
-The tank Q comes from benches/tank_q.sp (`tclsh scripts/runbench.tcl tank_q tt`), the -3 dB width of one tank's differential impedance: coil pi model, the core's wire estimates and 250 fF a side as an estimate of its transistors, the bank at band 15, the 40 fF loads and the varactor branch at vmid. It is 7.4 at 3.20 GHz, against 10.5 (at 3.35 GHz) for the same tank without the varactor branch. The branch costs about 30 % of the tank's Q, mostly in the varactor's well resistance. Shorter fingers would recover some of it. An earlier form of the bench (band 16, no transistor estimate) gave 8.1 for fingers of 0.3 um at the same area against 7.2 for 0.5 um, but that varactor was not run in the oscillator.
+These runs hold the final cells, with the 280 Ohm coupling gate resistors (qvco-leading-mode.md). The same benches before those resistors read within 3.1 MHz/V of these figures at every point.
+
+Gains are in MHz/V. The margins are small at both ends (ss at vmid + 0.1 V, ff at vmid - 0.1 V, and ff at 1.71 V, 105 C at vmid + 0.1 V), so any change of the varactor, its bias or the tank capacitance needs this table rerun.
+
+## Attempts
+
+| Varactor and vvar | Result |
+|---|---|
+| l = 0.5 um, vm = 11, 8/11 of VDD, 10 pF (before) | Kvco at vmid 133.8 (tt), 111.4 (ss), 112.5 (ff), `osc_tune`. The staircases, at the settled vvar, predicted 80 to 152 over the window at the five corners |
+| l = 0.5 um, the best single share, a fixed offset from vmid, or two groups 0.1 to 0.35 V apart | predicted ratio of highest to lowest gain of 1.70, 1.58 and 1.42 to 1.66, against the 1.5 that 100 to 150 MHz/V allows |
+| l = 0.25 um, vm = 22, 2/3 of VDD, 40 pF | `osc_window`: 123.2 to 126.8 (tt), 100.9 to 126.4 (ss), 106.2 to 129.7 (ff) |
+| l = 0.25 um, vm = 22, 0.672 of VDD, 40 pF (kept) | the table above |
+
+## Tuning range
+
+The new varactor and vvar lower the band edges by 0.2 to 0.6 %, and benches/osc_sweep.sp (Q lagging unless noted) shows that the bands still cover the range.
+
+| Corner | Command | Lowest band at 0.45 V | Highest band at VDD - 0.45 V | Least overlap |
+|---|---|---|---|---|
+| tt | `tclsh scripts/runbench.tcl osc_sweep tt` | 2.882 GHz | 3.555 GHz | 59.2 MHz |
+| ss | `tclsh scripts/runbench.tcl osc_sweep ss` | 2.771 GHz | 3.447 GHz | 47.9 MHz |
+| ss, Q leading | the same deck at ss with its parameter mode = -1 | 2.670 GHz | 3.327 GHz | 55.5 MHz |
+| ss, 1.71 V, -40 C | `tclsh scripts/runbench.tcl osc_sweep ss temp=-40` | 2.778 GHz | 3.477 GHz | 54.1 MHz |
+| ff | `tclsh scripts/runbench.tcl osc_sweep ff` | 3.005 GHz | 3.671 GHz | 65.5 MHz |
+
+The control capacitance of both cores is 0.86 pF at tt (`tclsh scripts/runbench.tcl osc_vcap tt`).
+
+## Tank Q
+
+The tank Q comes from benches/tank_q.sp (`tclsh scripts/runbench.tcl tank_q tt`), the -3 dB width of one tank's differential impedance: coil pi model, the core's wire estimates and 250 fF a side as an estimate of its transistors, the bank at band 15, the 40 fF loads and the varactor branch at vmid. It is 8.6 at 3.20 GHz with the 0.25 um fingers, against 7.4 with 0.5 um fingers and 10.5 (at 3.35 GHz) for the same tank without the varactor branch.
