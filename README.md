@@ -46,19 +46,19 @@ built yet are listed in `signoff/pending`.
 
 | Row | Figure at tt / ss / ff | Specification | Run | Source |
 |---|---|---|---|---|
-| osc_low: lowest band at 0.45 V, worse of both modes | 2.892 / 2.781 / 3.017 GHz | at most 3.12 GHz | `blocks` | schematic |
-| osc_high: highest band at VDD - 0.45 V | 3.441 / 3.344 / 3.679 GHz | at least 3.28 GHz | `blocks` | schematic |
-| osc_overlap: least overlap of adjacent bands | 59.1 / 47.6 / 63.8 MHz | at least 10 MHz | `blocks` | schematic |
-| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.393 GHz | at least 3.28 GHz | `blocks` at ss, -40 °C | schematic |
-| loop_bandwidth | 2.213 / 1.734 / 1.575 MHz | 1.5 to 3 MHz | `blocks` | model |
-| phase_margin | 67.0 / 70.1 / 62.6° | at least 55° | `blocks` | model |
-| lock_time: enable to lock, search included | 9.47 / 9.95 / 9.86 µs | at most 20 µs | `blocks` | model |
-| ref_spur (stretch -45 dBc) | -60.4 / -57.6 / -66.1 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| osc_low: lowest band at 0.45 V, worse of both modes | 2.880 / 2.768 / 3.005 GHz | at most 3.12 GHz | `blocks` | schematic |
+| osc_high: highest band at VDD - 0.45 V | 3.554 / 3.443 / 3.671 GHz | at least 3.28 GHz | `blocks` | schematic |
+| osc_overlap: least overlap of adjacent bands | 59.0 / 47.4 / 65.5 MHz | at least 10 MHz | `blocks` | schematic |
+| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.476 GHz | at least 3.28 GHz | `blocks` at ss, -40 °C | schematic |
+| loop_bandwidth | 2.112 / 1.788 / 2.140 MHz | 1.5 to 3 MHz | `blocks` | model |
+| phase_margin | 66.8 / 70.0 / 63.4° | at least 55° | `blocks` | model |
+| lock_time: enable to lock, search included | 9.50 / 9.85 / 9.42 µs | at most 20 µs | `blocks` | model |
+| ref_spur (stretch -45 dBc) | -61.2 / -57.4 / -63.6 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
-| power: supply power in lock at tt | 24.33 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, model against the settling run | 10.4 / 13.8 / 6.6 % | at most 20 % | `loop` | model against behavioural |
+| power: supply power in lock at tt | 24.78 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
+| model_agreement: phase-step responses, model against the settling run | 9.1 / 12.4 / 5.7 % | at most 20 % | `loop` | model against behavioural |
 | logic_bench, logic_cases, logic_reset | 0 failures, 11 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
-| Kvco at the band the search keeps, at its lock vctrl | 130 / 107 / 86 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic; ff missed, listed |
+| Kvco at the band the search keeps, at its lock vctrl | 125 / 110 / 120 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
 | jitter, I/Q error after trim, duty under mismatch | not built | 1.5 ps, 1.5°, 47 to 53 % |  |  |
 
 `signoff run` ended `SIGNOFF OPEN`: every row above is met, and what failed is
@@ -81,42 +81,45 @@ and a PFD, pump and filter run in lock, and runs the model.
 
 | Figure | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|
-| f_low_ghz | 2.8922 | 2.7807 | 3.0168 | 2.7805 |
-| f_high_ghz | 3.4408 | 3.3438 | 3.6786 | 3.3932 |
-| overlap_mhz | 59.10 | 47.61 | 63.77 | 60.44 |
-| f_low_qlag_ghz | 2.8922 | 2.7807 | 3.0168 | 2.7805 |
-| f_high_qlag_ghz | 3.5728 | 3.4664 | 3.6786 | 3.4938 |
-| overlap_qlag_mhz | 59.10 | 47.61 | 63.77 | 60.44 |
-| bands_held_qlead | 4 | 32 | 0 | 9 |
-| pairs_judged_qlead | 3 | 31 | 0 | 8 |
-| f_low_qlead_ghz | not printed | 2.6767 | not printed | not printed |
-| f_high_qlead_ghz | 3.4408 | 3.3438 | not printed | 3.3932 |
-| overlap_qlead_mhz | 82.78 | 65.59 | not printed | 79.50 |
-| band | 17 | 21 | 11 | 21 |
-| vctrl_lock_v | 0.819 | 0.877 | 0.855 | 0.799 |
-| kvco_mhz_per_v | 130.5 | 106.7 | 85.7 | 148.1 |
-| vctrl_cap_pf | 0.817 | 0.657 | 1.044 | 0.566 |
-| divider_ok | 1 | 1 | 1 | 0 |
-| icp_ua | 290.7 | 233.5 | 365.6 | not printed |
-| icp_mismatch_pct | 0.49 | 0.58 | -0.37 | not printed |
-| r1_kohm | 12.00 | 14.18 | 10.03 | not printed |
-| c1_pf | 35.01 | 39.09 | 31.11 | not printed |
-| c2_pf | 0.103 | 0.119 | 0.089 | not printed |
-| div_delay_ps | 925 | 1111 | 805 | not printed |
-| static_phase_ns | -0.0256 | -0.0432 | -0.0224 | not printed |
-| vctrl_ripple_mv | 24.4 | 30.3 | 22.7 | not printed |
-| bandwidth_mhz | 2.213 | 1.734 | 1.575 | not printed |
-| phase_margin_deg | 67.05 | 70.08 | 62.57 | not printed |
-| lock_time_us | 9.47 | 9.95 | 9.86 | not printed |
-| acquire_us | 0.46 | 0.94 | 0.85 | not printed |
-| spur_dbc | -60.38 | -57.57 | -66.13 | not printed |
-| spur_2_dbc | -66.40 | -63.70 | -72.46 | not printed |
+| f_low_ghz | 2.8804 | 2.7681 | 3.0048 | 2.7775 |
+| f_high_ghz | 3.5537 | 3.4429 | 3.6709 | 3.4756 |
+| overlap_mhz | 58.95 | 47.39 | 65.55 | 53.27 |
+| f_low_qlag_ghz | 2.8804 | 2.7681 | 3.0048 | 2.7775 |
+| f_high_qlag_ghz | 3.5537 | 3.4429 | 3.6709 | 3.4756 |
+| overlap_qlag_mhz | 58.95 | 47.39 | 65.55 | 53.27 |
+| bands_held_qlead | 0 | 0 | 0 | 0 |
+| pairs_judged_qlead | 0 | 0 | 0 | 0 |
+| f_low_qlead_ghz | not printed | not printed | not printed | not printed |
+| f_high_qlead_ghz | not printed | not printed | not printed | not printed |
+| overlap_qlead_mhz | not printed | not printed | not printed | not printed |
+| band | 17 | 22 | 11 | 21 |
+| vctrl_lock_v | 0.940 | 0.895 | 0.949 | 0.892 |
+| kvco_mhz_per_v | 124.5 | 110.2 | 120.0 | 119.5 |
+| vctrl_cap_pf | 0.873 | 0.668 | 1.105 | 0.762 |
+| divider_ok | 1 | 1 | 1 | 1 |
+| icp_ua | 290.7 | 233.5 | 365.6 | 225.0 |
+| icp_mismatch_pct | 0.49 | 0.58 | -0.37 | 2.77 |
+| r1_kohm | 12.00 | 14.18 | 10.03 | 13.17 |
+| c1_pf | 35.01 | 39.09 | 31.11 | 39.09 |
+| c2_pf | 0.103 | 0.119 | 0.089 | 0.119 |
+| div_delay_ps | 771 | 985 | 632 | 1001 |
+| static_phase_ns | -0.0212 | -0.0420 | -0.0219 | -0.0130 |
+| vctrl_ripple_mv | 22.4 | 29.5 | 21.7 | 7.6 |
+| bandwidth_mhz | 2.112 | 1.788 | 2.140 | 1.737 |
+| phase_margin_deg | 66.84 | 70.02 | 63.44 | 69.10 |
+| lock_time_us | 9.50 | 9.85 | 9.42 | 9.73 |
+| acquire_us | 0.49 | 0.84 | 0.41 | 0.72 |
+| spur_dbc | -61.19 | -57.44 | -63.58 | -73.18 |
+| spur_2_dbc | -67.46 | -63.58 | -69.89 | -80.94 |
 
-A Q-leading figure is not printed where that mode does not hold at the band
-that sets it, and its overlap is judged only between neighbouring bands that
-both hold it. At ss and -40 °C the divider's CML-to-CMOS buffer does not
-toggle (divider_ok = 0, doc/notes/c2c-slow-cold.md), so the bench prints no
-model figures there; only osc_high_ss_cold is judged at that point.
+The Q-leading sweep held no band at any corner: a start towards that mode
+falls into the Q-lagging mode within 20 ns, because the coupling gate
+resistors make Q lagging the only mode that holds
+(doc/notes/qvco-leading-mode.md). Coverage is therefore the Q-lagging
+mode's, and no Q-leading figure is printed. At ss and -40 °C the divider now
+runs (divider_ok = 1, doc/notes/c2c-slow-cold.md), so the bench prints the
+model figures there too; its pump mismatch there is 2.77 %, against at most
+0.58 % at the sign-off corners, and is not explained yet.
 
 ### Loop bench at each corner
 
@@ -149,38 +152,39 @@ settling run's first error (doc/model.md).
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| band | 16 | 21 | 11 |
-| vctrl_lock_v | 0.971 | 0.897 | 0.850 |
-| kvco_mhz_per_v | 129.8 | 106.7 | 87.0 |
-| clock_kvco_mhz_per_v | 133.0 | 110.2 | 84.4 |
-| vctrl_cap_pf | 0.858 | 0.657 | 1.044 |
-| first_feedback_ns | 45.196 | 45.381 | 45.404 |
+| band | 17 | 22 | 11 |
+| vctrl_lock_v | 0.927 | 0.896 | 0.924 |
+| kvco_mhz_per_v | 124.9 | 110.4 | 120.7 |
+| clock_kvco_mhz_per_v | 129.4 | 112.0 | 126.0 |
+| vctrl_cap_pf | 0.873 | 0.668 | 1.105 |
+| first_feedback_ns | 45.670 | 45.547 | 45.240 |
 | settle_locked | 1 | 1 | 1 |
-| settle_us | 0.88 | 1.36 | 0.95 |
-| static_phase_error_ps | -33.1 | -47.5 | -16.4 |
-| phase_error_spread_ps | 3.79 | 4.34 | 0.54 |
-| model_error_pct | 10.40 | 13.80 | 6.64 |
+| settle_us | 0.90 | 1.34 | 0.83 |
+| static_phase_error_ps | -33.3 | -47.4 | -13.9 |
+| phase_error_spread_ps | 1.15 | 3.18 | 1.32 |
+| model_error_pct | 9.14 | 12.43 | 5.72 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_error_ps | 227.1 | 247.6 | 264.2 |
-| transistor_last_error_ps | -22.4 | 15.1 | 29.1 |
-| power_mw | 24.33 | 20.94 | 26.56 |
-| iq_phase_deg | 90.41 | 89.93 | 90.96 |
+| transistor_first_error_ps | 218.7 | 241.7 | 239.6 |
+| transistor_last_error_ps | -29.5 | -16.1 | -10.6 |
+| power_mw | 24.78 | 21.65 | 26.78 |
+| iq_phase_deg | 90.27 | 89.94 | 90.49 |
 | q_lags | 1 | 1 | 1 |
-| duty_i_pct | 48.54 | 48.38 | 50.90 |
-| duty_q_pct | 48.56 | 48.39 | 50.91 |
+| duty_i_pct | 50.50 | 48.03 | 52.19 |
+| duty_q_pct | 50.53 | 48.11 | 52.22 |
 | icp_ua | 290.7 | 233.5 | 365.6 |
-| div_delay_ps | 925 | 1111 | 805 |
+| div_delay_ps | 771 | 985 | 632 |
 
 iq_phase_deg and the duty cycles are read at the outputs of the clkbuf_16
 loads, with the 100 fF wire estimate behind them and without mismatch; the
 specification's duty and I/Q rows wait for the duty and quadrature benches.
 
-Every corner locks. At ff the search keeps band 11 with the lock vctrl
-below vmid, where the ff gain curve is falling, so Kvco there is 87 MHz/V,
-below the plan's 100 MHz/V; the bandwidth still holds (1.575 MHz at ff, model,
-blocks bench). This is listed in `signoff/pending`. The static phase error
+Every corner locks, and Kvco at the lock vctrl is 110 to 125 MHz/V from
+the oscillator bench and 112 to 129 MHz/V from the clocks block at tt, ss and
+ff, within the plan's 100 to
+150 MHz/V (doc/notes/qvco-kvco-corners.md gives it over the whole lock window
+at five points). The static phase error
 (behavioural settling run) is set by charge that the pump injects and shares
 at its switch edges, which the loop cancels by holding DN longer than UP
 (doc/notes/pump-static-phase.md). The loop bench takes about 30 minutes of CPU
@@ -193,8 +197,10 @@ them.
 that the search on transistors keeps (16), at the clocks block's lock vctrl
 (0.971 V), with the oscillator running 40 ns before the divider's reset is
 released, for 950 ns with a 5 ps largest step and `.option bypass=1`. It ran
-once with this tree at tt, beside the CI run and at lower priority, and its
-deck took 4595 s of wall time. It printed:
+once at tt, on the cells before the 0.25 µm varactor fingers, the coupling
+gate resistors and the c2c mirror change, beside a CI run and at lower
+priority, and its deck took 4595 s of wall time. It has not been run on the
+present cells. It printed:
 
 | Figure | Value |
 |---|---|
@@ -247,12 +253,11 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-CI (`bash .ci/run` on a clean clone) took 3167 s on this 8-core machine, with
-the sign-off's spec checks taking 2224 s and its two faults 921 s, while `make
-loop-whole` ran beside it at lower priority. That is over the 30-minute aim:
-the loop bench takes about 30 minutes of CPU a corner and the blocks bench
-about 15, two ngspice at a time each, and the filter fault reruns the blocks
-bench at every corner.
+CI (`bash .ci/run` on a clean clone, with an empty HOME) took 2746 s on this
+8-core machine, with the sign-off's spec checks taking 1853 s and its two
+faults 875 s. That is over the 30-minute aim: the loop bench takes about 30
+minutes of CPU a corner and the blocks bench about 15, two ngspice at a time
+each, and the filter fault reruns the blocks bench at every corner.
 
 Other targets:
 
@@ -261,6 +266,7 @@ Other targets:
 | `make blocks CORNER=ss` | the blocks bench and the model at one corner |
 | `make logic` | the logic bench, its reset test and the lint |
 | `make bench BENCH=osc_tune CORNER=ss` | one block bench at one corner, in `build/bench/BENCH/CORNER` |
+| `tclsh scripts/runbench.tcl osc_mode tt mode=-1 band=0` | one bench with its `.param` defaults replaced (also `temp=`, `vdd=` and `dir=`) |
 | `make behavioural` | the behavioural loop that first sized the filter (model figures) |
 | `make loop-whole CORNER=tt` | the whole loop on transistors at one corner (about 80 minutes) |
 | `make plots` | the lock plot from the last `make loop-whole` run at tt (needs matplotlib) |

@@ -1,6 +1,6 @@
 # QVCO tuning and start-up
 
-The QVCO is two split-source cores (vco_core), two banks (bank) and two pi-model coils, joined in qvco. Core I's coupling pair is driven by the Q tank and core Q's by the inverted I tank, and the oscillator then runs with Q lagging I. Each varactor (cap_var_lvt, w = 8.4 um, l = 0.5 um, vm = 11) is coupled to its tank node by a 1 pF MIM. Its gate is biased from vvar through 4.5 kOhm and its well sits on vctrl. vvar is 8/11 of VDD from the bias block's own varactor string, decoupled by 10 pF.
+The QVCO is two split-source cores (vco_core), two banks (bank) and two pi-model coils, joined in qvco. Core I's coupling pair is driven by the Q tank and core Q's by the inverted I tank, each gate through 280 Ohm, and the oscillator then runs with Q lagging I, its only stable mode (qvco-leading-mode.md). Each varactor (cap_var_lvt, w = 8.4 um, l = 0.25 um, vm = 22) is coupled to its tank node by a 1 pF MIM. Its gate is biased from vvar through 4.5 kOhm and its well sits on vctrl. vvar is 0.672 of VDD from the bias block's own varactor string, decoupled by 40 pF.
 
 Every oscillator bench instantiates the bias cell and runs on its currents and vvar, drives the codes and the enable from kit inverters and holds vctrl through 1 kOhm of kit resistor and a small MIM. Except in osc_loaded.sp, 40 fF on each tank node stands in for the dividers, buffers and phase-order detector. A run starts from the operating point, as the PLL decks do, and the oscillator is kicked at t = 0.
 
@@ -8,13 +8,14 @@ Every oscillator bench instantiates the bias cell and runs on its currents and v
 
 | Quantity | Value | Bench |
 |---|---|---|
-| Band 16 at vmid, 40 fF loads | 3.210 GHz | osc.sp |
-| Band 16 at vmid, real loads | 3.192 GHz | osc_loaded.sp |
-| Q lag | 89.8 degrees | osc.sp |
-| Differential swing | 1.16 V peak on both tanks | osc.sp |
-| Tank common mode | 0.91 V | osc.sp |
-| Oscillator supply | 7.50 mA (13.5 mW) | osc.sp |
-| vctrl capacitance, both cores | 0.83 pF | osc_vcap.sp |
+| Band 16 at vmid, 40 fF loads | 3.194 GHz | osc.sp |
+| Q lag | 90.0 degrees | osc.sp |
+| Differential swing | 1.27 V peak on both tanks | osc.sp |
+| Tank common mode | 0.90 V | osc.sp |
+| Oscillator supply | 7.46 mA (13.4 mW) | osc.sp |
+| vctrl capacitance, both cores | 0.86 pF | osc_vcap.sp |
+
+Each figure comes from `tclsh scripts/runbench.tcl BENCH tt`. The vctrl capacitance was read before the coupling gate resistors were added. osc_loaded.sp, with the real loads in place of the 40 fF, has not been run on these cells.
 
 ## Tuning curve at tt
 
@@ -22,12 +23,12 @@ Frequencies in GHz from scripts/tuning_table.tcl (tests/cases/tuning_tt.csv), Q 
 
 | Band | vctrl 0.45 V | 0.9 V | 1.35 V |
 |---|---|---|---|
-| 0 | 2.906 | 2.939 | 2.981 |
-| 15 | 3.148 | 3.189 | 3.237 |
-| 16 | 3.165 | 3.207 | 3.256 |
-| 31 | 3.485 | 3.542 | 3.599 |
+| 0 | 2.880 | 2.914 | 2.954 |
+| 15 | 3.115 | 3.156 | 3.203 |
+| 16 | 3.131 | 3.173 | 3.221 |
+| 31 | 3.438 | 3.494 | 3.554 |
 
-The band step is 14 to 25 MHz at 0.45 V and a band spans 75 to 115 MHz from 0.45 V to 1.35 V, so adjacent bands overlap by 60 MHz or more.
+The sweep loads each tank node with 79 fF, so it reads about 20 MHz below osc.sp. The band step is 14 to 24 MHz at 0.45 V and a band spans 73 to 115 MHz from 0.45 V to 1.35 V, so adjacent bands overlap by about 59 MHz.
 
 ## Coverage
 
@@ -35,16 +36,12 @@ benches/osc_sweep.sp steps every band at vctrl = 0.45 V and at VDD - 0.45 V in o
 
 | Corner | Mode | f_low (band 0, 0.45 V) | f_high (band 31, VDD - 0.45 V) | Least overlap | Points in the wrong mode |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | Q lagging | 2.906 GHz | 3.599 GHz | 59.9 MHz | 0 |
-| ss, 1.71 V, 105 C | Q lagging | 2.793 GHz | 3.490 GHz | 48.1 MHz | 0 |
-| ff, 1.89 V, -40 C | Q lagging | 3.032 GHz | 3.710 GHz | 64.5 MHz | 0 |
-| ss, 1.71 V, -40 C | Q lagging | 2.793 GHz | 3.518 GHz | 61.0 MHz | 0 |
-| tt, 1.8 V, 27 C | Q leading | 2.809 GHz | 3.464 GHz | not valid | 29 |
-| ss, 1.71 V, 105 C | Q leading | 2.682 GHz | 3.366 GHz | 66.0 MHz | 0 |
-| ff, 1.89 V, -40 C | Q leading | not reached | not reached | not valid | 64 |
-| ss, 1.71 V, -40 C | Q leading | 2.713 GHz | 3.416 GHz | not valid | 23 |
+| tt, 1.8 V, 27 C | Q lagging | 2.880 GHz | 3.554 GHz | 58.9 MHz | 0 |
+| ss, 1.71 V, 105 C | Q lagging | 2.768 GHz | 3.443 GHz | 47.4 MHz | 0 |
+| ff, 1.89 V, -40 C | Q lagging | 3.005 GHz | 3.671 GHz | 65.5 MHz | 0 |
+| ss, 1.71 V, -40 C | Q lagging | 2.778 GHz | 3.477 GHz | 54.1 MHz | 0 |
 
-The Q-lagging rows at tt, ss and ff come from the tuning-table runs, whose first two passes are the default run of the deck. Every row meets f_low at most 3.12 GHz, f_high at least 3.28 GHz and an overlap of at least 10 MHz where it was measured in its mode. In the Q-leading rows the oscillator fell into the Q-lagging mode part way through the sweep, or at ff before the first point (qvco-leading-mode.md), so those overlaps mix the two modes and are not given.
+The rows at tt, ss and ff come from the tuning-table runs (`tclsh scripts/tuning_table.tcl CORNER`), whose first two passes are the default run of the deck, and the row at ss, -40 C from `tclsh scripts/runbench.tcl osc_sweep ss temp=-40` before the coupling gate resistors were added. Every row meets f_low at most 3.12 GHz, f_high at least 3.28 GHz and an overlap of at least 10 MHz. A sweep started towards the Q-leading mode (mode = -1) falls into the Q-lagging mode, and the blocks bench, which runs it at every corner, prints how many bands held that mode (README).
 
 ## Start-up
 
