@@ -1,18 +1,19 @@
 # HIMQO
 
 CONFIG := signoff/himqo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all loop blocks logic loop-whole test unit signoff behavioural bench plots clean
+.PHONY: all loop blocks logic loop-whole test unit signoff behavioural bench plots clean layout bank bank-drc
 
 all: loop
 
 # The sign-off loop bench at one corner
-loop:
+loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The blocks bench and the model at one corner
-blocks:
+blocks: layout
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 # The logic bench, reset test and lint
@@ -23,16 +24,16 @@ logic:
 loop-whole:
 	tclsh scripts/pll.tcl whole $(CORNER) dir=build/pll/whole/$(CORNER)
 
-# Unit tests of the measurement code and the model, then the whole sign-off
-test: unit signoff
+# The drawn bank, the unit tests, the bank's own DRC check, then every configuration
+test: layout unit bank-drc signoff
 
 unit:
 	tclsh tests/run.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff:
+signoff: layout
 	cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Behavioural loop for sizing the filter
 behavioural:
@@ -42,10 +43,28 @@ behavioural:
 bench:
 	tclsh scripts/runbench.tcl $(BENCH) $(CORNER)
 
-# Plots from the last runs
-plots:
+# The drawn bank and its netlist with wire and via resistance
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	$(MAGIC) layout/bank.tcl
+	$(MAGIC) scripts/bank_extract.tcl
+	python3 scripts/bank_reduce.py build/layout/bank_rc_full.spice build/layout/bank_rc.spice
+	python3 scripts/bank_reduce.py --merge-fingers build/layout/bank_rc_full.spice build/layout/bank_rc_merged.spice
+
+# Sign-off of the drawn bank alone
+bank: layout
+	signoff run signoff/bank.toml
+
+# Magic's full rules on the bank, with the kit deck's varactor marker judged apart
+bank-drc: layout
+	$(MAGIC) scripts/bank_drc.tcl
+
+# Plots from the last runs, and of the drawn bank
+plots: layout
 	python3 scripts/plot_loop.py build/pll/whole/tt doc/plots/lock_tt.png \
 	    "HIMQO whole loop on transistors at tt (schematic, make loop-whole)"
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bank.gds doc/plots/bank_layout.png
 
 clean:
 	rm -rf build

@@ -31,12 +31,13 @@ Iibd vdd ibd 20u
 Iibdiv vdd ibdiv 20u
 
 * I buffer, swap low, and Q-style buffer with swap high, on the same tank
+* Each output carries a clkbuf_16 input and 100 fF of wire, and the clkbuf_16 drives nothing
 Xi vdd_i 0 ckp ckn 0 ibi en outi c2c
 Xq vdd_q 0 ckp ckn vdd ibq en outq c2c
 Xbufi outi 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_16
 Xbufq outq 0 0 vdd vdd clkq sky130_fd_sc_hd__clkbuf_16
-Cli clki 0 100f $ wire estimate
-Clq clkq 0 100f $ wire estimate
+Cli outi 0 100f $ wire estimate
+Clq outq 0 100f $ wire estimate
 
 * divider buffer fed by the real divider, into a TSPC-like load
 Xdiv vdd_div 0 ckp ckn dp dn ibdiv vdd cml_div2

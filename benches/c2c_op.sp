@@ -40,7 +40,7 @@ echo "progress: balanced inputs, common mode 0.6 to 1.9 V"
 dc Vcm 0.6 1.9 0.01
 let i_unit_ua = @m.xa.xdiode.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 let i_tail_ua = @m.xa.xtail.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let vsg_mirror = v(vdd) - v(xa.x)
+let load_drop = v(vdd) - v(xa.x)
 let vov_pair = v(cm) - v(xa.snorm) - @m.xa.xnormp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vds_pair = v(xa.x) - v(xa.snorm)
 let sat_pair = vds_pair - @m.xa.xnormp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -51,7 +51,7 @@ meas dc i_unit find i_unit_ua at=0.9
 meas dc tank_i_tail find i_tail_ua at=0.9
 meas dc tank_vx find v(xa.x) at=0.9
 meas dc tank_vs find v(xa.snorm) at=0.9
-meas dc tank_vsg_mirror find vsg_mirror at=0.9
+meas dc tank_load_drop find load_drop at=0.9
 meas dc tank_vov_pair find vov_pair at=0.9
 meas dc tank_vds_pair find vds_pair at=0.9
 meas dc tank_sat_pair find sat_pair at=0.9
@@ -61,20 +61,20 @@ meas dc tank_sat_tail find sat_tail at=0.9
 meas dc div_i_tail find i_tail_ua at=1.46
 meas dc div_vx find v(xa.x) at=1.46
 meas dc div_vs find v(xa.snorm) at=1.46
-meas dc div_vsg_mirror find vsg_mirror at=1.46
+meas dc div_load_drop find load_drop at=1.46
 meas dc div_vov_pair find vov_pair at=1.46
 meas dc div_vds_pair find vds_pair at=1.46
 meas dc div_sat_pair find sat_pair at=1.46
 meas dc div_sat_tail find sat_tail at=1.46
 
-* Find the highest common mode with the pair saturated
-meas dc cm_pair_triode when sat_pair=0 fall=last
+* Find the least saturation margin of the pair over the tank and divider common modes
+meas dc pair_sat_min min sat_pair from=0.8 to=1.55
 
 echo "i_unit_ua = $&i_unit"
 echo "tank_i_tail_ua = $&tank_i_tail"
 echo "tank_vx_v = $&tank_vx"
 echo "tank_vsource_v = $&tank_vs"
-echo "tank_vsg_mirror_v = $&tank_vsg_mirror"
+echo "tank_load_drop_v = $&tank_load_drop"
 echo "tank_vov_pair_v = $&tank_vov_pair"
 echo "tank_vds_pair_v = $&tank_vds_pair"
 echo "tank_sat_pair_v = $&tank_sat_pair"
@@ -82,14 +82,14 @@ echo "tank_sat_tail_v = $&tank_sat_tail"
 echo "div_i_tail_ua = $&div_i_tail"
 echo "div_vx_v = $&div_vx"
 echo "div_vsource_v = $&div_vs"
-echo "div_vsg_mirror_v = $&div_vsg_mirror"
+echo "div_load_drop_v = $&div_load_drop"
 echo "div_vov_pair_v = $&div_vov_pair"
 echo "div_vds_pair_v = $&div_vds_pair"
 echo "div_sat_pair_v = $&div_sat_pair"
 echo "div_sat_tail_v = $&div_sat_tail"
-echo "cm_pair_triode_v = $&cm_pair_triode"
+echo "pair_sat_min_v = $&pair_sat_min"
 
-* Offset the inputs by 0.3 V each way and read the mirror output
+* Offset the inputs by 0.3 V each way and read the load output
 set halfstep = 0.15
 alter Vdp dc=$halfstep
 alter Vdn dc=$halfstep

@@ -65,11 +65,11 @@ Xswap q_lags 0 0 vdd_logic vdd_logic swap sky130_fd_sc_hd__inv_1
 Xdut vdd 0 en ref clk_i clk_q rst_n b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
 + icp0 icp1 icp2 preset swap fb ph0 ph1 ph2 ph3 q_lags vlo vhi vctrl himqo
 
-* Output loads: a clkbuf_16 driving a wire estimate each
+* Output loads: a clkbuf_16 input and the wire estimate on each output
 Xload_i clk_i 0 0 vdd_load vdd_load clk_i_load sky130_fd_sc_hd__clkbuf_16
 Xload_q clk_q 0 0 vdd_load vdd_load clk_q_load sky130_fd_sc_hd__clkbuf_16
-Cwire_i clk_i_load 0 100f
-Cwire_q clk_q_load 0 100f
+Cwire_i clk_i 0 100f
+Cwire_q clk_q 0 100f
 
 * Logic inputs, estimated
 Cfb fb 0 5f
@@ -90,13 +90,13 @@ Ikick_p 0 xdut.xclocks.qp pulse(0 0.6m 20p 1p 1p 30p 1)
 Ikick_n xdut.xclocks.qn 0 pulse(0 0.6m 20p 1p 1p 30p 1)
 
 .tran {step_ps*1p} {tstop_ns*1n} 0 {step_ps*1p}
-.save v(ref) v(fb) v(clk_i_load) v(clk_q_load) v(q_lags) v(vctrl) i(vdd)
+.save v(ref) v(fb) v(clk_i) v(clk_q) v(clk_i_load) v(clk_q_load) v(q_lags) v(vctrl) i(vdd)
 .options method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(ref) v(fb) v(clk_i_load) v(clk_q_load) v(q_lags) v(vctrl) i(vdd)
+wrdata loop.txt v(ref) v(fb) v(clk_i) v(clk_q) v(clk_i_load) v(clk_q_load) v(q_lags) v(vctrl) i(vdd)
 .endc
 .end

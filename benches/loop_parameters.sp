@@ -54,11 +54,11 @@ Xclocks vdd 0 en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
 + rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags clocks
 Vtune vctrl 0 {vctrl}
 
-* Output loads: a clkbuf_16 driving a wire estimate each
+* Output loads: a clkbuf_16 input and the wire estimate on each output
 Xload_i clk_i 0 0 vdd_load vdd_load clk_i_load sky130_fd_sc_hd__clkbuf_16
 Xload_q clk_q 0 0 vdd_load vdd_load clk_q_load sky130_fd_sc_hd__clkbuf_16
-Cwire_i clk_i_load 0 100f
-Cwire_q clk_q_load 0 100f
+Cwire_i clk_i 0 100f
+Cwire_q clk_q 0 100f
 
 * Logic inputs, estimated
 Cfb fb 0 5f

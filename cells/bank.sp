@@ -14,7 +14,7 @@
 * and hold the bit clear.
 
 * Fixed tank capacitance
-XCf outp outn sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ puts 3.2 GHz near band 16 at vmid
+XCf outp outn sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ puts 3.2 GHz near band 16 at vmid with the extracted bank
 
 * Band bit 0
 XC0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24 $ 18 um2, one band step
@@ -85,49 +85,37 @@ XJ4n r4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * Each unit is four minimum varactors behind a 4 um2 MIM, with the node between them held
 * at vdd. A set trim bit takes the varactors from depletion to zero bias, and the series
 * MIM divides the change, because a bare minimum varactor, fully switched, moved the I/Q
-* phase by 2.2 degrees a code.
+* phase by 2.2 degrees a code. Each varactor is m separate fingers as drawn, because each
+* finger carries its own well capacitance, which vm does not multiply.
 XM0p outp m0p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one trim unit
-XV0p t0 m0p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=4 $ one trim unit
+XV0p t0 m0p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=4 $ one trim unit
 XB0p m0p vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, far above the unit reactance
 XM0n outn m0n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matches XM0p
-XV0n t0 m0n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=4 $ matches XV0p
+XV0n t0 m0n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=4 $ matches XV0p
 XB0n m0n vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ matches XB0p
 XM1p outp m1p sky130_fd_pr__cap_mim_m3_1 w=2 l=4 $ 2 trim units
-XV1p t1 m1p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=8 $ 2 trim units
+XV1p t1 m1p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=8 $ 2 trim units
 XB1p m1p vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, far above the unit reactance
 XM1n outn m1n sky130_fd_pr__cap_mim_m3_1 w=2 l=4 $ matches XM1p
-XV1n t1 m1n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=8 $ matches XV1p
+XV1n t1 m1n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=8 $ matches XV1p
 XB1n m1n vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ matches XB1p
 XM2p outp m2p sky130_fd_pr__cap_mim_m3_1 w=2 l=8 $ 4 trim units
-XV2p t2 m2p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=16 $ 4 trim units
+XV2p t2 m2p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=16 $ 4 trim units
 XB2p m2p vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, far above the unit reactance
 XM2n outn m2n sky130_fd_pr__cap_mim_m3_1 w=2 l=8 $ matches XM2p
-XV2n t2 m2n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=16 $ matches XV2p
+XV2n t2 m2n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=16 $ matches XV2p
 XB2n m2n vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ matches XB2p
 XM3p outp m3p sky130_fd_pr__cap_mim_m3_1 w=2 l=16 $ 8 trim units
-XV3p t3 m3p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=32 $ 8 trim units
+XV3p t3 m3p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=32 $ 8 trim units
 XB3p m3p vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, far above the unit reactance
 XM3n outn m3n sky130_fd_pr__cap_mim_m3_1 w=2 l=16 $ matches XM3p
-XV3n t3 m3n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=32 $ matches XV3p
+XV3n t3 m3n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=32 $ matches XV3p
 XB3n m3n vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ matches XB3p
 XM4p outp m4p sky130_fd_pr__cap_mim_m3_1 w=2 l=32 $ 16 trim units
-XV4p t4 m4p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=64 $ 16 trim units
+XV4p t4 m4p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=64 $ 16 trim units
 XB4p m4p vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, far above the unit reactance
 XM4n outn m4n sky130_fd_pr__cap_mim_m3_1 w=2 l=32 $ matches XM4p
-XV4n t4 m4n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=64 $ matches XV4p
+XV4n t4 m4n vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=64 $ matches XV4p
 XB4n m4n vdd vss sky130_fd_pr__res_high_po_0p35 l=100 $ matches XB4p
 
-* Wire estimates
-Cwp outp vss 15f $ wire estimate
-Cwn outn vss 15f $ wire estimate
-Cw0p s0p vss 1f $ wire estimate
-Cw0n s0n vss 1f $ wire estimate
-Cw1p s1p vss 2f $ wire estimate
-Cw1n s1n vss 2f $ wire estimate
-Cw2p s2p vss 3f $ wire estimate
-Cw2n s2n vss 3f $ wire estimate
-Cw3p s3p vss 4f $ wire estimate
-Cw3n s3n vss 4f $ wire estimate
-Cw4p s4p vss 5f $ wire estimate
-Cw4n s4n vss 5f $ wire estimate
 .ends bank

@@ -16,28 +16,29 @@ Xswinv_p swapb swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 Xselnorm snorm swapb tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt, small drop under the input pair
 Xselcross scross swap tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt, small drop under the input pair
 
-* input pairs into a mirror load
+* input pairs into resistor loads
 Xnormp x inp snorm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt for headroom at the 0.9 V tank common mode
 Xnormn y inn snorm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ normal pair
 Xcrossp y inp scross vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ crossed pair, equal load on both inputs
 Xcrossn x inn scross vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ crossed pair
-Xmirrd x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ low Vt at its shortest length, holds x near 0.8 V at ss and -40 C
-Xmirro y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matches the diode
+Xloadx vdd x vss sky130_fd_pr__res_high_po w=1 l=4.7 $ about 2.2 kohm, equal load on both sides of the pair
+Xloady vdd y vss sky130_fd_pr__res_high_po w=1 l=4.7 $ 1.1 V swing at tt, and no headroom taken at ss and -40 C
 
 * AC coupling into a self-biased inverter
-Xcouple y z sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, ten times the inverter gate
+Xcouple y z sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 105 fF, six times the biased inverter's gate, so z keeps most of y's swing
 Xfeed w z vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, corner near 150 MHz
-Xsbn w z foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ biased at its own trip point
-Xsbp w z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1, trip point near mid-supply
-Xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the crossbar current when off
+Xsbn w z foot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ biased at its own trip point, fast enough to square z at ss
+Xsbp w z vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 3:1 over the footed NMOS, trip point near mid-supply
+Xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cuts the crossbar current when off, twice the NMOS above it
 
 * output drivers
-Xinv2n v w vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ light load on the biased stage
-Xinv2p v w vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same ratio
-Xinv3n u v vss vss sky130_fd_pr__nfet_01v8 w=1.665 l=0.15 ad=0.4829 as=0.4829 pd=3.91 ps=3.91 $ stronger pull-down, sets the clkbuf_16 output duty
-Xinv3p u v vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.15 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ weaker pull-up, sets the clkbuf_16 output duty
-Xinv4n out u vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives clkbuf_16 input and wire
-Xinv4p out u vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same ratio
+Xinv2n v w foot2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 times the biased stage
+Xfoot2 foot2 vdd vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ the biased stage's footed pull-down, so both trip points move alike over corners
+Xinv2p v w vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 4:1, equal rise and fall into the third stage at tt, ss and ff
+Xinv3n u v vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out 2.8 into the driver
+Xinv3p u v vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4:1, the driver's large gate needs the stronger pull-up
+Xinv4n out u vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives 100 fF of wire and a clkbuf_16 input rail to rail at 3.2 GHz
+Xinv4p out u vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 3.6:1, centres the output duty over tt, ss and ff
 
 * internal wiring
 Cwy y vss 3f $ wire estimate

@@ -100,8 +100,12 @@ stands in ``signoff/pending``.
      - Trim units are small switched varactors, and the coupling ratio is
        m = 0.5.
      - Oscillator bench ``osc``: 0.44 degree for one trim code at tt, and
-       5.0 degrees over 15 codes. The row iq_error waits for the quadrature
-       bench.
+       5.0 degrees over 15 codes. The ``quadrature`` bench under 8 mismatch
+       samples (schematic bank) reads 0.27 to 0.84 degree a code at tt and
+       0.07 to 0.29 at ss, and misses iq_error at 3 of 8 samples at tt and 5
+       of 8 at ss: mismatch of the cores' varactors gives up to 12.9 degrees
+       untrimmed, beyond the trim's range (doc/notes/qvco-iq-trim.md,
+       ``signoff/pending``).
    * - DR-9
      - minor
      - The UP source and switch need about 0.4 V, and only 0.31 V is left at
@@ -170,7 +174,13 @@ stands in ``signoff/pending``.
      - Calculated wire and via resistance is added to the extracted bank's
        netlist, which the Q bench and both tanks use, with the limit kept at
        30.
-     - Not yet covered (bank not drawn).
+     - ``signoff/bank.toml``: the bank drawn by ``layout/bank.tcl`` is
+       extracted with the resistance of every wire and via but those of vss
+       (Magic's own resistance step, reduced by the star-mesh transform,
+       doc/notes/bank-extraction.md). bank_q reads 47.3, 34.3 and 70.2 at tt,
+       ss and ff, against 84.5, 54.3 and 161.7 on the schematic. Both tanks in
+       every ``signoff/himqo.toml`` bench use the same netlist with each
+       switch's fingers merged.
 
 Second round
 ------------
@@ -278,12 +288,19 @@ Second round
        multiplies any duty error.
      - Judge duty and I/Q at clk_i and clk_q, loaded by a clkbuf_16 input and
        100 fF of wire, and print the clkbuf_16 output as a figure that gates
-       nothing.
-     - Not yet covered (the duty and quadrature benches are not built).
+       nothing. The c2c's last stages were resized to drive the 100 fF
+       directly (doc/notes/c2c-output-load.md).
+     - ``duty`` bench, 8 mismatch samples at tt, ss and ff: clk_i 48.76 to
+       51.32 % and clk_q 49.40 to 50.96 % in its run on the schematic
+       (``signoff sim signoff/himqo.toml duty``), the clkbuf_16 output 54.5 to
+       60.3 %, ungated. The ``quadrature`` bench reads I/Q at clk_i and clk_q
+       with the same loads, and the ``loop`` bench now carries them too.
    * - W-5
      - moderate
      - The test command runs only ``signoff/himqo.toml``, so the drawn bank's
        DRC, LVS, Q row and layout fault would never run in CI.
      - The test command builds the layout and runs every configuration in
        ``signoff/``.
-     - Not yet covered (the bank is not drawn).
+     - ``make test`` builds the layout, runs ``make bank-drc`` and then
+       ``signoff run`` on ``signoff/bank.toml`` and ``signoff/himqo.toml``;
+       the CI log shows both verdicts and the time is in the README.

@@ -26,7 +26,7 @@ if ! python3 -c 'import numpy, scipy; assert (numpy.__version__, scipy.__version
 fi
 
 # Tools of the machine that no package provides here
-for tool in ngspice signoff iverilog vvp verilator; do
+for tool in ngspice signoff iverilog vvp verilator magic; do
     if ! command -v $tool >/dev/null 2>&1; then
         echo "install: $tool is not on PATH; the project needs it" >&2
         exit 1

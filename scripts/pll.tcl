@@ -183,7 +183,8 @@ proc readRun {path} {
 }
 
 # Phase, duty, power and count over the end of a transistor run
-# Phase and duty are read at the outputs of the clkbuf_16 loads.
+# Phase and duty are read at clk_i and clk_q, which carry the clkbuf_16 inputs
+# and the wire; the clkbuf_16 outputs' duty is printed beside them.
 proc outputFigures {run window} {
     global vdd divideRatio
     set table [dict get $run table]
@@ -191,8 +192,8 @@ proc outputFigures {run window} {
     set half [expr {$vdd / 2.0}]
     set end [lindex $times end]
     set from [expr {$end - $window}]
-    foreach name {i q} {
-        set wave [measure::column $table v(clk_${name}_load)]
+    foreach name {i q i_load q_load} {
+        set wave [measure::column $table v(clk_${name})]
         set rises($name) [measure::crossings $times $wave $half rise]
         set falls($name) [measure::within [measure::crossings $times $wave $half fall] $from $end]
         set late($name) [measure::within $rises($name) $from $end]
@@ -203,6 +204,8 @@ proc outputFigures {run window} {
         iq_phase_deg [measure::lagDeg $late(i) $late(q)] \
         duty_i_pct [measure::dutyPct $late(i) $falls(i)] \
         duty_q_pct [measure::dutyPct $late(q) $falls(q)] \
+        duty_i_clkbuf_pct [measure::dutyPct $late(i_load) $falls(i_load)] \
+        duty_q_clkbuf_pct [measure::dutyPct $late(q_load) $falls(q_load)] \
         q_lags [expr {[lindex [measure::column $table v(q_lags)] end] > $half}] \
         power_mw [expr {-1e3 * $vdd * $current}] \
         count_min [tcl::mathfunc::min {*}$counts] \
@@ -532,6 +535,8 @@ show iq_phase_deg %.2f [dict get $outputs iq_phase_deg]
 show q_lags %d [dict get $outputs q_lags]
 show duty_i_pct %.2f [dict get $outputs duty_i_pct]
 show duty_q_pct %.2f [dict get $outputs duty_q_pct]
+show duty_i_clkbuf_pct %.2f [dict get $outputs duty_i_clkbuf_pct]
+show duty_q_clkbuf_pct %.2f [dict get $outputs duty_q_clkbuf_pct]
 show kvco_mhz_per_v %.2f [expr {$kvco / 1e6}]
 show clock_kvco_mhz_per_v %.2f [expr {$clockKvco / 1e6}]
 show vctrl_cap_pf %.3f [expr {$vctrlCap * 1e12}]

@@ -236,17 +236,22 @@ error against time.
 | Tcl 8.6 with tcltest, make | the bench scripts and the tests |
 | Python 3 with NumPy 2.4.6 and SciPy 1.17.1 | the loop model and its tests (`scripts/install.sh` installs the pinned versions) |
 | Icarus Verilog 13, Verilator | the logic bench, its reset test and the lint |
+| Magic 8.3 with the kit's sky130A technology | draws, checks and extracts the tank bank (`make layout`, `make bank-drc`) |
 | matplotlib | the lock plot only (`make plots`) |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout plot only (`scripts/plot_layout.py`) |
 
-`signoff run signoff/himqo.toml` ends with one verdict line. Only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`, with its reason.
+`signoff run signoff/himqo.toml` and `signoff run signoff/bank.toml` each end
+with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Set-up and use
 
-On a fresh machine these two commands do all the set-up. The first runs the
-main job, the loop bench at tt. The second runs the tests: the unit tests of
-the measurement code, the search and the model, and the whole sign-off.
+On a fresh machine these two commands do all the set-up. The first draws and
+extracts the bank and runs the main job, the loop bench at tt. The second runs
+the tests: it draws and extracts the bank, runs the unit tests of the
+measurement code, the search, the model and the bank's network reduction, the
+bank's DRC check in Magic, and then the whole sign-off of every configuration
+in `signoff/` (`bank.toml`, then `himqo.toml`).
 
 ```
 sh scripts/install.sh && make loop
@@ -265,7 +270,12 @@ Other targets:
 |---|---|
 | `make blocks CORNER=ss` | the blocks bench and the model at one corner |
 | `make logic` | the logic bench, its reset test and the lint |
+| `make layout` | draws the bank (`layout/bank.tcl`), extracts it with wire and via resistance and reduces the network, in `build/layout/` |
+| `make bank` | `signoff run signoff/bank.toml`, the drawn bank alone |
+| `make bank-drc` | Magic's full rules on the bank, with the kit deck's varactor marker judged apart (`scripts/bank_drc.tcl`) |
 | `make bench BENCH=osc_tune CORNER=ss` | one block bench at one corner, in `build/bench/BENCH/CORNER` |
+| `tclsh scripts/duty.tcl tt seed=3` | the duty bench at one corner and mismatch sample, outside signoff |
+| `tclsh scripts/quadrature.tcl tt seed=3` | the quadrature bench and its trim search at one corner and sample |
 | `tclsh scripts/runbench.tcl osc_mode tt mode=-1 band=0` | one bench with its `.param` defaults replaced (also `temp=`, `vdd=` and `dir=`) |
 | `make behavioural` | the behavioural loop that first sized the filter (model figures) |
 | `make loop-whole CORNER=tt` | the whole loop on transistors at one corner (about 80 minutes) |
@@ -281,6 +291,7 @@ Other targets:
 | `scripts/` | the sign-off script `pll.tcl` (benches blocks and loop), the logic bench, the bench runner, measurements and the band search |
 | `rtl/` | the control logic in SystemVerilog, and its testbenches in `rtl/tb/` |
 | `model/` | the Python loop model (doc/model.md) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the Magic Tcl script that draws the bank of one tank |
+| `signoff/` | the two configurations (`himqo.toml` for the PLL, `bank.toml` for the drawn bank), the locked limits and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, the logic and model pages, design notes and plots |

@@ -97,26 +97,25 @@ Each clock input loads its tank by about 37 fF.
 
 ### CML-to-CMOS buffer (c2c)
 
-| Figure (bench c2c, schematic) | tt | ss | ff |
+The buffer is a differential pair with resistor loads, AC-coupled into a
+self-biased inverter and three more inverters, the last of which drives clk_i
+or clk_q with its 100 fF of wire and a clkbuf_16 input. Duty cycle is judged
+there, under 8 fixed-seed mismatch samples, by the duty bench
+(`signoff sim signoff/himqo.toml duty`, schematic).
+
+| Figure (bench duty, schematic, 8 samples) | tt | ss | ff |
 |---|---|---|---|
-| Duty at the clkbuf_16 output, swap 0 (%) | 50.3 | 49.1 | 51.9 |
-| Duty at the clkbuf_16 output, swap 1 (%) | 50.1 | 48.7 | 51.6 |
-| Delay, buffer and clkbuf_16 (ps) | 192 + 120 | 239 + 144 | 155 + 98 |
-| Divider buffer duty (%) | 50.8 | 50.5 | 50.6 |
-| Power at 3.2 GHz (mW) | 1.47 | 1.34 | 1.56 |
-| Power on the divider (mW) | 1.35 | 1.26 | 1.42 |
+| Duty at clk_i (%) | 49.07 to 50.60 | 48.76 to 51.32 | 48.97 to 49.95 |
+| Duty at clk_q (%) | 49.40 to 50.19 | 49.58 to 50.96 | 49.40 to 50.00 |
+| Duty at the clkbuf_16 output, ungated (%) | 55.9 to 58.7 | 54.5 to 60.3 | 56.8 to 58.5 |
+| Supply current of one buffer (mA) | 2.70 to 2.79 | 2.50 to 2.56 | 2.80 to 2.90 |
 
-At ss the clkbuf_16 cannot swing its 100 fF rail to rail at 3.2 GHz, so it
-multiplies a duty error at its input by about 8. The margin at ss rests on a
-skew of about 0.4 %, and mismatch has not been run.
-
-The mirror is a low-threshold PMOS of 14 µm by 0.35 µm, so the input pair
-stays saturated up to a common mode of 1.51 V at ss and 1.60 V at ss,
-1.71 V, -40 °C (bench c2c_op, schematic), above the CML divider's 1.46 V.
-The buffer toggles at both crossings, and the divider delay is found there
-(doc/notes/c2c-slow-cold.md). At ss, 1.71 V, -40 °C the kit's clkbuf_16
-behind the buffer swings only 0.86 V into its 100 fF at 3.2 GHz, so the c2c
-bench has no output edge to measure there; this stands in `signoff/pending`.
+One 3.2 GHz buffer draws 4.89 mW at tt with its load, and the divider's
+buffer 2.55 mW (bench c2c, schematic), against 1.47 mW and 1.35 mW before its
+last stages were sized for the 100 fF (doc/notes/c2c-output-load.md). At ss,
+1.71 V, -40 °C the buffer swings 1.89 V at 48.3 % duty (bench c2c), and the
+duty bench with the ss tank values reads 47.4 % at clk_i and 47.0 % at clk_q
+there without mismatch, which leaves little margin outside the rows.
 
 ### Phase-order detector (qorder)
 

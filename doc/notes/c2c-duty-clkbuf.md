@@ -17,3 +17,7 @@ The 3 um mirror later stopped the buffer at ss, 1.71 V and -40 C (c2c-slow-cold.
 ## Margin
 
 The margin rests on the buffer's own output staying within about 0.4 % of its tt value, because the clkbuf_16 multiplies any error there by up to 8 at ss. The bench repeats the duty at 0.40 V and 0.70 V of tank amplitude, and the worst results are 52.2 % (ff, 0.40 V) and 49.4 % (ss, 0.40 V). Mismatch has not been run. A larger driver between the buffer and the 100 fF, or a smaller wire load, would remove most of the clkbuf_16's gain on duty error.
+
+## Later
+
+Design review W-4 moved the judgement to clk_i and clk_q, with the 100 fF on those nets, because no design upstream can hold a margin through the clkbuf_16's gain at ss. The buffer was rebuilt for that load (c2c-output-load.md), and the clkbuf_16's output is now printed only.

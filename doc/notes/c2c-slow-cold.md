@@ -66,3 +66,7 @@ The divider bench (`tclsh scripts/runbench.tcl div_delay CORNER ?temp=T?`) now f
 | ff, 105 C | 716 | 659 | 137 |
 
 Note that the divider delay is shorter at every corner, so the loop model takes the new figure from this bench.
+
+## Later
+
+The mirror was later replaced by two resistor loads of about 2.2 kohm (c2c-output-load.md), which need no headroom. benches/c2c_op.sp now prints the drop across the load and the pair's least saturation margin over the tank and divider common modes (pair_sat_min_v, 0.34 V at tt).

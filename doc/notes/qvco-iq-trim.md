@@ -1,0 +1,87 @@
+# I/Q error under mismatch and the trim range
+
+The quadrature bench (benches/quadrature.sp, run by scripts/quadrature.tcl) holds the clocks block with its bias cell at the corner's lock point, band 17 and 0.927 V at tt, band 22 and 0.896 V at ss. Kit inverters drive the codes, and clk_i and clk_q each carry a clkbuf_16 input and 100 fF of wire. Where the first run is more than 20 MHz from 3.2 GHz, as when the cells have moved since the lock point was taken, the deck moves the band by the steps that the difference predicts and repeats that run. The spread that mismatch gives, 3.204 to 3.219 GHz at tt and 3.208 to 3.215 GHz at ss in the sign-off run below, stays with the held vctrl. The oscillator starts in the Q-lagging mode. The error is the lag of each clk_q rise behind the clk_i rise before it, less 90 degrees, averaged over 24 cycles from 48 ns. One ngspice run holds the whole trim search of a sample. Each code restarts the transient from the operating point with new trim bits and the circuit is never parsed again, so the sample keeps its mismatch. A code run again later in the same process read 19.4204 degrees against 19.421 in a fresh process with the same seed.
+
+## Result
+
+The trimmed error misses 1.5 degrees at 3 of 8 samples at tt and 5 of 8 at ss. The untrimmed error is larger than the trim can reach at tt, and at ss the trim step shrinks to a quarter of its tt value.
+
+| Corner | Sample | Untrimmed (deg) | Codes run (error in deg) | Code kept | Trimmed (deg) |
+|---|---|---|---|---|---|
+| tt | 1 | 7.970 | 0 (7.970), 15 (1.572) | 15 | 1.572 |
+| tt | 2 | -1.379 | 0 (-1.379), -4 (0.056) | -4 | 0.056 |
+| tt | 3 | 5.060 | 0 (5.060), 13 (-0.354), 12 (0.245) | 12 | 0.245 |
+| tt | 4 | -8.731 | 0 (-8.731), -15 (-3.027) | -15 | -3.027 |
+| tt | 5 | -4.897 | 0 (-4.897), -12 (-1.689), -15 (-0.887) | -15 | -0.887 |
+| tt | 6 | -7.288 | 0 (-7.288), -15 (1.274), -13 (0.575), -12 (0.105) | -12 | 0.105 |
+| tt | 7 | -1.557 | 0 (-1.557), -4 (1.372), -2 (0.117) | -2 | 0.117 |
+| tt | 8 | 12.876 | 0 (12.876), 15 (8.300) | 15 | 8.300 |
+| ss | 1 | 3.032 | 0 (3.032), 8 (2.616), 15 (1.527) | 15 | 1.527 |
+| ss | 2 | -1.513 | 0 (-1.513), -4 (-1.080), -14 (-0.026) | -14 | -0.026 |
+| ss | 3 | 3.696 | 0 (3.696), 9 (2.680), 15 (2.258) | 15 | 2.258 |
+| ss | 4 | -3.569 | 0 (-3.569), -9 (-2.573), -15 (-2.062) | -15 | -2.062 |
+| ss | 5 | -3.654 | 0 (-3.654), -9 (-2.972), -15 (-2.482) | -15 | -2.482 |
+| ss | 6 | -2.339 | 0 (-2.339), -6 (-1.309), -14 (-0.345), -15 (-0.240) | -15 | -0.240 |
+| ss | 7 | -0.703 | 0 (-0.703), -4 (0.200), -3 (-0.092) | -3 | -0.092 |
+| ss | 8 | 9.737 | 0 (9.737), 15 (8.600) | 15 | 8.600 |
+
+The figures come from `signoff sim -j 2 --schematic --out build/quadrature/signoff_schematic signoff/himqo.toml quadrature --corner tt,ss --samples 8`, on the schematic cells with the trim varactors drawn as m fingers and the c2c with resistor loads.
+
+## CPU time
+
+A sample took 3.0 to 7.6 minutes of CPU (one thread, timed on a core that was free), 5.0 on average at tt and 4.8 at ss, about 90 s for each code that the search runs, with 2 to 4 codes a sample. The search at one corner, 8 samples, took 40 minutes of CPU at tt and 38 at ss. With an extracted bank that carries wire resistance, from the layout in progress, the first code of tt sample 1 had not finished its 56 ns after 18 minutes of CPU, so a sample would need an hour or more.
+
+## Read time
+
+At tt the error creeps after the swing and vvar have settled. The next table follows one run at tt (seed 1 outside signoff, code 0, on the cells before the trim varactors were drawn as m fingers), read over 16 cycles from each time.
+
+| Start of the read | Error at the outputs | Error at the tanks | Frequency | vvar |
+|---|---|---|---|---|
+| 20 ns | 8.839 deg | 6.661 deg | 3.19464 GHz | 1.20756 V |
+| 30 ns | 9.248 deg | 7.033 deg | 3.19524 GHz | 1.20802 V |
+| 40 ns | 9.136 deg | 6.917 deg | 3.19560 GHz | 1.20835 V |
+| 50 ns | 9.013 deg | 6.796 deg | 3.19577 GHz | 1.20855 V |
+| 60 ns | 8.957 deg | 6.740 deg | 3.19583 GHz | 1.20869 V |
+| 80 ns | 8.934 deg | 6.719 deg | 3.19584 GHz | 1.20891 V |
+
+The frequency is within 1 MHz of its final value from about 25 ns, but the error settles only near 60 ns, with a time constant of about 12 ns. At ss (same seed) the error is within 0.01 degree of its final value from 35 ns. The bench reads from 48 ns, where the error at tt is still about 1 % of its size above its final value. That is 0.09 degree on a 9 degree error and under 0.02 degree on a trimmed one. A later read costs about 1.6 s of CPU for each nanosecond of every run. The bench prints the change of the error between the two halves of its read window as drift_untrimmed_deg, from -0.05 to +0.03 degree.
+
+## Cause of the untrimmed error
+
+Mismatch was switched on in one block at a time, with the parameter MC_MM_SWITCH = 1 on that block's subcircuit and 0 elsewhere, and then on every device except the varactors, which are wrapped in a subcircuit with MC_MM_SWITCH = 0. These runs use seed 1 outside signoff at tt, code 0, read from 48 ns, on the schematic cells with the trim varactors drawn as m fingers and the c2c with its earlier PMOS mirror loads.
+
+| Mismatch in | Error at the outputs | Error at the tanks |
+|---|---|---|
+| nothing | 0.16 deg | 0.17 deg |
+| every device | 11.36 deg | 9.10 deg |
+| vco_core only | 5.90 deg | 5.73 deg |
+| bank only | 3.10 deg | 3.03 deg |
+| c2c only | 1.99 deg | 0.23 deg |
+| bias only | 0.51 deg | 0.31 deg |
+| cml_div2 only | 0.15 deg | 0.16 deg |
+| every device but the core's varactors | 5.76 deg | 3.68 deg |
+| every device but all varactors | 2.71 deg | 0.69 deg |
+
+The varactors set most of the tank error. The kit's cap_var_lvt model gives each instance a capacitance mismatch through terms that scale with finger length, width and area. By those terms a tuning varactor of the core (w = 8.4 um, l = 0.25 um, vm = 22) has a standard deviation of 2.3 % of its largest capacitance and 2.0 % of its smallest. With 0.5 um fingers it would be 1.5 % and 2.0 %, and with 1 um fingers 1.0 % and 1.8 %. A trim unit of four minimum varactors has 15 %. Note that a kit varactor written with m = 4 draws its mismatch once for all four fingers. Over 40 seeds at tt and 1 V, one minimum varactor with m = 4 spread by 29.6 % (one sigma), four separate instances by 12.2 % and one instance with vm = 4 by 13.7 %. The schematic bank, whose trim varactors carry m, therefore gives its trim units about twice the mismatch of the extracted bank, which has one instance for each finger. A difference of the I and Q tank capacitances moves the I/Q phase by about Q/m times the relative detuning, so with a loaded Q near 9 and m = 0.5 a detuning of 0.1 % already gives about 1 degree.
+
+The c2c buffers add their own skew, 1.8 degrees in the run above, and the trim corrects it together with the tank error because the error is judged at clk_i and clk_q. The same draws give a smaller error at ss, 3.0 degrees against 8.0 at tt for sample 1.
+
+## Cause of the short trim
+
+A set trim bit takes its varactors from -VDD to zero bias. The C(V) transition of cap_var_lvt lies above zero bias, so that swing uses only its tail. At 3.2 GHz one trim unit (w = 1 um, l = 0.18 um, vm = 4, no mismatch) changes by 0.17 fF between -1.8 V and 0 V at tt, and by 0.045 fF between -1.71 V and 0 V at ss, 105 C, where the kit moves the transition up by 0.112 V. The step at ss is therefore about a quarter of that at tt. The sign-off run measured 0.07 to 0.29 degree a code at ss against 0.27 to 0.84 at tt. Fifteen codes moved the error by 1.1 to 2.1 degrees at ss and by 4.0 to 8.6 degrees at tt.
+
+The step is also uneven. At tt sample 7 the error moved by 1.67 degrees between codes 0 and -2 and by 1.25 between -2 and -4, and at tt sample 3 by 0.60 between codes 12 and 13, both above the 0.5 degree a code that the design review asks for (DR-8). Codes 0 and -1 and codes 12 and 13 cross carries of the binary trim, where the mismatch of the units adds up. The step also grows with the size of the error. With seed 1 outside signoff on the same cells as the cause table, code +15 read 4.74 degrees and code -15 read 19.42 (from 60 ns), against 11.36 at code 0.
+
+## Fix
+
+No change of the bench or the search reaches 1.5 degrees where even code +15 or -15 leaves more. The untrimmed error must be made smaller or the trim stronger, and each option is a design change of the bank, the QVCO or the logic.
+
+| Change | Effect |
+|---|---|
+| Trim units that swing across the varactor's transition, for instance with the node between MIM and varactor held near vss rather than vdd, and a smaller series MIM to keep the step at 0.5 degree | keeps the step and the range near their tt values at ss, where fifteen codes now move the error by 1.1 to 2.1 degrees |
+| Trim of 6 bits, codes -31 to +31, at the same step | doubles the range, and needs 6-bit trim ports in rtl/himqo_trim.sv and the registers |
+| Tuning varactor fingers of 0.5 um | lowers its mismatch from 2.3 % to 1.5 % by the kit model, at the cost of the tank Q (7.4 against 8.6) and the temperature stability of Kvco that the 0.25 um fingers were chosen for (Kvco over corners) |
+| Trim varactors as separate instances in the schematic | the schematic then draws the same mismatch as the extracted bank, 15 % for a unit rather than 29 % |
+| Less skew in the c2c buffers | lowers the 1 to 4 degrees of buffer skew that the trim must also absorb |
+
+The largest untrimmed errors seen are 12.9 degrees at tt and 9.7 at ss. At a step of 0.4 degree a code that needs about 32 codes each way, so the trim units that hold their step at ss and a 6-bit code together reach every sample seen here.
