@@ -1,10 +1,11 @@
 # HIMQO
 
 CONFIG := signoff/himqo.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+QUADRATURE := signoff/himqo-quadrature.toml
+CONFIGS := $(filter-out %.limits.toml $(QUADRATURE),$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all loop blocks logic loop-whole test unit signoff behavioural bench plots clean layout bank bank-drc
+.PHONY: all loop blocks logic loop-whole quadrature test unit signoff behavioural bench plots clean layout bank bank-drc
 
 all: loop
 
@@ -24,7 +25,12 @@ logic:
 loop-whole:
 	tclsh scripts/pll.tcl whole $(CORNER) dir=build/pll/whole/$(CORNER)
 
+# I/Q error under mismatch with the trim search, outside CI (about an hour)
+quadrature: layout
+	signoff sim $(QUADRATURE) quadrature --corner tt,ss
+
 # The drawn bank, the unit tests, the bank's own DRC check, then every configuration
+# but the quadrature sweep
 test: layout unit bank-drc signoff
 
 unit:

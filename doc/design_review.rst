@@ -101,11 +101,13 @@ stands in ``signoff/pending``.
        m = 0.5.
      - Oscillator bench ``osc``: 0.44 degree for one trim code at tt, and
        5.0 degrees over 15 codes. The ``quadrature`` bench under 8 mismatch
-       samples (schematic bank) reads 0.27 to 0.84 degree a code at tt and
-       0.07 to 0.29 at ss, and misses iq_error at 3 of 8 samples at tt and 5
-       of 8 at ss: mismatch of the cores' varactors gives up to 12.9 degrees
-       untrimmed, beyond the trim's range (doc/notes/qvco-iq-trim.md,
-       ``signoff/pending``).
+       samples on the extracted bank (CI run in the README) reads 0.09 to
+       0.21 degree a code at tt and 0.01 to 0.10 at ss, and misses iq_error
+       at 5 of 8 samples at each corner: mismatch of the cores' varactors
+       gives up to 9.4 degrees untrimmed, and the 31 trim units move the
+       bank's capacitance by only 0.6 fF (doc/notes/qvco-iq-trim.md,
+       ``signoff/pending``). Not covered: the trim needs several times its
+       range.
    * - DR-9
      - minor
      - The UP source and switch need about 0.4 V, and only 0.31 V is left at
@@ -178,7 +180,7 @@ stands in ``signoff/pending``.
        extracted with the resistance of every wire and via but those of vss
        (Magic's own resistance step, reduced by the star-mesh transform,
        doc/notes/bank-extraction.md). bank_q reads 47.3, 34.3 and 70.2 at tt,
-       ss and ff, against 84.5, 54.3 and 161.7 on the schematic. Both tanks in
+       ss and ff, against 75.9, 48.8 and 145.3 on the schematic. Both tanks in
        every ``signoff/himqo.toml`` bench use the same netlist with each
        switch's fingers merged.
 
@@ -270,7 +272,11 @@ Second round
        fault on a slow bench overruns CI.
      - The ``blocks`` bench runs two ngspice at a time, the ``loop`` bench
        simulates only the bands that the search visits, and the faults aim at
-       the filter (a model row of the ``blocks`` bench) and the logic bench.
+       the filter (a model row of the ``blocks`` bench), the logic bench and
+       the duty bench. With the extracted bank and the quadrature bench's 16
+       trim searches, CI took about 121 minutes, with the ``loop`` bench
+       waiting for the quadrature samples, so that sweep runs outside CI
+       (``make quadrature``).
      - CI time recorded in the README.
    * - W-3
      - serious

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
 # Duty bench of the clock outputs
-#
-# Usage: tclsh scripts/duty.tcl CORNER ?seed=N? ?temp=T? ?vdd=V? ?dir=D? ?PARAMETER=VALUE ...?
-# Under signoff the corner, sample and folder come from its SIGNOFF_ variables.
 
 set here [file dirname [info script]]
 source [file join $here benchlib.tcl]

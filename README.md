@@ -31,10 +31,12 @@ bank tune each tank, and small switched varactors trim the I/Q phase.
 ## Results
 
 The table gives the state of the design as `signoff run signoff/himqo.toml`
-judged it in the CI run on a clean clone of this tree before its
-documents were brought up to date (3167 s in all).
+and `signoff run signoff/bank.toml` judged it in the CI run on a clean clone
+of this tree before its documents were brought up to date.
 "Schematic" figures come from ngspice on the cells with the kit's models,
-junction areas and estimated wire loads; no layout is extracted yet.
+junction areas and estimated wire loads, with the tank bank's extracted
+netlist in both tanks. "Extracted" figures come from the drawn bank alone,
+extracted with wire and via resistance (`signoff/bank.toml`).
 "Behavioural" figures come from the loop bench's settling run, whose
 oscillator and divider are behavioural and fitted at that corner to the
 oscillator and divider benches, with the bias, PFD, pump and filter on
@@ -46,24 +48,33 @@ built yet are listed in `signoff/pending`.
 
 | Row | Figure at tt / ss / ff | Specification | Run | Source |
 |---|---|---|---|---|
-| osc_low: lowest band at 0.45 V, worse of both modes | 2.880 / 2.768 / 3.005 GHz | at most 3.12 GHz | `blocks` | schematic |
-| osc_high: highest band at VDD - 0.45 V | 3.554 / 3.443 / 3.671 GHz | at least 3.28 GHz | `blocks` | schematic |
-| osc_overlap: least overlap of adjacent bands | 59.0 / 47.4 / 65.5 MHz | at least 10 MHz | `blocks` | schematic |
-| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.476 GHz | at least 3.28 GHz | `blocks` at ss, -40 °C | schematic |
-| loop_bandwidth | 2.112 / 1.788 / 2.140 MHz | 1.5 to 3 MHz | `blocks` | model |
-| phase_margin | 66.8 / 70.0 / 63.4° | at least 55° | `blocks` | model |
-| lock_time: enable to lock, search included | 9.50 / 9.85 / 9.42 µs | at most 20 µs | `blocks` | model |
-| ref_spur (stretch -45 dBc) | -61.2 / -57.4 / -63.6 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| osc_low: lowest band at 0.45 V, worse of both modes | 2.913 / 2.805 / 3.032 GHz | at most 3.12 GHz | `blocks` | schematic |
+| osc_high: highest band at VDD - 0.45 V | 3.557 / 3.465 / 3.655 GHz | at least 3.28 GHz | `blocks` | schematic |
+| osc_overlap: least overlap of adjacent bands | 63.9 / 51.9 / 70.5 MHz | at least 10 MHz | `blocks` | schematic |
+| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.497 GHz | at least 3.28 GHz | `blocks` at ss, -40 °C | schematic |
+| loop_bandwidth | 2.166 / 1.978 / 2.142 MHz | 1.5 to 3 MHz | `blocks` | model |
+| phase_margin | 66.5 / 69.3 / 63.3° | at least 55° | `blocks` | model |
+| lock_time: enable to lock, search included | 9.45 / 9.64 / 9.41 µs | at most 20 µs | `blocks` | model |
+| ref_spur (stretch -45 dBc) | -61.2 / -56.8 / -63.6 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
-| power: supply power in lock at tt | 24.78 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, model against the settling run | 9.1 / 12.4 / 5.7 % | at most 20 % | `loop` | model against behavioural |
+| power: supply power in lock at tt | 32.87 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
+| model_agreement: phase-step responses, model against the settling run | 9.0 / 12.3 / 5.8 % | at most 20 % | `loop` | model against behavioural |
 | logic_bench, logic_cases, logic_reset | 0 failures, 11 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
-| Kvco at the band the search keeps, at its lock vctrl | 125 / 110 / 120 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
-| jitter, I/Q error after trim, duty under mismatch | not built | 1.5 ps, 1.5°, 47 to 53 % |  |  |
+| Kvco at the band the search keeps, at its lock vctrl | 128 / 123 / 120 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
+| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 49.07 to 50.60 / 48.76 to 51.32 / 48.97 to 49.95 % | 47 to 53 % | `duty` | schematic |
+| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 49.40 to 50.19 / 49.58 to 50.96 / 49.40 to 50.00 % | 47 to 53 % | `duty` | schematic |
+| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.02 to 7.17 / 0.03 to 4.56°, 5 and 5 of 8 above the limit (not met) | at most 1.5° | `quadrature`, in the CI run of the tree that still held it (now `make quadrature`) | schematic with the extracted bank |
+| iq_error_untrimmed (reported) | 1.08 to 9.43 / 0.03 to 5.10° | none | `quadrature`, as above | schematic with the extracted bank |
+| bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 47.3 / 34.3 / 70.2 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
+| Bank area and wiring capacitance | 21767 µm², 1082 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
+| jitter | not built | at most 1.5 ps |  |  |
 
-`signoff run` ended `SIGNOFF OPEN`: every row above is met, and what failed is
-listed in `signoff/pending` (jitter, I/Q error and duty under mismatch, and
-the logic's flow are not built yet).
+`signoff run signoff/himqo.toml` ended `SIGNOFF OPEN`: every row above is
+met except iq_error, and what failed is listed in `signoff/pending` (I/Q error
+after trim, jitter and the logic's flow). `signoff run signoff/bank.toml`
+ended `SIGNOFF OPEN` on one 'tool:' row: the kit's Magic deck marks every
+trim varactor gate, which `make bank-drc` judges in its place
+(doc/notes/bank-varactor-drc.md).
 
 ### Blocks bench at each corner
 
@@ -81,36 +92,36 @@ and a PFD, pump and filter run in lock, and runs the model.
 
 | Figure | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|
-| f_low_ghz | 2.8804 | 2.7681 | 3.0048 | 2.7775 |
-| f_high_ghz | 3.5537 | 3.4429 | 3.6709 | 3.4756 |
-| overlap_mhz | 58.95 | 47.39 | 65.55 | 53.27 |
-| f_low_qlag_ghz | 2.8804 | 2.7681 | 3.0048 | 2.7775 |
-| f_high_qlag_ghz | 3.5537 | 3.4429 | 3.6709 | 3.4756 |
-| overlap_qlag_mhz | 58.95 | 47.39 | 65.55 | 53.27 |
+| f_low_ghz | 2.9129 | 2.8049 | 3.0319 | 2.8129 |
+| f_high_ghz | 3.5573 | 3.4645 | 3.6548 | 3.4972 |
+| overlap_mhz | 63.89 | 51.90 | 70.53 | 58.54 |
+| f_low_qlag_ghz | 2.9129 | 2.8049 | 3.0319 | 2.8129 |
+| f_high_qlag_ghz | 3.5573 | 3.4645 | 3.6548 | 3.4972 |
+| overlap_qlag_mhz | 63.89 | 51.90 | 70.53 | 58.54 |
 | bands_held_qlead | 0 | 0 | 0 | 0 |
 | pairs_judged_qlead | 0 | 0 | 0 | 0 |
 | f_low_qlead_ghz | not printed | not printed | not printed | not printed |
 | f_high_qlead_ghz | not printed | not printed | not printed | not printed |
 | overlap_qlead_mhz | not printed | not printed | not printed | not printed |
-| band | 17 | 22 | 11 | 21 |
-| vctrl_lock_v | 0.940 | 0.895 | 0.949 | 0.892 |
-| kvco_mhz_per_v | 124.5 | 110.2 | 120.0 | 119.5 |
-| vctrl_cap_pf | 0.873 | 0.668 | 1.105 | 0.762 |
+| band | 16 | 21 | 10 | 20 |
+| vctrl_lock_v | 0.9004 | 0.8144 | 0.9289 | 0.8142 |
+| kvco_mhz_per_v | 128.13 | 122.65 | 120.20 | 130.53 |
+| vctrl_cap_pf | 0.907 | 0.711 | 1.118 | 0.816 |
 | divider_ok | 1 | 1 | 1 | 1 |
-| icp_ua | 290.7 | 233.5 | 365.6 | 225.0 |
-| icp_mismatch_pct | 0.49 | 0.58 | -0.37 | 2.77 |
-| r1_kohm | 12.00 | 14.18 | 10.03 | 13.17 |
-| c1_pf | 35.01 | 39.09 | 31.11 | 39.09 |
-| c2_pf | 0.103 | 0.119 | 0.089 | 0.119 |
-| div_delay_ps | 771 | 985 | 632 | 1001 |
-| static_phase_ns | -0.0212 | -0.0420 | -0.0219 | -0.0130 |
-| vctrl_ripple_mv | 22.4 | 29.5 | 21.7 | 7.6 |
-| bandwidth_mhz | 2.112 | 1.788 | 2.140 | 1.737 |
-| phase_margin_deg | 66.84 | 70.02 | 63.44 | 69.10 |
-| lock_time_us | 9.50 | 9.85 | 9.42 | 9.73 |
-| acquire_us | 0.49 | 0.84 | 0.41 | 0.72 |
-| spur_dbc | -61.19 | -57.44 | -63.58 | -73.18 |
-| spur_2_dbc | -67.46 | -63.58 | -69.89 | -80.94 |
+| icp_ua | 290.74 | 233.48 | 365.60 | 225.01 |
+| icp_mismatch_pct | 0.494 | 0.582 | -0.371 | 2.765 |
+| r1_kohm | 12.001 | 14.179 | 10.025 | 13.174 |
+| c1_pf | 35.011 | 39.093 | 31.114 | 39.093 |
+| c2_pf | 0.1034 | 0.1186 | 0.0893 | 0.1186 |
+| div_delay_ps | 800.6 | 1007.3 | 652.6 | 1052.3 |
+| static_phase_ns | -0.0211 | -0.0426 | -0.0219 | -0.0131 |
+| vctrl_ripple_mv | 21.74 | 28.48 | 21.5 | 7.383 |
+| bandwidth_mhz | 2.166 | 1.978 | 2.142 | 1.886 |
+| phase_margin_deg | 66.45 | 69.31 | 63.33 | 68.47 |
+| lock_time_us | 9.45 | 9.64 | 9.41 | 9.58 |
+| acquire_us | 0.44 | 0.63 | 0.4 | 0.57 |
+| spur_dbc | -61.17 | -56.81 | -63.64 | -72.65 |
+| spur_2_dbc | -67.45 | -62.96 | -69.95 | -80.79 |
 
 The Q-leading sweep held no band at any corner: a start towards that mode
 falls into the Q-lagging mode within 20 ns, because the coupling gate
@@ -152,44 +163,72 @@ settling run's first error (doc/model.md).
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| band | 17 | 22 | 11 |
-| vctrl_lock_v | 0.927 | 0.896 | 0.924 |
-| kvco_mhz_per_v | 124.9 | 110.4 | 120.7 |
-| clock_kvco_mhz_per_v | 129.4 | 112.0 | 126.0 |
-| vctrl_cap_pf | 0.873 | 0.668 | 1.105 |
-| first_feedback_ns | 45.670 | 45.547 | 45.240 |
+| band | 16 | 21 | 10 |
+| vctrl_lock_v | 0.8860 | 0.8126 | 0.9012 |
+| kvco_mhz_per_v | 128.47 | 122.93 | 120.96 |
+| clock_kvco_mhz_per_v | 133.20 | 126.00 | 121.20 |
+| vctrl_cap_pf | 0.907 | 0.711 | 1.118 |
+| first_feedback_ns | 45.207 | 45.569 | 45.255 |
 | settle_locked | 1 | 1 | 1 |
-| settle_us | 0.90 | 1.34 | 0.83 |
-| static_phase_error_ps | -33.3 | -47.4 | -13.9 |
-| phase_error_spread_ps | 1.15 | 3.18 | 1.32 |
-| model_error_pct | 9.14 | 12.43 | 5.72 |
+| settle_us | 0.8700 | 1.3600 | 1.0100 |
+| static_phase_error_ps | -31.50 | -46.60 | -13.85 |
+| phase_error_spread_ps | 1.33 | 3.45 | 0.82 |
+| model_error_pct | 8.97 | 12.27 | 5.77 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_error_ps | 218.7 | 241.7 | 239.6 |
-| transistor_last_error_ps | -29.5 | -16.1 | -10.6 |
-| power_mw | 24.78 | 21.65 | 26.78 |
-| iq_phase_deg | 90.27 | 89.94 | 90.49 |
+| transistor_first_error_ps | 714.44 | 233.98 | 252.50 |
+| transistor_last_error_ps | 43.53 | -45.26 | -7.82 |
+| power_mw | 32.868 | 28.808 | 35.649 |
+| iq_phase_deg | 90.70 | 90.20 | 91.24 |
 | q_lags | 1 | 1 | 1 |
-| duty_i_pct | 50.50 | 48.03 | 52.19 |
-| duty_q_pct | 50.53 | 48.11 | 52.22 |
-| icp_ua | 290.7 | 233.5 | 365.6 |
-| div_delay_ps | 771 | 985 | 632 |
+| duty_i_pct | 49.76 | 50.26 | 49.56 |
+| duty_q_pct | 49.77 | 50.26 | 49.56 |
+| duty_i_clkbuf_pct | 57.46 | 57.96 | 57.72 |
+| duty_q_clkbuf_pct | 57.47 | 57.95 | 57.72 |
+| icp_ua | 290.74 | 233.48 | 365.60 |
+| div_delay_ps | 800.6 | 1007.3 | 652.6 |
 
-iq_phase_deg and the duty cycles are read at the outputs of the clkbuf_16
-loads, with the 100 fF wire estimate behind them and without mismatch; the
-specification's duty and I/Q rows wait for the duty and quadrature benches.
+iq_phase_deg and the duty cycles are read at clk_i and clk_q, which carry
+a clkbuf_16 input and the 100 fF wire estimate each, without mismatch; the
+clkbuf_16 outputs' duty is printed beside them and gates nothing. The
+specification's duty and I/Q rows are judged by the duty and quadrature
+benches under mismatch.
 
-Every corner locks, and Kvco at the lock vctrl is 110 to 125 MHz/V from
-the oscillator bench and 112 to 129 MHz/V from the clocks block at tt, ss and
-ff, within the plan's 100 to
-150 MHz/V (doc/notes/qvco-kvco-corners.md gives it over the whole lock window
+Every corner locks, and Kvco at the lock vctrl is 121 to 128 MHz/V from
+the oscillator bench and 121 to 133 MHz/V from the clocks block at tt, ss and
+ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md gives it over the whole lock window
 at five points). The static phase error
 (behavioural settling run) is set by charge that the pump injects and shares
 at its switch edges, which the loop cancels by holding DN longer than UP
-(doc/notes/pump-static-phase.md). The loop bench takes about 30 minutes of CPU
-a corner, two ngspice at a time; the ten-cycle transistor run is about 10 of
-them.
+(doc/notes/pump-static-phase.md). Power rose from 24.8 mW to 32.9 mW at
+tt when the output buffers took over their 100 fF wire loads (design review
+W-4), and reads 35.6 mW at ff, where no power row applies. In the CI run the
+loop bench took about 40 minutes of wall time a corner, two ngspice at a time,
+with the extracted bank in both tanks.
+
+### Duty and quadrature benches
+
+The duty bench runs the two output buffers (swap low for clk_i, swap high
+for clk_q) from a tank-like swing at the corner's common mode and amplitude
+through 175 Ω a side, each output carrying a clkbuf_16 input and 100 fF of
+wire, and reads the duty at clk_i and clk_q from 12 to 16 ns under 8
+fixed-seed mismatch samples at tt, ss and ff. The clkbuf_16 outputs read 54.5
+to 60.5 % and gate nothing (design review W-4). A run takes about 8 s of CPU.
+
+The quadrature bench runs the clocks block with the bias cell and the
+extracted bank in both tanks at the corner's lock band and a held vctrl,
+with the same output loads, under 8 mismatch samples at tt and ss. It reads
+the lag of clk_q behind clk_i over 24 cycles from 48 ns, then searches the
+trim code within the same ngspice run (code 0, a probe, then the code that
+the slope predicts) and reads the error again. A sample takes 2 to 5 runs.
+The figures above come from the clean-clone CI run of the tree that still
+held this bench in `signoff/himqo.toml`, where a sample's search took 415 to
+1222 s of wall time with eight samples running at once, and CI as a whole
+took about 121 minutes. The sweep therefore runs outside CI as
+`make quadrature` (`signoff/himqo-quadrature.toml`), and CI's
+`signoff/himqo.toml` lists iq_error in `signoff/pending`. The trim is too
+weak for the varactor mismatch (doc/notes/qvco-iq-trim.md).
 
 ### Whole loop on transistors
 
@@ -275,7 +314,8 @@ Other targets:
 | `make bank-drc` | Magic's full rules on the bank, with the kit deck's varactor marker judged apart (`scripts/bank_drc.tcl`) |
 | `make bench BENCH=osc_tune CORNER=ss` | one block bench at one corner, in `build/bench/BENCH/CORNER` |
 | `tclsh scripts/duty.tcl tt seed=3` | the duty bench at one corner and mismatch sample, outside signoff |
-| `tclsh scripts/quadrature.tcl tt seed=3` | the quadrature bench and its trim search at one corner and sample |
+| `make quadrature` | the quadrature bench's 16 mismatch samples with the extracted bank, about an hour (`signoff/himqo-quadrature.toml`) |
+| `tclsh scripts/quadrature.tcl tt seed=3` | the quadrature bench and its trim search at one corner and sample, on the schematic cells |
 | `tclsh scripts/runbench.tcl osc_mode tt mode=-1 band=0` | one bench with its `.param` defaults replaced (also `temp=`, `vdd=` and `dir=`) |
 | `make behavioural` | the behavioural loop that first sized the filter (model figures) |
 | `make loop-whole CORNER=tt` | the whole loop on transistors at one corner (about 80 minutes) |

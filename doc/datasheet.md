@@ -5,8 +5,10 @@ HIMQO multiplies a 100 MHz reference by 32 and delivers 3.2 GHz clocks at 0°
 schematic (ngspice on the cells with the kit's models, junction areas and
 estimated wire loads), behavioural (the loop bench's settling run, whose
 oscillator and divider are behavioural and fitted to the transistor benches)
-or model (the Python loop model fed with the block benches' figures). No
-layout is extracted yet. Each figure names the bench that made it:
+or model (the Python loop model fed with the block benches' figures). The
+tank bank is drawn and extracted, and every bench of `signoff/himqo.toml`
+simulates its extracted netlist in both tanks; the other blocks are
+schematics. Each figure names the bench that made it:
 `tclsh scripts/runbench.tcl BENCH CORNER` or the sign-off benches `blocks`
 and `loop`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and
 capacitors high) and ff (1.89 V, -40 °C, low).
@@ -219,11 +221,50 @@ the blocks bench in both quadrature modes; its figures are in the README. A
 start towards the Q-leading mode falls into the Q-lagging mode within 20 ns
 at every corner run (bench osc_mode), so the Q-leading sweep holds no band.
 
-The bank is a schematic with estimated wire loads. It will be drawn and
-extracted for capacitance, and because that extraction leaves out plate, via
-and wire resistance, the extracted netlist will carry calculated wire and via
-resistance. The bank's Q bench (at least 30 with every bit on) and both tanks
-of the loop will use that netlist.
+### I/Q phase error under mismatch
+
+| Figure (bench quadrature, 8 samples, extracted bank in both tanks, CI run in the README) | tt | ss |
+|---|---|---|
+| Error at clk_i and clk_q before trim | 1.08 to 9.43° | 0.03 to 5.10° |
+| Error after the trim search (at most 1.5°, not met) | 0.02 to 7.17° | 0.03 to 4.56° |
+| Samples above 1.5° after trim | 5 of 8 | 5 of 8 |
+| Trim step at the kept code | 0.09 to 0.21° | 0.01 to 0.10° |
+
+You set the trim code t (-15 to +15, 16 + t units on I and 16 - t on Q)
+from a measurement. Mismatch of the cores' varactors gives more error than
+the trim can remove: all 31 units move the bank's capacitance by only 0.6 fF,
+so the row stays open (doc/notes/qvco-iq-trim.md).
+
+### Tank bank (bank, drawn)
+
+The bank of one tank is drawn by `layout/bank.tcl` with the kit's device
+generators and hand-placed wiring, and both tanks of every `himqo` bench use
+its extracted netlist. It holds the fixed MIM (14.6 µm a side), five binary
+MIM pairs (18 to 288 µm² a side) with their NMOS switches, bias resistors,
+pull-downs and gate drivers, and the ten trim units of MIM and cap_var_lvt
+fingers. The p half mirrors the n half about the differential axis.
+`make layout` extracts it with the resistance of every wire and via but vss
+(Magic's own resistance step) and reduces the network
+(doc/notes/bank-extraction.md). `signoff/bank.toml` judges the bank alone on
+that netlist with every switch finger; the tanks use the same netlist with
+each switch's fingers merged.
+
+| Figure (signoff run signoff/bank.toml, extracted layout) | tt | ss | ff |
+|---|---|---|---|
+| bank_q, differential Q at 3.2 GHz, band 0, trim 16 (at least 30) | 47.3 | 34.3 | 70.2 |
+| Same on the schematic (`signoff sim signoff/bank.toml bank --schematic`) | 75.9 | 48.8 | 145.3 |
+
+| Figure (extracted layout, tt) | Value |
+|---|---|
+| Area | 21767 µm² (180.2 × 120.8 µm) |
+| Wiring capacitance (pex) | 1082 fF |
+| Differential capacitance at 3.2 GHz, band 0 and band 31 | 1149 fF, 709 fF |
+| DRC, kit KLayout deck | 0 errors |
+| DRC, Magic full rules | 248 licon.16 markers, one on each trim varactor gate, a fault of the kit deck that `make bank-drc` judges apart (doc/notes/bank-varactor-drc.md) |
+| LVS | match, 86 devices and 14 ports |
+
+`doc/plots/bank_layout.png` shows the layout (made by
+`scripts/plot_layout.py`).
 
 The kit's varactor model overflows a cosh when a Newton step overshoots, and
 aborts the transient. Decks that hold the QVCO use a largest step of 3 to

@@ -85,3 +85,7 @@ No change of the bench or the search reaches 1.5 degrees where even code +15 or 
 | Less skew in the c2c buffers | lowers the 1 to 4 degrees of buffer skew that the trim must also absorb |
 
 The largest untrimmed errors seen are 12.9 degrees at tt and 9.7 at ss. At a step of 0.4 degree a code that needs about 32 codes each way, so the trim units that hold their step at ss and a 6-bit code together reach every sample seen here.
+
+## On the extracted bank
+
+In the clean-clone CI run recorded in the README, the bench ran on the extracted bank in both tanks. After the trim search 5 of 8 samples at tt and 5 of 8 at ss stay above 1.5 degrees (worst 7.17 at tt and 4.56 at ss), with 1.08 to 9.43 degrees untrimmed at tt and 0.03 to 5.10 at ss. The step is 0.09 to 0.21 degree a code at tt and 0.01 to 0.10 at ss, a third or less of the schematic's. The bank bench (benches/bank_q.sp at band 16, tt) shows why: all 31 trim units change the extracted bank's differential capacitance by 0.60 fF (921.8 fF at code 0, 922.4 fF at code 31), against 1.02 fF on the schematic, because the units' nodes carry the well and wiring capacitance of the drawn fingers. Either way the range is an order of magnitude short of what 2.3 % varactor mismatch needs, so the fix is a stronger trim, not a finer search.
