@@ -32,7 +32,8 @@ bank tune each tank, and small switched varactors trim the I/Q phase.
 
 The table gives the state of the design as `signoff run signoff/himqo.toml`
 and `signoff run signoff/bank.toml` judged it in the CI run on a clean clone
-of this tree before its documents were brought up to date.
+of this tree before its documents were brought up to date, while
+`signoff/himqo.toml` still held the quadrature bench (7486 s in all).
 "Schematic" figures come from ngspice on the cells with the kit's models,
 junction areas and estimated wire loads, with the tank bank's extracted
 netlist in both tanks. "Extracted" figures come from the drawn bank alone,
@@ -297,11 +298,16 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-CI (`bash .ci/run` on a clean clone, with an empty HOME) took 2746 s on this
-8-core machine, with the sign-off's spec checks taking 1853 s and its two
-faults 875 s. That is over the 30-minute aim: the loop bench takes about 30
-minutes of CPU a corner and the blocks bench about 15, two ngspice at a time
-each, and the filter fault reruns the blocks bench at every corner.
+CI (`bash .ci/run` on a clean clone, with an empty HOME) took 7486 s on this
+8-core machine, exit 0, while `signoff/himqo.toml` still held the quadrature
+bench: 4796 s for the spec checks and 2643 s for the three faults of
+`signoff/himqo.toml`, with the bank's configuration, the layout and the unit
+tests taking under 5 minutes. That is over the 30-minute aim and at the
+limit of a landing, because the loop bench waited for the 16 quadrature
+samples and the filter fault reruns the blocks bench at every corner, two at
+a time. The quadrature sweep now runs outside CI (`make quadrature`); CI has
+not been timed since that change, and the runs above suggest about 90
+minutes.
 
 Other targets:
 
