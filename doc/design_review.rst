@@ -92,7 +92,7 @@ stands in ``signoff/pending``.
      - At ss, 1.71 V and -40 C, standard-threshold pairs leave about 0.1 V
        for two overdrives and the tail, so start-up and swing are lost.
      - pfet_01v8_lvt cross-coupled pair.
-     - Row osc_high_ss_cold of the ``blocks`` bench at ss and -40 C.
+     - Row osc_high_ss_cold of the ``tuning`` bench at ss and -40 C.
    * - DR-8
      - serious
      - A minimum MIM trim unit moves the I/Q phase by 1 to 5 degrees, so the
@@ -132,7 +132,7 @@ stands in ``signoff/pending``.
      - The first coverage rule did not close with the MIM spread and the
        varactor span.
      - tt coverage 2.90 to 3.52 GHz, 32 bands of about 19 MHz.
-     - Rows osc_low, osc_high and osc_overlap of the ``blocks`` bench, from
+     - Rows osc_low, osc_high and osc_overlap of the ``tuning`` bench, from
        one sweep of all 32 bands at both ends of the pump window in each
        quadrature mode.
    * - DR-13
@@ -162,7 +162,7 @@ stands in ``signoff/pending``.
      - The oscillator bench starts the oscillator in each mode by initial
        conditions and reports the higher f_low, the lower f_high and the
        smaller overlap of the two.
-     - The ``blocks`` bench sweeps both modes and judges coverage over the
+     - The ``tuning`` bench sweeps both modes and judges coverage over the
        bands where each mode holds. Gate resistors of 280 ohm on the coupling
        pairs now make the Q-lagging mode the only one that holds: a
        Q-leading start falls into it within 20 ns at every corner run

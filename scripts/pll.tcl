@@ -10,7 +10,7 @@ source [file join $here search.tcl]
 set referencePeriod 10e-9
 set divideRatio 32
 set target 3.2e9
-set usage "usage: tclsh scripts/pll.tcl blocks|loop|whole ?CORNER? ?temp=T? ?vdd=V? ?dir=D?"
+set usage "usage: tclsh scripts/pll.tcl tuning|blocks|loop|whole ?CORNER? ?temp=T? ?vdd=V? ?dir=D?"
 
 proc show {name format value} {
     puts "$name = [format $format $value]"
@@ -23,7 +23,7 @@ proc fail {message} {
 
 # Read the bench, corner and folder from signoff or the command line
 set mode [lindex $argv 0]
-if {$mode ni {blocks loop whole}} {
+if {$mode ni {tuning blocks loop whole}} {
     puts stderr $usage
     exit 2
 }
@@ -226,6 +226,23 @@ proc writeTrace {path run errors} {
     close $channel
 }
 
+# Band table of one quadrature mode's sweep: dict band -> {f low, f high}
+# A point where the oscillator ran in the other mode is left out with its
+# band, because a part that starts in the Q-leading mode falls into the
+# Q-lagging mode there.
+proc sweepTable {log quadrature} {
+    set table [dict create]
+    if {[catch {
+        for {set band 0} {$band < 32} {incr band} {
+            if {[measure::figure $log mode_b${band}_lo] != 1 || [measure::figure $log mode_b${band}_hi] != 1} continue
+            dict set table $band [list [expr {1e9 * [measure::figure $log f_b${band}_lo_ghz]}] \
+                                      [expr {1e9 * [measure::figure $log f_b${band}_hi_ghz]}]]
+        }
+    } message]} { fail "$message (sweep of the Q-$quadrature mode)" }
+    puts "pll: the Q-$quadrature mode held at both ends of [dict size $table] of 32 bands"
+    return $table
+}
+
 # Figures of the filter, pump and divider benches
 proc blockParameters {logs lpf icp divider} {
     if {[catch {
@@ -240,35 +257,16 @@ proc blockParameters {logs lpf icp divider} {
     return $values
 }
 
-if {$mode eq "blocks"} {
-    puts "pll: blocks bench at $corner, $vdd V, $temp C in $folder"
+if {$mode eq "tuning"} {
+    puts "pll: tuning bench at $corner, $vdd V, $temp C in $folder"
 
-    # Run the coverage sweeps of both quadrature modes, the filter, pump and divider
+    # Run the coverage sweeps of both quadrature modes
     set sweeps [dict create lag [prepareDeck osc_sweep sweep_lag {mode 1 midpass 1}] \
                     lead [prepareDeck osc_sweep sweep_lead {mode -1}]]
-    set lpf [prepareDeck lpf lpf]
-    set icp [prepareDeck pump_icp icp]
-    set divider [prepareDeck div_delay divider]
-    set logs [runMany [list {*}[dict values $sweeps] $lpf $icp $divider] [list $divider] failed]
-    set dividerFailure [expr {[dict exists $failed $divider] ? [dict get $failed $divider] : ""}]
-
-    # Read each mode's band table and its coverage
-    # A point where the oscillator ran in the other mode is left out with its
-    # band, because a part that starts in the Q-leading mode falls into the
-    # Q-lagging mode there.
+    set logs [runMany [dict values $sweeps]]
     foreach quadrature {lag lead} {
-        set log [dict get $logs [dict get $sweeps $quadrature]]
-        set table [dict create]
-        if {[catch {
-            for {set band 0} {$band < 32} {incr band} {
-                if {[measure::figure $log mode_b${band}_lo] != 1 || [measure::figure $log mode_b${band}_hi] != 1} continue
-                dict set table $band [list [expr {1e9 * [measure::figure $log f_b${band}_lo_ghz]}] \
-                                          [expr {1e9 * [measure::figure $log f_b${band}_hi_ghz]}]]
-            }
-        } message]} { fail "$message (sweep of the Q-$quadrature mode)" }
-        set held($quadrature) [dict size $table]
-        puts "pll: the Q-$quadrature mode held at both ends of $held($quadrature) of 32 bands"
-        set tables($quadrature) $table
+        set tables($quadrature) [sweepTable [dict get $logs [dict get $sweeps $quadrature]] $quadrature]
+        set held($quadrature) [dict size $tables($quadrature)]
     }
     if {$held(lag) < 32} { fail "the Q-lagging sweep, the loop's mode, lost its mode in [expr {32 - $held(lag)}] bands" }
     set cover(lag) [measure::coverage $tables(lag)]
@@ -283,8 +281,38 @@ if {$mode eq "blocks"} {
         }
     }
 
+    puts "pll: coverage is the worse of the two quadrature modes; the Q-leading mode counts over the bands where it holds"
+    show f_low_ghz %.4f [expr {[dict get $worst low] / 1e9}]
+    show f_high_ghz %.4f [expr {[dict get $worst high] / 1e9}]
+    show overlap_mhz %.2f [expr {[dict get $worst overlap] / 1e6}]
+    show f_low_qlag_ghz %.4f [expr {[dict get $cover(lag) low] / 1e9}]
+    show f_high_qlag_ghz %.4f [expr {[dict get $cover(lag) high] / 1e9}]
+    show overlap_qlag_mhz %.2f [expr {[dict get $cover(lag) overlap] / 1e6}]
+    show bands_held_qlead %d $held(lead)
+    show pairs_judged_qlead %d [dict get $cover(lead) pairs]
+    foreach {name figureName scale} {low f_low_qlead_ghz 1e9 high f_high_qlead_ghz 1e9 overlap overlap_qlead_mhz 1e6} {
+        if {[dict exists $cover(lead) $name]} {
+            show $figureName %.4f [expr {[dict get $cover(lead) $name] / $scale}]
+        }
+    }
+    exit 0
+}
+
+if {$mode eq "blocks"} {
+    puts "pll: blocks bench at $corner, $vdd V, $temp C in $folder"
+
+    # Run the Q-lagging sweep for the search and the model's band table, the filter, pump and divider
+    set sweep [prepareDeck osc_sweep sweep_lag {mode 1 midpass 1}]
+    set lpf [prepareDeck lpf lpf]
+    set icp [prepareDeck pump_icp icp]
+    set divider [prepareDeck div_delay divider]
+    set logs [runMany [list $sweep $lpf $icp $divider] [list $divider] failed]
+    set dividerFailure [expr {[dict exists $failed $divider] ? [dict get $failed $divider] : ""}]
+    set table [sweepTable [dict get $logs $sweep] lag]
+    if {[dict size $table] < 32} { fail "the Q-lagging sweep, the loop's mode, lost its mode in [expr {32 - [dict size $table]}] bands" }
+
     # Pick the band as the search would, from the Q-lagging sweep's pass at vmid
-    set log [dict get $logs [dict get $sweeps lag]]
+    set log [dict get $logs $sweep]
     if {[catch {
         for {set band 0} {$band < 32} {incr band} {
             set middle($band) [expr {1e9 * [measure::figure $log f_b${band}_mid_ghz]}]
@@ -305,29 +333,15 @@ if {$mode eq "blocks"} {
         fail "$message (band run)"
     }
 
-    # Print the oscillator's figures
-    puts "pll: coverage is the worse of the two quadrature modes; the Q-leading mode counts over the bands where it holds"
-    show f_low_ghz %.4f [expr {[dict get $worst low] / 1e9}]
-    show f_high_ghz %.4f [expr {[dict get $worst high] / 1e9}]
-    show overlap_mhz %.2f [expr {[dict get $worst overlap] / 1e6}]
-    show f_low_qlag_ghz %.4f [expr {[dict get $cover(lag) low] / 1e9}]
-    show f_high_qlag_ghz %.4f [expr {[dict get $cover(lag) high] / 1e9}]
-    show overlap_qlag_mhz %.2f [expr {[dict get $cover(lag) overlap] / 1e6}]
-    show bands_held_qlead %d $held(lead)
-    show pairs_judged_qlead %d [dict get $cover(lead) pairs]
-    foreach {name figureName scale} {low f_low_qlead_ghz 1e9 high f_high_qlead_ghz 1e9 overlap overlap_qlead_mhz 1e6} {
-        if {[dict exists $cover(lead) $name]} {
-            show $figureName %.4f [expr {[dict get $cover(lead) $name] / $scale}]
-        }
-    }
+    # Print the oscillator's figures at that band
     show band %d $band
     show vctrl_lock_v %.4f [dict get $tuning lock]
     show kvco_mhz_per_v %.2f [expr {[dict get $tuning kvco] / 1e6}]
     show vctrl_cap_pf %.3f [expr {$vctrlCap * 1e12}]
 
     # Stop before the model where the divider chain does not run, and say so
-    # Coverage needs only the oscillator, so its figures stand; the model needs
-    # the divider's delay, so no model figure is printed and its rows get no value.
+    # The model needs the divider's delay, so no model figure is printed and its
+    # rows get no value.
     if {$dividerFailure ne ""} {
         puts "pll: the divider bench failed at this corner ($dividerFailure), so the model is not run"
         show divider_ok %d 0
@@ -347,7 +361,7 @@ if {$mode eq "blocks"} {
         dict set parameters pfd_reset_delay_s [expr {1e-12 * min([measure::figure $spurLog up_width_ps], [measure::figure $spurLog dn_width_ps])}]
     } message]} { fail "$message (spur run)" }
     set rows {}
-    dict for {tableBand ends} $tables(lag) {
+    dict for {tableBand ends} $table {
         lappend rows "\[$tableBand, $windowLow, [lindex $ends 0]\]" "\[$tableBand, $windowHigh, [lindex $ends 1]\]"
     }
     dict set parameters tuning "\[[join $rows {, }]\]"

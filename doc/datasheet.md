@@ -9,8 +9,8 @@ or model (the Python loop model fed with the block benches' figures). The
 tank bank is drawn and extracted, and every bench of `signoff/himqo.toml`
 simulates its extracted netlist in both tanks; the other blocks are
 schematics. Each figure names the bench that made it:
-`tclsh scripts/runbench.tcl BENCH CORNER` or the sign-off benches `blocks`
-and `loop`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and
+`tclsh scripts/runbench.tcl BENCH CORNER` or the sign-off benches `tuning`,
+`blocks` and `loop`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and
 capacitors high) and ff (1.89 V, -40 °C, low).
 
 ## Pins of the PLL (himqo)
@@ -217,7 +217,7 @@ search (bands lie about 19 MHz apart). The margins are 2.6 % at the low end
 | I/Q phase step of one trim code (osc, first oscillator) | 0.44° |
 
 Coverage (osc_low, osc_high, osc_overlap and osc_high_ss_cold) is judged by
-the blocks bench in both quadrature modes; its figures are in the README. A
+the tuning bench in both quadrature modes; its figures are in the README. A
 start towards the Q-leading mode falls into the Q-lagging mode within 20 ns
 at every corner run (bench osc_mode), so the Q-leading sweep holds no band.
 

@@ -151,4 +151,4 @@ The cells now also hold varactor fingers of 0.25 um (vm = 22) and vvar at 0.672 
 
 ## What this means for the design
 
-The oscillator cannot stay in the Q-leading mode, so the blocks bench's Q-leading sweep (benches/osc_sweep.sp with mode = -1) reads the Q-lagging mode at every point and prints bands_held_qlead = 0, and coverage is judged in the one mode the part can run in. The sequencer's swap still covers a start that qorder reads as Q leading. Layout adds the resistance of the coupling wires, which run from one core to the other, to these resistors and moves the lag further the same way.
+The oscillator cannot stay in the Q-leading mode, so the tuning bench's Q-leading sweep (benches/osc_sweep.sp with mode = -1) reads the Q-lagging mode at every point and prints bands_held_qlead = 0, and coverage is judged in the one mode the part can run in. The sequencer's swap still covers a start that qorder reads as Q leading. Layout adds the resistance of the coupling wires, which run from one core to the other, to these resistors and moves the lag further the same way.

@@ -41,7 +41,7 @@ benches/osc_sweep.sp steps every band at vctrl = 0.45 V and at VDD - 0.45 V in o
 | ff, 1.89 V, -40 C | Q lagging | 3.005 GHz | 3.671 GHz | 65.5 MHz | 0 |
 | ss, 1.71 V, -40 C | Q lagging | 2.778 GHz | 3.477 GHz | 54.1 MHz | 0 |
 
-The rows at tt, ss and ff come from the tuning-table runs (`tclsh scripts/tuning_table.tcl CORNER`), whose first two passes are the default run of the deck, and the row at ss, -40 C from `tclsh scripts/runbench.tcl osc_sweep ss temp=-40` before the coupling gate resistors were added. Every row meets f_low at most 3.12 GHz, f_high at least 3.28 GHz and an overlap of at least 10 MHz. A sweep started towards the Q-leading mode (mode = -1) falls into the Q-lagging mode, and the blocks bench, which runs it at every corner, prints how many bands held that mode (README).
+The rows at tt, ss and ff come from the tuning-table runs (`tclsh scripts/tuning_table.tcl CORNER`), whose first two passes are the default run of the deck, and the row at ss, -40 C from `tclsh scripts/runbench.tcl osc_sweep ss temp=-40` before the coupling gate resistors were added. Every row meets f_low at most 3.12 GHz, f_high at least 3.28 GHz and an overlap of at least 10 MHz. A sweep started towards the Q-leading mode (mode = -1) falls into the Q-lagging mode, and the tuning bench, which runs it at every corner, prints how many bands held that mode (README).
 
 ## Start-up
 
