@@ -5,13 +5,17 @@ QUADRATURE := signoff/himqo-quadrature.toml
 CONFIGS := $(filter-out %.limits.toml $(QUADRATURE),$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all loop blocks logic loop-whole quadrature test unit signoff behavioural bench plots clean layout bank bank-drc
+.PHONY: all loop tuning blocks logic loop-whole quadrature test unit signoff behavioural bench plots clean layout bank bank-drc
 
 all: loop
 
 # The sign-off loop bench at one corner
 loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The tuning bench's coverage at one corner
+tuning: layout
+	signoff sim $(CONFIG) tuning --corner $(CORNER)
 
 # The blocks bench and the model at one corner
 blocks: layout

@@ -32,8 +32,9 @@ bank tune each tank, and small switched varactors trim the I/Q phase.
 
 The table gives the state of the design as `signoff run signoff/himqo.toml`
 and `signoff run signoff/bank.toml` judged it in the CI run on a clean clone
-of this tree before its documents were brought up to date, while
-`signoff/himqo.toml` still held the quadrature bench (7486 s in all).
+of this tree before its documents were brought up to date (5873 s in all).
+The I/Q rows come from the earlier CI run whose `signoff/himqo.toml` still
+held the quadrature bench.
 "Schematic" figures come from ngspice on the cells with the kit's models,
 junction areas and estimated wire loads, with the tank bank's extracted
 netlist in both tanks. "Extracted" figures come from the drawn bank alone,
@@ -42,17 +43,17 @@ extracted with wire and via resistance (`signoff/bank.toml`).
 oscillator and divider are behavioural and fitted at that corner to the
 oscillator and divider benches, with the bias, PFD, pump and filter on
 transistors. "Model" figures come from the Python loop model in `model/`, fed
-with the block benches' figures at that corner. `blocks`, `loop` and `logic`
-are the sign-off benches; other names are block benches (`make bench
+with the block benches' figures at that corner. `tuning`, `blocks`, `loop`,
+`duty` and `logic` are the sign-off benches; other names are block benches (`make bench
 BENCH=NAME CORNER=C`). Rows of the specification that are not met or not
 built yet are listed in `signoff/pending`.
 
 | Row | Figure at tt / ss / ff | Specification | Run | Source |
 |---|---|---|---|---|
-| osc_low: lowest band at 0.45 V, worse of both modes | 2.913 / 2.805 / 3.032 GHz | at most 3.12 GHz | `blocks` | schematic |
-| osc_high: highest band at VDD - 0.45 V | 3.557 / 3.465 / 3.655 GHz | at least 3.28 GHz | `blocks` | schematic |
-| osc_overlap: least overlap of adjacent bands | 63.9 / 51.9 / 70.5 MHz | at least 10 MHz | `blocks` | schematic |
-| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.497 GHz | at least 3.28 GHz | `blocks` at ss, -40 °C | schematic |
+| osc_low: lowest band at 0.45 V, worse of both modes | 2.913 / 2.805 / 3.032 GHz | at most 3.12 GHz | `tuning` | schematic |
+| osc_high: highest band at VDD - 0.45 V | 3.557 / 3.465 / 3.655 GHz | at least 3.28 GHz | `tuning` | schematic |
+| osc_overlap: least overlap of adjacent bands | 63.9 / 51.9 / 70.4 MHz | at least 10 MHz | `tuning` | schematic |
+| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.497 GHz | at least 3.28 GHz | `tuning` at ss, -40 °C | schematic |
 | loop_bandwidth | 2.166 / 1.978 / 2.142 MHz | 1.5 to 3 MHz | `blocks` | model |
 | phase_margin | 66.5 / 69.3 / 63.3° | at least 55° | `blocks` | model |
 | lock_time: enable to lock, search included | 9.45 / 9.64 / 9.41 µs | at most 20 µs | `blocks` | model |
@@ -68,7 +69,7 @@ built yet are listed in `signoff/pending`.
 | iq_error_untrimmed (reported) | 1.08 to 9.43 / 0.03 to 5.10° | none | `quadrature`, as above | schematic with the extracted bank |
 | bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 47.3 / 34.3 / 70.2 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
 | Bank area and wiring capacitance | 21767 µm², 1082 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
-| jitter | not built | at most 1.5 ps |  |  |
+| jitter | not built | at most 1.5 ps | `noise`, not built |  |
 
 `signoff run signoff/himqo.toml` ended `SIGNOFF OPEN`: every row above is
 met except iq_error, and what failed is listed in `signoff/pending` (I/Q error
@@ -77,61 +78,88 @@ ended `SIGNOFF OPEN` on one 'tool:' row: the kit's Magic deck marks every
 trim varactor gate, which `make bank-drc` judges in its place
 (doc/notes/bank-varactor-drc.md).
 
-### Blocks bench at each corner
+### Tuning bench at each corner
 
-The blocks bench sweeps all 32 bands at both ends of the pump window
+The tuning bench sweeps all 32 bands at both ends of the pump window
 (0.45 V and VDD - 0.45 V) in one transient for each quadrature mode, with the
 bias cell's own currents and vvar and 79 fF on each tank node for the divider,
 buffer and phase-order inputs and their wires (an estimate that puts a band
 within a few MHz of the clocks block). Coverage is the worse of the two modes
-over the bands where each mode held. It then runs the logic's band search on
-the sweep's pass at vmid, reads f(vctrl), Kvco and the capacitance on vctrl
-at the band it keeps (10 cycles from 40 ns after the start, when the
-frequency is within 1 MHz of its final value; the capacitance from 25 mV
-ramps of 40 ns), the PFD-driven pump current, the filter, the divider's delay
-and a PFD, pump and filter run in lock, and runs the model.
+over the bands where each mode held. It runs at tt, ss and ff and at ss and
+-40 °C, where the row osc_high_ss_cold reads it.
 
 | Figure | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|
 | f_low_ghz | 2.9129 | 2.8049 | 3.0319 | 2.8129 |
 | f_high_ghz | 3.5573 | 3.4645 | 3.6548 | 3.4972 |
-| overlap_mhz | 63.89 | 51.90 | 70.53 | 58.54 |
+| overlap_mhz | 63.89 | 51.90 | 70.43 | 58.46 |
 | f_low_qlag_ghz | 2.9129 | 2.8049 | 3.0319 | 2.8129 |
 | f_high_qlag_ghz | 3.5573 | 3.4645 | 3.6548 | 3.4972 |
-| overlap_qlag_mhz | 63.89 | 51.90 | 70.53 | 58.54 |
+| overlap_qlag_mhz | 63.89 | 51.90 | 70.43 | 58.46 |
 | bands_held_qlead | 0 | 0 | 0 | 0 |
 | pairs_judged_qlead | 0 | 0 | 0 | 0 |
 | f_low_qlead_ghz | not printed | not printed | not printed | not printed |
 | f_high_qlead_ghz | not printed | not printed | not printed | not printed |
 | overlap_qlead_mhz | not printed | not printed | not printed | not printed |
-| band | 16 | 21 | 10 | 20 |
-| vctrl_lock_v | 0.9004 | 0.8144 | 0.9289 | 0.8142 |
-| kvco_mhz_per_v | 128.13 | 122.65 | 120.20 | 130.53 |
-| vctrl_cap_pf | 0.907 | 0.711 | 1.118 | 0.816 |
-| divider_ok | 1 | 1 | 1 | 1 |
-| icp_ua | 290.74 | 233.48 | 365.60 | 225.01 |
-| icp_mismatch_pct | 0.494 | 0.582 | -0.371 | 2.765 |
-| r1_kohm | 12.001 | 14.179 | 10.025 | 13.174 |
-| c1_pf | 35.011 | 39.093 | 31.114 | 39.093 |
-| c2_pf | 0.1034 | 0.1186 | 0.0893 | 0.1186 |
-| div_delay_ps | 800.6 | 1007.3 | 652.6 | 1052.3 |
-| static_phase_ns | -0.0211 | -0.0426 | -0.0219 | -0.0131 |
-| vctrl_ripple_mv | 21.74 | 28.48 | 21.5 | 7.383 |
-| bandwidth_mhz | 2.166 | 1.978 | 2.142 | 1.886 |
-| phase_margin_deg | 66.45 | 69.31 | 63.33 | 68.47 |
-| lock_time_us | 9.45 | 9.64 | 9.41 | 9.58 |
-| acquire_us | 0.44 | 0.63 | 0.4 | 0.57 |
-| spur_dbc | -61.17 | -56.81 | -63.64 | -72.65 |
-| spur_2_dbc | -67.45 | -62.96 | -69.95 | -80.79 |
 
 The Q-leading sweep held no band at any corner: a start towards that mode
 falls into the Q-lagging mode within 20 ns, because the coupling gate
 resistors make Q lagging the only mode that holds
 (doc/notes/qvco-leading-mode.md). Coverage is therefore the Q-lagging
-mode's, and no Q-leading figure is printed. At ss and -40 °C the divider now
-runs (divider_ok = 1, doc/notes/c2c-slow-cold.md), so the bench prints the
-model figures there too; its pump mismatch there is 2.77 %, against at most
-0.58 % at the sign-off corners, and is not explained yet.
+mode's, and no Q-leading figure is printed.
+
+The sweep is the one that the blocks bench ran before it moved here, with
+the same deck, settings and worse-of pick. Every figure above equals the one
+that the blocks bench printed in the CI run of the tree before the move,
+except the overlap at ff (70.43 MHz, then 70.53 MHz) and at ss and -40 °C
+(58.46 MHz, then 58.54 MHz). The blocks bench's own Q-lagging sweep in the
+same CI run reads 70.4351 MHz at ff, as the tuning bench does, so the bench
+did not move it. The likely cause is the build: Magic's resistance
+extraction names the bank's inner nodes differently from one `make layout` to
+the next. Two builds compared here hold the same resistor values, and
+capacitors that agree to five significant digits, under other node names, so
+ngspice orders its matrix differently. A change of 0.1 MHz in an overlap is
+about 15 ppm of each of the two frequencies behind it.
+
+### Blocks bench at each corner
+
+The blocks bench runs the Q-lagging sweep again for its own use, because
+benches share no results: the logic's band search runs on the sweep's pass at
+vmid, and the model takes the band table from its two passes at the window's
+ends. It then reads f(vctrl), Kvco and the capacitance on vctrl at the band
+that the search keeps (10 cycles from 40 ns after the start, when the
+frequency is within 1 MHz of its final value; the capacitance from 25 mV
+ramps of 40 ns), the PFD-driven pump current, the filter, the divider's delay
+and a PFD, pump and filter run in lock, and runs the model. No row reads it
+at ss and -40 °C any more, so it runs at tt, ss and ff only.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band | 16 | 21 | 10 |
+| vctrl_lock_v | 0.9004 | 0.8144 | 0.9289 |
+| kvco_mhz_per_v | 128.13 | 122.65 | 120.20 |
+| vctrl_cap_pf | 0.907 | 0.711 | 1.118 |
+| divider_ok | 1 | 1 | 1 |
+| icp_ua | 290.74 | 233.48 | 365.60 |
+| icp_mismatch_pct | 0.494 | 0.582 | -0.371 |
+| r1_kohm | 12.001 | 14.179 | 10.025 |
+| c1_pf | 35.011 | 39.093 | 31.114 |
+| c2_pf | 0.1034 | 0.1186 | 0.0893 |
+| div_delay_ps | 800.6 | 1007.3 | 652.6 |
+| static_phase_ns | -0.0211 | -0.0425 | -0.0219 |
+| vctrl_ripple_mv | 21.74 | 28.47 | 21.5 |
+| bandwidth_mhz | 2.166 | 1.978 | 2.142 |
+| phase_margin_deg | 66.45 | 69.31 | 63.33 |
+| lock_time_us | 9.45 | 9.64 | 9.41 |
+| acquire_us | 0.44 | 0.63 | 0.4 |
+| spur_dbc | -61.17 | -56.81 | -63.64 |
+| spur_2_dbc | -67.45 | -62.96 | -69.95 |
+
+In the CI run before the move, the blocks bench also ran at ss and -40 °C.
+There the divider ran (divider_ok = 1, doc/notes/c2c-slow-cold.md) and the
+model read 1.886 MHz of bandwidth and 68.47° of margin, and the pump mismatch
+read 2.77 %, against at most 0.58 % at the sign-off corners, which is not
+explained yet.
 
 ### Loop bench at each corner
 
@@ -172,14 +200,14 @@ settling run's first error (doc/model.md).
 | first_feedback_ns | 45.207 | 45.569 | 45.255 |
 | settle_locked | 1 | 1 | 1 |
 | settle_us | 0.8700 | 1.3600 | 1.0100 |
-| static_phase_error_ps | -31.50 | -46.60 | -13.85 |
-| phase_error_spread_ps | 1.33 | 3.45 | 0.82 |
+| static_phase_error_ps | -31.50 | -46.61 | -13.85 |
+| phase_error_spread_ps | 1.33 | 3.46 | 0.82 |
 | model_error_pct | 8.97 | 12.27 | 5.77 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_error_ps | 714.44 | 233.98 | 252.50 |
-| transistor_last_error_ps | 43.53 | -45.26 | -7.82 |
+| transistor_first_error_ps | 714.44 | 233.97 | 252.50 |
+| transistor_last_error_ps | 43.54 | -45.26 | -7.82 |
 | power_mw | 32.868 | 28.808 | 35.649 |
 | iq_phase_deg | 90.70 | 90.20 | 91.24 |
 | q_lags | 1 | 1 | 1 |
@@ -298,21 +326,24 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-CI (`bash .ci/run` on a clean clone, with an empty HOME) took 7486 s on this
-8-core machine, exit 0, while `signoff/himqo.toml` still held the quadrature
-bench: 4796 s for the spec checks and 2643 s for the three faults of
-`signoff/himqo.toml`, with the bank's configuration, the layout and the unit
-tests taking under 5 minutes. That is over the 30-minute aim and at the
-limit of a landing, because the loop bench waited for the 16 quadrature
-samples and the filter fault reruns the blocks bench at every corner, two at
-a time. The quadrature sweep now runs outside CI (`make quadrature`); CI has
-not been timed since that change, and the runs above suggest about 90
-minutes.
+CI (`time bash .ci/run` on a clean clone, with an empty HOME) took 5873 s
+of wall time (97.9 minutes) and 331 minutes of CPU (user and system) on this
+8-core machine, exit 0: 3321 s for the spec checks of `signoff/himqo.toml`
+and 2520 s for its three faults, with the bank's configuration, the layout
+and the unit tests taking under 5 minutes. The quadrature sweep runs outside
+CI (`make quadrature`). That is over the 30-minute aim and over the 75
+minutes that CI is held to. Two benches set it. The loop bench's ten-cycle
+transistor run alone takes 12 to 15 minutes a corner, after 4 to 8 minutes
+of band search, 8 minutes of fitting at the kept band and 3 to 8 minutes of
+clocks-block runs. The filter fault reruns the whole
+blocks bench (a 17-minute Q-lagging sweep, a 6-minute Kvco run and the spur
+run) at every corner, and only two of its corners ran at once.
 
 Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make tuning CORNER=ss` | the tuning bench (coverage in both modes) at one corner |
 | `make blocks CORNER=ss` | the blocks bench and the model at one corner |
 | `make logic` | the logic bench, its reset test and the lint |
 | `make layout` | draws the bank (`layout/bank.tcl`), extracts it with wire and via resistance and reduces the network, in `build/layout/` |
