@@ -243,6 +243,13 @@ proc sweepTable {log quadrature} {
     return $table
 }
 
+# Band table of the Q-lagging sweep, the loop's mode, which must hold in every band
+proc lagTable {log} {
+    set table [sweepTable $log lag]
+    if {[dict size $table] < 32} { fail "the Q-lagging sweep, the loop's mode, lost its mode in [expr {32 - [dict size $table]}] bands" }
+    return $table
+}
+
 # Figures of the filter, pump and divider benches
 proc blockParameters {logs lpf icp divider} {
     if {[catch {
@@ -264,11 +271,8 @@ if {$mode eq "tuning"} {
     set sweeps [dict create lag [prepareDeck osc_sweep sweep_lag {mode 1 midpass 1}] \
                     lead [prepareDeck osc_sweep sweep_lead {mode -1}]]
     set logs [runMany [dict values $sweeps]]
-    foreach quadrature {lag lead} {
-        set tables($quadrature) [sweepTable [dict get $logs [dict get $sweeps $quadrature]] $quadrature]
-        set held($quadrature) [dict size $tables($quadrature)]
-    }
-    if {$held(lag) < 32} { fail "the Q-lagging sweep, the loop's mode, lost its mode in [expr {32 - $held(lag)}] bands" }
+    set tables(lag) [lagTable [dict get $logs [dict get $sweeps lag]]]
+    set tables(lead) [sweepTable [dict get $logs [dict get $sweeps lead]] lead]
     set cover(lag) [measure::coverage $tables(lag)]
     set cover(lead) [measure::partialCoverage $tables(lag) $tables(lead)]
 
@@ -288,7 +292,7 @@ if {$mode eq "tuning"} {
     show f_low_qlag_ghz %.4f [expr {[dict get $cover(lag) low] / 1e9}]
     show f_high_qlag_ghz %.4f [expr {[dict get $cover(lag) high] / 1e9}]
     show overlap_qlag_mhz %.2f [expr {[dict get $cover(lag) overlap] / 1e6}]
-    show bands_held_qlead %d $held(lead)
+    show bands_held_qlead %d [dict size $tables(lead)]
     show pairs_judged_qlead %d [dict get $cover(lead) pairs]
     foreach {name figureName scale} {low f_low_qlead_ghz 1e9 high f_high_qlead_ghz 1e9 overlap overlap_qlead_mhz 1e6} {
         if {[dict exists $cover(lead) $name]} {
@@ -308,8 +312,7 @@ if {$mode eq "blocks"} {
     set divider [prepareDeck div_delay divider]
     set logs [runMany [list $sweep $lpf $icp $divider] [list $divider] failed]
     set dividerFailure [expr {[dict exists $failed $divider] ? [dict get $failed $divider] : ""}]
-    set table [sweepTable [dict get $logs $sweep] lag]
-    if {[dict size $table] < 32} { fail "the Q-lagging sweep, the loop's mode, lost its mode in [expr {32 - [dict size $table]}] bands" }
+    set table [lagTable [dict get $logs $sweep]]
 
     # Pick the band as the search would, from the Q-lagging sweep's pass at vmid
     set log [dict get $logs $sweep]
