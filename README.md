@@ -119,7 +119,9 @@ extraction names the bank's inner nodes differently from one `make layout` to
 the next. Two builds compared here hold the same resistor values, and
 capacitors that agree to five significant digits, under other node names, so
 ngspice orders its matrix differently. A change of 0.1 MHz in an overlap is
-about 15 ppm of each of the two frequencies behind it.
+about 15 ppm of each of the two frequencies behind it. A second clean-clone
+CI run, with its own build of the bank, read 70.53 MHz at ff and 58.54 MHz
+at ss and -40 °C again, and every other figure of the table above unchanged.
 
 ### Blocks bench at each corner
 
@@ -330,7 +332,11 @@ CI (`time bash .ci/run` on a clean clone, with an empty HOME) took 5873 s
 of wall time (97.9 minutes) and 331 minutes of CPU (user and system) on this
 8-core machine, exit 0: 3321 s for the spec checks of `signoff/himqo.toml`
 and 2520 s for its three faults, with the bank's configuration, the layout
-and the unit tests taking under 5 minutes. The quadrature sweep runs outside
+and the unit tests taking under 5 minutes. A second run, on a clean clone
+with the locked limits' source folder beside it so that the lock was
+compared (it passed in both configurations), took 6319 s of wall time
+(105.3 minutes) and 362 minutes of CPU, exit 0: 3884 s for the spec checks
+and 2399 s for the faults. The quadrature sweep runs outside
 CI (`make quadrature`). That is over the 30-minute aim and over the 75
 minutes that CI is held to. Two benches set it. The loop bench's ten-cycle
 transistor run alone takes 12 to 15 minutes a corner, after 4 to 8 minutes
