@@ -1,11 +1,10 @@
 # HIMQO
 
 CONFIG := signoff/himqo.toml
-QUADRATURE := signoff/himqo-quadrature.toml
-CONFIGS := $(filter-out %.limits.toml $(QUADRATURE),$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all loop tuning blocks logic loop-whole quadrature test unit signoff behavioural bench plots clean layout bank bank-drc
+.PHONY: all loop tuning blocks logic loop-whole quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
 
 all: loop
 
@@ -29,12 +28,19 @@ logic:
 loop-whole:
 	tclsh scripts/pll.tcl whole $(CORNER) dir=build/pll/whole/$(CORNER)
 
-# I/Q error under mismatch with the trim search, outside CI (about an hour)
+# I/Q error under mismatch with the trim search, at tt and ss
 quadrature: layout
-	signoff sim $(QUADRATURE) quadrature --corner tt,ss
+	signoff sim $(CONFIG) quadrature --corner tt,ss
+
+# Sensitivity, trim range and step, and operating limits at one corner
+trim: layout
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# Output buffers' duty under mismatch at one corner
+duty: layout
+	signoff sim $(CONFIG) duty --corner $(CORNER)
 
 # The drawn bank, the unit tests, the bank's own DRC check, then every configuration
-# but the quadrature sweep
 test: layout unit bank-drc signoff
 
 unit:

@@ -1,6 +1,8 @@
 // HIMQO control logic
 
-module himqo_logic (
+module himqo_logic #(
+    parameter int TRIM_WIDTH = 7
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
 
@@ -20,8 +22,8 @@ module himqo_logic (
     output logic       preset,
     output logic       div_rst_n,
     output logic [4:0] band,
-    output logic [4:0] trim_i,
-    output logic [4:0] trim_q,
+    output logic [TRIM_WIDTH-2:0] ti,
+    output logic [TRIM_WIDTH-2:0] tq,
     output logic [2:0] icp,
     output logic       swap,
     output logic       lock,
@@ -34,7 +36,7 @@ module himqo_logic (
     logic              force_trim;
     logic [4:0]        forced_band;
     logic signed [7:0] trim_code;
-    logic signed [4:0] trim_clamped;
+    logic signed [TRIM_WIDTH-1:0] trim_clamped;
     logic              clear_loss;
     logic              clear_drift;
 
@@ -125,17 +127,17 @@ module himqo_logic (
         .stable(stable)
     );
 
-    himqo_trim trim (
+    himqo_trim #(.WIDTH(TRIM_WIDTH)) trim (
         .clk    (ref_clk),
         .rst_n  (rst_n),
         .apply  (force_trim),
         .code   (trim_code),
         .clamped(trim_clamped),
-        .trim_i (trim_i),
-        .trim_q (trim_q)
+        .ti     (ti),
+        .tq     (tq)
     );
 
-    himqo_registers registers (
+    himqo_registers #(.TRIM_WIDTH(TRIM_WIDTH)) registers (
         .clk         (ref_clk),
         .rst_n       (rst_n),
         .address     (reg_address),

@@ -1,32 +1,34 @@
 // Register block
 
-module himqo_registers (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic [3:0]        address,
-    input  logic [7:0]        write_data,
-    input  logic              write,
-    output logic [7:0]        read_data,
+module himqo_registers #(
+    parameter int TRIM_WIDTH = 7
+) (
+    input  logic                         clk,
+    input  logic                         rst_n,
+    input  logic [3:0]                   address,
+    input  logic [7:0]                   write_data,
+    input  logic                         write,
+    output logic [7:0]                   read_data,
 
-    output logic              enable,
-    output logic              auto_restart,
-    output logic              force_band,
-    output logic              force_trim,
-    output logic [2:0]        icp,
-    output logic [4:0]        forced_band,
-    output logic signed [7:0] trim_code,
-    output logic              clear_loss,
-    output logic              clear_drift,
+    output logic                         enable,
+    output logic                         auto_restart,
+    output logic                         force_band,
+    output logic                         force_trim,
+    output logic [2:0]                   icp,
+    output logic [4:0]                   forced_band,
+    output logic signed [7:0]            trim_code,
+    output logic                         clear_loss,
+    output logic                         clear_drift,
 
-    input  logic [4:0]        band,
-    input  logic signed [4:0] trim_clamped,
-    input  logic              lock,
-    input  logic              loss_of_lock,
-    input  logic              drift,
-    input  logic              cal_fail,
-    input  logic              swap,
-    input  logic [2:0]        state,
-    input  logic signed [7:0] last_count
+    input  logic [4:0]                   band,
+    input  logic signed [TRIM_WIDTH-1:0] trim_clamped,
+    input  logic                         lock,
+    input  logic                         loss_of_lock,
+    input  logic                         drift,
+    input  logic                         cal_fail,
+    input  logic                         swap,
+    input  logic [2:0]                   state,
+    input  logic signed [7:0]            last_count
 );
 
     localparam logic [3:0] CONTROL = 4'h0;

@@ -69,10 +69,11 @@ proc prepareDeck {name subfolder {parameters {}}} {
 # Write the loop decks' preset: codes as logic levels and the run's values
 proc writePreset {path band values} {
     global vdd presetTrim presetIcp
-    set codes [dict create band $band ti [expr {16 + $presetTrim}] tq [expr {16 - $presetTrim}] icp $presetIcp]
+    set codes [dict create band $band ti [expr {max($presetTrim, 0)}] tq [expr {max(-$presetTrim, 0)}] icp $presetIcp]
+    set widths [dict create band 5 ti 6 tq 6 icp 3]
     set text "* Preset of the loop run\n"
     dict for {name code} $codes {
-        set width [expr {$name eq "icp" ? 3 : 5}]
+        set width [dict get $widths $name]
         for {set bit 0} {$bit < $width} {incr bit} {
             append text ".param $name$bit=[expr {(($code >> $bit) & 1) ? $vdd : 0}]\n"
         }
@@ -115,14 +116,31 @@ proc bandPoints {path log} {
     return $points
 }
 
-# Oscillator frequency of one band at vmid, as the search counts it
-proc searchFrequency {band} {
+# Oscillator frequencies of some bands at vmid, as the search counts them
+proc searchFrequencies {bands} {
     global vmid
-    set path [prepareDeck osc_band search/band$band [dict create band $band vc0 $vmid span 0 npoints 1 vcap 0]]
-    set points [bandPoints $path [runOne $path]]
-    set frequency [lindex $points 0 1]
-    puts "pll: search visits band $band, [format %.4f [expr {$frequency / 1e9}]] GHz"
-    return $frequency
+    set paths [dict create]
+    foreach band $bands {
+        dict set paths $band [prepareDeck osc_band search/band$band [dict create band $band vc0 $vmid span 0 npoints 1 vcap 0]]
+    }
+    set logs [runMany [dict values $paths]]
+    set frequencies [dict create]
+    dict for {band path} $paths {
+        set frequency [lindex [bandPoints $path [dict get $logs $path]] 0 1]
+        puts "pll: search visits band $band, [format %.4f [expr {$frequency / 1e9}]] GHz"
+        dict set frequencies $band $frequency
+    }
+    return $frequencies
+}
+
+# Search the band on transistors, two bands at a time
+proc searchBand {} {
+    global workers
+    set found [search::runAhead searchFrequencies $workers]
+    puts "pll: the search keeps band [dict get $found band] (final count [dict get $found final_count]\
+          of [search::target $search::checkCycles]) after [dict get $found rounds] rounds\
+          and [dict size [dict get $found visited]] bands"
+    return $found
 }
 
 # Fit f(vctrl) on the band, find the lock vctrl and the gain there
@@ -304,36 +322,23 @@ if {$mode eq "tuning"} {
 
 if {$mode eq "blocks"} {
     puts "pll: blocks bench at $corner, $vdd V, $temp C in $folder"
+    set found [searchBand]
+    set band [dict get $found band]
+    set visited [dict get $found visited]
 
-    # Run the Q-lagging sweep for the search and the model's band table, the filter, pump and divider
-    set sweep [prepareDeck osc_sweep sweep_lag {mode 1 midpass 1}]
+    # Measure two more points of the kept band and the capacitance on vctrl, with the filter, pump and divider
+    set side [prepareDeck osc_band band [dict create band $band vc0 $vmid span $tuneSpan npoints 2 vcap 0]]
+    set cap [prepareDeck osc_band vcap [dict create band $band vc0 $vmid span 0 npoints 1 vcap 1]]
     set lpf [prepareDeck lpf lpf]
     set icp [prepareDeck pump_icp icp]
     set divider [prepareDeck div_delay divider]
-    set logs [runMany [list $sweep $lpf $icp $divider] [list $divider] failed]
+    set logs [runMany [list $cap $side $lpf $icp $divider] [list $divider] failed]
     set dividerFailure [expr {[dict exists $failed $divider] ? [dict get $failed $divider] : ""}]
-    set table [lagTable [dict get $logs $sweep]]
-
-    # Pick the band as the search would, from the Q-lagging sweep's pass at vmid
-    set log [dict get $logs $sweep]
-    if {[catch {
-        for {set band 0} {$band < 32} {incr band} {
-            set middle($band) [expr {1e9 * [measure::figure $log f_b${band}_mid_ghz]}]
-        }
-    } message]} { fail "$message (pass at vmid of the Q-lagging sweep)" }
-    set found [search::run [list apply {{band} {
-        upvar #0 middle middle
-        return $middle($band)
-    }}]]
-    set band [dict get $found band]
-
-    # Measure f(vctrl), Kvco and the capacitance on vctrl at that band
-    set path [prepareDeck osc_band band [dict create band $band vc0 $vmid span $tuneSpan \
-                                             npoints $blockTunePoints vcap 1]]
-    set log [dict get [runMany [list $path]] $path]
-    set tuning [fitBand [bandPoints $path $log]]
-    if {[catch {set vctrlCap [expr {1e-12 * [measure::figure $log vctrl_cap_pf]}]} message]} {
-        fail "$message (band run)"
+    set points [lsort -real -index 0 [concat [bandPoints $side [dict get $logs $side]] \
+                                          [list [list $vmid [dict get $visited $band]]]]]
+    set tuning [fitBand $points]
+    if {[catch {set vctrlCap [expr {1e-12 * [measure::figure [dict get $logs $cap] vctrl_cap_pf]}]} message]} {
+        fail "$message (capacitance run)"
     }
 
     # Print the oscillator's figures at that band
@@ -363,10 +368,11 @@ if {$mode eq "blocks"} {
     if {[catch {
         dict set parameters pfd_reset_delay_s [expr {1e-12 * min([measure::figure $spurLog up_width_ps], [measure::figure $spurLog dn_width_ps])}]
     } message]} { fail "$message (spur run)" }
-    set rows {}
-    dict for {tableBand ends} $table {
-        lappend rows "\[$tableBand, $windowLow, [lindex $ends 0]\]" "\[$tableBand, $windowHigh, [lindex $ends 1]\]"
-    }
+    # Give the model the kept band and its checked neighbour at vmid for the band spacing
+    set rows [lmap point $points {format {[%d, %.4f, %.6e]} $band {*}$point}]
+    set neighbour [lindex [lsearch -inline -all -not -integer [dict get $found checked] $band] 0]
+    if {$neighbour eq ""} { fail "the search checked no neighbour of band $band" }
+    lappend rows [format {[%d, %.4f, %.6e]} $neighbour $vmid [dict get $visited $neighbour]]
     dict set parameters tuning "\[[join $rows {, }]\]"
     dict set parameters ripple_file [file join $spur ripple.txt]
     writeModelParameters [file join $folder model.json] $parameters
@@ -388,16 +394,21 @@ if {$mode eq "blocks"} {
 
 # Loop and whole: search the band on transistors, as the logic would
 puts "pll: $mode bench at $corner, $vdd V, $temp C in $folder"
-set found [search::run searchFrequency]
+set found [searchBand]
 set band [dict get $found band]
-puts "pll: the search keeps band $band (final count [dict get $found final_count] of [search::target $search::checkCycles])"
 
-# Fit f(vctrl) at that band from the oscillator bench
-set path [prepareDeck osc_band tune [dict create band $band vc0 $vmid span $tuneSpan \
-                                         npoints $tunePoints vcap 1]]
-set log [runOne $path]
-set points [bandPoints $path $log]
+# Fit f(vctrl) at that band from the oscillator bench, in three runs at once
+set paths [list [prepareDeck osc_band tune [dict create band $band vc0 $vmid span 0 npoints 1 vcap 1]] \
+               [prepareDeck osc_band tune_outer [dict create band $band vc0 $vmid span $tuneSpan npoints 2 vcap 0]] \
+               [prepareDeck osc_band tune_inner [dict create band $band vc0 $vmid span [expr {$tuneSpan / 2}] npoints 2 vcap 0]]]
+set logs [runMany $paths]
+set points {}
+foreach path $paths {
+    lappend points {*}[bandPoints $path [dict get $logs $path]]
+}
+set points [lsort -real -index 0 $points]
 set tuning [fitBand $points]
+set log [dict get $logs [lindex $paths 0]]
 if {[catch {set vctrlCap [expr {1e-12 * [measure::figure $log vctrl_cap_pf]}]} message]} { fail "$message (band run)" }
 set kvco [dict get $tuning kvco]
 set fitLock [dict get $tuning lock]

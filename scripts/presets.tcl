@@ -25,9 +25,8 @@ set transistorError 0.3
 set wholeError 0.25
 set wholeStopNs 950
 
-# Points on the preset band for the fit of f(vctrl), about vmid (V)
+# Span of the points on the kept band for the fit of f(vctrl), about vmid (V)
 set tuneSpan 0.3
-set tunePoints 5
 
 # Lock rule over the last reference cycles: spread, static error, period
 set lockWindow 20
@@ -42,5 +41,3 @@ set workers 2
 # The first feedback edge is interpolated between them, so they are kept close.
 set clockStep 0.05
 
-# Points on the band for the blocks bench's Kvco, fewer to hold its run time
-set blockTunePoints 3

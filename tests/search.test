@@ -34,4 +34,39 @@ test search-band-31 {a target above band 31 ends on band 31 and counts band 30} 
     list [dict get $found band] [dict exists [dict get $found visited] 30]
 } -result {31 1}
 
+# Measure a list of bands at once, counting the rounds
+proc batchOf {frequencyOf} {
+    return [list apply [list {frequencyOf bands} {
+        incr ::batches
+        set values [dict create]
+        foreach band $bands { dict set values $band [{*}$frequencyOf $band] }
+        return $values
+    }] $frequencyOf]
+}
+
+# Bands of unequal spacing, closer at the high end as 1/sqrt(C) gives
+proc curvedBands {offset} {
+    return [list apply [list {band} "expr {1e9 / sqrt(0.1240 - 0.00165 * \$band) - $offset}"]]
+}
+
+test search-ahead-same {the search two bands at a time keeps the band of the search one at a time} -body {
+    set differences 0
+    foreach lowest {2.5e9 2.8e9 2.87e9 2.88e9 2.9e9 2.95e9 3.0e9 3.1e9 3.25e9} {
+        set bands [linearBands $lowest]
+        if {[dict get [search::run $bands] band] != [dict get [search::runAhead [batchOf $bands] 2] band]} { incr differences }
+    }
+    foreach offset {-50e6 0 30e6 100e6 200e6 400e6} {
+        set bands [curvedBands $offset]
+        if {[dict get [search::run $bands] band] != [dict get [search::runAhead [batchOf $bands] 2] band]} { incr differences }
+    }
+    set differences
+} -result 0
+
+test search-ahead-rounds {two bands at a time take at most four rounds where the search one at a time takes six visits} -body {
+    set ::batches 0
+    set bands [linearBands [expr {3.2e9 - 13 * 20e6 - 8e6}]]
+    set found [search::runAhead [batchOf $bands] 2]
+    list [dict get $found band] [expr {$::batches <= 4}]
+} -result {13 1}
+
 cleanupTests

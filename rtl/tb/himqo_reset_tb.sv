@@ -20,8 +20,8 @@ module himqo_reset_tb;
     logic       preset;
     logic       div_rst_n;
     logic [4:0] band;
-    logic [4:0] trim_i;
-    logic [4:0] trim_q;
+    logic [5:0] ti;
+    logic [5:0] tq;
     logic [2:0] icp;
     logic       swap;
     logic       lock;
@@ -39,9 +39,9 @@ module himqo_reset_tb;
         string names [12];
         logic [7:0] values [12];
         names = '{"reg_read_data", "en", "vco_en", "preset", "div_rst_n", "band",
-                  "trim_i", "trim_q", "icp", "swap", "lock", "cal_fail"};
+                  "ti", "tq", "icp", "swap", "lock", "cal_fail"};
         values = '{reg_read_data, 8'(en), 8'(vco_en), 8'(preset), 8'(div_rst_n), 8'(band),
-                   8'(trim_i), 8'(trim_q), 8'(icp), 8'(swap), 8'(lock), 8'(cal_fail)};
+                   8'(ti), 8'(tq), 8'(icp), 8'(swap), 8'(lock), 8'(cal_fail)};
         samples++;
         for (int index = 0; index < 12; index++) begin
             if ($isunknown(values[index])) begin

@@ -14,6 +14,8 @@ module himqo_tb;
     localparam int  STATE_SEARCH  = 4;
     localparam int  STATE_CHECK   = 5;
     localparam int  STATE_LOCK    = 7;
+    localparam int  TRIM_WIDTH    = 7;
+    localparam int  TRIM_LIMIT    = 2 ** (TRIM_WIDTH - 1) - 1;
     localparam logic [3:0] CONTROL = 4'h0;
     localparam logic [3:0] BAND    = 4'h1;
     localparam logic [3:0] TRIM    = 4'h2;
@@ -36,14 +38,14 @@ module himqo_tb;
     logic       preset;
     logic       div_rst_n;
     logic [4:0] band;
-    logic [4:0] trim_i;
-    logic [4:0] trim_q;
+    logic [TRIM_WIDTH-2:0] ti;
+    logic [TRIM_WIDTH-2:0] tq;
     logic [2:0] icp;
     logic       swap;
     logic       lock;
     logic       cal_fail;
 
-    himqo_logic dut (.*);
+    himqo_logic #(.TRIM_WIDTH(TRIM_WIDTH)) dut (.*);
 
     himqo_plant plant (
         .ref_clk  (ref_clk),
@@ -80,6 +82,8 @@ module himqo_tb;
     real   search_vctrl [0:7];
     int    search_band [0:7];
     int    previous_state;
+    int    both_tanks;
+    int    reset_trim;
 
     always @(posedge ref_clk) begin
         if (lock && !lock_seen) begin
@@ -100,7 +104,14 @@ module himqo_tb;
             end
             searches++;
         end
+        if (ti != '0 && tq != '0) both_tanks++;
         previous_state = dut.state;
+    end
+
+    // Sample the trim 1 ns after the edge, clear of the reset's own edges
+    always @(posedge ref_clk) begin
+        #1;
+        if (!rst_n && (ti != '0 || tq != '0)) reset_trim++;
     end
 
     task automatic check(input bit condition, input string what);
@@ -140,6 +151,7 @@ module himqo_tb;
         case_failures = 0;
         cases++;
         $display("case %s: running (frequency scale %0.5f)", name, scale);
+        reset_trim    = 0;
         rst_n = 1'b0;
         plant.restart(scale);
         wait_cycles(5);
@@ -151,6 +163,7 @@ module himqo_tb;
         zero_counted    = 0;
         restarts        = 0;
         searches        = 0;
+        both_tanks      = 0;
         write_register(CONTROL, {1'b0, 3'd3, 2'b00, auto_restart, 1'b1});
 
         // Time enable from the rising edge that took the write, half a cycle back
@@ -398,29 +411,182 @@ module himqo_tb;
     endtask
 
     // Trim ends and clamping
-    task automatic trim_point(input int code, input bit apply, input int clamped);
+    function automatic int clamp_code(input int code, input int limit);
+        return code > limit ? limit : (code < -limit ? -limit : code);
+    endfunction
+
+    task automatic trim_point(input int code, input bit apply);
         logic [7:0] value;
+        int   clamped;
         int   applied;
-        applied = apply ? clamped : 0;
+        int   expected_i;
+        int   expected_q;
+        string mode;
+        if (apply) mode = "forced";
+        else mode = "not forced";
+        clamped    = clamp_code(code, TRIM_LIMIT);
+        applied    = apply ? clamped : 0;
+        expected_i = applied > 0 ? applied : 0;
+        expected_q = applied < 0 ? -applied : 0;
         write_register(CONTROL, {1'b0, 3'd3, apply, 3'b000});
         write_register(TRIM, 8'(code));
         wait_cycles(2);
         read_register(TRIM, value);
-        check(trim_i == 5'(16 + applied) && trim_q == 5'(16 - applied),
-              $sformatf("code %0d %s gives trim_i %0d and trim_q %0d", code, apply ? "forced" : "not forced", trim_i, trim_q));
+        check(int'(ti) == expected_i && int'(tq) == expected_q,
+              $sformatf("code %0d %s gives ti %0d and tq %0d, expected %0d and %0d",
+                        code, mode, ti, tq, expected_i, expected_q));
+        if (applied != 0) begin
+            check((ti != '0) != (tq != '0), $sformatf("code %0d sets bits on one tank only", code));
+        end
         check($signed(value) == 8'(clamped), $sformatf("code %0d reads back %0d", code, $signed(value)));
     endtask
 
     task automatic case_trim();
         begin_case("trim_ends", 1.0, 1'b0);
-        trim_point(0, 1'b1, 0);
-        trim_point(15, 1'b1, 15);
-        trim_point(-15, 1'b1, -15);
-        trim_point(16, 1'b1, 15);
-        trim_point(-16, 1'b1, -15);
-        trim_point(127, 1'b1, 15);
-        trim_point(-128, 1'b1, -15);
-        trim_point(15, 1'b0, 15);
+        check(reset_trim == 0, $sformatf("no trim bit set during reset (%0d cycles with bits)", reset_trim));
+        trim_point(0, 1'b1);
+        trim_point(1, 1'b1);
+        trim_point(-1, 1'b1);
+        trim_point(TRIM_LIMIT, 1'b1);
+        trim_point(-TRIM_LIMIT, 1'b1);
+        trim_point(TRIM_LIMIT + 1, 1'b1);
+        trim_point(-TRIM_LIMIT - 1, 1'b1);
+        trim_point(127, 1'b1);
+        trim_point(-128, 1'b1);
+        trim_point(TRIM_LIMIT, 1'b0);
+        trim_point(-TRIM_LIMIT, 1'b0);
+        check(both_tanks == 0, $sformatf("%0d cycles with bits on both tanks", both_tanks));
+        end_case();
+    endtask
+
+    // Step the code across zero and watch every cycle until it settles
+    task automatic sign_step(input int from, input int to);
+        int   first_i;
+        int   first_q;
+        int   last_i;
+        int   last_q;
+        int   strays;
+        first_i = from > 0 ? clamp_code(from, TRIM_LIMIT) : 0;
+        first_q = from < 0 ? -clamp_code(from, TRIM_LIMIT) : 0;
+        last_i  = to > 0 ? clamp_code(to, TRIM_LIMIT) : 0;
+        last_q  = to < 0 ? -clamp_code(to, TRIM_LIMIT) : 0;
+        write_register(TRIM, 8'(from));
+        wait_cycles(3);
+        check(int'(ti) == first_i && int'(tq) == first_q, $sformatf("code %0d gives ti %0d and tq %0d", from, ti, tq));
+        write_register(TRIM, 8'(to));
+        strays = 0;
+        for (int cycle = 0; cycle < 4; cycle++) begin
+            if (!(int'(ti) == first_i && int'(tq) == first_q) && !(int'(ti) == last_i && int'(tq) == last_q)) strays++;
+            @(negedge ref_clk);
+        end
+        check(strays == 0, $sformatf("step from %0d to %0d shows only their two settings (%0d other cycles)", from, to, strays));
+        check(int'(ti) == last_i && int'(tq) == last_q, $sformatf("code %0d gives ti %0d and tq %0d", to, ti, tq));
+    endtask
+
+    task automatic case_trim_sign();
+        begin_case("trim_sign_change", 1.0, 1'b0);
+        write_register(CONTROL, {1'b0, 3'd3, 1'b1, 3'b000});
+        sign_step(40, -40);
+        sign_step(-40, 40);
+        sign_step(1, -1);
+        sign_step(TRIM_LIMIT, -TRIM_LIMIT);
+        sign_step(-128, 127);
+        check(both_tanks == 0, $sformatf("%0d cycles with bits on both tanks", both_tanks));
+        end_case();
+    endtask
+
+    // Every register code, forced, at the bench's width
+    task automatic case_trim_sweep();
+        logic [7:0] value;
+        int   clamped;
+        int   misses;
+        int   previous;
+        int   reversals;
+        string first_miss;
+        begin_case("trim_sweep", 1.0, 1'b0);
+        write_register(CONTROL, {1'b0, 3'd3, 1'b1, 3'b000});
+        misses     = 0;
+        reversals  = 0;
+        first_miss = "";
+        previous  = -TRIM_LIMIT;
+        for (int code = -128; code <= 127; code++) begin
+            clamped = clamp_code(code, TRIM_LIMIT);
+            write_register(TRIM, 8'(code));
+            wait_cycles(2);
+            read_register(TRIM, value);
+            if (int'(ti) != (clamped > 0 ? clamped : 0) || int'(tq) != (clamped < 0 ? -clamped : 0)
+                || $signed(value) != 8'(clamped)) begin
+                if (misses == 0) first_miss = $sformatf(", first at code %0d (ti %0d, tq %0d, read %0d)", code, ti, tq, $signed(value));
+                misses++;
+            end
+            if (int'(ti) - int'(tq) < previous) reversals++;
+            previous = int'(ti) - int'(tq);
+        end
+        check(misses == 0, $sformatf("%0d of 256 codes off%s", misses, first_miss));
+        check(reversals == 0, $sformatf("ti - tq falls %0d times over the sweep", reversals));
+        check(both_tanks == 0, $sformatf("%0d cycles with bits on both tanks", both_tanks));
+        end_case();
+    endtask
+
+    // Other widths of the trim on their own
+    logic signed [7:0] probe_code = '0;
+    logic signed [4:0] narrow_clamped;
+    logic [3:0]        narrow_i;
+    logic [3:0]        narrow_q;
+    logic signed [7:0] wide_clamped;
+    logic [6:0]        wide_i;
+    logic [6:0]        wide_q;
+
+    himqo_trim #(.WIDTH(5)) narrow_trim (
+        .clk    (ref_clk),
+        .rst_n  (rst_n),
+        .apply  (1'b1),
+        .code   (probe_code),
+        .clamped(narrow_clamped),
+        .ti     (narrow_i),
+        .tq     (narrow_q)
+    );
+
+    himqo_trim #(.WIDTH(8)) wide_trim (
+        .clk    (ref_clk),
+        .rst_n  (rst_n),
+        .apply  (1'b1),
+        .code   (probe_code),
+        .clamped(wide_clamped),
+        .ti     (wide_i),
+        .tq     (wide_q)
+    );
+
+    task automatic case_trim_widths();
+        int    clamped;
+        int    narrow_misses;
+        int    wide_misses;
+        string first_narrow;
+        string first_wide;
+        begin_case("trim_widths", 1.0, 1'b0);
+        narrow_misses = 0;
+        wide_misses   = 0;
+        first_narrow  = "";
+        first_wide    = "";
+        for (int code = -128; code <= 127; code++) begin
+            @(negedge ref_clk);
+            probe_code = 8'(code);
+            @(negedge ref_clk);
+            clamped = clamp_code(code, 15);
+            if (int'(narrow_clamped) != clamped || int'(narrow_i) != (clamped > 0 ? clamped : 0)
+                || int'(narrow_q) != (clamped < 0 ? -clamped : 0)) begin
+                if (narrow_misses == 0) first_narrow = $sformatf(", first at code %0d (ti %0d, tq %0d)", code, narrow_i, narrow_q);
+                narrow_misses++;
+            end
+            clamped = clamp_code(code, 127);
+            if (int'(wide_clamped) != clamped || int'(wide_i) != (clamped > 0 ? clamped : 0)
+                || int'(wide_q) != (clamped < 0 ? -clamped : 0)) begin
+                if (wide_misses == 0) first_wide = $sformatf(", first at code %0d (ti %0d, tq %0d)", code, wide_i, wide_q);
+                wide_misses++;
+            end
+        end
+        check(narrow_misses == 0, $sformatf("width 5, limit 15: %0d of 256 codes off%s", narrow_misses, first_narrow));
+        check(wide_misses == 0, $sformatf("width 8, limit 127: %0d of 256 codes off%s", wide_misses, first_wide));
         end_case();
     endtask
 
@@ -449,6 +615,9 @@ module himqo_tb;
         case_order_flip();
         case_forced_band();
         case_trim();
+        case_trim_sign();
+        case_trim_sweep();
+        case_trim_widths();
 
         $display("bench: checks = %0d, failed = %0d, cases = %0d", checks, failures, cases);
         $finish;

@@ -89,10 +89,37 @@ limit.
 
 ## I/Q trim
 
-The trim code t is an 8-bit two's complement value, clamped to -15 to +15.
-With forced trim set, trim_i is 16 + t and trim_q is 16 - t, so both stay
-within 1 to 31 on their 5-bit ports. With forced trim clear, both sit at 16.
-You set t from a measurement at test or in the PHY's training.
+The trim code t is a 7-bit signed value from -63 to +63, applied to the two
+tanks in signed magnitude. A positive code puts its magnitude on ti, the six
+trim bits of tank I's bank, and a negative code puts its magnitude on tq, the
+six trim bits of tank Q's bank. The other bank then sits at 0, and code 0
+sets no trim bit on either tank. Each set bit adds one binary-weighted trim
+capacitance to its own tank (ti[0] and tq[0] are the least significant), so
+one code step is one least-significant trim capacitance, and the I-Q
+difference moves monotonically from -63 to +63 units.
+
+The trim register holds an 8-bit two's complement value (-128 to +127). The
+logic clamps it to the largest magnitude the banks hold, so no code wraps,
+and the register reads back the clamped code. With forced trim clear, ti and
+tq are both 0 whatever the register holds. Both come from flip-flops on the
+same edge, so a change of sign never sets bits on both tanks.
+
+| Code written | Read back | ti | tq |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| +1 to +63 | t | t | 0 |
+| -1 to -63 | t | 0 | -t |
+| +64 to +127 | +63 | 63 | 0 |
+| -64 to -128 | -63 | 0 | 63 |
+
+The IP has no I/Q detector. You measure the I/Q error at test or in the PHY's
+training and write the code that cancels it.
+
+The code's width is the parameter TRIM_WIDTH of `himqo_logic` (default 7).
+Each bank then gets TRIM_WIDTH - 1 bits and the clamp is
+±(2^(TRIM_WIDTH-1) - 1). The code is written through the 8-bit register, so
+TRIM_WIDTH must lie between 2 and 8, and elaboration stops with an error
+otherwise.
 
 ## Ports
 
@@ -113,7 +140,7 @@ You set t from a measurement at test or in the PHY's training.
 | preset | out | 1 | preset vctrl to vmid with the pump off |
 | div_rst_n | out | 1 | divider reset, active low |
 | band | out | 5 | bank code |
-| trim_i, trim_q | out | 5 each | trim units on the I and Q tanks |
+| ti, tq | out | 6 each (TRIM_WIDTH - 1) | trim bits of the I and Q banks, bit 0 least significant |
 | icp | out | 3 | pump current code |
 | swap | out | 1 | exchange the Q output when Q leads |
 | lock | out | 1 | lock |
@@ -128,7 +155,7 @@ ref_clk. A write takes effect at the clock edge where reg_write is high.
 |---|---|---|---|---|
 | 0x0 | control | [0] enable, [1] auto restart, [2] forced band, [3] forced trim, [6:4] icp, [7] reads 0 | 0x30 | read, write |
 | 0x1 | band | [4:0] band code | 16 | write sets the forced band, read gives the band in use |
-| 0x2 | trim | [7:0] trim code t | 0 | write sets t, read gives t after clamping |
+| 0x2 | trim | [7:0] trim code t, two's complement | 0 | write sets t (-128 to +127), read gives t clamped to -63 to +63 |
 | 0x3 | status | [0] lock, [1] loss of lock, [2] drift, [3] cal_fail, [4] swap, [7:5] step | 0x00 | read, write 1 to bit 1 or 2 to clear it |
 | 0x4 | count | [7:0] kept count less 1024, saturated to -128 and +127 | 0 | read |
 
@@ -176,26 +203,28 @@ depend on where a corner's table puts 3.2 GHz.
 | drift_restart | in lock, the oscillator slows by 1.5 times what takes vctrl to vhi, auto restart | one restart from Start, vctrl within 5 mV of vmid and band 16 when the search starts, relocked on a higher band, loss and drift flags set and cleared |
 | order_flip | in lock, q_lags falls, auto restart | lock drops, swap set after the Order step, relocked, loss flag without drift |
 | forced_band | table as delivered, forced band set to the nearest band | no search, that band kept, locked |
-| trim_ends | codes 0, ±15, ±16, 127 and -128, forced trim on and off | trim_i, trim_q and the read-back code as clamped |
+| trim_ends | codes 0, ±1, ±63, ±64, 127 and -128 with forced trim, ±63 without | no trim bit during reset, ti, tq and the read-back code as clamped, bits on one tank only for a non-zero code, never on both |
+| trim_sign_change | forced codes stepped straight across zero (40 to -40 and back, 1 to -1, 63 to -63, -128 to 127) | every cycle shows the old or the new setting, never bits on both tanks |
+| trim_sweep | every register code from -128 to 127, forced | ti, tq and the read-back code as clamped at each code, ti - tq never falls |
+| trim_widths | two further trim instances at widths 5 and 8, every register code | clamp at ±15 and ±127, signed magnitude on 4 and 7 bits |
 
 The slipping plant of slip_0p8 reads 256 or 257 counts in every 32-cycle
 window, so a count test would call it locked. code_zero fails a search that
 infers code 0 from the count of code 1, because code 1 is one and a half
-bands from the target. Note that the tuning table in the tree is a
-provisional linear table until the oscillator's measured table replaces it.
+bands from the target.
 
 ## Results
 
-This is what `tclsh scripts/logic.tcl` printed on the provisional linear
-table (f = 2.90 GHz + 20 MHz × band + 120 MHz/V × (vctrl - 0.9 V)).
+This is what `tclsh scripts/logic.tcl` printed on the tuning table in the
+tree, measured at tt.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 11 |
+| cases | 14 |
 | reset_unknowns | 0 |
 | lint_warnings | 0 |
-| enable to lock, normal_3g2 | 9.46 us (band 15) |
+| enable to lock, normal_3g2 | 9.19 us (band 17) |
 
 ## Reset test
 
@@ -215,6 +244,10 @@ mkdir -p /tmp/fault && cp -r rtl scripts tests /tmp/fault/ && cd /tmp/fault
 patch -p1 < tests/faults/logic_search_reversed.patch
 tclsh scripts/logic.tcl
 ```
+
+With the fault applied, every case that runs the search fails and the bench
+prints failures = 41. forced_band and the trim cases still pass, because they
+skip the search.
 
 ## Lint and synthesis
 
