@@ -286,7 +286,7 @@ if {$mode eq "tuning"} {
     puts "pll: tuning bench at $corner, $vdd V, $temp C in $folder"
 
     # Run the coverage sweeps of both quadrature modes
-    set sweeps [dict create lag [prepareDeck osc_sweep sweep_lag {mode 1 midpass 1}] \
+    set sweeps [dict create lag [prepareDeck osc_sweep sweep_lag {mode 1}] \
                     lead [prepareDeck osc_sweep sweep_lead {mode -1}]]
     set logs [runMany [dict values $sweeps]]
     set tables(lag) [lagTable [dict get $logs [dict get $sweeps lag]]]
