@@ -4,7 +4,7 @@
 * Band 0 clears every bit, so every switch is on and every band capacitor is in
 .param band=0
 
-* Supply, band bits and the trim at code 16
+* Supply, band bits and the trim at code 0
 V1 vdd 0 {vdd}
 .param bb0={floor(band/1)-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
 .param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)-2*floor(band/16)}
@@ -18,13 +18,14 @@ Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 0
-Vt4 t4 0 {vdd}
+Vt4 t4 0 0
+Vt5 t5 0 0
 
 * Tank nodes held at the core's common mode through 1 GOhm, far above the bank's 2 kOhm at 3.2 GHz
 Vcm cm 0 0.9
 Rcmp outp cm 1e9
 Rcmn outn cm 1e9
-Xbank outp outn b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 vdd 0 bank
+Xbank outp outn b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 vdd 0 bank
 
 * Differential drive: one ampere between the tank nodes
 Id outn outp dc 0 ac 1

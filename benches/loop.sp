@@ -34,21 +34,25 @@ Vti1 nti1 0 {vdd-ti1}
 Vti2 nti2 0 {vdd-ti2}
 Vti3 nti3 0 {vdd-ti3}
 Vti4 nti4 0 {vdd-ti4}
+Vti5 nti5 0 {vdd-ti5}
 Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
 Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
 Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
 Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
 Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xti5 nti5 0 0 vdd_logic vdd_logic ti5 sky130_fd_sc_hd__inv_1
 Vtq0 ntq0 0 {vdd-tq0}
 Vtq1 ntq1 0 {vdd-tq1}
 Vtq2 ntq2 0 {vdd-tq2}
 Vtq3 ntq3 0 {vdd-tq3}
 Vtq4 ntq4 0 {vdd-tq4}
+Vtq5 ntq5 0 {vdd-tq5}
 Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
 Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
 Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
 Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
 Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Vicp0 nicp0 0 {vdd-icp0}
 Vicp1 nicp1 0 {vdd-icp1}
 Vicp2 nicp2 0 {vdd-icp2}
@@ -62,7 +66,7 @@ Xpreset npreset 0 0 vdd_logic vdd_logic preset sky130_fd_sc_hd__inv_1
 Xswap q_lags 0 0 vdd_logic vdd_logic swap sky130_fd_sc_hd__inv_1
 
 * PLL
-Xdut vdd 0 en ref clk_i clk_q rst_n b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
+Xdut vdd 0 en ref clk_i clk_q rst_n b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + icp0 icp1 icp2 preset swap fb ph0 ph1 ph2 ph3 q_lags vlo vhi vctrl himqo
 
 * Output loads: a clkbuf_16 input and the wire estimate on each output

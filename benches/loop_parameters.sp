@@ -28,21 +28,25 @@ Vti1 nti1 0 {vdd-ti1}
 Vti2 nti2 0 {vdd-ti2}
 Vti3 nti3 0 {vdd-ti3}
 Vti4 nti4 0 {vdd-ti4}
+Vti5 nti5 0 {vdd-ti5}
 Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
 Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
 Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
 Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
 Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xti5 nti5 0 0 vdd_logic vdd_logic ti5 sky130_fd_sc_hd__inv_1
 Vtq0 ntq0 0 {vdd-tq0}
 Vtq1 ntq1 0 {vdd-tq1}
 Vtq2 ntq2 0 {vdd-tq2}
 Vtq3 ntq3 0 {vdd-tq3}
 Vtq4 ntq4 0 {vdd-tq4}
+Vtq5 ntq5 0 {vdd-tq5}
 Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
 Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
 Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
 Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
 Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Xswap q_lags 0 0 vdd_logic vdd_logic swap sky130_fd_sc_hd__inv_1
 
 * Bias and clocks as in the PLL, vctrl held by a source
@@ -50,7 +54,7 @@ Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bu
 + ib_pump vmid vvar vpump bias
 XDpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xclocks vdd 0 en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
-+ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags clocks
 Vtune vctrl 0 {vctrl}
 

@@ -4,7 +4,7 @@
 
 * The bench script sets the band, the mode (1: Q lags, -1: Q leads) and the points
 .param band=16 mode=1 vc0=0.9 span=0.2 npoints=3 vcap=0
-.param vc=0.9 ramp=0 trimi=16 trimq=16 tstop=44n tmeas=40n
+.param vc=0.9 ramp=0 trimi=0 trimq=0 tstop=44n tmeas=40n
 .csparam npoints={npoints}
 .csparam vc0={vc0}
 .csparam span={span}
@@ -42,10 +42,10 @@ Vcmeter vctrl vctrl_core 0
 .param bb4={floor(band/16)-2*floor(band/32)}
 .param ti0={floor(trimi/1)-2*floor(trimi/2)} ti1={floor(trimi/2)-2*floor(trimi/4)}
 .param ti2={floor(trimi/4)-2*floor(trimi/8)} ti3={floor(trimi/8)-2*floor(trimi/16)}
-.param ti4={floor(trimi/16)-2*floor(trimi/32)}
+.param ti4={floor(trimi/16)-2*floor(trimi/32)} ti5={floor(trimi/32)-2*floor(trimi/64)}
 .param tq0={floor(trimq/1)-2*floor(trimq/2)} tq1={floor(trimq/2)-2*floor(trimq/4)}
 .param tq2={floor(trimq/4)-2*floor(trimq/8)} tq3={floor(trimq/8)-2*floor(trimq/16)}
-.param tq4={floor(trimq/16)-2*floor(trimq/32)}
+.param tq4={floor(trimq/16)-2*floor(trimq/32)} tq5={floor(trimq/32)-2*floor(trimq/64)}
 Vb0 nb0 0 {vdd*(1-bb0)}
 Vb1 nb1 0 {vdd*(1-bb1)}
 Vb2 nb2 0 {vdd*(1-bb2)}
@@ -61,26 +61,30 @@ Vti1 nti1 0 {vdd*(1-ti1)}
 Vti2 nti2 0 {vdd*(1-ti2)}
 Vti3 nti3 0 {vdd*(1-ti3)}
 Vti4 nti4 0 {vdd*(1-ti4)}
+Vti5 nti5 0 {vdd*(1-ti5)}
 Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
 Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
 Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
 Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
 Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xti5 nti5 0 0 vdd_logic vdd_logic ti5 sky130_fd_sc_hd__inv_1
 Vtq0 ntq0 0 {vdd*(1-tq0)}
 Vtq1 ntq1 0 {vdd*(1-tq1)}
 Vtq2 ntq2 0 {vdd*(1-tq2)}
 Vtq3 ntq3 0 {vdd*(1-tq3)}
 Vtq4 ntq4 0 {vdd*(1-tq4)}
+Vtq5 ntq5 0 {vdd*(1-tq5)}
 Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
 Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
 Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
 Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
 Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Ven nen 0 0
 Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
 
 * Oscillator
-Xqvco vddq 0 ip in qp qn vctrl_core vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
+Xqvco vddq 0 ip in qp qn vctrl_core vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + ib_swi ib_cpli ib_swq ib_cplq en qvco
 
 * Tank loads, an estimate for the divider, buffer and phase-order inputs and their wires
@@ -143,9 +147,11 @@ while k < npoints
   echo "point $&k: vctrl_v = $&v_v f_ghz = $&f_ghz"
   let k = k + 1
 end
-echo "qvco_power_mw = $qvco_power_mw"
-echo "vvar_v = $vvar_v"
-echo "q_lag_deg = $q_lag_deg"
+if npoints > 0
+  echo "qvco_power_mw = $qvco_power_mw"
+  echo "vvar_v = $vvar_v"
+  echo "q_lag_deg = $q_lag_deg"
+end
 
 * Take the capacitance on vctrl from a ramp of 25 mV in 40 ns, up, down and up
 * The ramps are slow against the 6 ns of the varactor gates' bias network, so the

@@ -4,7 +4,7 @@
 
 * mode = 1 starts the Q-lagging mode and -1 the Q-leading one. midpass = 1 adds a third
 * pass at vmid for the tuning table.
-.param mode=1 midpass=0 tstep=6p trimi=16 trimq=16
+.param mode=1 midpass=0 tstep=6p trimi=0 trimq=0
 .param kicki=0.0006 kickdir={mode} cmic=0.9 vclo=0.45 vchi={vdd-0.45} vcmid={vdd/2}
 .param tstop={midpass > 0.5 ? 908.5n : 593.5n}
 
@@ -34,30 +34,34 @@ XCc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Trim codes and enable from kit inverters, as the logic drives them
 .param ti0={floor(trimi/1)-2*floor(trimi/2)} ti1={floor(trimi/2)-2*floor(trimi/4)}
 .param ti2={floor(trimi/4)-2*floor(trimi/8)} ti3={floor(trimi/8)-2*floor(trimi/16)}
-.param ti4={floor(trimi/16)-2*floor(trimi/32)}
+.param ti4={floor(trimi/16)-2*floor(trimi/32)} ti5={floor(trimi/32)-2*floor(trimi/64)}
 .param tq0={floor(trimq/1)-2*floor(trimq/2)} tq1={floor(trimq/2)-2*floor(trimq/4)}
 .param tq2={floor(trimq/4)-2*floor(trimq/8)} tq3={floor(trimq/8)-2*floor(trimq/16)}
-.param tq4={floor(trimq/16)-2*floor(trimq/32)}
+.param tq4={floor(trimq/16)-2*floor(trimq/32)} tq5={floor(trimq/32)-2*floor(trimq/64)}
 Vti0 nti0 0 {vdd-vdd*ti0}
 Vti1 nti1 0 {vdd-vdd*ti1}
 Vti2 nti2 0 {vdd-vdd*ti2}
 Vti3 nti3 0 {vdd-vdd*ti3}
 Vti4 nti4 0 {vdd-vdd*ti4}
+Vti5 nti5 0 {vdd-vdd*ti5}
 Vtq0 ntq0 0 {vdd-vdd*tq0}
 Vtq1 ntq1 0 {vdd-vdd*tq1}
 Vtq2 ntq2 0 {vdd-vdd*tq2}
 Vtq3 ntq3 0 {vdd-vdd*tq3}
 Vtq4 ntq4 0 {vdd-vdd*tq4}
+Vtq5 ntq5 0 {vdd-vdd*tq5}
 Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
 Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
 Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
 Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
 Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xti5 nti5 0 0 vdd_logic vdd_logic ti5 sky130_fd_sc_hd__inv_1
 Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
 Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
 Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
 Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
 Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Ven nen 0 0
 Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
 
@@ -133,7 +137,7 @@ Xb3 nb3 0 0 vdd_logic vdd_logic b3 sky130_fd_sc_hd__inv_1
 Xb4 nb4 0 0 vdd_logic vdd_logic b4 sky130_fd_sc_hd__inv_1
 
 * Oscillator
-Xqvco vddq 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
+Xqvco vddq 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + ib_swi ib_cpli ib_swq ib_cplq en qvco
 
 * Tank loads, an estimate for the divider, buffer and phase-order inputs and their wires

@@ -2,7 +2,7 @@
 .include header.spice
 .include cells.spice
 
-.param band=16 vc=0.9 trimi=16 trimq=16
+.param band=16 vc=0.9 trimi=0 trimq=0
 .param kicki=0.0006 kickdir=1 cmic=0.9 ftarget=3.2
 
 * Supplies, with an ammeter on the oscillator
@@ -34,10 +34,10 @@ XCc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .param bb4={floor(band/16)-2*floor(band/32)}
 .param ti0={floor(trimi/1)-2*floor(trimi/2)} ti1={floor(trimi/2)-2*floor(trimi/4)}
 .param ti2={floor(trimi/4)-2*floor(trimi/8)} ti3={floor(trimi/8)-2*floor(trimi/16)}
-.param ti4={floor(trimi/16)-2*floor(trimi/32)}
+.param ti4={floor(trimi/16)-2*floor(trimi/32)} ti5={floor(trimi/32)-2*floor(trimi/64)}
 .param tq0={floor(trimq/1)-2*floor(trimq/2)} tq1={floor(trimq/2)-2*floor(trimq/4)}
 .param tq2={floor(trimq/4)-2*floor(trimq/8)} tq3={floor(trimq/8)-2*floor(trimq/16)}
-.param tq4={floor(trimq/16)-2*floor(trimq/32)}
+.param tq4={floor(trimq/16)-2*floor(trimq/32)} tq5={floor(trimq/32)-2*floor(trimq/64)}
 Vb0 nb0 0 {vdd-vdd*bb0}
 Vb1 nb1 0 {vdd-vdd*bb1}
 Vb2 nb2 0 {vdd-vdd*bb2}
@@ -48,11 +48,13 @@ Vti1 nti1 0 {vdd-vdd*ti1}
 Vti2 nti2 0 {vdd-vdd*ti2}
 Vti3 nti3 0 {vdd-vdd*ti3}
 Vti4 nti4 0 {vdd-vdd*ti4}
+Vti5 nti5 0 {vdd-vdd*ti5}
 Vtq0 ntq0 0 {vdd-vdd*tq0}
 Vtq1 ntq1 0 {vdd-vdd*tq1}
 Vtq2 ntq2 0 {vdd-vdd*tq2}
 Vtq3 ntq3 0 {vdd-vdd*tq3}
 Vtq4 ntq4 0 {vdd-vdd*tq4}
+Vtq5 ntq5 0 {vdd-vdd*tq5}
 Xb0 nb0 0 0 vdd_logic vdd_logic b0 sky130_fd_sc_hd__inv_1
 Xb1 nb1 0 0 vdd_logic vdd_logic b1 sky130_fd_sc_hd__inv_1
 Xb2 nb2 0 0 vdd_logic vdd_logic b2 sky130_fd_sc_hd__inv_1
@@ -63,16 +65,18 @@ Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
 Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
 Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
 Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xti5 nti5 0 0 vdd_logic vdd_logic ti5 sky130_fd_sc_hd__inv_1
 Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
 Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
 Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
 Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
 Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Ven nen 0 0
 Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
 
 * Oscillator
-Xqvco vddq 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
+Xqvco vddq 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + ib_swi ib_cpli ib_swq ib_cplq en qvco
 
 * Tank loads, an estimate for the divider, buffer and phase-order inputs

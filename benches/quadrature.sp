@@ -29,27 +29,31 @@ Xb2 nb2 0 0 vdd_logic vdd_logic b2 sky130_fd_sc_hd__inv_1
 Xb3 nb3 0 0 vdd_logic vdd_logic b3 sky130_fd_sc_hd__inv_1
 Xb4 nb4 0 0 vdd_logic vdd_logic b4 sky130_fd_sc_hd__inv_1
 
-* Trim bits from kit inverters, set for code 0 here and by the search below
+* Trim bits from kit inverters, all clear for code 0 and set by the search below
 Vti0 nti0 0 {vdd}
 Vti1 nti1 0 {vdd}
 Vti2 nti2 0 {vdd}
 Vti3 nti3 0 {vdd}
-Vti4 nti4 0 0
+Vti4 nti4 0 {vdd}
+Vti5 nti5 0 {vdd}
 Vtq0 ntq0 0 {vdd}
 Vtq1 ntq1 0 {vdd}
 Vtq2 ntq2 0 {vdd}
 Vtq3 ntq3 0 {vdd}
-Vtq4 ntq4 0 0
+Vtq4 ntq4 0 {vdd}
+Vtq5 ntq5 0 {vdd}
 Xti0 nti0 0 0 vdd_logic vdd_logic ti0 sky130_fd_sc_hd__inv_1
 Xti1 nti1 0 0 vdd_logic vdd_logic ti1 sky130_fd_sc_hd__inv_1
 Xti2 nti2 0 0 vdd_logic vdd_logic ti2 sky130_fd_sc_hd__inv_1
 Xti3 nti3 0 0 vdd_logic vdd_logic ti3 sky130_fd_sc_hd__inv_1
 Xti4 nti4 0 0 vdd_logic vdd_logic ti4 sky130_fd_sc_hd__inv_1
+Xti5 nti5 0 0 vdd_logic vdd_logic ti5 sky130_fd_sc_hd__inv_1
 Xtq0 ntq0 0 0 vdd_logic vdd_logic tq0 sky130_fd_sc_hd__inv_1
 Xtq1 ntq1 0 0 vdd_logic vdd_logic tq1 sky130_fd_sc_hd__inv_1
 Xtq2 ntq2 0 0 vdd_logic vdd_logic tq2 sky130_fd_sc_hd__inv_1
 Xtq3 ntq3 0 0 vdd_logic vdd_logic tq3 sky130_fd_sc_hd__inv_1
 Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
+Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Xswap q_lags 0 0 vdd_logic vdd_logic swap sky130_fd_sc_hd__inv_1
 
 * Bias and clocks as in the PLL, vctrl held at the lock point by a source
@@ -57,7 +61,7 @@ Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bu
 + ib_pump vmid vvar vpump bias
 XDpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xclocks vdd 0 en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
-+ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags clocks
 Vtune vctrl 0 {vctrl}
 
@@ -89,7 +93,8 @@ Ikick_n xclocks.qn 0 pulse(0 0.6m 20p 1p 1p 30p 1)
 .csparam cycles={cycles}
 .csparam probe_step={probe_step}
 .csparam probe_least={probe_least}
-.csparam runs_max={runs_max}
+.csparam probe_most={probe_most}
+.csparam code_max={code_max}
 .csparam fixed_code={fixed_code}
 .csparam band_start={band}
 .csparam target_ghz={target_ghz}
@@ -100,24 +105,22 @@ Ikick_n xclocks.qn 0 pulse(0 0.6m 20p 1p 1p 30p 1)
 * Trim search
 * Each run starts again from the operating point with new trim bits, so every
 * trim unit starts settled, and the sample keeps its mismatch because the
-* circuit is never parsed again. A run reads the lag of clk_q behind clk_i over
-* `cycles` periods from read_ns. The first run is code 0. The probe is the code
-* that the design's step of probe_step degrees a code predicts, at least
-* probe_least codes away so that the step is measured over several codes. A
-* positive code lowers the error. Later runs take the code that a secant
-* predicts, until the code repeats or runs_max runs are spent. A fixed_code
-* other than 99 runs that code alone.
-* Where the first run is more than retune_mhz from target_ghz, as when the cells
-* have moved since the lock point was taken, the band moves by the steps that
-* the difference predicts and the first run is repeated, at most retunes_max
-* times. A sample's own spread of the frequency stays with the held vctrl.
+* circuit is never parsed again. A positive code sets bits on tank I and lowers
+* the error, a negative one sets bits on tank Q. The search runs code 0, then
+* the probe that a step of probe_step degrees a code predicts, kept within
+* probe_least to probe_most codes of the sign that lowers the error, then the
+* code that the slope between the two predicts, within -code_max to code_max.
+* A fixed_code other than 99 runs that code alone.
+* Where the first run is more than retune_mhz from target_ghz, the band moves by
+* the steps that the difference predicts and the first run is repeated, at most
+* retunes_max times.
 .control
 set wr_singlescale
 set wr_vecnames
 save clk_i clk_q vvar xclocks.ip xclocks.in xclocks.qp xclocks.qn
 let half = vdd_level / 2
-let codes = vector(runs_max) * 0
-let errors = vector(runs_max) * 0
+let codes = vector(3) * 0
+let errors = vector(3) * 0
 let runs_done = 0
 let code = 0
 if fixed_code < 99
@@ -129,34 +132,45 @@ let retunes = 0
 echo "band {$&band_now}"
 while searching > 0
 
-  * Set the trim bits of 16 + code on I and 16 - code on Q
-  let level_i = 16 + code
-  let level_q = 16 - code
-  let bit0 = vdd_level * (1 - (floor(level_i / 1) % 2))
-  let bit1 = vdd_level * (1 - (floor(level_i / 2) % 2))
-  let bit2 = vdd_level * (1 - (floor(level_i / 4) % 2))
-  let bit3 = vdd_level * (1 - (floor(level_i / 8) % 2))
-  let bit4 = vdd_level * (1 - (floor(level_i / 16) % 2))
-  alter vti0 dc = $&bit0
-  alter vti1 dc = $&bit1
-  alter vti2 dc = $&bit2
-  alter vti3 dc = $&bit3
-  alter vti4 dc = $&bit4
-  let bit0 = vdd_level * (1 - (floor(level_q / 1) % 2))
-  let bit1 = vdd_level * (1 - (floor(level_q / 2) % 2))
-  let bit2 = vdd_level * (1 - (floor(level_q / 4) % 2))
-  let bit3 = vdd_level * (1 - (floor(level_q / 8) % 2))
-  let bit4 = vdd_level * (1 - (floor(level_q / 16) % 2))
-  alter vtq0 dc = $&bit0
-  alter vtq1 dc = $&bit1
-  alter vtq2 dc = $&bit2
-  alter vtq3 dc = $&bit3
-  alter vtq4 dc = $&bit4
+  * Set the bits of the trim magnitude on the tank its sign names
+  let level_i = 0
+  let level_q = 0
+  if code > 0
+    let level_i = code
+  end
+  if code < 0
+    let level_q = -code
+  end
+  let bit = vdd_level * (1 - (floor(level_i / 1) % 2))
+  alter vti0 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_i / 2) % 2))
+  alter vti1 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_i / 4) % 2))
+  alter vti2 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_i / 8) % 2))
+  alter vti3 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_i / 16) % 2))
+  alter vti4 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_i / 32) % 2))
+  alter vti5 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_q / 1) % 2))
+  alter vtq0 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_q / 2) % 2))
+  alter vtq1 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_q / 4) % 2))
+  alter vtq2 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_q / 8) % 2))
+  alter vtq3 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_q / 16) % 2))
+  alter vtq4 dc = $&bit
+  let bit = vdd_level * (1 - (floor(level_q / 32) % 2))
+  alter vtq5 dc = $&bit
 
-  * Run from the operating point
+  * Run from the operating point, keeping the waveform from just before the window
   let tran_step = step_ps * 1p
   let tran_stop = stop_ns * 1n
-  tran $&tran_step $&tran_stop 0 $&tran_step
+  let tran_keep = (read_ns - 1) * 1n
+  tran $&tran_step $&tran_stop $&tran_keep $&tran_step
   let run_number = runs_done + 1
   wrdata quadrature_run{$&run_number}.txt clk_i clk_q vvar xclocks.ip xclocks.in xclocks.qp xclocks.qn
 
@@ -201,16 +215,16 @@ while searching > 0
     if band_now < 0
       let band_now = 0
     end
-    let bit0 = vdd_level * (1 - (floor(band_now / 1) % 2))
-    let bit1 = vdd_level * (1 - (floor(band_now / 2) % 2))
-    let bit2 = vdd_level * (1 - (floor(band_now / 4) % 2))
-    let bit3 = vdd_level * (1 - (floor(band_now / 8) % 2))
-    let bit4 = vdd_level * (1 - (floor(band_now / 16) % 2))
-    alter vb0 dc = $&bit0
-    alter vb1 dc = $&bit1
-    alter vb2 dc = $&bit2
-    alter vb3 dc = $&bit3
-    alter vb4 dc = $&bit4
+    let bit = vdd_level * (1 - (floor(band_now / 1) % 2))
+    alter vb0 dc = $&bit
+    let bit = vdd_level * (1 - (floor(band_now / 2) % 2))
+    alter vb1 dc = $&bit
+    let bit = vdd_level * (1 - (floor(band_now / 4) % 2))
+    alter vb2 dc = $&bit
+    let bit = vdd_level * (1 - (floor(band_now / 8) % 2))
+    alter vb3 dc = $&bit
+    let bit = vdd_level * (1 - (floor(band_now / 16) % 2))
+    alter vb4 dc = $&bit
     let retunes = retunes + 1
     echo "band {$&band_now}"
     continue
@@ -220,91 +234,40 @@ while searching > 0
   echo "trim run {$&run_number} code {$&code} error_deg {$&error}"
   let runs_done = runs_done + 1
 
-  * Pick the next code
-  if fixed_code < 99
-    let searching = 0
-    break
-  end
-  if runs_done >= runs_max
+  * Pick the next code, or stop
+  if fixed_code < 99 | runs_done >= 3
     let searching = 0
     break
   end
   if runs_done = 1
-    let code = floor(errors[0] / probe_step + 0.5)
-    if abs(code) < probe_least
+    let code = floor(abs(errors[0]) / probe_step + 0.5)
+    if code < probe_least
       let code = probe_least
-      if errors[0] < 0
-        let code = -probe_least
-      end
     end
-    if code > 15
-      let code = 15
+    if code > probe_most
+      let code = probe_most
     end
-    if code < -15
-      let code = -15
+    if errors[0] < 0
+      let code = -code
     end
   else
-    * Secant through the nearest readings on either side of zero, or else
-    * through the two nearest zero, since the step changes along the codes
-    let above = -1
-    let below = -1
-    let index = 0
-    while index < runs_done
-      if errors[index] >= 0
-        if above < 0
-          let above = index
-        else
-          if errors[index] < errors[above]
-            let above = index
-          end
-        end
-      else
-        if below < 0
-          let below = index
-        else
-          if errors[index] > errors[below]
-            let below = index
-          end
-        end
-      end
-      let index = index + 1
+    * Stop where the trim moved the error the wrong way or not at all, and
+    * where the slope points back to a code already run
+    let slope = (errors[1] - errors[0]) / (codes[1] - codes[0])
+    if slope >= 0
+      let searching = 0
+      break
     end
-    let best = above
-    let second = below
-    if above < 0 | below < 0
-      let best = 0
-      let second = 1
-      if abs(errors[1]) < abs(errors[0])
-        let best = 1
-        let second = 0
-      end
-      let index = 2
-      while index < runs_done
-        if abs(errors[index]) < abs(errors[best])
-          let second = best
-          let best = index
-        else
-          if abs(errors[index]) < abs(errors[second])
-            let second = index
-          end
-        end
-        let index = index + 1
-      end
+    let code = floor(codes[1] - errors[1] / slope + 0.5)
+    if code > code_max
+      let code = code_max
     end
-    let slope = (errors[best] - errors[second]) / (codes[best] - codes[second])
-    let code = floor(codes[best] - errors[best] / slope + 0.5)
-    if code > 15
-      let code = 15
+    if code < -code_max
+      let code = -code_max
     end
-    if code < -15
-      let code = -15
-    end
-    let index = 0
-    while index < runs_done
-      if codes[index] = code
-        let searching = 0
-      end
-      let index = index + 1
+    if code = codes[0] | code = codes[1]
+      let searching = 0
+      break
     end
   end
 end

@@ -10,7 +10,7 @@ Vvar vvar 0 {vvarshare*vdd}
 Vc vctrl 0 {vdd/2}
 Vcm cm 0 {vdd/2}
 
-* Band code and trim from kit inverters
+* Band code from kit inverters, trim at code 0
 .param bb0={floor(band/1)-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
 .param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)-2*floor(band/16)}
 .param bb4={floor(band/16)-2*floor(band/32)}
@@ -24,8 +24,6 @@ Xb1 nb1 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
 Xb2 nb2 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_1
 Xb3 nb3 0 0 vdd vdd b3 sky130_fd_sc_hd__inv_1
 Xb4 nb4 0 0 vdd vdd b4 sky130_fd_sc_hd__inv_1
-Vtrim ntrim 0 {vdd}
-Xtrim ntrim 0 0 vdd vdd t4 sky130_fd_sc_hd__inv_1
 Vtrimoff t0 0 0
 
 * Tank with the varactor branch: coil, core wiring, bank, varactor branch and load
@@ -44,7 +42,7 @@ Cdap ap 0 {cdev} $ core transistors, an estimate that puts the tank near 3.2 GHz
 Cdan an 0 {cdev} $ core transistors, an estimate
 Clap ap 0 40f $ divider, buffer and phase-order input estimate
 Clan an 0 40f $ divider, buffer and phase-order input estimate
-Xbanka ap an b0 b1 b2 b3 b4 t0 t0 t0 t0 t4 vdd 0 bank
+Xbanka ap an b0 b1 b2 b3 b4 t0 t0 t0 t0 t0 t0 vdd 0 bank
 XCap ap gap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCan an gan sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRap gap vvar 0 sky130_fd_pr__res_high_po_0p35 l=4
@@ -69,7 +67,7 @@ Cdbp bp 0 {cdev} $ core transistors, an estimate
 Cdbn bn 0 {cdev} $ core transistors, an estimate
 Clbp bp 0 40f $ divider, buffer and phase-order input estimate
 Clbn bn 0 40f $ divider, buffer and phase-order input estimate
-Xbankb bp bn b0 b1 b2 b3 b4 t0 t0 t0 t0 t4 vdd 0 bank
+Xbankb bp bn b0 b1 b2 b3 b4 t0 t0 t0 t0 t0 t0 vdd 0 bank
 Ib bn bp dc 0 ac 1
 
 .control

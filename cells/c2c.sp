@@ -25,20 +25,20 @@ Xloadx vdd x vss sky130_fd_pr__res_high_po w=1 l=4.7 $ about 2.2 kohm, equal loa
 Xloady vdd y vss sky130_fd_pr__res_high_po w=1 l=4.7 $ 1.1 V swing at tt, and no headroom taken at ss and -40 C
 
 * AC coupling into a self-biased inverter
-Xcouple y z sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 105 fF, six times the biased inverter's gate, so z keeps most of y's swing
-Xfeed w z vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, corner near 150 MHz
-Xsbn w z foot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ biased at its own trip point, fast enough to square z at ss
-Xsbp w z vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 3:1 over the footed NMOS, trip point near mid-supply
-Xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cuts the crossbar current when off, twice the NMOS above it
+Xcouple y z sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 215 fF, four times the biased inverter's gate, so z keeps most of y's swing
+Xfeed w z vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, corner near 70 MHz
+Xsbn w z foot vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low Vt, so the stage keeps its gain at ss and -40 C, where the standard devices are near threshold at the trip point
+Xsbp w z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt at the kit's shortest length, trip point near mid-supply
+Xfoot foot en vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cuts the crossbar current when off, twice the NMOS above it
 
 * output drivers
-Xinv2n v w foot2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 times the biased stage
-Xfoot2 foot2 vdd vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ the biased stage's footed pull-down, so both trip points move alike over corners
-Xinv2p v w vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 4:1, equal rise and fall into the third stage at tt, ss and ff
+Xinv2n v w foot2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of the biased stage, so both trip points move together over corners and temperature
+Xfoot2 foot2 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the biased stage's foot
+Xinv2p v w vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of the biased stage's PMOS
 Xinv3n u v vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out 2.8 into the driver
 Xinv3p u v vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4:1, the driver's large gate needs the stronger pull-up
 Xinv4n out u vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives 100 fF of wire and a clkbuf_16 input rail to rail at 3.2 GHz
-Xinv4p out u vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 3.6:1, centres the output duty over tt, ss and ff
+Xinv4p out u vdd vdd sky130_fd_pr__pfet_01v8 w=61 l=0.15 ad=17.69 as=17.69 pd=122.58 ps=122.58 $ 3.4:1, centres the output duty over tt, ss and ff and at ss and -40 C
 
 * internal wiring
 Cwy y vss 3f $ wire estimate

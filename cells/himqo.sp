@@ -1,6 +1,6 @@
 * HIMQO quadrature clock PLL
 .subckt himqo vdd vss en ref clk_i clk_q rst_n b0 b1 b2 b3 b4
-+ ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4 icp0 icp1 icp2 preset swap
++ ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 icp0 icp1 icp2 preset swap
 + fb ph0 ph1 ph2 ph3 q_lags vlo vhi vctrl
 
 * Bias
@@ -9,7 +9,7 @@ Xbias vdd vss en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_
 
 * Clocks
 Xclocks vdd vss en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
-+ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4
++ ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
 + rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags clocks
 
 * Phase detector, pump and filter

@@ -310,3 +310,123 @@ Second round
      - ``make test`` builds the layout, runs ``make bank-drc`` and then
        ``signoff run`` on ``signoff/bank.toml`` and ``signoff/himqo.toml``;
        the CI log shows both verdicts and the time is in the README.
+
+Third round
+-----------
+
+The third table holds the cases found once the bank was drawn and the
+quadrature and duty rows were judged under mismatch, from copies of the
+oscillator bench, a sweep of the trim on the extracted bank, the duty bench at
+ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V-1
+     - serious
+     - I/Q missed 1.5 deg after trim at 5 of 8 samples at tt and at ss (worst
+       7.17 deg). 2.5 fF added to each node of tank I (0.112 % of the tank
+       capacitance) moved the I/Q phase by 3.94 deg at tt, so S is about
+       62 rad, 3.5 times the plan's figure. The tail-less PMOS pair carries its
+       current in phase with its own tank, so the coupling is about 0.25 of
+       the core current, not 0.5.
+     - Not fixed in the cells. The trim bench prints S at every corner,
+       and the trim was sized for it. In a copy of the cells, coupling the
+       PMOS half as well lowered S at ss and -40 C from 50.6 to 6.35 rad, at
+       13 % less swing, the same power and 0.8 ns more start-up, but its
+       Q-leading mode and its phase noise were not checked, so it is not
+       adopted (doc/notes/qvco-sensitivity.md).
+     - ``trim`` bench, row iq_sensitivity (reported): 50.2, 25.3 and 69.9 rad
+       at tt, ss and ff on the schematic bank, 62.6 rad at ff on the
+       extracted bank. ``quadrature`` bench, row iq_error.
+   * - V-2
+     - serious
+     - The trim spanned +-1.16 fF between I and Q on the extracted bank
+       (+-0.047 % of the tank capacitance, about +-1.7 deg at tt) and a
+       quarter of that at ss, against about +-0.6 % needed, because a set bit
+       swung its varactor over the tail of C(V) only.
+     - A six-bit trim a tank with a 7-bit signed code (signed magnitude, tank
+       I for a positive code, tank Q for a negative one). Bit k is 2^k cells,
+       each a series and a shunt MIM around a back node at vdd/3 and two
+       varactor fingers from the bit line, so a bit swings its fingers between
+       -0.6 V and +1.2 V, the flat parts of C(V) either side of the
+       transition. Each bit's bias resistor is 25 um for each cell, so the
+       weights stay binary (doc/notes/bank-trim-bias.md). The logic's trim
+       width is a parameter (doc/logic.md).
+     - ``trim`` bench, rows trim_range, trim_step and trim_monotonic. At ff
+       on the extracted bank: 0.626 % of the tank capacitance, a largest step
+       of 0.363 deg and a monotonic code (``signoff sim signoff/himqo.toml
+       trim --corner ff``); every corner in the CI run of the README.
+   * - V-3
+     - serious
+     - A trim varactor written with m = 64 drew one mismatch for all its
+       fingers, which is more than the whole trim range.
+     - The extracted netlist, which every oscillator and loop run simulates,
+       writes each multi-finger varactor with the kit's vm, which averages
+       its mismatch over the fingers as drawn. The schematic keeps m, because
+       signoff's LVS multiplies by m only; the two agree at nominal
+       (doc/notes/bank-trim-mismatch.md). The core's varactors were already
+       written with vm.
+     - ``quadrature`` bench on the extracted bank, rows iq_error and
+       iq_error_untrimmed; ``tests/benchlib.test`` for the rewrite; the
+       'tool:' row varactor_vm in ``signoff/pending``.
+   * - V-4
+     - serious
+     - The old trim's back nodes reached 2.2 V with the bit clear, so its
+       varactors saw about -2.2 V each cycle, and an open band switch sees
+       2.35 V from drain to gate.
+     - The new trim's back nodes sit at vdd/3. Its fingers see at most 1.41 V (ff, extracted bank) against the
+       kit's 2.071 V. The open band switches are not fixed yet.
+     - ``trim`` bench, rows vmax_core_varactor, vmax_trim_varactor and
+       vmax_band_switch at tt and ff. The band switch reads 2.46 V at ff
+       against the kit's 1.95 V and stands in ``signoff/pending``.
+   * - V-5
+     - serious
+     - At ss, 1.71 V and -40 C clk_i's duty read 46.1 to 47.8 % over four
+       seeds, because the duty was centred by skewed P/N ratios on one
+       single-ended slice.
+     - The buffer's self-biased inverter and its second stage are low-Vt
+       devices, the second a replica of the first, so its trip point follows
+       the first over corners and temperature; the coupling capacitor grew to
+       about 215 fF. An output-duty loop into the self-bias was tried and
+       locked at a third of the clock in 7 of 8 samples at ss and -40 C
+       (doc/notes/c2c-slow-cold-mismatch.md).
+     - ``duty`` bench, rows duty_i and duty_q at tt, ss and ff, and the project
+       rows duty_i_ss_cold and duty_q_ss_cold: 49.87 to 52.13 % on clk_i and
+       49.39 to 51.95 % on clk_q at ss, 1.71 V and -40 C with the extracted
+       bank (``signoff sim signoff/himqo.toml duty --corner ss``).
+   * - V-6
+     - serious
+     - The duty bench fed the buffers from ideal 20 uA sources, with the
+       tanks' level and swing typed in from an older run.
+     - The duty bench runs the bias cell on transistors, takes each tank's
+       common mode and swing from a 26 ns QVCO run of the same sample, and
+       drives the buffers at those levels through 175 ohm a side.
+     - ``duty`` bench.
+   * - V-7
+     - serious
+     - The quadrature configuration had left CI, because its 16 trim searches
+       took about an hour.
+     - The quadrature bench is back in ``signoff/himqo.toml`` and takes at
+       most three runs a sample (code 0, one probe, the code that the slope
+       predicts). Coverage moved to the ``tuning`` bench, so the ``blocks``
+       bench measures only what the model needs at the band its search keeps.
+     - CI run in the README, with its wall and CPU time.
+   * - V-8
+     - moderate
+     - The filter fault reran the whole blocks bench, a sweep of both modes
+       and a spur run, at three corners: about 40 minutes of CI.
+     - The ``blocks`` bench searches two bands at a time, then runs the
+       kept band's vctrl points, the pump, filter and divider in parallel, the
+       spur run, and the model. It took 8 minutes 10 seconds of wall time at
+       tt on the schematic on two workers.
+     - ``blocks`` bench: 9 minutes 57 seconds of wall time at ss on the
+       extracted bank with other benches running (``signoff sim
+       signoff/himqo.toml blocks --corner ss``); CI's fault time in the
+       README.

@@ -82,17 +82,17 @@ set yvdd [expr {$ya + 2.1}]
 set yaux [expr {$ya + 3.3}]
 set ymim [expr {$yaux + 18.21 + 0.5}]
 
-# Trim rows: trim bit and varactor fingers, from the axis outwards
-set rows {{0 4} {1 8} {2 16} {3 16} {3 16} {4 16} {4 16} {4 16} {4 16}}
-set rowpitch 3.6
-set rowtop [expr {1.8 + 8 * $rowpitch + 1.45}]
-set ytrack [expr {$rowtop + 0.45}]
-set ytrimres [expr {$ytrack + 6 * 0.6 + 0.5}]
+# Trim cells: two pairs of cell rows, each pair sharing an outp bar; gate tracks and bias resistors above
+set rowy {1.8 19.6 23.2 41.0}
+set cellpitch 5.56
+set ytrack [expr {[lindex $rowy 3] + 1.45}]
+set ysupply [expr {$ytrack + 1.5}]
+set ytrimres [expr {$ysupply + 0.8}]
 set ytop [expr {$ytrimres + 12.5 + 5.71 + 0.6}]
 set buswidth 5.0
 
 # Fixed capacitor on the axis, left of the band
-set cfside 14.6
+set cfside 13.8
 set cfhalf [expr {$cfside / 2}]
 set xcf [expr {$cfhalf + 0.93}]
 place XCf $mim $xcf 0 w $cfside l $cfside
@@ -265,104 +265,251 @@ r m2 [expr {2 * $xcf + 1.2}] $yvdd [expr {$xband - 0.3}] [expr {$yvdd + 0.8}]
 mr m2 [expr {2 * $xcf + 1.2}] [expr {$yaux + 3.4}] [expr {$xband - 1.2}] [expr {$yaux + 3.8}]
 label_at vss m2 [expr {2 * $xcf + 1.5}] [expr {-$yaux - 3.7}] [expr {2 * $xcf + 1.7}] [expr {-$yaux - 3.5}]
 set xspine [expr {$xband - 0.5}]
-r m2 [expr {$xspine - 0.2}] [expr {-$ytrack - 3.8}] [expr {$xspine + 0.2}] [expr {$ytrack + 3.8}]
+r m2 [expr {$xspine - 0.2}] [expr {-$ytrack - 4.8}] [expr {$xspine + 0.2}] [expr {$ytrack + 4.8}]
 label_at vdd m2 [expr {$xspine - 0.1}] -0.1 [expr {$xspine + 0.1}] 0.1
 
 # Trim units
+# Every trim cell carries its own two varactor fingers, its series and shunt MIM units and
+# its share of the back node wiring, and each bit's resistor ends at its cells, so that a
+# bit's back node capacitance scales with its cells (doc/notes/bank-trim-weights.md).
 puts "progress: trim units at x = [format %.2f $xband]"
 set xt0 [expr {$xband + 0.3}]
-set xrow [expr {$xt0 + 4.3}]
-set xmim [expr {$xrow + 44.2 + 1.2}]
-set ymims {1.9 5.4 9.0 14.4 25.2}
+set xarr [expr {$xt0 + 5.1}]
+set ncells 16
+set xcells [expr {$xarr + $ncells * $cellpitch}]
 
-# Trim bit lines, one per bit, across the axis
-set tspan {}
-for {set i 0} {$i < [llength $rows]} {incr i} {
-    dict set tspan [lindex $rows $i 0] [expr {1.8 + $i * $rowpitch + 1.2}]
-}
-for {set k 0} {$k < 5} {incr k} {
+# Rows: y of the fingers, direction away from them to the MIMs, and bit segments (bit, first slot, cells)
+set rowdefs [list \
+    [list [lindex $rowy 0] 1 {{5 0 16}}] \
+    [list [lindex $rowy 1] -1 {{5 0 16}}] \
+    [list [lindex $rowy 2] 1 {{4 0 16}}] \
+    [list [lindex $rowy 3] -1 {{3 0 8} {2 8 4} {1 12 2} {0 14 1}}]]
+
+# Series and shunt unit sides of each bit, from cells/bank.sp
+# A cell's two sides must add up to 3.12 um or less. The unit centres are 3.1 um apart, and
+# capm.11 wants 1.34 um from each MIM to the other unit's bottom plate.
+set trimunits {0 {1.56 1.51} 1 {1.54 1.49} 2 {1.52 1.50} 3 {1.50 1.49} 4 {1.50 1.50} 5 {1.49 1.50}}
+
+# Back node leads: bits 3 to 0 rise from their row to resistors above them, bits 5 and 4 right of the cells
+set xlead5 [expr {$xcells + 0.9}]
+set xlead4 [expr {$xlead5 + 0.8}]
+
+# Trim bit lines: bits 5 to 3 end at their rows, bits 2 to 0 at their gate tracks
+proc gatetrack {k} { return [expr {$::ytrack + 0.5 * (2 - $k)}] }
+set ttop [dict create 5 [expr {[lindex $rowy 1] + 1.1}] 4 [expr {[lindex $rowy 2] + 1.1}] 3 [expr {[lindex $rowy 3] + 1.1}]]
+for {set k 0} {$k < 3} {incr k} { dict set ttop $k [expr {[gatetrack $k] + 0.3}] }
+for {set k 0} {$k < 6} {incr k} {
     set xtk [expr {$xt0 + 0.8 * $k}]
-    set ytk [dict get $tspan $k]
-    r m2 $xtk [expr {-$ytk}] [expr {$xtk + 0.4}] $ytk
+    r m2 $xtk [expr {-[dict get $ttop $k]}] [expr {$xtk + 0.4}] [dict get $ttop $k]
     label_at t$k m2 [expr {$xtk + 0.1}] -0.1 [expr {$xtk + 0.3}] 0.1
 }
 
-# Varactor rows: gates on m1 at both edges, wells on an m2 spine in the middle
-for {set i 0} {$i < [llength $rows]} {incr i} {
-    lassign [lindex $rows $i] k nfv
-    set yrow [expr {1.8 + $i * $rowpitch}]
-    set hw [expr {$nfv * 1.39 - 0.14}]
-    set xrc [expr {$xrow + $hw}]
-    place XVp$i $var $xrc $yrow w 1 l 0.18 nf $nfv guard 0
-    place XVn$i $var $xrc [expr {-$yrow}] w 1 l 0.18 nf $nfv guard 0
-    set xf0 [expr {$xrc - ($nfv - 1) / 2.0 * 2.78}]
-    set xfn [expr {$xrc + ($nfv - 1) / 2.0 * 2.78}]
-    set xtk [expr {$xt0 + 0.8 * $k}]
-    foreach {y1 y2} [list [expr {$yrow + 0.66}] [expr {$yrow + 1.1}] [expr {$yrow - 1.1}] [expr {$yrow - 0.66}]] {
-        mr m1 $xtk $y1 [expr {$xfn + 0.145}] $y2
-        mvia via1 [expr {$xtk + 0.07}] [expr {$y1 + 0.05}] [expr {$xtk + 0.33}] [expr {$y2 - 0.05}] 0.03 0.03
+# Cell rows
+set vm 0
+foreach rowdef $rowdefs {
+    lassign $rowdef y0 s segments
+    set lastslot 0
+    foreach segment $segments {
+        lassign $segment k first cells
+        set lastslot [expr {$first + $cells - 1}]
+        set nfv [expr {2 * $cells}]
+        set xf0 [expr {$xarr + $first * $cellpitch + 1.39}]
+        set xfn [expr {$xf0 + ($nfv - 1) * 2.78}]
+        set xrc [expr {($xf0 + $xfn) / 2}]
+        incr vm
+        place XVp$vm $var $xrc $y0 w 1 l 0.18 nf $nfv guard 0
+        place XVn$vm $var $xrc [expr {-$y0}] w 1 l 0.18 nf $nfv guard 0
+
+        # Widen each well to hold the gate contacts, which the generator leaves at its edge (varac.5)
+        for {set j 0} {$j < $nfv} {incr j} {
+            set xf [expr {$xf0 + $j * 2.78}]
+            mr nwell [expr {$xf - 0.755}] [expr {$y0 - 1.1}] [expr {$xf + 0.755}] [expr {$y0 + 1.1}]
+            mvia via1 [expr {$xf - 0.3}] [expr {$y0 - 0.2}] [expr {$xf + 0.3}] [expr {$y0 + 0.2}] 0.03 0.03
+        }
+
+        # Gates on m1 at both edges, from the bit line or, for bits 2 to 0, from a gate track
+        set xtk [expr {$xt0 + 0.8 * $k}]
+        set xg1 [expr {$k < 3 ? $xf0 - 0.145 : $xtk}]
+        foreach {y1 y2} [list [expr {$y0 + 0.66}] [expr {$y0 + 1.1}] [expr {$y0 - 1.1}] [expr {$y0 - 0.66}]] {
+            mr m1 $xg1 $y1 [expr {$xfn + 0.145}] $y2
+            if {$k >= 3} {
+                mvia via1 [expr {$xtk + 0.07}] [expr {$y1 + 0.05}] [expr {$xtk + 0.33}] [expr {$y2 - 0.05}] 0.03 0.03
+            }
+        }
+        if {$k < 3} {
+            set yt [gatetrack $k]
+            mr m1 [expr {$xf0 - 0.145}] [expr {$y0 + 1.0}] [expr {$xf0 + 0.145}] [expr {$yt + 0.3}]
+            mvia via1 [expr {$xf0 - 0.13}] [expr {$yt + 0.02}] [expr {$xf0 + 0.13}] [expr {$yt + 0.28}] 0.03 0.02
+            mr m2 $xtk $yt [expr {$xf0 + 0.2}] [expr {$yt + 0.3}]
+        }
+
+        # Well spine, out to the lead of bits 5 and 4
+        set xs2 [expr {$xfn + 0.4}]
+        if {$k == 5} { set xs2 [expr {$xlead5 + 0.4}] }
+        if {$k == 4} { set xs2 [expr {$xlead4 + 0.4}] }
+        mr m2 [expr {$xf0 - 0.4}] [expr {$y0 - 0.25}] $xs2 [expr {$y0 + 0.25}]
     }
 
-    # Widen each well to hold the gate contacts, which the generator leaves at its edge (varac.5)
-    for {set j 0} {$j < $nfv} {incr j} {
-        set xf [expr {$xf0 + $j * 2.78}]
-        mr nwell [expr {$xf - 0.755}] [expr {$yrow - 1.1}] [expr {$xf + 0.755}] [expr {$yrow + 1.1}]
+    # Trim cells: back node stack, shunt and series units, and their joins
+    set ysh [expr {$y0 + $s * 4.1}]
+    set yse [expr {$y0 + $s * 7.2}]
+    foreach segment $segments {
+        lassign $segment k first cells
+        for {set slot $first} {$slot < $first + $cells} {incr slot} { set slotbit($slot) $k }
     }
-    set xmk [expr {$xmim + 5.2 * $k + 1.93}]
-    mr m2 [expr {$xf0 - 0.4}] [expr {$yrow - 0.25}] [expr {$xmk + 1.25}] [expr {$yrow + 0.25}]
-    for {set j 0} {$j < $nfv} {incr j} {
-        set xf [expr {$xf0 + $j * 2.78}]
-        mvia via1 [expr {$xf - 0.3}] [expr {$yrow - 0.2}] [expr {$xf + 0.3}] [expr {$yrow + 0.2}] 0.03 0.03
+    for {set slot 0} {$slot <= $lastslot} {incr slot} {
+        set x [expr {$xarr + $slot * $cellpitch}]
+        set cx [expr {$x + 1.2}]
+        lassign [dict get $trimunits $slotbit($slot)] wse wsh
+
+        # The generator draws units under its own 2 um minimum only when told
+        place XHp${vm}_$slot $mim [expr {$cx + 0.73}] $ysh w $wsh l $wsh wmin 1 lmin 1
+        place XHn${vm}_$slot $mim [expr {$cx + 0.73}] [expr {-$ysh}] w $wsh l $wsh wmin 1 lmin 1
+        place XSp${vm}_$slot $mim [expr {$cx + 0.73}] $yse w $wse l $wse wmin 1 lmin 1
+        place XSn${vm}_$slot $mim [expr {$cx + 0.73}] [expr {-$yse}] w $wse l $wse wmin 1 lmin 1
+
+        # Lift the back node from the spine to the shunt's top plate
+        mvia via2 [expr {$x + 2.12}] [expr {$y0 - 0.2}] [expr {$x + 2.48}] [expr {$y0 + 0.2}] 0.03 0.03
+        mr m3 [expr {$x + 2.05}] [expr {$y0 - $s * 0.25}] [expr {$x + 2.55}] [expr {$y0 + $s * 1.7}]
+        mvia via3 [expr {$x + 2.1}] [expr {$y0 + $s * 1.2}] [expr {$x + 2.5}] [expr {$y0 + $s * 1.6}] 0.05 0.1
+        mr m4 [expr {$cx - 0.26}] [expr {$y0 + $s * 1.1}] [expr {$x + 2.6}] [expr {$y0 + $s * 1.7}]
+        mr m4 [expr {$cx - 0.26}] [expr {$y0 + $s * 1.1}] [expr {$cx + 0.26}] [expr {$y0 + $s * 5.9}]
+
+        # Join the shunt's bottom plate to the row's vss bar
+        mr m3 [expr {$cx - 1.0}] [expr {$y0 + $s * 2.6}] [expr {$cx + 2.46}] [expr {$ysh - $s * ($wsh / 2 + 0.1)}]
+
+        # Join the series bottom to the shunt top, and the series top to the outp bar
+        set xsb [expr {$cx + 0.73 + $wse / 2 + 0.41}]
+        mr m4 [expr {$cx - 0.26}] [expr {$y0 + $s * 5.4}] [expr {$xsb + 0.52}] [expr {$y0 + $s * 5.9}]
+        mr m4 $xsb [expr {$y0 + $s * 5.4}] [expr {$xsb + 0.52}] $yse
+        mr m4 [expr {$cx - 0.5}] $yse [expr {$cx + 0.5}] [expr {$y0 + $s * 8.5}]
     }
-    mvia via2 [expr {$xmk + 0.45}] [expr {$yrow - 0.2}] [expr {$xmk + 1.15}] [expr {$yrow + 0.2}] 0.03 0.04
+
+    # Vss bar from the vss line left of the cells, outp bar out to the outp line right of them
+    set xlast [expr {$xarr + $lastslot * $cellpitch}]
+    mr m3 [expr {$xarr - 1.5}] [expr {$y0 + $s * 2.2}] [expr {$xlast + 3.66}] [expr {$y0 + $s * 3.0}]
+    set xoutp [expr {$xlead4 + 1.0}]
+    mr m4 [expr {$xarr + 0.5}] [expr {$y0 + $s * 8.5}] [expr {$xoutp + 1.0}] [expr {$y0 + $s * 9.3}]
 }
+mr m4 $xoutp [expr {[lindex $rowy 0] + 8.5}] [expr {$xoutp + 1.0}] [expr {$ytop + 0.5}]
 
-# Trim capacitors beside the rows, top plates up to the outp bus
-for {set k 0} {$k < 5} {incr k} {
-    set len [expr {2 << $k}]
-    set xmk [expr {$xmim + 5.2 * $k + 1.93}]
-    set ymk [lindex $ymims $k]
-    # The generator clamps a MIM at 30 um long unless told otherwise
-    place XMp$k $mim $xmk $ymk w 2 l $len lmax 32
-    place XMn$k $mim $xmk [expr {-$ymk}] w 2 l $len lmax 32
-    set capx [expr {$xmk - 0.73}]
-    mr m4 [expr {$capx - 0.805}] [expr {$ymk + $len / 2.0 - 0.3}] [expr {$capx + 0.805}] [expr {$ytop + 0.5}]
+# Vss: from the band's vss tracks down to the axis on m3, along it, and up the cells' left side
+set xvss [expr {$xband - 1.4}]
+mr m2 [expr {$xband - 1.4}] [expr {$yaux + 3.4}] [expr {$xband - 1.0}] [expr {$yaux + 3.8}]
+mvia via2 [expr {$xvss + 0.05}] [expr {$yaux + 3.45}] [expr {$xvss + 0.35}] [expr {$yaux + 3.75}] 0.05 0.05
+r m3 $xvss [expr {-$yaux - 3.85}] [expr {$xvss + 0.4}] [expr {$yaux + 3.85}]
+set yvsstop [expr {[lindex $rowy 3] - 2.2}]
+r m3 [expr {$xarr - 1.5}] [expr {-$yvsstop}] [expr {$xarr - 1.1}] $yvsstop
 
-    # Reach the trim node track
-    set ytk [expr {$ytrack + 0.6 * $k}]
-    mr m3 [expr {$xmk + 0.4}] [expr {$ymk + $len / 2.0}] [expr {$xmk + 1.2}] [expr {$ytk + 0.35}]
-    mvia via2 [expr {$xmk + 0.45}] [expr {$ytk + 0.01}] [expr {$xmk + 1.15}] [expr {$ytk + 0.29}] 0.03 0.02
+# Trim bias resistors: bit k is 2^(k+1) bars of 12.5 um in series, its back node end first
+# Bits 3 to 0 lie above their cells, with the lead down to the spine between two cells' fingers.
+set xres {}
+foreach {k first} {3 0 2 8 1 12 0 14} {
+    dict set xres $k [expr {$xarr + $first * $cellpitch + 3.125}]
 }
-
-# Trim bias resistors above the rows: eight bars of 12.5 um in series
-for {set k 0} {$k < 5} {incr k} {
-    set xrc [expr {$xrow + $k * 8.06 + 3.73}]
-    set yrc [expr {$ytrimres + 6.25 + 2.855}]
-    place XBp$k $res $xrc $yrc l 12.5 nx 8
-    place XBn$k $res $xrc [expr {-$yrc}] l 12.5 nx 8
-    set ylo [expr {$yrc - 6.25}]
-    set yhi [expr {$yrc + 6.25}]
-    for {set j 0} {$j < 7} {incr j} {
-        set xa [expr {$xrc + ($j - 3.5) * 0.83}]
+dict set xres 4 $xlead4
+dict set xres 5 [expr {$xlead4 + 32 * 0.83 + 1.5}]
+set ylo [expr {$ytrimres + 2.855}]
+set yhi [expr {$ylo + 12.5}]
+set tmidends {}
+for {set k 0} {$k < 6} {incr k} {
+    set nb [expr {2 << $k}]
+    set xa [dict get $xres $k]
+    set xb [expr {$xa + ($nb - 1) * 0.83}]
+    set xrc [expr {($xa + $xb) / 2}]
+    place XBp$k $res $xrc [expr {$ylo + 6.25}] l 12.5 nx $nb
+    place XBn$k $res $xrc [expr {-$ylo - 6.25}] l 12.5 nx $nb
+    for {set j 0} {$j < $nb - 1} {incr j} {
+        set xj [expr {$xa + $j * 0.83}]
         if {$j % 2 == 0} {
-            mr m1 [expr {$xa - 0.125}] [expr {$yhi + 1.5}] [expr {$xa + 0.955}] [expr {$yhi + 2.05}]
+            mr m1 [expr {$xj - 0.125}] [expr {$yhi + 1.5}] [expr {$xj + 0.955}] [expr {$yhi + 2.05}]
         } else {
-            mr m1 [expr {$xa - 0.125}] [expr {$ylo - 2.05}] [expr {$xa + 0.955}] [expr {$ylo - 1.5}]
+            mr m1 [expr {$xj - 0.125}] [expr {$ylo - 2.05}] [expr {$xj + 0.955}] [expr {$ylo - 1.5}]
         }
     }
-    set xa [expr {$xrc - 3.5 * 0.83}]
-    set xb [expr {$xrc + 3.5 * 0.83}]
-    set ytk [expr {$ytrack + 0.6 * $k}]
-    set ysup [expr {$ytrack + 3.0}]
-    set xmk [expr {$xmim + 5.2 * $k + 1.93}]
-    mr m1 [expr {$xa - 0.125}] $ytk [expr {$xa + 0.125}] [expr {$ylo - 1.9}]
-    mvia via1 [expr {$xa - 0.13}] [expr {$ytk + 0.02}] [expr {$xa + 0.13}] [expr {$ytk + 0.28}] 0.03 0.02
-    mr m2 [expr {$xa - 0.2}] $ytk [expr {$xmk + 1.2}] [expr {$ytk + 0.3}]
-    mr m1 [expr {$xb - 0.125}] $ysup [expr {$xb + 0.125}] [expr {$ylo - 1.9}]
-    mvia via1 [expr {$xb - 0.13}] [expr {$ysup + 0.07}] [expr {$xb + 0.13}] [expr {$ysup + 0.33}] 0.03 0.02
+
+    # Back node end down on m3, tmid end down to the tmid track
+    mr m1 [expr {$xa - 0.125}] [expr {$ylo - 2.5}] [expr {$xa + 0.125}] [expr {$ylo - 1.9}]
+    mvia via1 [expr {$xa - 0.13}] [expr {$ylo - 2.45}] [expr {$xa + 0.13}] [expr {$ylo - 2.15}] 0.03 0.03
+    mr m2 [expr {$xa - 0.2}] [expr {$ylo - 3.05}] [expr {$xa + 0.2}] [expr {$ylo - 2.1}]
+    mvia via2 [expr {$xa - 0.18}] [expr {$ylo - 3.0}] [expr {$xa + 0.18}] [expr {$ylo - 2.65}] 0.03 0.03
+    lappend tmidends $xb
+    mr m1 [expr {$xb - 0.125}] [expr {$ysupply - 0.05}] [expr {$xb + 0.125}] [expr {$ylo - 1.9}]
+    if {$k <= 3} {
+        set y0 [lindex $rowy 3]
+        mr m3 [expr {$xa - 0.2}] [expr {$y0 - 0.2}] [expr {$xa + 0.2}] [expr {$ylo - 2.65}]
+        mvia via2 [expr {$xa - 0.18}] [expr {$y0 - 0.2}] [expr {$xa + 0.18}] [expr {$y0 + 0.2}] 0.03 0.03
+    }
 }
-mr m2 [expr {$xspine - 0.2}] [expr {$ytrack + 3.0}] [expr {$xrow + 4 * 8.06 + 3.73 + 3.0}] [expr {$ytrack + 3.4}]
-set xright [expr {$xmim + 5.2 * 4 + 3.86}]
+
+# Leads of bits 5 and 4 from their rows' spines
+set y5 [lindex $rowy 0]
+set y4 [lindex $rowy 2]
+set ybend [expr {$ytrack + 0.95}]
+mr m3 [expr {$xlead4 - 0.2}] [expr {$y4 - 0.2}] [expr {$xlead4 + 0.2}] [expr {$ylo - 2.65}]
+mvia via2 [expr {$xlead4 - 0.18}] [expr {$y4 - 0.2}] [expr {$xlead4 + 0.18}] [expr {$y4 + 0.2}] 0.03 0.03
+mr m3 [expr {$xlead5 - 0.2}] [expr {$y5 - 0.2}] [expr {$xlead5 + 0.2}] [expr {$ybend + 0.3}]
+foreach y [list $y5 [lindex $rowy 1]] {
+    mvia via2 [expr {$xlead5 - 0.18}] [expr {$y - 0.2}] [expr {$xlead5 + 0.18}] [expr {$y + 0.2}] 0.03 0.03
+}
+set xa5 [dict get $xres 5]
+mvia via2 [expr {$xlead5 - 0.18}] [expr {$ybend - 0.02}] [expr {$xlead5 + 0.18}] [expr {$ybend + 0.32}] 0.03 0.03
+mr m2 [expr {$xlead5 - 0.2}] $ybend [expr {$xa5 + 0.2}] [expr {$ybend + 0.3}]
+mvia via2 [expr {$xa5 - 0.18}] [expr {$ybend - 0.02}] [expr {$xa5 + 0.18}] [expr {$ybend + 0.32}] 0.03 0.03
+mr m3 [expr {$xa5 - 0.2}] [expr {$ybend - 0.05}] [expr {$xa5 + 0.2}] [expr {$ylo - 2.65}]
+set xresend [expr {$xa5 + 63 * 0.83 + 0.9}]
+
+# Divider for tmid on the axis, right of the resistors: XA from vdd, XZ to vss
+set xtm [expr {$xresend + 1.0}]
+set wa [expr {16 * 0.83 + 0.82}]
+set wz [expr {8 * 0.83 + 0.82}]
+set xac [expr {$xtm + 1.5 + $wa / 2}]
+set xzc [expr {$xac + $wa / 2 + 0.6 + $wz / 2}]
+place XA $res $xac 0 l 12.5 nx 16
+place XZ $res $xzc 0 l 12.5 nx 8
+foreach {xc nb} [list $xac 16 $xzc 8] {
+    for {set j 0} {$j < $nb - 1} {incr j} {
+        set xj [expr {$xc + ($j - ($nb - 1) / 2.0) * 0.83}]
+        if {$j % 2 == 0} {
+            r m1 [expr {$xj - 0.125}] 7.75 [expr {$xj + 0.955}] 8.3
+        } else {
+            r m1 [expr {$xj - 0.125}] -8.3 [expr {$xj + 0.955}] -7.75
+        }
+    }
+}
+set xa1 [expr {$xac - 7.5 * 0.83}]
+set xa2 [expr {$xac + 7.5 * 0.83}]
+set xz1 [expr {$xzc - 3.5 * 0.83}]
+set xz2 [expr {$xzc + 3.5 * 0.83}]
+
+# Tmid: the m1 track under the resistors on each side, down a line left of the divider to XA's and XZ's ends
+set ytm [expr {$ysupply - 0.05}]
+mr m1 [expr {[tcl::mathfunc::min {*}$tmidends] - 0.125}] $ytm [expr {$xtm + 0.4}] [expr {$ytm + 0.4}]
+mr m1 $xtm [expr {$ytm - 0.65}] [expr {$xtm + 0.4}] $ytm
+mvia via1 [expr {$xtm + 0.07}] [expr {$ytm - 0.63}] [expr {$xtm + 0.33}] [expr {$ytm - 0.33}] 0.03 0.03
+r m2 $xtm [expr {-$ytm + 0.35}] [expr {$xtm + 0.4}] [expr {$ytm - 0.35}]
+r m2 $xtm -9.35 [expr {$xz1 + 0.2}] -9.05
+foreach x [list $xa2 $xz1] {
+    r m1 [expr {$x - 0.125}] -9.35 [expr {$x + 0.125}] -8.15
+    via via1 [expr {$x - 0.13}] -9.33 [expr {$x + 0.13}] -9.07 0.03 0.02
+}
+
+# Vdd: the supply rails from the spine to XA's first bar
+mr m2 [expr {$xspine - 0.2}] $ysupply [expr {$xa1 + 0.2}] [expr {$ysupply + 0.3}]
+r m1 [expr {$xa1 - 0.125}] [expr {-$ysupply - 0.3}] [expr {$xa1 + 0.125}] -8.15
+via via1 [expr {$xa1 - 0.13}] [expr {-$ysupply - 0.28}] [expr {$xa1 + 0.13}] [expr {-$ysupply - 0.02}] 0.03 0.02
+
+# Vss: the axis line out to a via stack right of the divider, up from XZ's last bar
+set xst [expr {$xzc + $wz / 2 + 1.0}]
+r m3 $xvss -0.4 [expr {$xst + 0.25}] 0.4
+r m1 [expr {$xz2 - 0.125}] -9.35 [expr {$xst + 0.2}] -9.05
+r m1 [expr {$xz2 - 0.125}] -9.35 [expr {$xz2 + 0.125}] -8.15
+r m1 [expr {$xst - 0.2}] -9.35 [expr {$xst + 0.2}] -0.95
+via via1 [expr {$xst - 0.15}] -1.35 [expr {$xst + 0.15}] -1.05 0.05 0.05
+r m2 [expr {$xst - 0.25}] -1.45 [expr {$xst + 0.25}] -0.5
+via via2 [expr {$xst - 0.15}] -0.95 [expr {$xst + 0.15}] -0.6 0.1 0.1
+r m3 [expr {$xst - 0.25}] -1.05 [expr {$xst + 0.25}] 0.4
+set xright [expr {$xst + 1.0}]
 
 # Tank buses
 r m4 $xleft $ytop $xright [expr {$ytop + $buswidth}]

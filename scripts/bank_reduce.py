@@ -8,12 +8,26 @@
 # among its neighbours by conductance (Sheehan, TICER: realizable reduction of
 # extracted RC circuits, ICCAD 1999). A node's time constant here is tens of
 # femtoseconds, far below the 312 ps period.
+#
+# Magic gives a bit's MIM array as separate units and its varactor fingers as one
+# device with m=N. The kit's models draw one mismatch sample for all of an m and average
+# it over mult (MIM) and vm (varactor). Both outputs are simulated (the bank's sign-off
+# reads the plain one, the tanks the merged one), so in both each MIM array becomes one
+# device with m=N mult=N, which the netlist match reads as N units.
+#
+# The varactor's vm form is written only with --varactor-vm, because the sign-off's
+# match of an extracted netlist against the schematic multiplies by m alone and refuses
+# a bit written with vm. vm does not multiply the model's fixed 0.15 fF from each
+# terminal to the bulk, so the other fingers' share is then added as plain capacitors,
+# which keeps the nominal capacitance of the m form (doc/notes/bank-trim-mismatch.md).
 
 import sys
 from collections import defaultdict
 
 MAX_DEGREE = 10
 SHORT_OHM = 1e-3
+VARACTOR_TERMINAL_F = 0.15e-15
+KEPT_BARS = 3
 
 
 def value(text):
@@ -31,7 +45,7 @@ def read(path):
     return lines[:start + 1], lines[start + 1:end], lines[end:]
 
 
-def main(source, target, merge):
+def main(source, target, merge, varactor_vm):
     head, body, tail = read(source)
     ports = head[-1].split()[2:]
     protected = set(ports)
@@ -62,8 +76,8 @@ def main(source, target, merge):
 
     before = sum(len(n) for n in conductance.values()) // 2
 
-    # Merge the fingers of each transistor into one device, if asked
-    # A finger's pins are joined to the first finger's pins on the same net, and each
+    # Merge each array of MIM units, and the fingers of each transistor if asked
+    # A finger's or unit's pins are joined to the first finger's pins on the same net, and each
     # finger's contacts stay in parallel between that node and the wiring. The QVCO
     # transient then runs about 1.6 times as long as on the schematic, against 2.5
     # times with every finger, and the bank's Q at band 0 reads about 3 % higher.
@@ -73,11 +87,14 @@ def main(source, target, merge):
         model = next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
         pins = fields[1:model]
         params = dict(field.split("=", 1) for field in fields[model + 1:])
-        if not merge or "fet" not in fields[model] or len(pins) != 4:
+        nets = [pin.split(".")[0] for pin in pins]
+        if "cap_mim" in fields[model]:
+            key = (fields[model], params.get("l"), params.get("w"), tuple(nets))
+        elif merge and "fet" in fields[model] and len(pins) == 4:
+            key = (fields[model], params.get("l"), params.get("w"), nets[1], frozenset((nets[0], nets[2])), nets[3])
+        else:
             merged[len(merged)] = (fields[0], pins, fields[model], params)
             continue
-        nets = [pin.split(".")[0] for pin in pins]
-        key = (fields[model], params.get("l"), params.get("w"), nets[1], frozenset((nets[0], nets[2])), nets[3])
         if key not in merged:
             merged[key] = (fields[0], pins, fields[model], params)
             continue
@@ -86,31 +103,50 @@ def main(source, target, merge):
         for pin, net in zip(pins, nets):
             if pin != firsts[net]:
                 joined[pin] = firsts[net]
+        if "cap_mim" in device:
+            units = int(total.get("m", "1")) + int(params.get("m", "1"))
+            total["m"] = total["mult"] = str(units)
+            continue
         fingers = int(total.get("nf", "1")) + 1
         total["nf"] = str(fingers)
         for area in ("ad", "as", "pd", "ps"):
             if area in total and area in params:
                 total[area] = f"{float(total[area]) + float(params[area]):.6g}"
+
+    def rename(node):
+        return joined.get(node, node)
+
     device_lines = []
     for name, pins, model, params in merged.values():
         if "nf" in params:
             params = dict(params)
             params["w"] = f"{float(params['w']) * int(params.pop('nf')):.6g}"
+
+        # Write the varactor fingers with vm, and add the fixed terminal capacitance of all but one
+        if varactor_vm and "cap_var" in model and int(params.get("m", "1")) > 1:
+            fingers = int(params.pop("m"))
+            params = dict(params, vm=str(fingers))
+            extra = (fingers - 1) * VARACTOR_TERMINAL_F
+            for pin in pins[:2]:
+                a, b = rename(pin), rename(pins[2])
+                capacitance[a][b] = capacitance[a].get(b, 0.0) + extra
+                capacitance[b][a] = capacitance[b].get(a, 0.0) + extra
         protected.update(pins)
         device_lines.append(" ".join([name, *pins, model, *(f"{k}={v}" for k, v in params.items())]))
 
-    def rename(node):
-        return joined.get(node, node)
-
+    # Rebuild both tables on the joined names
+    # Moving entries in place lost one side of a pair whenever a renamed node's entries
+    # were moved twice, and the writer, which reads one side only, dropped up to a quarter of
+    # a trim back node's wiring capacitance.
     for table in (conductance, capacitance):
-        for node in list(table):
-            for other, amount in list(table[node].items()):
+        rebuilt = defaultdict(dict)
+        for node, row in table.items():
+            for other, amount in row.items():
                 a, b = rename(node), rename(other)
-                del table[node][other]
                 if a != b:
-                    table[a][b] = table[a].get(b, 0.0) + amount
-            if not table[node]:
-                del table[node]
+                    rebuilt[a][b] = rebuilt[a].get(b, 0.0) + amount
+        table.clear()
+        table.update(rebuilt)
     # Remove inner nodes, fewest neighbours first
     removed = 0
     while True:
@@ -144,6 +180,9 @@ def main(source, target, merge):
         if not progress:
             break
 
+    if merge:
+        device_lines = merge_bars(device_lines, conductance, capacitance)
+
     # Write the devices and the reduced network
     out = head[:]
     out.extend(device_lines)
@@ -167,8 +206,106 @@ def main(source, target, merge):
           f"{count - resistors} capacitors")
 
 
+def merge_bars(device_lines, conductance, capacitance):
+    """Join the inner bars of each resistor chain into one device
+
+    A bias resistor is drawn as bars of res_high_po in series, linked by short metal
+    jumpers, and each bar adds two nodes to the tanks' transient. The three bars at each
+    end of a chain stay as drawn, because the bars next to a back node set how much of
+    the resistor's body capacitance that node sees at 3.2 GHz; the bars between them
+    become one device of their summed length. The jumpers (about 34 ohm each) are dropped
+    with them, and the removed nodes' capacitance is shared between the two ends of the
+    joined device. On the extracted bank at tt and ff every trim bit's step a cell stays
+    within 0.3 % of the netlist with every bar, and the largest step within 0.006 fF.
+    """
+    pins = defaultdict(int)
+    bars = {}
+    kept = []
+    for line in device_lines:
+        fields = line.split()
+        model = next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
+        for pin in fields[1:model]:
+            pins[pin] += 1
+        if "res_high_po" in fields[model] and model == 4:
+            bars[fields[0]] = fields
+        else:
+            kept.append(line)
+
+    # Find the jumpers: two bar pins joined by one resistor and nothing else
+    ends = defaultdict(list)
+    for name, fields in bars.items():
+        ends[fields[1]].append(name)
+        ends[fields[2]].append(name)
+    jumper = {}
+    for node in ends:
+        if pins[node] == 1 and len(conductance.get(node, {})) == 1:
+            other = next(iter(conductance[node]))
+            if other in ends and pins[other] == 1 and len(conductance.get(other, {})) == 1:
+                jumper[node] = other
+
+    # Walk each chain from an end that has no jumper
+    seen = set()
+    chains = []
+    for name, fields in bars.items():
+        if name in seen:
+            continue
+        for start in (1, 2):
+            if fields[start] not in jumper:
+                break
+        else:
+            continue
+        chain = []
+        node = fields[start]
+        current = name
+        while True:
+            seen.add(current)
+            bar = bars[current]
+            entry = node
+            exit = bar[2] if bar[1] == node else bar[1]
+            chain.append((current, entry, exit))
+            if exit not in jumper:
+                break
+            node = jumper[exit]
+            current = ends[node][0]
+        chains.append(chain)
+    if len(seen) != len(bars):
+        sys.exit("bank_reduce: a resistor bar is in no chain")
+
+    lines = list(kept)
+    joined = 0
+    for chain in chains:
+        inner = chain[KEPT_BARS:-KEPT_BARS]
+        if len(inner) < 2:
+            lines.extend(" ".join(bars[name]) for name, _, _ in chain)
+            continue
+        first, last = inner[0], inner[-1]
+        length = sum(float(dict(f.split("=", 1) for f in bars[name][5:])["l"]) for name, _, _ in inner)
+        params = dict(f.split("=", 1) for f in bars[first[0]][5:])
+        params["l"] = f"{length:.6g}"
+        a, b = first[1], last[2]
+        for name, entry, exit in inner:
+            for node in (entry, exit):
+                if node in (a, b):
+                    continue
+                for other in conductance.pop(node, {}):
+                    conductance[other].pop(node, None)
+                for other, c in capacitance.pop(node, {}).items():
+                    capacitance[other].pop(node, None)
+                    for end in (a, b):
+                        if end != other:
+                            capacitance[end][other] = capacitance[end].get(other, 0.0) + c / 2
+                            capacitance[other][end] = capacitance[other].get(end, 0.0) + c / 2
+        lines.extend(" ".join(bars[name]) for name, _, _ in chain[:KEPT_BARS] + chain[-KEPT_BARS:])
+        lines.append(" ".join([first[0], a, b, bars[first[0]][3], bars[first[0]][4],
+                               *(f"{k}={v}" for k, v in params.items())]))
+        joined += len(inner) - 1
+    print(f"progress: {len(chains)} resistor chains, {joined} inner bars joined")
+    return lines
+
+
 if __name__ == "__main__":
-    arguments = [a for a in sys.argv[1:] if a != "--merge-fingers"]
+    flags = {"--merge-fingers", "--varactor-vm"}
+    arguments = [a for a in sys.argv[1:] if a not in flags]
     if len(arguments) != 2:
-        sys.exit("usage: python3 scripts/bank_reduce.py [--merge-fingers] EXTRACTED REDUCED")
-    main(arguments[0], arguments[1], "--merge-fingers" in sys.argv[1:])
+        sys.exit("usage: python3 scripts/bank_reduce.py [--merge-fingers] [--varactor-vm] EXTRACTED REDUCED")
+    main(arguments[0], arguments[1], "--merge-fingers" in sys.argv[1:], "--varactor-vm" in sys.argv[1:])

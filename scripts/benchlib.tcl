@@ -121,6 +121,36 @@ proc bench::kitCells {cells deck} {
     return $text
 }
 
+# Write each multi-finger varactor with the kit's vm in place of m
+# The kit's cap_var_lvt draws one mismatch sample for all m copies of an instance,
+# but averages it over vm fingers, as the fingers of one drawn device are. signoff's
+# lvs and pex multiply by m alone, so the bank's netlists keep m and every run
+# rewrites them here. vm leaves the model's fixed 0.15 fF from each terminal to the
+# bulk single, so the other fingers' share is added as plain capacitors, which
+# keeps the nominal capacitance exactly (doc/notes/bank-trim-mismatch.md).
+proc bench::varactorFingers {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [regsub {\$.*$} $line {}]]
+        set model [lsearch -exact [string tolower $words] sky130_fd_pr__cap_var_lvt]
+        set count [lsearch -regexp $words {^[mM]=\d+$}]
+        if {[string match -nocase x* [lindex $words 0]] && $model == 4 && $count > $model
+                && [lsearch -regexp $words {^vm=}] < 0} {
+            set fingers [lindex [split [lindex $words $count] =] 1]
+            if {$fingers > 1} {
+                lassign $words name gate well bulk
+                set extra [format %.6gf [expr {($fingers - 1) * 0.15}]]
+                lappend lines [join [lreplace $words $count $count vm=$fingers]]
+                lappend lines "C${name}_g $gate $bulk $extra"
+                lappend lines "C${name}_w $well $bulk $extra"
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # Fill a run folder with header, cells and the deck
 # Under signoff the header and the leaf cells come from $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST, so a bench sees exactly what signoff simulates. The parents
@@ -139,10 +169,11 @@ proc bench::prepare {folder deck corner temp vdd} {
             if {[file exists $file]} { append cells "\n" [readFile $file] }
         }
         append cells [kitCells $cells [readFile $deck]]
-        writeFile [file join $folder cells.spice] $cells
+        writeFile [file join $folder cells.spice] [varactorFingers $cells]
     } else {
         writeHeader [file join $folder header.spice] $corner $temp $vdd
         writeCells [file join $folder cells.spice]
+        writeFile [file join $folder cells.spice] [varactorFingers [readFile [file join $folder cells.spice]]]
     }
     file copy -force $deck [file join $folder bench.sp]
     writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"

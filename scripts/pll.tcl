@@ -327,8 +327,9 @@ if {$mode eq "blocks"} {
     set visited [dict get $found visited]
 
     # Measure two more points of the kept band and the capacitance on vctrl, with the filter, pump and divider
+    # The capacitance run reads no point of its own, because the search has read vmid.
     set side [prepareDeck osc_band band [dict create band $band vc0 $vmid span $tuneSpan npoints 2 vcap 0]]
-    set cap [prepareDeck osc_band vcap [dict create band $band vc0 $vmid span 0 npoints 1 vcap 1]]
+    set cap [prepareDeck osc_band vcap [dict create band $band vc0 $vmid span 0 npoints 0 vcap 1]]
     set lpf [prepareDeck lpf lpf]
     set icp [prepareDeck pump_icp icp]
     set divider [prepareDeck div_delay divider]
@@ -398,12 +399,13 @@ set found [searchBand]
 set band [dict get $found band]
 
 # Fit f(vctrl) at that band from the oscillator bench, in three runs at once
-set paths [list [prepareDeck osc_band tune [dict create band $band vc0 $vmid span 0 npoints 1 vcap 1]] \
+# The capacitance run reads no point of its own, because the search has read vmid.
+set paths [list [prepareDeck osc_band tune [dict create band $band vc0 $vmid span 0 npoints 0 vcap 1]] \
                [prepareDeck osc_band tune_outer [dict create band $band vc0 $vmid span $tuneSpan npoints 2 vcap 0]] \
                [prepareDeck osc_band tune_inner [dict create band $band vc0 $vmid span [expr {$tuneSpan / 2}] npoints 2 vcap 0]]]
 set logs [runMany $paths]
-set points {}
-foreach path $paths {
+set points [list [list $vmid [dict get $found visited $band]]]
+foreach path [lrange $paths 1 end] {
     lappend points {*}[bandPoints $path [dict get $logs $path]]
 }
 set points [lsort -real -index 0 $points]

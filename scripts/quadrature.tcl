@@ -8,15 +8,14 @@ source [file join $here presets.tcl]
 
 set usage "usage: tclsh scripts/quadrature.tcl ?CORNER? ?seed=N? ?code=T? ?stop_ns=S? ?read_ns=R? ?temp=T? ?vdd=V? ?dir=D?"
 
-# Lock point of each corner: band and vctrl
-# These are the band that the search on transistors keeps with the extracted
-# bank (tt from the blocks bench; ss one band under the last schematic lock point)
-# and a vctrl near the lock. The first run checks that the oscillator
-# runs near 3.2 GHz, so a stale entry fails instead of reading the wrong band.
+# Lock point of each corner and bank: band and vctrl
+# The extracted bank carries about seven bands more capacitance than the
+# schematic one. The first run checks that the oscillator runs near 3.2 GHz, so
+# a stale entry costs a run of the band correction below instead of reading the
+# wrong band.
 set lockPoints {
-    tt {16 0.900}
-    ss {21 0.896}
-    ff {11 0.924}
+    schematic {tt {9 0.900} ss {15 0.896}}
+    extracted {tt {16 0.900} ss {21 0.896}}
 }
 set target 3.2e9
 set frequencyTolerance 20e6
@@ -29,17 +28,20 @@ set frequencyTolerance 20e6
 set bandStepMhz 19
 set retunesMax 2
 
-# Run length and search
-# The error is read over `cycles` periods from readNs, after the swing and vvar
-# have settled. At tt it still creeps by about 1 % of its size until 60 ns. The
-# probe is the code that a step of probeStep degrees a code predicts, at least
-# probeLeast codes from 0.
-set readNs 48
-set cycles 24
-set windowNs 8
-set probeStep 0.4
-set probeLeast 4
-set runsMax 5
+# Read window and search
+# The error is read over `cycles` periods from the corner's read time, once the
+# swing has settled, and each run stops two periods after that window. At tt a
+# code of 40 still reads 0.2 deg beyond its final error at 42 ns, and 0.08 deg at
+# 48 ns, but every nanosecond costs 2.5 s of CPU in each of the three runs. At ss
+# it is within 0.06 deg from 36 ns. The probe is the code that a step of
+# probeStep degrees a code predicts, kept within probeLeast to probeMost codes so
+# that it moves the error by several degrees.
+set readTimes {tt 42 ss 36}
+set cycles 8
+set probeStep 0.3
+set probeLeast 16
+set probeMost 24
+set codeMax 63
 
 # Largest difference between the deck's reading and the waveform's (deg)
 set agreement 0.02
@@ -66,10 +68,11 @@ if {[info exists ::env(SIGNOFF_CORNER)]} {
     set options [lrange $argv 1 end]
     set defaultFolder [file join $bench::root build quadrature $corner]
 }
-if {![dict exists $lockPoints $corner]} {
+if {![dict exists $lockPoints schematic $corner]} {
     puts stderr $usage
     exit 2
 }
+set readNs [dict get $readTimes $corner]
 set seed 1
 set fixedCode 99
 set stopNs {}
@@ -89,14 +92,26 @@ if {[catch {bench::runOptions $corner $benchOptions $defaultFolder} settings]} {
 dict with settings {}
 if {[info exists ::env(SIGNOFF_VDD)] && ![regexp {vdd=} $benchOptions]} { set vdd $::env(SIGNOFF_VDD) }
 if {[info exists ::env(SIGNOFF_TEMP)] && ![regexp {temp=} $benchOptions]} { set temp $::env(SIGNOFF_TEMP) }
-if {![string is integer -strict $fixedCode] || ($fixedCode != 99 && abs($fixedCode) > 15)} {
-    fail "code $fixedCode is not an integer from -15 to 15"
+if {![string is integer -strict $fixedCode] || ($fixedCode != 99 && abs($fixedCode) > $codeMax)} {
+    fail "code $fixedCode is not an integer from -$codeMax to $codeMax"
 }
-if {$stopNs eq {}} { set stopNs [expr {$readNs + $windowNs}] }
-lassign [dict get $lockPoints $corner] band vctrl
+
+# Stop two periods after the last edge that the window reads
+# The margin keeps every edge of the window in a first run up to 200 MHz slow,
+# so the deck can still move the band.
+if {$stopNs eq {}} { set stopNs [format %.3f [expr {$readNs + ($cycles + 3) / $target * 1e9}]] }
 
 # Prepare the run folder
 bench::prepare $folder [file join $bench::root benches quadrature.sp] $corner $temp $vdd
+
+# Take the lock point of the bank in the netlist
+set bank schematic
+# signoff heads the extracted bank with "* bank, extracted by the project"; the layout
+# build heads its own file with the GDS it came from
+if {[regexp -line {^\* (bank, extracted|Generated from \S*bank\.gds)} [bench::readFile [file join $folder cells.spice]]]} {
+    set bank extracted
+}
+lassign [dict get $lockPoints $bank $corner] band vctrl
 set header [file join $folder header.spice]
 if {![info exists ::env(SIGNOFF_HEADER)]} {
     set text [bench::readFile $header]
@@ -114,18 +129,32 @@ if {![regexp -line {^\.param MC_MM_SWITCH=(\d)} $headerText - mismatch]
 }
 set preset "* Lock point, run length and search\n"
 foreach {key value} [list band $band vctrl $vctrl step_ps $stepPs stop_ns $stopNs read_ns $readNs \
-                         cycles $cycles probe_step $probeStep probe_least $probeLeast runs_max $runsMax fixed_code $fixedCode \
+                         cycles $cycles probe_step $probeStep probe_least $probeLeast probe_most $probeMost code_max $codeMax fixed_code $fixedCode \
                          target_ghz [expr {$target / 1e9}] band_step_mhz $bandStepMhz retunes_max $retunesMax \
                          retune_mhz [expr {$frequencyTolerance / 1e6}]] {
     append preset ".param $key=$value\n"
 }
 bench::writeFile [file join $folder preset.spice] $preset
-puts "progress: quadrature at $corner, $vdd V, $temp C, band $band, vctrl $vctrl V, mismatch $mismatch, seed $seedUsed, in $folder"
+puts "progress: quadrature at $corner, $vdd V, $temp C, $bank bank, band $band, vctrl $vctrl V, mismatch $mismatch, seed $seedUsed, in $folder"
+
+# Read the CPU time of finished child processes, in seconds
+proc childSeconds {} {
+    set stat [bench::readFile /proc/self/stat]
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
+}
 
 # Run the search in one ngspice run
 set started [clock seconds]
+set cpuBefore [childSeconds]
 if {[catch {bench::run $folder} log]} { fail $log }
-puts "progress: the search took [expr {[clock seconds] - $started}] s"
+set cpu [expr {[childSeconds] - $cpuBefore}]
+puts "progress: the search took [expr {[clock seconds] - $started}] s, [format %.0f $cpu] s of CPU"
+
+# Fail on a run whose window the deck could not read
+if {[regexp -line {^quadrature: run (\d+) (read only .*)$} $log - number message]} {
+    fail "run $number $message, see [file join $folder bench.log]"
+}
 
 # Read the band the deck kept, each run's code and the deck's own reading
 set bands [regexp -all -inline -line {^band (\d+)$} $log]
@@ -199,44 +228,31 @@ foreach run $measured {
     if {abs([dict get $run error]) < abs([dict get $chosen error])} { set chosen $run }
 }
 
-# Take the steps between neighbouring codes that were run
-# The step at the chosen code is the one to its nearest code that was run, and
-# the largest is the largest of all neighbours.
-set points [lsort -integer -index 0 [lmap run $measured {list [dict get $run code] [dict get $run error]}]]
-set steps {}
-foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
-    lappend steps [list [lindex $left 0] [lindex $right 0] \
-        [expr {abs(([lindex $right 1] - [lindex $left 1]) / double([lindex $right 0] - [lindex $left 0]))}]]
-}
-set chosenCode [dict get $chosen code]
-set chosenStep {}
-set nearest {}
-foreach step $steps {
-    lassign $step low high size
-    if {$low != $chosenCode && $high != $chosenCode} continue
-    set distance [expr {$high - $low}]
-    if {$nearest eq {} || $distance < $nearest} {
-        set nearest $distance
-        set chosenStep $size
-    }
+# Take the slope between code 0 and the probe
+if {[llength $measured] > 1} {
+    set probe [lindex $measured 1]
+    set slope [expr {([dict get $probe error] - [dict get $first error]) / double([dict get $probe code] - [dict get $first code])}]
 }
 
 puts "progress: the error is the lag of clk_q behind clk_i less 90 deg, over $cycles cycles from $readNs ns, on the cells in [file join $folder cells.spice]"
 if {$fixedCode == 99} {
+    if {[llength $measured] < 2} { fail "the search ended before its probe, see [file join $folder bench.log]" }
     show untrimmed_deg %.3f [expr {abs([dict get $first error])}]
     show trimmed_deg %.3f [expr {abs([dict get $chosen error])}]
     show untrimmed_signed_deg %.3f [dict get $first error]
     show trimmed_signed_deg %.3f [dict get $chosen error]
     show trim_code %d [dict get $chosen code]
-    if {[llength $steps]} {
-        show step_deg_per_code %.4f $chosenStep
-        show step_max_deg_per_code %.4f [tcl::mathfunc::max {*}[lmap step $steps {lindex $step 2}]]
+    show probe_code %d [dict get $probe code]
+    show slope_deg_per_code %.4f $slope
+    if {[llength $measured] > 2} {
+        show predicted_code %d [dict get [lindex $measured 2] code]
     }
 } else {
     show code %d [dict get $first code]
     show error_deg %.3f [dict get $first error]
 }
 show runs %d [llength $measured]
+show cpu_s %.1f $cpu
 show f_ghz %.4f [expr {[dict get $first frequency] / 1e9}]
 show band %d $bandKept
 show tank_untrimmed_deg %.3f [dict get $first tank]

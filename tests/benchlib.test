@@ -53,5 +53,14 @@ test run-all-required {a run that fails and is not optional is an error naming i
     list [catch {bench::runAll [list $bad] 1} message] [string match "*[file join $scratch bad]*" $message]
 } -result {1 1}
 
+test varactor-fingers {a multi-finger varactor takes vm and its other fingers' fixed capacitance} -body {
+    bench::varactorFingers "XV0p t0 m0p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=4 \$ four fingers"
+} -result "XV0p t0 m0p vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 vm=4\nCXV0p_g t0 vss 0.45f\nCXV0p_w m0p vss 0.45f"
+
+test varactor-fingers-others {vm, m=1 and other devices stay as written} -body {
+    set text "Xvar a b c sky130_fd_pr__cap_var_lvt w=8.4 l=0.25 vm=22\nXV9 a b c sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=1\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4"
+    expr {[bench::varactorFingers $text] eq $text}
+} -result 1
+
 cleanupTests
 file delete -force $scratch

@@ -238,28 +238,50 @@ W-4), and reads 35.6 mW at ff, where no power row applies. In the CI run the
 loop bench took about 40 minutes of wall time a corner, two ngspice at a time,
 with the extracted bank in both tanks.
 
-### Duty and quadrature benches
+### Trim, quadrature and duty benches
 
-The duty bench runs the two output buffers (swap low for clk_i, swap high
-for clk_q) from a tank-like swing at the corner's common mode and amplitude
-through 175 Ω a side, each output carrying a clkbuf_16 input and 100 fF of
-wire, and reads the duty at clk_i and clk_q from 12 to 16 ns under 8
-fixed-seed mismatch samples at tt, ss and ff. The clkbuf_16 outputs read 54.5
-to 60.5 % and gate nothing (design review W-4). A run takes about 8 s of CPU.
+The trim bench runs the QVCO with its bias block and the extracted bank in
+both tanks, without mismatch, at the band nearest 3.2 GHz with vctrl at
+VDD/2. It adds 2.5 fF to each node of tank I against an otherwise equal run
+and prints the sensitivity S (the I/Q phase change over dC/C, with C from
+the frequency and the coil), runs codes +63 and -63, sweeps the bank's
+capacitance over every code by AC, and prints the range in % of C, the
+largest step in degrees (the largest capacitance step times the steepest
+slope measured), whether the code is monotonic, and the largest voltage on
+each core and trim varactor and between any two terminals of each band
+switch over a cycle, at that band and at band 31. At ff, where S is largest,
+`signoff sim signoff/himqo.toml trim --corner ff` on the extracted bank gave
+S = 62.6 rad, a range of 0.626 % of the 2.466 pF node (15.44 fF, 17.8° at
+code -63 and 18.5° at +63), a largest step of 0.363°, a monotonic code, 0.85 V
+and 1.41 V on the core and trim varactors (the kit's limit is 2.071 V) and
+2.46 V on an open band switch, against the kit's 1.95 V (listed in
+`signoff/pending`). S is 50.2, 25.3 and 69.9 rad at tt, ss and ff on the
+schematic bank (doc/notes/qvco-sensitivity.md). The bench takes about 10
+minutes of wall time a corner on two ngspice runs.
 
 The quadrature bench runs the clocks block with the bias cell and the
 extracted bank in both tanks at the corner's lock band and a held vctrl,
-with the same output loads, under 8 mismatch samples at tt and ss. It reads
-the lag of clk_q behind clk_i over 24 cycles from 48 ns, then searches the
-trim code within the same ngspice run (code 0, a probe, then the code that
-the slope predicts) and reads the error again. A sample takes 2 to 5 runs.
-The figures above come from the clean-clone CI run of the tree that still
-held this bench in `signoff/himqo.toml`, where a sample's search took 415 to
-1222 s of wall time with eight samples running at once, and CI as a whole
-took about 121 minutes. The sweep therefore runs outside CI as
-`make quadrature` (`signoff/himqo-quadrature.toml`), and CI's
-`signoff/himqo.toml` lists iq_error in `signoff/pending`. The trim is too
-weak for the varactor mismatch (doc/notes/qvco-iq-trim.md).
+with a clkbuf_16 input and 100 fF on clk_i and clk_q, under 8 mismatch
+samples at tt and ss. In one ngspice run a sample it reads the lag of clk_q
+behind clk_i over 8 cycles from 42 ns at tt and 36 ns at ss, at code 0, at a
+probe code of the sign that lowers the error (16 to 24 codes), and at the
+code that the slope between the two predicts, and keeps the best. Every
+bench run writes the bank's multi-finger varactors with the kit's vm, so
+that their mismatch is averaged over the drawn fingers
+(doc/notes/bank-trim-mismatch.md). A sample took 500 to 690 s of CPU on a
+full machine, over the 6 minutes that the plan gives it.
+
+The duty bench runs each sample twice in one run folder: a 26 ns run of the
+QVCO with the bias cell, both extracted banks and the dividers at band 16,
+which measures each tank's common mode and peak swing, then the two output
+buffers with the bias cell, driven at those levels through 175 Ω a side by
+3.2 GHz sines, each output carrying a clkbuf_16 input and 100 fF. It reads
+the duty at clk_i and clk_q from 16 to 20 ns, fails where an output drops a
+pulse, and prints the clkbuf_16 outputs' duty (53 to 72 %) as figures that
+gate nothing. A sample takes about 1 minute of CPU. The buffer's
+self-biased inverter and second stage are low-Vt devices, the second a
+replica of the first, so the duty holds at ss, 1.71 V and -40 °C
+(doc/notes/c2c-slow-cold-mismatch.md).
 
 ### Whole loop on transistors
 
@@ -357,7 +379,9 @@ Other targets:
 | `make bank-drc` | Magic's full rules on the bank, with the kit deck's varactor marker judged apart (`scripts/bank_drc.tcl`) |
 | `make bench BENCH=osc_tune CORNER=ss` | one block bench at one corner, in `build/bench/BENCH/CORNER` |
 | `tclsh scripts/duty.tcl tt seed=3` | the duty bench at one corner and mismatch sample, outside signoff |
-| `make quadrature` | the quadrature bench's 16 mismatch samples with the extracted bank, about an hour (`signoff/himqo-quadrature.toml`) |
+| `make quadrature` | the quadrature bench's 16 mismatch samples at tt and ss with the extracted bank |
+| `make trim CORNER=ff` | the trim bench (S, trim range and step, device voltages) at one corner |
+| `make duty CORNER=ss` | the duty bench's 8 mismatch samples at one corner |
 | `tclsh scripts/quadrature.tcl tt seed=3` | the quadrature bench and its trim search at one corner and sample, on the schematic cells |
 | `tclsh scripts/runbench.tcl osc_mode tt mode=-1 band=0` | one bench with its `.param` defaults replaced (also `temp=`, `vdd=` and `dir=`) |
 | `make behavioural` | the behavioural loop that first sized the filter (model figures) |

@@ -23,7 +23,7 @@ capacitors high) and ff (1.89 V, -40 °C, low).
 | clk_i, clk_q | out | 3.2 GHz clocks, each for a sky130_fd_sc_hd__clkbuf_16 and 100 fF of wire |
 | rst_n | in | holds the divider until the oscillator runs |
 | b0..b4 | in | band code (b4 is the MSB) |
-| ti0..ti4, tq0..tq4 | in | trim units on the I and Q banks (16 + t and 16 - t) |
+| ti0..ti5, tq0..tq5 | in | trim bits of the I and Q banks: a code t > 0 sets t on ti, a code t < 0 sets -t on tq (bit 0 least significant) |
 | icp0..icp2 | in | pump current, (3 + code) × 50 µA |
 | preset | in | joins vctrl to vmid and keeps the pump's currents off vctrl |
 | swap | in | selects the crossed input pair of the Q buffer |
@@ -206,15 +206,20 @@ one gain, so the table covers every vctrl where the loop can lock after the
 search (bands lie about 19 MHz apart). The margins are 2.6 % at the low end
 (ss at vmid + 0.1 V) and 1.5 % at the high end (ff, 1.71 V, 105 °C).
 
-| Figure at tt (bench, schematic) | Value |
+| Figure at tt (bench, schematic cells with the extracted bank) | Value |
 |---|---|
-| Frequency, band 16, vctrl 0.9 V (osc) | 3.194 GHz |
-| Q lag (osc) | 90.0° |
-| Swing, differential peak (osc) | 1.27 V |
-| Supply power of the QVCO (osc) | 13.4 mW |
+| Frequency, band 16, vctrl 0.9 V (osc) | 3.206 GHz |
+| Q lag (osc) | 90.5° |
+| Swing, differential peak (osc) | 1.24 V |
+| Supply power of the QVCO (osc) | 13.5 mW |
+
+| Figure at tt (bench, schematic, run with the five-bit trim before the present one) | Value |
+|---|---|
 | Tank Q at 3.20 GHz with the varactor branch, without it (tank_q) | 8.6, 10.5 |
 | Frequency within 1 MHz of its final value after the start (vvar_settle) | 28 ns (14 ns at ss, 28 ns at ff) |
-| I/Q phase step of one trim code (osc, first oscillator) | 0.44° |
+
+The osc run with the present bank also read the frequency within 1 MHz of its
+final value 27 ns after the start.
 
 Coverage (osc_low, osc_high, osc_overlap and osc_high_ss_cold) is judged by
 the tuning bench in both quadrature modes; its figures are in the README. A
@@ -239,29 +244,37 @@ so the row stays open (doc/notes/qvco-iq-trim.md).
 
 The bank of one tank is drawn by `layout/bank.tcl` with the kit's device
 generators and hand-placed wiring, and both tanks of every `himqo` bench use
-its extracted netlist. It holds the fixed MIM (14.6 µm a side), five binary
+its extracted netlist. It holds the fixed MIM (13.8 µm a side), five binary
 MIM pairs (18 to 288 µm² a side) with their NMOS switches, bias resistors,
-pull-downs and gate drivers, and the ten trim units of MIM and cap_var_lvt
-fingers. The p half mirrors the n half about the differential axis.
+pull-downs and gate drivers, and the six-bit trim of each side: 63 trim cells,
+each a series MIM unit, a shunt MIM unit and two cap_var_lvt fingers, with a
+bias resistor of 25 µm of res_high_po for each cell of a bit to a back-node
+level at VDD/3. The p half mirrors the n half about the differential axis.
 `make layout` extracts it with the resistance of every wire and via but vss
 (Magic's own resistance step) and reduces the network
 (doc/notes/bank-extraction.md). `signoff/bank.toml` judges the bank alone on
-that netlist with every switch finger; the tanks use the same netlist with
-each switch's fingers merged.
+that netlist with every switch finger and resistor bar; the tanks use the same
+netlist with each switch's fingers merged and the inner bars of each bias
+resistor joined (doc/notes/bank-trim-bias.md).
 
-| Figure (signoff run signoff/bank.toml, extracted layout) | tt | ss | ff |
+| Figure (`signoff run signoff/bank.toml`, extracted layout) | tt | ss | ff |
 |---|---|---|---|
-| bank_q, differential Q at 3.2 GHz, band 0, trim 16 (at least 30) | 47.3 | 34.3 | 70.2 |
-| Same on the schematic (`signoff sim signoff/bank.toml bank --schematic`) | 75.9 | 48.8 | 145.3 |
+| bank_q, differential Q at 3.2 GHz, band 0, trim code 0 (at least 30) | 46.7 | 34.1 | 69.2 |
+| Differential capacitance at 3.2 GHz, band 0 | 1160 fF | 1308 fF | 1022 fF |
+
+| Figure (extracted layout, benches/trim_bank.sp at band 16, a tank node) | tt | ss | ff |
+|---|---|---|---|
+| Mean trim step | 0.262 fF | 0.263 fF | 0.245 fF |
+| Largest step between adjacent codes | 0.266 fF | 0.265 fF | 0.251 fF |
+| Trim range over 63 codes | 16.5 fF | 16.6 fF | 15.4 fF |
 
 | Figure (extracted layout, tt) | Value |
 |---|---|
-| Area | 21767 µm² (180.2 × 120.8 µm) |
-| Wiring capacitance (pex) | 1082 fF |
-| Differential capacitance at 3.2 GHz, band 0 and band 31 | 1149 fF, 709 fF |
+| Area | 42325 µm² (308.7 × 137.1 µm) |
+| Wiring capacitance (pex) | 1457 fF |
 | DRC, kit KLayout deck | 0 errors |
-| DRC, Magic full rules | 248 licon.16 markers, one on each trim varactor gate, a fault of the kit deck that `make bank-drc` judges apart (doc/notes/bank-varactor-drc.md) |
-| LVS | match, 86 devices and 14 ports |
+| DRC, Magic full rules | 252 licon.16 markers, one on each trim varactor gate, a fault of the kit deck that `make bank-drc` judges apart (doc/notes/bank-varactor-drc.md) |
+| LVS | match, 346 devices and 15 ports |
 
 `doc/plots/bank_layout.png` shows the layout (made by
 `scripts/plot_layout.py`).

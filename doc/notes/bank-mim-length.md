@@ -1,3 +1,3 @@
-# Trim capacitor longer than the generator allows
+# Trim capacitors outside the generator's size limits
 
-The largest trim unit's MIM is 2 um by 32 um. The kit's MIM generator clamps its length at 30 um unless told otherwise and draws a shorter capacitor with only a warning, which LVS then reads as a different device. The layout script passes `lmax 32` to the generator for the trim capacitors, and both DRC decks accept the 32 um plate.
+The kit's MIM generator clamps each side to between 2 um and 30 um unless told otherwise, and it draws the clamped capacitor with only a warning, which LVS then reads as a different device. The five-bit trim had a 2 um by 32 um capacitor and needed `lmax 32`. The six-bit trim draws unit MIMs of 1.4 um (series) and 1.6 um (shunt) a side, so the layout script passes `wmin 1 lmin 1` for them. Both DRC decks accept the units, and LVS matches them at their drawn size.

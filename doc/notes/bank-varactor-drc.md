@@ -7,4 +7,4 @@ The kit's varactor generator (cap_var_lvt, w = 1 um, l = 0.18 um) draws cells th
 | varac.5, n-well overlap of varactor poly under 0.15 um | The well ends 0.015 um beyond the gate contacts | The layout script widens each finger's well to 1.1 um on each side of the gate centre and draws the rows without the generator's guard ring, which would lie within 0.06 um of the wider well |
 | licon.16, all taps must be contacted | Magic's deck counts the varactor gate region as a tap, and no contact can lie under a gate | None in the layout; a 'tool:' row in signoff/pending, with `make bank-drc` standing in |
 
-licon.16 marks every one of the 248 fingers, at the gate of each. A bare generated varactor of any size gives the same marker, and the kit's KLayout deck passes the whole bank. As the deck reads, it builds its set of contacted taps by growing into plain n-tap only, so the varactor type is always left over. Until the kit's deck changes, the drc check of `signoff run signoff/bank.toml` stays open on this rule alone, and the run ends SIGNOFF OPEN. `make bank-drc` (scripts/bank_drc.tcl) runs Magic's full rules on the bank and passes only when every marker is licon.16 on a trim varactor gate of 0.18 by 1 um, once for each of the 248 trim fingers in cells/bank.sp. Any other error fails it.
+licon.16 marks every one of the 252 fingers, at the gate of each. A bare generated varactor of any size gives the same marker, and the kit's KLayout deck passes the whole bank. As the deck reads, it builds its set of contacted taps by growing into plain n-tap only, so the varactor type is always left over. Until the kit's deck changes, the drc check of `signoff run signoff/bank.toml` stays open on this rule alone, and the run ends SIGNOFF OPEN. `make bank-drc` (scripts/bank_drc.tcl) runs Magic's full rules on the bank and passes only when every marker is licon.16 on a trim varactor gate of 0.18 by 1 um, once for each of the 252 trim fingers in cells/bank.sp. Any other error fails it.

@@ -55,3 +55,7 @@ Most of the increase charges the 100 fF wire, the clkbuf_16 input and the driver
 At ss, 1.71 V and -40 C the buffer bench now completes. The buffer output swings 1.89 V with 48.3 % duty, and the divider buffer gives 53.4 %.
 
 The divider bench (benches/div_delay.sp) gives 801 ps at tt against 771 ps with the previous cell, and 1052 ps at ss, 1.71 V and -40 C, where the count is still correct. The loop model takes the new delay from that bench.
+
+## Later
+
+The duty bench now takes the tank levels from an oscillator run of the same sample and biases the buffers from the bias cell, and it reads the duty from 16 ns to 20 ns. The self-biased inverter and the second stage became low-threshold replicas of each other to hold the duty at ss, 1.71 V and -40 C under mismatch (c2c-slow-cold-mismatch.md), so the figures above describe the previous cell.

@@ -89,3 +89,74 @@ The largest untrimmed errors seen are 12.9 degrees at tt and 9.7 at ss. At a ste
 ## On the extracted bank
 
 In the clean-clone CI run recorded in the README, the bench ran on the extracted bank in both tanks. After the trim search 5 of 8 samples at tt and 5 of 8 at ss stay above 1.5 degrees (worst 7.17 at tt and 4.56 at ss), with 1.08 to 9.43 degrees untrimmed at tt and 0.03 to 5.10 at ss. The step is 0.09 to 0.21 degree a code at tt and 0.01 to 0.10 at ss, a third or less of the schematic's. The bank bench (benches/bank_q.sp at band 16, tt) shows why: all 31 trim units change the extracted bank's differential capacitance by 0.60 fF (921.8 fF at code 0, 922.4 fF at code 31), against 1.02 fF on the schematic, because the units' nodes carry the well and wiring capacitance of the drawn fingers. Either way the range is an order of magnitude short of what 2.3 % varactor mismatch needs, so the fix is a stronger trim, not a finer search.
+
+## Second attempt: divided trim with a 7-bit code
+
+The trim was rebuilt after the first attempt. Each trim cell is a series MIM from the tank node to a back node, a shunt MIM from the back node to vss, and two minimum cap_var_lvt fingers from the bit line to the back node. The back nodes sit at vdd/3, so a bit swings its fingers between the flat parts of C(V) on either side of the transition. Bit k has 2^k cells a side and six bits a tank, and the logic's signed-magnitude code runs from -63 to +63, a positive code setting bits on tank I. By AC at 3.2 GHz a code adds about 0.25 fF a node at tt, ss and ff.
+
+The bench searches each sample in three runs of one ngspice process. It runs code 0, then a probe of the sign that lowers the error (the error over 0.3 degree a code, kept within 16 to 24 codes), then the code that the slope between the two predicts, rounded and clamped to ±63. It keeps the code with the smallest error and prints the codes and the slope as figures that gate nothing. A run that reads too few edges, leaves the Q-lagging mode or runs more than 20 MHz from 3.2 GHz after the band correction fails the bench, as does a search that stops before its probe. On the schematic bank the lock points are band 9 at tt and band 15 at ss, both at the vctrl of the first attempt.
+
+### Read time
+
+The settling runs below use the runner (seed 1 outside signoff, which draws other values than the sign-off's sample 1) at codes 0 and 40, read over 8 cycles from each time.
+
+| Start of the read | tt, code 0 | tt, code 40 | ss, code 0 | ss, code 40 |
+|---|---|---|---|---|
+| 30 ns | 0.872 deg | -12.393 deg | -1.322 deg | -8.592 deg |
+| 36 ns | 0.899 deg | -11.955 deg | -1.305 deg | -8.558 deg |
+| 42 ns | 0.886 deg | -11.674 deg | -1.297 deg | -8.538 deg |
+| 48 ns | 0.869 deg | -11.537 deg | -1.291 deg | -8.527 deg |
+| 56 ns | 0.851 deg | -11.468 deg | -1.289 deg | -8.508 deg |
+| 62 ns | 0.845 deg | -11.454 deg | -1.287 deg | -8.500 deg |
+| 100 ns | 0.832 deg | -11.465 deg | | |
+
+The differential swing is within 0.2 % of its final value from about 40 ns at tt and 36 ns at ss, and the frequency within 0.3 MHz. vvar creeps by 0.01 to 0.02 mV a nanosecond after that and moves the error by under 0.02 degree. A set code settles more slowly than code 0, and the tank's own error moves with the output's, so the trim capacitance itself is still settling.
+
+Each nanosecond costs about 2.5 s of CPU in each run on a lightly loaded machine. The bench therefore reads from 42 ns at tt and 36 ns at ss and stops 3.4 ns later. At 42 ns a code of 40 at tt still reads 0.2 degree beyond its final error (0.08 degree at 48 ns, which three runs cannot afford), so a trimmed figure at tt near that code can be up to about 0.2 degree lower than the settled error. At ss the reading is within 0.06 degree. `.option bypass=1` saved 11 % of the CPU time but moved the error at the outputs by 1.7 to 1.8 degrees at code 0 (the tank's by 0.1), so it is not used.
+
+### Result
+
+The trimmed error meets 1.5 degrees at every sample at ss and at 7 of 8 at tt. It misses at tt sample 7, at 1.902 degrees, where the predicted code crossed the carry into bit 5.
+
+| Corner | Sample | Untrimmed (deg) | Codes run (error in deg) | Slope (deg a code) | Code kept | Trimmed (deg) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.617 | 0 (2.617), 16 (-1.334), 11 (0.751) | -0.247 | 11 | 0.751 | 298 |
+| tt | 2 | 8.152 | 0 (8.152), 24 (1.314), 29 (-0.597) | -0.285 | 29 | -0.597 | 300 |
+| tt | 3 | -1.392 | 0 (-1.392), -16 (0.714), -11 (-0.450) | -0.132 | -11 | -0.450 | 333 |
+| tt | 4 | -1.743 | 0 (-1.743), -16 (-0.304), -19 (0.411) | -0.090 | -16 | -0.304 | 312 |
+| tt | 5 | -0.009 | 0 (-0.009), -16 (4.392) | -0.275 | 0 | -0.009 | 191 |
+| tt | 6 | 1.502 | 0 (1.502), 16 (-2.352), 6 (0.922) | -0.241 | 6 | 0.922 | 355 |
+| tt | 7 | -7.701 | 0 (-7.701), -24 (-2.519), -36 (1.902) | -0.216 | -36 | 1.902 | 317 |
+| tt | 8 | -1.219 | 0 (-1.219), -16 (3.414), -4 (-0.282) | -0.290 | -4 | -0.282 | 294 |
+| ss | 1 | -1.129 | 0 (-1.129), -16 (1.154), -8 (-0.695) | -0.143 | -8 | -0.695 | 256 |
+| ss | 2 | 0.506 | 0 (0.506), 16 (-1.674), 4 (-0.496) | -0.136 | 4 | -0.496 | 303 |
+| ss | 3 | -3.718 | 0 (-3.718), -16 (-1.405), -26 (-0.171) | -0.145 | -26 | -0.171 | 266 |
+| ss | 4 | -2.530 | 0 (-2.530), -16 (-0.323), -18 (-0.093) | -0.138 | -18 | -0.093 | 290 |
+| ss | 5 | 1.165 | 0 (1.165), 16 (-1.047), 8 (-0.092) | -0.138 | 8 | -0.092 | 325 |
+| ss | 6 | 1.048 | 0 (1.048), 16 (-1.119), 8 (-0.119) | -0.136 | 8 | -0.119 | 291 |
+| ss | 7 | -3.129 | 0 (-3.129), -16 (-0.776), -21 (-0.023) | -0.147 | -21 | -0.023 | 418 |
+| ss | 8 | 1.954 | 0 (1.954), 16 (-0.198), 15 (-0.146) | -0.135 | 15 | -0.146 | 358 |
+
+At tt sample 5 the slope pointed back to code 0, so the search stopped after two runs. At tt sample 4 the probe read less than the predicted code and was kept.
+
+The figures come from `signoff sim -j 2 --schematic --corner tt --samples 8 signoff/himqo.toml quadrature` and the same command at ss, on the schematic bank. The untrimmed error is 0.009 to 8.15 degrees at tt and 0.51 to 3.72 at ss, against up to 12.9 and 9.7 with the first trim. The trim's range covers it with room to spare, since the smallest slope seen, 0.090 degree a code at tt, still gives 5.7 degrees over 63 codes.
+
+### CPU time
+
+A three-run sample took 294 to 355 s of CPU at tt and 256 to 418 s at ss, with two ngspice runs of this bench and up to five of other benches on the 8 cores. The eight samples took 40.0 minutes of CPU at tt and 41.8 at ss, 5.0 and 5.2 minutes a sample, and 21 minutes of wall time each at two samples at a time. The CPU time of a nanosecond grows with the load of the machine, from 2.5 s with few other runs to 3.6 to 4.3 s with the machine full, so ss sample 7 (418 s) and one diagnostic run (195 s for one code) went over the share of 6 minutes that three runs may take. The budget is met on a machine with free cores and not on a full one.
+
+### Cause of the miss at tt
+
+The three-run search assumes that the trim is linear. At ss it nearly is: the slope is 0.135 to 0.147 degree a code in every sample, and the third code lands 0.02 to 0.71 degree from the line through the first two. At tt the same draws give slopes from 0.090 to 0.290 degree a code, and the third code lands 0.22 to 1.83 degrees from the line, so the weights of the bits move with mismatch at tt. Single codes of tt sample 7, run on the same netlist and seed, show the carry into bit 5.
+
+| Code | Error (deg) |
+|---|---|
+| 0 | -7.701 |
+| -24 | -2.519 |
+| -31 | -0.603 |
+| -32 | 1.081 |
+| -36 | 1.902 |
+
+The carry from -31 to -32 moves the error by 1.68 degrees, about six times the sample's mean step and far above the two steps that the trim may carry. The 31 cells of bits 0 to 4 give 0.229 degree a cell and the 32 cells of bit 5 give 0.274. Code -31 would meet the row at 0.603 degree, but the secant from a probe at -24 overshoots to -36. A sample whose zero falls inside such a carry can be trimmed no closer than half of it, 0.84 degree here.
+
+The schematic bank writes each bit's fingers as one varactor with m = 2N, which draws one mismatch sample for the whole bit and side (see the note on trim varactor multiplier and mismatch). That likely sets the spread of the bit weights seen here and overstates it against a layout whose fingers each draw their own. Two changes would close the row. The mismatch of the trim varactors must be drawn as laid out in the netlist that the bench reads (the vm form of the extracted bank), and the bench then needs a rerun on that netlist. Where the carry stays above two steps, the search must bracket the zero from both sides (a fourth run at the code next to the kept one across the nearer carry), which the budget of three runs a sample does not allow.
