@@ -342,9 +342,10 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        13 % less swing, the same power and 0.8 ns more start-up, but its
        Q-leading mode and its phase noise were not checked, so it is not
        adopted (doc/notes/qvco-sensitivity.md).
-     - ``trim`` bench, row iq_sensitivity (reported): 50.2, 25.3 and 69.9 rad
-       at tt, ss and ff on the schematic bank, 62.6 rad at ff on the
-       extracted bank. ``quadrature`` bench, row iq_error.
+     - ``trim`` bench, row iq_sensitivity (reported): 46.2, 24.7 and 62.6 rad
+       at tt, ss and ff on the extracted bank in the CI run of the README.
+       ``quadrature`` bench, row iq_error: 0.03 to 0.52 deg at tt and 0.01
+       to 0.29 deg at ss after trim, in the same run.
    * - V-2
      - serious
      - The trim spanned +-1.16 fF between I and Q on the extracted bank
@@ -374,8 +375,9 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        (doc/notes/bank-trim-mismatch.md). The core's varactors were already
        written with vm.
      - ``quadrature`` bench on the extracted bank, rows iq_error and
-       iq_error_untrimmed; ``tests/benchlib.test`` for the rewrite; the
-       'tool:' row varactor_vm in ``signoff/pending``.
+       iq_error_untrimmed (tt sample 7 read 1.90 deg after trim on the
+       schematic bank's m form and 0.52 deg here); ``tests/benchlib.test`` for
+       the rewrite; the 'tool:' row varactor_vm in ``signoff/pending``.
    * - V-4
      - serious
      - The old trim's back nodes reached 2.2 V with the bit clear, so its
@@ -384,8 +386,9 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
      - The new trim's back nodes sit at vdd/3. Its fingers see at most 1.41 V (ff, extracted bank) against the
        kit's 2.071 V. The open band switches are not fixed yet.
      - ``trim`` bench, rows vmax_core_varactor, vmax_trim_varactor and
-       vmax_band_switch at tt and ff. The band switch reads 2.46 V at ff
-       against the kit's 1.95 V and stands in ``signoff/pending``.
+       vmax_band_switch at tt and ff. The band switch reads 2.35 V at tt and
+       2.46 V at ff against the kit's 1.95 V and stands in
+       ``signoff/pending``.
    * - V-5
      - serious
      - At ss, 1.71 V and -40 C clk_i's duty read 46.1 to 47.8 % over four
@@ -399,8 +402,9 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        (doc/notes/c2c-slow-cold-mismatch.md).
      - ``duty`` bench, rows duty_i and duty_q at tt, ss and ff, and the project
        rows duty_i_ss_cold and duty_q_ss_cold: 49.87 to 52.13 % on clk_i and
-       49.39 to 51.95 % on clk_q at ss, 1.71 V and -40 C with the extracted
-       bank (``signoff sim signoff/himqo.toml duty --corner ss``).
+       49.39 to 51.96 % on clk_q at ss, 1.71 V and -40 C with the extracted
+       bank, in the CI run of the README. At ss and 105 C clk_i reaches
+       52.70 %, 0.30 % inside the limit.
    * - V-6
      - serious
      - The duty bench fed the buffers from ideal 20 uA sources, with the
@@ -417,7 +421,8 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        most three runs a sample (code 0, one probe, the code that the slope
        predicts). Coverage moved to the ``tuning`` bench, so the ``blocks``
        bench measures only what the model needs at the band its search keeps.
-     - CI run in the README, with its wall and CPU time.
+     - CI run in the README: 86 minutes of wall time and 505 minutes of
+       CPU with every configuration, over the 75 minutes that CI is held to.
    * - V-8
      - moderate
      - The filter fault reran the whole blocks bench, a sweep of both modes
@@ -428,5 +433,5 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        tt on the schematic on two workers.
      - ``blocks`` bench: 9 minutes 57 seconds of wall time at ss on the
        extracted bank with other benches running (``signoff sim
-       signoff/himqo.toml blocks --corner ss``); CI's fault time in the
-       README.
+       signoff/himqo.toml blocks --corner ss``), 20 to 21 minutes a corner
+       in CI, where the three faults took 1032 s.

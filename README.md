@@ -32,9 +32,7 @@ bank tune each tank, and small switched varactors trim the I/Q phase.
 
 The table gives the state of the design as `signoff run signoff/himqo.toml`
 and `signoff run signoff/bank.toml` judged it in the CI run on a clean clone
-of this tree before its documents were brought up to date (5873 s in all).
-The I/Q rows come from the earlier CI run whose `signoff/himqo.toml` still
-held the quadrature bench.
+of this tree before its documents were brought up to date (CI time below).
 "Schematic" figures come from ngspice on the cells with the kit's models,
 junction areas and estimated wire loads, with the tank bank's extracted
 netlist in both tanks. "Extracted" figures come from the drawn bank alone,
@@ -44,39 +42,49 @@ oscillator and divider are behavioural and fitted at that corner to the
 oscillator and divider benches, with the bias, PFD, pump and filter on
 transistors. "Model" figures come from the Python loop model in `model/`, fed
 with the block benches' figures at that corner. `tuning`, `blocks`, `loop`,
-`duty` and `logic` are the sign-off benches; other names are block benches (`make bench
-BENCH=NAME CORNER=C`). Rows of the specification that are not met or not
-built yet are listed in `signoff/pending`.
+`trim`, `quadrature`, `duty` and `logic` are the sign-off benches; other
+names are block benches (`make bench BENCH=NAME CORNER=C`). Rows of the
+specification that are not met or not built yet are listed in
+`signoff/pending`.
 
 | Row | Figure at tt / ss / ff | Specification | Run | Source |
 |---|---|---|---|---|
-| osc_low: lowest band at 0.45 V, worse of both modes | 2.913 / 2.805 / 3.032 GHz | at most 3.12 GHz | `tuning` | schematic |
-| osc_high: highest band at VDD - 0.45 V | 3.557 / 3.465 / 3.655 GHz | at least 3.28 GHz | `tuning` | schematic |
-| osc_overlap: least overlap of adjacent bands | 63.9 / 51.9 / 70.4 MHz | at least 10 MHz | `tuning` | schematic |
-| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.497 GHz | at least 3.28 GHz | `tuning` at ss, -40 °C | schematic |
-| loop_bandwidth | 2.166 / 1.978 / 2.142 MHz | 1.5 to 3 MHz | `blocks` | model |
-| phase_margin | 66.5 / 69.3 / 63.3° | at least 55° | `blocks` | model |
-| lock_time: enable to lock, search included | 9.45 / 9.64 / 9.41 µs | at most 20 µs | `blocks` | model |
-| ref_spur (stretch -45 dBc) | -61.2 / -56.8 / -63.6 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| osc_low: lowest band at 0.45 V, worse of both modes | 2.904 / 2.786 / 3.031 GHz | at most 3.12 GHz | `tuning` | schematic |
+| osc_high: highest band at VDD - 0.45 V | 3.541 / 3.430 / 3.655 GHz | at least 3.28 GHz | `tuning` | schematic |
+| osc_overlap: least overlap of adjacent bands | 63.6 / 51.1 / 70.8 MHz | at least 10 MHz | `tuning` | schematic |
+| osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.462 GHz | at least 3.28 GHz | `tuning` at ss, -40 °C | schematic |
+| loop_bandwidth | 2.180 / 1.842 / 2.161 MHz | 1.5 to 3 MHz | `blocks` | model |
+| phase_margin | 65.9 / 69.6 / 63.5° | at least 55° | `blocks` | model |
+| lock_time: enable to lock, search included | 9.40 / 9.67 / 9.37 µs | at most 20 µs | `blocks` | model |
+| ref_spur (stretch -45 dBc) | -61.5 / -57.3 / -63.4 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
-| power: supply power in lock at tt | 32.87 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, model against the settling run | 9.0 / 12.3 / 5.8 % | at most 20 % | `loop` | model against behavioural |
-| logic_bench, logic_cases, logic_reset | 0 failures, 11 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
-| Kvco at the band the search keeps, at its lock vctrl | 128 / 123 / 120 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
-| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 49.07 to 50.60 / 48.76 to 51.32 / 48.97 to 49.95 % | 47 to 53 % | `duty` | schematic |
-| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 49.40 to 50.19 / 49.58 to 50.96 / 49.40 to 50.00 % | 47 to 53 % | `duty` | schematic |
-| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.02 to 7.17 / 0.03 to 4.56°, 5 and 5 of 8 above the limit (not met) | at most 1.5° | `quadrature`, in the CI run of the tree that still held it (now `make quadrature`) | schematic with the extracted bank |
-| iq_error_untrimmed (reported) | 1.08 to 9.43 / 0.03 to 5.10° | none | `quadrature`, as above | schematic with the extracted bank |
-| bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 47.3 / 34.3 / 70.2 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
-| Bank area and wiring capacitance | 21767 µm², 1082 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
+| power: supply power in lock at tt | 33.52 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
+| model_agreement: phase-step responses, model against the settling run | 9.0 / 12.2 / 6.0 % | at most 20 % | `loop` | model against behavioural |
+| logic_bench, logic_cases, logic_reset | 0 failures, 14 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
+| Kvco at the band the search keeps, at its lock vctrl | 129 / 114 / 121 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
+| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.68 to 49.71 / 49.75 to 52.70 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
+| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 48.01 to 49.44 / 49.00 to 52.40 / 49.30 to 50.26 % | 47 to 53 % | `duty` | schematic |
+| duty_i_ss_cold, duty_q_ss_cold: at ss, 1.71 V, -40 °C (project rows) | 49.87 to 52.13 %, 49.39 to 51.96 % | 47 to 53 % | `duty` at ss, -40 °C | schematic |
+| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.026 to 0.524 / 0.008 to 0.285° | at most 1.5° | `quadrature` | schematic |
+| iq_error_untrimmed (reported) | 1.14 to 8.08 / 1.06 to 4.93° | none | `quadrature` | schematic |
+| trim_range: I-Q capacitance at code ±63 (project row) | 0.671 / 0.668 / 0.626 % of the tank capacitance | at least 0.6 % | `trim` | schematic |
+| trim_step: largest I/Q step between adjacent codes (project row) | 0.29 / 0.15 / 0.36° | at most 0.5° | `trim` | schematic |
+| trim_monotonic (project row) | 1 / 1 / 1 | 1 | `trim` | schematic |
+| iq_sensitivity S (project row, reported) | 46.2 / 24.7 / 62.6 rad | none | `trim` | schematic |
+| vmax_core_varactor, vmax_trim_varactor (project rows, tt / ff) | 0.85 / 0.85 V, 1.37 / 1.41 V | at most 2.071 V | `trim` | schematic |
+| vmax_band_switch (project row, tt / ff) | 2.35 / 2.46 V (not met) | at most 1.95 V | `trim` | schematic |
+| qlead_bands (project row) | 0 / 0 / 0, and 0 at ss, -40 °C | at most 0 | `tuning` | schematic |
+| bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 46.7 / 34.1 / 69.2 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
+| Bank area and wiring capacitance | 42325 µm², 1457 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
 | jitter | not built | at most 1.5 ps | `noise`, not built |  |
 
 `signoff run signoff/himqo.toml` ended `SIGNOFF OPEN`: every row above is
-met except iq_error, and what failed is listed in `signoff/pending` (I/Q error
-after trim, jitter and the logic's flow). `signoff run signoff/bank.toml`
-ended `SIGNOFF OPEN` on one 'tool:' row: the kit's Magic deck marks every
-trim varactor gate, which `make bank-drc` judges in its place
-(doc/notes/bank-varactor-drc.md).
+met except vmax_band_switch, and what failed is listed in `signoff/pending`
+(the open band switch's voltage, jitter and the logic's flow).
+`signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on one 'tool:' row: the
+kit's Magic deck marks every trim varactor gate, which `make bank-drc` judges
+in its place (doc/notes/bank-varactor-drc.md). The duty at ss reaches
+52.70 %, 0.30 % inside its limit.
 
 ### Tuning bench at each corner
 
@@ -90,17 +98,14 @@ over the bands where each mode held. It runs at tt, ss and ff and at ss and
 
 | Figure | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|
-| f_low_ghz | 2.9129 | 2.8049 | 3.0319 | 2.8129 |
-| f_high_ghz | 3.5573 | 3.4645 | 3.6548 | 3.4972 |
-| overlap_mhz | 63.89 | 51.90 | 70.43 | 58.46 |
-| f_low_qlag_ghz | 2.9129 | 2.8049 | 3.0319 | 2.8129 |
-| f_high_qlag_ghz | 3.5573 | 3.4645 | 3.6548 | 3.4972 |
-| overlap_qlag_mhz | 63.89 | 51.90 | 70.43 | 58.46 |
+| f_low_ghz | 2.9036 | 2.7859 | 3.0315 | 2.7933 |
+| f_high_ghz | 3.5411 | 3.4299 | 3.6551 | 3.4618 |
+| overlap_mhz | 63.60 | 51.11 | 70.83 | 57.78 |
+| f_low_qlag_ghz | 2.9036 | 2.7859 | 3.0315 | 2.7933 |
+| f_high_qlag_ghz | 3.5411 | 3.4299 | 3.6551 | 3.4618 |
+| overlap_qlag_mhz | 63.60 | 51.11 | 70.83 | 57.78 |
 | bands_held_qlead | 0 | 0 | 0 | 0 |
 | pairs_judged_qlead | 0 | 0 | 0 | 0 |
-| f_low_qlead_ghz | not printed | not printed | not printed | not printed |
-| f_high_qlead_ghz | not printed | not printed | not printed | not printed |
-| overlap_qlead_mhz | not printed | not printed | not printed | not printed |
 
 The Q-leading sweep held no band at any corner: a start towards that mode
 falls into the Q-lagging mode within 20 ns, because the coupling gate
@@ -108,60 +113,48 @@ resistors make Q lagging the only mode that holds
 (doc/notes/qvco-leading-mode.md). Coverage is therefore the Q-lagging
 mode's, and no Q-leading figure is printed.
 
-The sweep is the one that the blocks bench ran before it moved here, with
-the same deck, settings and worse-of pick. Every figure above equals the one
-that the blocks bench printed in the CI run of the tree before the move,
-except the overlap at ff (70.43 MHz, then 70.53 MHz) and at ss and -40 °C
-(58.46 MHz, then 58.54 MHz). The blocks bench's own Q-lagging sweep in the
-same CI run reads 70.4351 MHz at ff, as the tuning bench does, so the bench
-did not move it. The likely cause is the build: Magic's resistance
-extraction names the bank's inner nodes differently from one `make layout` to
-the next. Two builds compared here hold the same resistor values, and
-capacitors that agree to five significant digits, under other node names, so
-ngspice orders its matrix differently. A change of 0.1 MHz in an overlap is
-about 15 ppm of each of the two frequencies behind it. A second clean-clone
-CI run, with its own build of the bank, read 70.53 MHz at ff and 58.54 MHz
-at ss and -40 °C again, and every other figure of the table above unchanged.
-
 ### Blocks bench at each corner
 
-The blocks bench runs the Q-lagging sweep again for its own use, because
-benches share no results: the logic's band search runs on the sweep's pass at
-vmid, and the model takes the band table from its two passes at the window's
-ends. It then reads f(vctrl), Kvco and the capacitance on vctrl at the band
-that the search keeps (10 cycles from 40 ns after the start, when the
-frequency is within 1 MHz of its final value; the capacitance from 25 mV
-ramps of 40 ns), the PFD-driven pump current, the filter, the divider's delay
-and a PFD, pump and filter run in lock, and runs the model. No row reads it
-at ss and -40 °C any more, so it runs at tt, ss and ff only.
+The blocks bench runs the logic's band search on transistors at vmid, two
+bands at a time (the band that the count points to and the one it would try
+next), and at the band it keeps reads two more points of f(vctrl), the
+capacitance on vctrl (25 mV ramps of 40 ns), the PFD-driven pump current, the
+filter and the divider's delay in parallel. It then runs the PFD, pump and
+filter in lock with that capacitance, and the model, which takes the band
+spacing from the kept band and its checked neighbour. In the CI run it took
+20 to 21 minutes a corner, with about twice as many ngspice runs as cores,
+over the 10 minutes that the plan gives it; at ss beside two other benches
+(`signoff sim signoff/himqo.toml blocks --corner ss`) it took 10 minutes.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band | 16 | 21 | 10 |
-| vctrl_lock_v | 0.9004 | 0.8144 | 0.9289 |
-| kvco_mhz_per_v | 128.13 | 122.65 | 120.20 |
-| vctrl_cap_pf | 0.907 | 0.711 | 1.118 |
+| band | 17 | 22 | 10 |
+| vctrl_lock_v | 0.8594 | 0.8779 | 0.9309 |
+| kvco_mhz_per_v | 129.44 | 113.82 | 121.21 |
+| vctrl_cap_pf | 0.969 | 0.700 | 1.095 |
 | divider_ok | 1 | 1 | 1 |
 | icp_ua | 290.74 | 233.48 | 365.60 |
 | icp_mismatch_pct | 0.494 | 0.582 | -0.371 |
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
-| div_delay_ps | 800.6 | 1007.3 | 652.6 |
-| static_phase_ns | -0.0211 | -0.0425 | -0.0219 |
-| vctrl_ripple_mv | 21.74 | 28.47 | 21.5 |
-| bandwidth_mhz | 2.166 | 1.978 | 2.142 |
-| phase_margin_deg | 66.45 | 69.31 | 63.33 |
-| lock_time_us | 9.45 | 9.64 | 9.41 |
-| acquire_us | 0.44 | 0.63 | 0.4 |
-| spur_dbc | -61.17 | -56.81 | -63.64 |
-| spur_2_dbc | -67.45 | -62.96 | -69.95 |
-
-In the CI run before the move, the blocks bench also ran at ss and -40 °C.
-There the divider ran (divider_ok = 1, doc/notes/c2c-slow-cold.md) and the
-model read 1.886 MHz of bandwidth and 68.47° of margin, and the pump mismatch
-read 2.77 %, against at most 0.58 % at the sign-off corners, which is not
-explained yet.
+| div_delay_ps | 840.2 | 1055.9 | 688.6 |
+| static_phase_ns | -0.021 | -0.0434 | -0.022 |
+| up_width_ps | 703.3 | 923.7 | 586.2 |
+| dn_width_ps | 728.3 | 973.2 | 611.4 |
+| vctrl_ripple_mv | 20.55 | 29.11 | 21.87 |
+| bandwidth_mhz | 2.18 | 1.842 | 2.161 |
+| phase_margin_deg | 65.86 | 69.63 | 63.46 |
+| fc_over_fref | 0.0218 | 0.0184 | 0.0216 |
+| zero_hz | 3.788e+05 | 2.871e+05 | 5.102e+05 |
+| pole_hz | 1.275e+07 | 1.4e+07 | 1.391e+07 |
+| lock_time_us | 9.4 | 9.67 | 9.37 |
+| steps_us | 7.73 | 7.73 | 7.73 |
+| search_us | 3.77 | 3.77 | 3.77 |
+| acquire_us | 0.39 | 0.66 | 0.36 |
+| residual_offset_mhz | 21.12 | 22.84 | 20.03 |
+| spur_dbc | -61.49 | -57.33 | -63.43 |
+| spur_2_dbc | -67.78 | -63.47 | -69.75 |
 
 ### Loop bench at each corner
 
@@ -194,31 +187,35 @@ settling run's first error (doc/model.md).
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| band | 16 | 21 | 10 |
-| vctrl_lock_v | 0.8860 | 0.8126 | 0.9012 |
-| kvco_mhz_per_v | 128.47 | 122.93 | 120.96 |
-| clock_kvco_mhz_per_v | 133.20 | 126.00 | 121.20 |
-| vctrl_cap_pf | 0.907 | 0.711 | 1.118 |
-| first_feedback_ns | 45.207 | 45.569 | 45.255 |
 | settle_locked | 1 | 1 | 1 |
-| settle_us | 0.8700 | 1.3600 | 1.0100 |
-| static_phase_error_ps | -31.50 | -46.61 | -13.85 |
-| phase_error_spread_ps | 1.33 | 3.46 | 0.82 |
-| model_error_pct | 8.97 | 12.27 | 5.77 |
+| settle_us | 0.9400 | 1.3300 | 0.9000 |
+| static_phase_error_ps | -29.92 | -46.45 | -14.26 |
+| phase_error_spread_ps | 1.30 | 3.97 | 2.14 |
+| model_error_pct | 8.97 | 12.20 | 5.97 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_error_ps | 714.44 | 233.97 | 252.50 |
-| transistor_last_error_ps | 43.54 | -45.26 | -7.82 |
-| power_mw | 32.868 | 28.808 | 35.649 |
-| iq_phase_deg | 90.70 | 90.20 | 91.24 |
+| transistor_first_error_ps | 79.68 | 417.43 | 242.94 |
+| transistor_last_error_ps | -67.35 | 21.59 | -16.69 |
+| band | 17 | 22 | 10 |
+| power_mw | 33.521 | 29.046 | 37.140 |
+| iq_phase_deg | 90.81 | 90.22 | 91.33 |
 | q_lags | 1 | 1 | 1 |
-| duty_i_pct | 49.76 | 50.26 | 49.56 |
-| duty_q_pct | 49.77 | 50.26 | 49.56 |
-| duty_i_clkbuf_pct | 57.46 | 57.96 | 57.72 |
-| duty_q_clkbuf_pct | 57.47 | 57.95 | 57.72 |
+| duty_i_pct | 49.20 | 51.26 | 50.08 |
+| duty_q_pct | 49.20 | 51.26 | 50.07 |
+| duty_i_clkbuf_pct | 56.63 | 60.01 | 58.18 |
+| duty_q_clkbuf_pct | 56.63 | 60.03 | 58.18 |
+| kvco_mhz_per_v | 129.76 | 114.07 | 121.98 |
+| clock_kvco_mhz_per_v | 134.00 | 116.20 | 122.40 |
+| vctrl_cap_pf | 0.969 | 0.700 | 1.095 |
 | icp_ua | 290.74 | 233.48 | 365.60 |
-| div_delay_ps | 800.6 | 1007.3 | 652.6 |
+| icp_mismatch_pct | 0.494 | 0.582 | -0.371 |
+| r1_kohm | 12.001 | 14.179 | 10.025 |
+| c1_pf | 35.011 | 39.093 | 31.114 |
+| c2_pf | 0.1034 | 0.1186 | 0.0893 |
+| div_delay_ps | 840.2 | 1055.9 | 688.6 |
+| vctrl_lock_v | 0.8463 | 0.8743 | 0.9035 |
+| first_feedback_ns | 45.264 | 45.747 | 45.303 |
 
 iq_phase_deg and the duty cycles are read at clk_i and clk_q, which carry
 a clkbuf_16 input and the 100 fF wire estimate each, without mismatch; the
@@ -226,17 +223,19 @@ clkbuf_16 outputs' duty is printed beside them and gates nothing. The
 specification's duty and I/Q rows are judged by the duty and quadrature
 benches under mismatch.
 
-Every corner locks, and Kvco at the lock vctrl is 121 to 128 MHz/V from
-the oscillator bench and 121 to 133 MHz/V from the clocks block at tt, ss and
-ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md gives it over the whole lock window
-at five points). The static phase error
-(behavioural settling run) is set by charge that the pump injects and shares
-at its switch edges, which the loop cancels by holding DN longer than UP
-(doc/notes/pump-static-phase.md). Power rose from 24.8 mW to 32.9 mW at
-tt when the output buffers took over their 100 fF wire loads (design review
-W-4), and reads 35.6 mW at ff, where no power row applies. In the CI run the
-loop bench took about 40 minutes of wall time a corner, two ngspice at a time,
-with the extracted bank in both tanks.
+Every corner locks, and Kvco at the lock vctrl is 114 to 130 MHz/V from
+the oscillator bench and 116 to 134 MHz/V from the clocks block at tt, ss and
+ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md gives
+it over the whole lock window at five points, with the five-bit trim of that
+time). The static phase error (behavioural settling run) is set by charge
+that the pump injects and shares at its switch edges, which the loop cancels
+by holding DN longer than UP (doc/notes/pump-static-phase.md). Power rose
+from 24.8 mW to 32.9 mW at tt when the output buffers took over their 100 fF
+wire loads (design review W-4), and to 33.5 mW with the low-Vt buffer stages
+that hold the duty cold; it reads 37.1 mW at ff, where no power row applies.
+In the CI run the loop bench started 35 minutes after the spec checks, behind
+the tuning, blocks, quadrature and duty benches, and took 28 to 33 minutes a
+corner, two ngspice at a time, with the extracted bank in both tanks.
 
 ### Trim, quadrature and duty benches
 
@@ -249,15 +248,14 @@ capacitance over every code by AC, and prints the range in % of C, the
 largest step in degrees (the largest capacitance step times the steepest
 slope measured), whether the code is monotonic, and the largest voltage on
 each core and trim varactor and between any two terminals of each band
-switch over a cycle, at that band and at band 31. At ff, where S is largest,
-`signoff sim signoff/himqo.toml trim --corner ff` on the extracted bank gave
-S = 62.6 rad, a range of 0.626 % of the 2.466 pF node (15.44 fF, 17.8° at
-code -63 and 18.5° at +63), a largest step of 0.363°, a monotonic code, 0.85 V
-and 1.41 V on the core and trim varactors (the kit's limit is 2.071 V) and
-2.46 V on an open band switch, against the kit's 1.95 V (listed in
-`signoff/pending`). S is 50.2, 25.3 and 69.9 rad at tt, ss and ff on the
-schematic bank (doc/notes/qvco-sensitivity.md). The bench takes about 10
-minutes of wall time a corner on two ngspice runs.
+switch over a cycle, at that band and at band 31. In the CI run on the
+extracted bank S was 46.2, 24.7 and 62.6 rad at tt, ss and ff, the range
+0.671, 0.668 and 0.626 % of the tank capacitance a node, the largest step
+0.29, 0.15 and 0.36°, the code monotonic, and the varactors saw at most
+1.41 V against the kit's 2.071 V. An open band switch saw 2.35 V at tt and
+2.46 V at ff, against the kit's 1.95 V (listed in `signoff/pending`). S on
+the schematic bank is in doc/notes/qvco-sensitivity.md. The bench took 517
+to 637 s of wall time a corner in CI, on two ngspice runs.
 
 The quadrature bench runs the clocks block with the bias cell and the
 extracted bank in both tanks at the corner's lock band and a held vctrl,
@@ -268,8 +266,9 @@ probe code of the sign that lowers the error (16 to 24 codes), and at the
 code that the slope between the two predicts, and keeps the best. Every
 bench run writes the bank's multi-finger varactors with the kit's vm, so
 that their mismatch is averaged over the drawn fingers
-(doc/notes/bank-trim-mismatch.md). A sample took 500 to 690 s of CPU on a
-full machine, over the 6 minutes that the plan gives it.
+(doc/notes/bank-trim-mismatch.md). In the CI run a sample took 315 to
+715 s of CPU with every core busy, over the 6 minutes that the plan gives it
+in all but one sample.
 
 The duty bench runs each sample twice in one run folder: a 26 ns run of the
 QVCO with the bias cell, both extracted banks and the dividers at band 16,
@@ -350,22 +349,31 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-CI (`time bash .ci/run` on a clean clone, with an empty HOME) took 5873 s
-of wall time (97.9 minutes) and 331 minutes of CPU (user and system) on this
-8-core machine, exit 0: 3321 s for the spec checks of `signoff/himqo.toml`
-and 2520 s for its three faults, with the bank's configuration, the layout
-and the unit tests taking under 5 minutes. A second run, on a clean clone
-with the locked limits' source folder beside it so that the lock was
-compared (it passed in both configurations), took 6319 s of wall time
-(105.3 minutes) and 362 minutes of CPU, exit 0: 3884 s for the spec checks
-and 2399 s for the faults. The quadrature sweep runs outside
-CI (`make quadrature`). That is over the 30-minute aim and over the 75
-minutes that CI is held to. Two benches set it. The loop bench's ten-cycle
-transistor run alone takes 12 to 15 minutes a corner, after 4 to 8 minutes
-of band search, 8 minutes of fitting at the kept band and 3 to 8 minutes of
-clocks-block runs. The filter fault reruns the whole
-blocks bench (a 17-minute Q-lagging sweep, a 6-minute Kvco run and the spur
-run) at every corner, and only two of its corners ran at once.
+CI (`time bash .ci/run` on a clean clone, with an empty HOME and the locked
+limits' source folder beside it) took 5169 s of wall time (86.1 minutes) and
+505 minutes of CPU (user and system) on this 8-core machine, exit 0: 4074 s
+for the spec checks of `signoff/himqo.toml` and 1032 s for its three faults,
+with the bank's configuration, the layout and the unit tests taking under 2
+minutes. That is under the 120 minutes that a landing allows, and over the 75
+minutes that CI is held to and the 30-minute aim. Against the plan's budget
+of about 500 CPU-minutes it spent 505.
+
+| Bench | Runs | Wall time in the CI run | CPU a run |
+|---|---|---|---|
+| tuning | tt, ss, ff, ss at -40 °C | 18 to 20 minutes each, all four at once | two ngspice runs |
+| blocks | tt, ss, ff | 20 to 21 minutes each, at once | two ngspice runs, about 20 CPU-minutes |
+| quadrature | 8 samples at tt and ss | two waves of 8 | 315 to 715 s |
+| duty | 8 samples at tt, ss, ff and ss at -40 °C | about 10 minutes in all, between other benches | about 1 minute |
+| loop | tt, ss, ff | 28 to 33 minutes, started 35 minutes in | two ngspice runs |
+| trim | tt, ss, ff | 517 to 637 s | two ngspice runs |
+| faults | the filter fault reruns blocks at 3 corners, the buffer fault reruns duty, the logic fault the logic bench | 1032 s in all | |
+
+signoff queues the benches in the order of the specification's rows, so the
+loop bench, the longest, starts only once the quadrature and duty samples are
+under way, and the filter fault's blocks reruns follow the spec checks. The
+benches run about twice as many ngspice processes as there are cores, which
+stretches every run (a blocks corner takes 10 minutes beside two other benches
+and 20 in CI).
 
 Other targets:
 

@@ -226,19 +226,33 @@ the tuning bench in both quadrature modes; its figures are in the README. A
 start towards the Q-leading mode falls into the Q-lagging mode within 20 ns
 at every corner run (bench osc_mode), so the Q-leading sweep holds no band.
 
-### I/Q phase error under mismatch
+### I/Q phase error and trim
+
+The IP has no I/Q detector. The PHY measures the I/Q error at clk_i and clk_q
+(at test or in its training) and writes the trim code t (-63 to +63) into the
+trim register (0x2) with forced trim set. A positive code adds t trim cells to
+each node of tank I, a negative one -t cells to tank Q, and each cell adds
+about 0.25 fF a node. A code step moves the I/Q phase by at most 0.36° at ff,
+where the oscillator is most sensitive to its tanks' mismatch.
+
+| Figure (trim bench, extracted bank in both tanks, no mismatch, CI run in the README) | tt | ss | ff |
+|---|---|---|---|
+| Band nearest 3.2 GHz at vctrl = VDD/2 | 16 | 21 | 9 |
+| Sensitivity S, I/Q phase over dC/C of tank I | 46.2 rad | 24.7 rad | 62.6 rad |
+| I-Q capacitance at code ±63, in % of the tank capacitance a node | 0.671 % | 0.668 % | 0.626 % |
+| Smaller I/Q phase change at code +63 or -63 | 15.8° | 8.8° | 17.8° |
+| Largest step between adjacent codes | 0.29° | 0.15° | 0.36° |
+| Code order | monotonic | monotonic | monotonic |
+| Largest voltage on a core varactor, a trim varactor (kit: 2.071 V) | 0.85 V, 1.37 V | 0.79 V, 1.34 V | 0.85 V, 1.41 V |
+| Largest voltage on an open band switch (kit: 1.95 V, not met) | 2.35 V | 2.20 V | 2.46 V |
 
 | Figure (bench quadrature, 8 samples, extracted bank in both tanks, CI run in the README) | tt | ss |
 |---|---|---|
-| Error at clk_i and clk_q before trim | 1.08 to 9.43° | 0.03 to 5.10° |
-| Error after the trim search (at most 1.5°, not met) | 0.02 to 7.17° | 0.03 to 4.56° |
-| Samples above 1.5° after trim | 5 of 8 | 5 of 8 |
-| Trim step at the kept code | 0.09 to 0.21° | 0.01 to 0.10° |
+| Error at clk_i and clk_q before trim | 1.14 to 8.08° | 1.06 to 4.93° |
+| Error after the trim search (at most 1.5°) | 0.03 to 0.52° | 0.01 to 0.29° |
 
-You set the trim code t (-15 to +15, 16 + t units on I and 16 - t on Q)
-from a measurement. Mismatch of the cores' varactors gives more error than
-the trim can remove: all 31 units move the bank's capacitance by only 0.6 fF,
-so the row stays open (doc/notes/qvco-iq-trim.md).
+The bench's search takes code 0, one probe and the code that the slope
+predicts, as a PHY's training might, and keeps the best of the three.
 
 ### Tank bank (bank, drawn)
 

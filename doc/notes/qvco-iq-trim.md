@@ -160,3 +160,30 @@ The three-run search assumes that the trim is linear. At ss it nearly is: the sl
 The carry from -31 to -32 moves the error by 1.68 degrees, about six times the sample's mean step and far above the two steps that the trim may carry. The 31 cells of bits 0 to 4 give 0.229 degree a cell and the 32 cells of bit 5 give 0.274. Code -31 would meet the row at 0.603 degree, but the secant from a probe at -24 overshoots to -36. A sample whose zero falls inside such a carry can be trimmed no closer than half of it, 0.84 degree here.
 
 The schematic bank writes each bit's fingers as one varactor with m = 2N, which draws one mismatch sample for the whole bit and side (see the note on trim varactor multiplier and mismatch). That likely sets the spread of the bit weights seen here and overstates it against a layout whose fingers each draw their own. Two changes would close the row. The mismatch of the trim varactors must be drawn as laid out in the netlist that the bench reads (the vm form of the extracted bank), and the bench then needs a rerun on that netlist. Where the carry stays above two steps, the search must bracket the zero from both sides (a fourth run at the code next to the kept one across the nearer carry), which the budget of three runs a sample does not allow.
+
+## Third attempt: the extracted bank with the fingers' mismatch as drawn
+
+The bench was run again on the extracted bank, with the unit sides set on it for binary weights and range (Trim bit weights in the drawn bank), and with every multi-finger varactor written with the kit's vm by the bench runner (Trim varactor multiplier and mismatch). The bench now also recognises the extracted bank in the netlist that signoff supplies, whose first line signoff rewrites, so it starts at the extracted bank's lock band instead of moving from the schematic's.
+
+| Corner | Sample | Untrimmed (deg) | Code kept | Trimmed (deg) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 1 | 1.144 | 5 | 0.026 | 715 |
+| tt | 2 | 5.431 | 24 | 0.261 | 479 |
+| tt | 3 | 4.695 | -23 | 0.188 | 440 |
+| tt | 4 | 1.707 | -7 | 0.211 | 487 |
+| tt | 5 | 2.541 | 12 | 0.198 | 457 |
+| tt | 6 | 1.657 | 7 | 0.192 | 481 |
+| tt | 7 | 8.076 | -33 | 0.524 | 494 |
+| tt | 8 | 4.673 | 22 | 0.032 | 458 |
+| ss | 1 | 1.057 | -9 | 0.008 | 315 |
+| ss | 2 | 4.929 | 39 | 0.240 | 376 |
+| ss | 3 | 2.364 | -19 | 0.192 | 401 |
+| ss | 4 | 1.178 | 8 | 0.030 | 368 |
+| ss | 5 | 3.379 | 23 | 0.046 | 418 |
+| ss | 6 | 1.654 | 11 | 0.144 | 368 |
+| ss | 7 | 2.104 | -13 | 0.024 | 371 |
+| ss | 8 | 4.683 | 34 | 0.285 | 404 |
+
+Every sample meets 1.5 degrees after trim. The worst, tt sample 7 at 0.524 degree, keeps code -33, just past the carry into bit 5. The figures come from the clean-clone CI run recorded in the README (`signoff run signoff/himqo.toml`). The untrimmed errors are signed in the bench's log and given here as magnitudes. An earlier run of the same bench on the bank before its last resizing (`signoff sim --samples 8`) read 0.015 to 0.237 degree after trim at tt, where the schematic bank's tt sample 7 had missed at 1.902.
+
+A sample took 315 to 715 s of CPU in CI, with every core busy and up to twice as many ngspice runs as cores, so the plan's 6 minutes a sample held for 1 of the 16 samples (ss sample 1) and missed for the other 15. The extracted bank's tanks run at about the schematic's speed once the inner bars of the bias resistors are joined (Trim bit weights and the back node resistors), so most of the excess comes from the load of the machine, as in the second attempt.
