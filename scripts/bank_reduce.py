@@ -15,18 +15,15 @@
 # reads the plain one, the tanks the merged one), so in both each MIM array becomes one
 # device with m=N mult=N, which the netlist match reads as N units.
 #
-# The varactor's vm form is written only with --varactor-vm, because the sign-off's
-# match of an extracted netlist against the schematic multiplies by m alone and refuses
-# a bit written with vm. vm does not multiply the model's fixed 0.15 fF from each
-# terminal to the bulk, so the other fingers' share is then added as plain capacitors,
-# which keeps the nominal capacitance of the m form (doc/notes/bank-trim-mismatch.md).
+# The varactors keep m, because the sign-off's match of an extracted netlist against the
+# schematic multiplies by m alone; the bench runner writes them with vm
+# (bench::varactorFingers, doc/notes/bank-trim-mismatch.md).
 
 import sys
 from collections import defaultdict
 
 MAX_DEGREE = 10
 SHORT_OHM = 1e-3
-VARACTOR_TERMINAL_F = 0.15e-15
 KEPT_BARS = 3
 
 
@@ -45,7 +42,7 @@ def read(path):
     return lines[:start + 1], lines[start + 1:end], lines[end:]
 
 
-def main(source, target, merge, varactor_vm):
+def main(source, target, merge):
     head, body, tail = read(source)
     ports = head[-1].split()[2:]
     protected = set(ports)
@@ -122,15 +119,6 @@ def main(source, target, merge, varactor_vm):
             params = dict(params)
             params["w"] = f"{float(params['w']) * int(params.pop('nf')):.6g}"
 
-        # Write the varactor fingers with vm, and add the fixed terminal capacitance of all but one
-        if varactor_vm and "cap_var" in model and int(params.get("m", "1")) > 1:
-            fingers = int(params.pop("m"))
-            params = dict(params, vm=str(fingers))
-            extra = (fingers - 1) * VARACTOR_TERMINAL_F
-            for pin in pins[:2]:
-                a, b = rename(pin), rename(pins[2])
-                capacitance[a][b] = capacitance[a].get(b, 0.0) + extra
-                capacitance[b][a] = capacitance[b].get(a, 0.0) + extra
         protected.update(pins)
         device_lines.append(" ".join([name, *pins, model, *(f"{k}={v}" for k, v in params.items())]))
 
@@ -304,8 +292,7 @@ def merge_bars(device_lines, conductance, capacitance):
 
 
 if __name__ == "__main__":
-    flags = {"--merge-fingers", "--varactor-vm"}
-    arguments = [a for a in sys.argv[1:] if a not in flags]
+    arguments = [a for a in sys.argv[1:] if a != "--merge-fingers"]
     if len(arguments) != 2:
-        sys.exit("usage: python3 scripts/bank_reduce.py [--merge-fingers] [--varactor-vm] EXTRACTED REDUCED")
-    main(arguments[0], arguments[1], "--merge-fingers" in sys.argv[1:], "--varactor-vm" in sys.argv[1:])
+        sys.exit("usage: python3 scripts/bank_reduce.py [--merge-fingers] EXTRACTED REDUCED")
+    main(arguments[0], arguments[1], "--merge-fingers" in sys.argv[1:])

@@ -75,7 +75,7 @@ proc bench::writeHeader {path corner temp vdd} {
     writeFile $path $text
 }
 
-# Gather the leaf cells, the parents and the kit's standard cells
+# Gather the leaf cells, the parents and the kit's standard cells, varactor fingers as vm
 proc bench::writeCells {path} {
     variable root
     variable pdk
@@ -84,7 +84,7 @@ proc bench::writeCells {path} {
         append text [readFile $file] "\n"
     }
     append text ".include [file join $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\n"
-    writeFile $path $text
+    writeFile $path [varactorFingers $text]
 }
 
 # Kit standard cells that the parents or the deck use and the netlist lacks
@@ -173,7 +173,6 @@ proc bench::prepare {folder deck corner temp vdd} {
     } else {
         writeHeader [file join $folder header.spice] $corner $temp $vdd
         writeCells [file join $folder cells.spice]
-        writeFile [file join $folder cells.spice] [varactorFingers [readFile [file join $folder cells.spice]]]
     }
     file copy -force $deck [file join $folder bench.sp]
     writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
