@@ -4,7 +4,7 @@ CONFIG := signoff/himqo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all loop tuning blocks logic loop-whole quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
+.PHONY: all loop tuning blocks logic slips loop-whole quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
 
 all: loop
 
@@ -23,6 +23,10 @@ blocks: layout
 # The logic bench, reset test and lint
 logic:
 	tclsh scripts/logic.tcl
+
+# The logic bench on copies of rtl/ with each planted slip and the logic fault
+slips:
+	tclsh scripts/logic.tcl slips
 
 # Whole loop on transistors at one corner, outside CI (over an hour)
 loop-whole:

@@ -43,6 +43,9 @@ module himqo_logic #(
     logic              q_lags_sync;
     logic              vlo_sync;
     logic              vhi_sync;
+    logic              q_lags_steady;
+    logic              vlo_steady;
+    logic              vhi_steady;
     logic [10:0]       phase;
 
     logic [2:0]        state;
@@ -50,6 +53,9 @@ module himqo_logic #(
     logic              drift;
     logic              stable;
     logic              lock_run;
+    logic              order_end;
+    logic              band_forced;
+    logic [4:0]        held_band;
     logic              search_start;
     logic              search_clear;
     logic              search_checking;
@@ -67,6 +73,14 @@ module himqo_logic #(
         .q    ({q_lags_sync, vlo_sync, vhi_sync})
     );
 
+    // Ignore pulses shorter than four reference cycles, so that a glitch does not restart the sequence
+    himqo_debounce #(.WIDTH(3), .CYCLES(4)) analog_debounce (
+        .clk  (ref_clk),
+        .rst_n(rst_n),
+        .d    ({q_lags_sync, vlo_sync, vhi_sync}),
+        .q    ({q_lags_steady, vlo_steady, vhi_steady})
+    );
+
     himqo_phase phase_sampler (
         .clk  (ref_clk),
         .rst_n(rst_n),
@@ -81,9 +95,9 @@ module himqo_logic #(
         .enable         (enable),
         .auto_restart   (auto_restart),
         .force_band     (force_band),
-        .q_lags         (q_lags_sync),
-        .vlo            (vlo_sync),
-        .vhi            (vhi_sync),
+        .q_lags         (q_lags_steady),
+        .vlo            (vlo_steady),
+        .vhi            (vhi_steady),
         .stable         (stable),
         .search_checking(search_checking),
         .search_done    (search_done),
@@ -100,6 +114,7 @@ module himqo_logic #(
         .loss_of_lock   (loss_of_lock),
         .drift          (drift),
         .cal_fail       (cal_fail),
+        .order_end      (order_end),
         .search_start   (search_start),
         .search_clear   (search_clear),
         .lock_run       (lock_run)
@@ -122,7 +137,7 @@ module himqo_logic #(
         .clk   (ref_clk),
         .rst_n (rst_n),
         .run   (lock_run),
-        .hold  (vlo_sync || vhi_sync),
+        .hold  (vlo_steady || vhi_steady),
         .phase (phase),
         .stable(stable)
     );
@@ -175,12 +190,24 @@ module himqo_logic #(
         end
     end
 
+    // Hold forced band and its code from one Order step to the next, so that a
+    // register write cannot move the bank under a search or a lock
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band_forced <= 1'b0;
+            held_band   <= 5'd16;
+        end else if (order_end) begin
+            band_forced <= force_band;
+            held_band   <= forced_band;
+        end
+    end
+
     // Register the band so that the bank sees no glitch
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             band <= 5'd16;
         end else begin
-            band <= force_band ? forced_band : search_band;
+            band <= band_forced ? held_band : search_band;
         end
     end
 

@@ -42,10 +42,11 @@ module himqo_phase (
         .q    ({ph_sync, rise_sync, fall_sync})
     );
 
+    // Assign the function names, because the flow's default reader refuses return
     function automatic logic [2:0] johnson_step(input logic [3:0] state);
         logic [2:0] ones;
         ones = {2'b00, state[0]} + {2'b00, state[1]} + {2'b00, state[2]};
-        return state[3] ? 3'd7 - ones : ones;
+        johnson_step = state[3] ? 3'd7 - ones : ones;
     endfunction
 
     function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
@@ -54,7 +55,7 @@ module himqo_phase (
         for (int bit_index = 6; bit_index >= 0; bit_index--) begin
             binary[bit_index] = binary[bit_index + 1] ^ gray[bit_index];
         end
-        return binary;
+        gray_to_binary = binary;
     endfunction
 
     assign step  = johnson_step(ph_sync);

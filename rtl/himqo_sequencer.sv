@@ -25,6 +25,7 @@ module himqo_sequencer (
     output logic       loss_of_lock,
     output logic       drift,
     output logic       cal_fail,
+    output logic       order_end,
     output logic       search_start,
     output logic       search_clear,
     output logic       lock_run
@@ -54,6 +55,7 @@ module himqo_sequencer (
     logic        timed_out;
     logic        search_failed;
 
+    assign order_end     = state == ORDER && timer == '0;
     assign lock_ok       = stable && q_lags == q_expected && !vlo && !vhi;
     assign timed_out     = state == ACQUIRE && timed && timer == '0 && !lock_ok;
     assign search_failed = state == CHECK && search_done && search_fail;
@@ -65,7 +67,7 @@ module himqo_sequencer (
             IDLE:    if (enable && !cal_fail) next = BIAS;
             BIAS:    if (timer == '0) next = START;
             START:   if (timer == '0) next = ORDER;
-            ORDER:   if (timer == '0) next = force_band ? ACQUIRE : SEARCH;
+            ORDER:   if (order_end) next = force_band ? ACQUIRE : SEARCH;
             SEARCH:  if (search_checking) next = CHECK;
             CHECK:   if (search_done) next = search_fail ? IDLE : ACQUIRE;
             ACQUIRE: begin
@@ -134,7 +136,7 @@ module himqo_sequencer (
         if (!rst_n) begin
             swap       <= 1'b0;
             q_expected <= 1'b1;
-        end else if (state == ORDER && timer == '0) begin
+        end else if (order_end) begin
             swap       <= !q_lags;
             q_expected <= q_lags;
         end

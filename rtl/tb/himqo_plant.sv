@@ -31,8 +31,17 @@ module himqo_plant (
     localparam real ZERO_TAU    = R1 * C1 * 1e9;
     localparam int  MAX_POINTS  = 8;
 
-    // The preset amplifier is taken as a 30 ns pull of vctrl towards vmid
-    localparam real PRESET_TAU  = 30.0;
+    // The pump_transient bench takes vctrl from a window edge to within 5 mV of
+    // vmid in 135 to 163 ns over tt, ss and ff. One time constant of 36 ns
+    // gives the slowest of these.
+    localparam real PRESET_TAU  = 36.0;
+
+    // A set band bit releases its capacitor through its bias resistors, so part
+    // of its step arrives late. The bank crept up by about 15 MHz over 20 ns
+    // after bit 4 was set, 5 % of that bit's step. The plant delays 5 % of every
+    // set bit's step with a 20 ns time constant, slower than the bank.
+    localparam real RELEASE_SHARE = 0.05;
+    localparam real RELEASE_TAU   = 20.0;
 
     real table_vctrl [0:31][0:MAX_POINTS-1];
     real table_ghz   [0:31][0:MAX_POINTS-1];
@@ -42,10 +51,14 @@ module himqo_plant (
     real scale;
     real offset_ghz;
     real forced_ghz;
+    bit  forced_from_start;
     bit  pump_on;
 
     real vctrl;
     real vzero;
+    real release_ghz [0:4];
+    real release_start [0:4];
+    logic [4:0] previous_band;
     real last_update;
     real next_edge;
     int  johnson_index;
@@ -130,16 +143,58 @@ module himqo_plant (
         return table_ghz[code][segment] + slope * (level - table_vctrl[code][segment]);
     endfunction
 
-    function automatic real oscillator_ghz();
-        if (forced_ghz > 0.0 && !preset) return forced_ghz;
-        return scale * table_frequency(band, vctrl) + offset_ghz;
+    // Frequency still missing from the bits set in the last few time constants
+    function automatic real release_deficit();
+        real deficit;
+        deficit = 0.0;
+        for (int index = 0; index < 5; index++) begin
+            if (band[index] && release_ghz[index] > 0.0) begin
+                deficit += release_ghz[index] * $exp(-($realtime - release_start[index]) / RELEASE_TAU);
+            end
+        end
+        return deficit;
     endfunction
+
+    function automatic real oscillator_ghz();
+        if (forced_ghz > 0.0 && (!preset || forced_from_start)) return forced_ghz;
+        return scale * table_frequency(band, vctrl) + offset_ghz - release_deficit();
+    endfunction
+
+    // Start the release of every bit that the band sets, and drop it for a cleared bit
+    always @(band) begin
+        for (int index = 0; index < 5; index++) begin
+            if (band[index] === 1'b1 && previous_band[index] !== 1'b1) begin
+                release_start[index] = $realtime;
+                release_ghz[index]   = RELEASE_SHARE * scale
+                                     * (table_frequency(band, vctrl) - table_frequency(band & ~(5'd1 << index), vctrl));
+            end else if (band[index] !== 1'b1) begin
+                release_ghz[index] = 0.0;
+            end
+        end
+        previous_band = band;
+    end
+
+    // Advance the divider's phase by whole Johnson steps at once
+    task automatic lead_phase(input int steps);
+        for (int count = 0; count < steps; count++) begin
+            johnson_index = (johnson_index + 1) % 8;
+            ph = johnson(johnson_index);
+            fb = ph[3];
+            #0.01;
+        end
+    endtask
+
+    // Delay the divider's phase by Johnson steps, from the step after the next
+    task automatic lag_phase(input real steps);
+        next_edge = next_edge + steps * 4.0 / oscillator_ghz();
+    endtask
 
     // Start a case from a discharged filter
     task automatic restart(input real case_scale);
         scale       = case_scale;
         offset_ghz  = 0.0;
         forced_ghz  = 0.0;
+        forced_from_start = 1'b0;
         pump_on     = 1'b1;
         vctrl       = 0.0;
         vzero       = 0.0;
@@ -148,6 +203,7 @@ module himqo_plant (
         down        = 1'b0;
         q_lags      = 1'b1;
         fb_edges    = 0;
+        for (int index = 0; index < 5; index++) release_ghz[index] = 0.0;
         vlo         = 1'b1;
         vhi         = 1'b0;
     endtask

@@ -15,6 +15,9 @@ module himqo_tb;
     localparam int  STATE_CHECK   = 5;
     localparam int  STATE_LOCK    = 7;
     localparam int  TRIM_WIDTH    = 7;
+    localparam int  LOCK_CYCLES   = 129;
+    localparam int  PHASE_PATH    = 4;
+    localparam int  PHASE_DROP_LIMIT = 12;
     localparam int  TRIM_LIMIT    = 2 ** (TRIM_WIDTH - 1) - 1;
     localparam logic [3:0] CONTROL = 4'h0;
     localparam logic [3:0] BAND    = 4'h1;
@@ -84,6 +87,10 @@ module himqo_tb;
     int    previous_state;
     int    both_tanks;
     int    reset_trim;
+    int    cycle_count;
+    int    release_cycle;
+    int    lock_cycle;
+    int    preset_gaps;
 
     always @(posedge ref_clk) begin
         if (lock && !lock_seen) begin
@@ -105,7 +112,11 @@ module himqo_tb;
             searches++;
         end
         if (ti != '0 && tq != '0) both_tanks++;
+        if (preset === 1'b0 && release_cycle < 0) release_cycle = cycle_count;
+        if (lock && lock_cycle < 0) lock_cycle = cycle_count;
+        if (dut.state >= STATE_START && dut.state <= STATE_CHECK && preset !== 1'b1) preset_gaps++;
         previous_state = dut.state;
+        cycle_count++;
     end
 
     // Sample the trim 1 ns after the edge, clear of the reset's own edges
@@ -164,6 +175,9 @@ module himqo_tb;
         restarts        = 0;
         searches        = 0;
         both_tanks      = 0;
+        release_cycle   = -1;
+        lock_cycle      = -1;
+        preset_gaps     = 0;
         write_register(CONTROL, {1'b0, 3'd3, 2'b00, auto_restart, 1'b1});
 
         // Time enable from the rising edge that took the write, half a cycle back
@@ -177,6 +191,21 @@ module himqo_tb;
     // Wait for lock, bounded in reference cycles
     task automatic wait_lock(input int limit);
         for (int cycle = 0; cycle < limit && !lock; cycle++) @(posedge ref_clk);
+    endtask
+
+    // Wait for lock to drop and return the cycles it took
+    task automatic wait_unlock(input int limit, output int cycles);
+        for (cycles = 0; cycles < limit && lock; cycles++) @(posedge ref_clk);
+    endtask
+
+    // Wait for a step of the sequence, bounded in reference cycles
+    task automatic wait_state(input int state, input int limit);
+        for (int cycle = 0; cycle < limit && dut.state != state; cycle++) @(posedge ref_clk);
+    endtask
+
+    // Wait for the release of preset, bounded in reference cycles
+    task automatic wait_release(input int limit);
+        for (int cycle = 0; cycle < limit && preset; cycle++) @(posedge ref_clk);
     endtask
 
     function automatic real table_ghz(input int code);
@@ -291,19 +320,23 @@ module himqo_tb;
             ever_locked |= lock;
         end
         check(cal_fail, "cal_fail set");
+        check(release_cycle < 0, "cal_fail set by the Check step, with preset never released");
         check(!ever_locked, "lock never asserted in 25 us");
         check(band == 5'd31, $sformatf("band %0d is the nearest, 31", band));
         check(!en && !vco_en, "bias and oscillator turned off");
         end_case();
     endtask
 
-    // Loop that slips 0.8 counts a 32-cycle window after release
-    task automatic case_slip();
+    // Loop that slips a fraction of a count every 32-cycle window after release
+    task automatic case_slip(input string name, input real counts);
         bit  ever_locked;
         int  cycles;
         int  failed_at;
-        begin_case("slip_0p8", 1.0, 1'b0);
-        plant.forced_ghz = TARGET_GHZ * (1.0 + 0.8 / 256.0);
+        begin_case(name, 1.0, 1'b0);
+        plant.forced_ghz = TARGET_GHZ * (1.0 + counts / 256.0);
+
+        // Keep the pump off so that vctrl stays at vmid and only the phase test can refuse lock
+        plant.pump_on    = 1'b0;
         ever_locked = 1'b0;
         cycles = 0;
         while (preset && cycles < 1500) begin
@@ -364,6 +397,7 @@ module himqo_tb;
         check(searches == 2 && $abs(search_vctrl[1] - VMID) < NEAR_VMID,
               $sformatf("vctrl %0.4f V at the new search, within %0.0f mV of vmid", search_vctrl[1], NEAR_VMID * 1000.0));
         check(searches == 2 && search_band[1] == 16, $sformatf("band %0d at the new search", search_band[1]));
+        check(preset_gaps == 0, $sformatf("preset high from Start to the end of Check (%0d cycles low)", preset_gaps));
         wait_lock(2500);
         check(lock, "relocked");
         check(band > 5'(locked_band), $sformatf("band moved up from %0d to %0d", locked_band, band));
@@ -388,6 +422,7 @@ module himqo_tb;
         check(!lock, $sformatf("lock dropped %0d cycles after the flip", cycle));
         for (cycle = 0; cycle < 100 && searches < 2; cycle++) @(posedge ref_clk);
         check(swap, "swap set when the order is read again");
+        check(preset_gaps == 0, $sformatf("preset high from Start to the end of Check (%0d cycles low)", preset_gaps));
         wait_lock(2500);
         check(lock, "relocked");
         read_register(STATUS, status);
@@ -407,6 +442,218 @@ module himqo_tb;
         check(searches == 0, $sformatf("%0d searches run", searches));
         check(band == 5'(expected), $sformatf("band %0d kept, forced %0d", band, expected));
         check(!cal_fail, "cal_fail clear");
+        end_case();
+    endtask
+
+    // Phase step of three counts in lock. Hold the pump off from the step until
+    // lock drops, because its pulses would otherwise take vctrl out of the window
+    // and vlo or vhi could drop lock in place of the phase test.
+    task automatic case_phase_step(input string name, input int steps, input bit auto_restart);
+        logic [7:0] status;
+        int   cycles;
+        int   flagged;
+        begin_case(name, 1.0, auto_restart);
+        wait_lock(2500);
+        check(lock, "first lock");
+        wait_cycles(100);
+        check(!vlo && !vhi, $sformatf("vctrl %0.3f V inside the window before the step", plant.vctrl));
+        plant.pump_on = 1'b0;
+        if (steps > 0) plant.lead_phase(steps);
+        else plant.lag_phase(-steps);
+        $display("  phase moved by %0d counts", steps);
+        flagged = 0;
+        for (cycles = 0; cycles < PHASE_DROP_LIMIT && lock; cycles++) begin
+            @(posedge ref_clk);
+            if (vlo || vhi) flagged++;
+        end
+        check(!lock, $sformatf("lock dropped %0d cycles after the step, at most %0d", cycles, PHASE_DROP_LIMIT));
+        check(flagged == 0, $sformatf("vctrl inside the window until the drop (%0d cycles with vlo or vhi)", flagged));
+        wait_cycles(2);
+        plant.pump_on = 1'b1;
+        read_register(STATUS, status);
+        check(status[1] && !status[2], $sformatf("loss of lock set, drift clear (%08b)", status));
+        wait_lock(2500);
+        check(lock, "relocked");
+        if (auto_restart) begin
+            check(restarts == 1 && searches == 2, $sformatf("one restart from Start (%0d) and a new search (%0d)", restarts, searches));
+            check(preset_gaps == 0, $sformatf("preset high from Start to the end of Check (%0d cycles low)", preset_gaps));
+        end else begin
+            check(restarts == 0 && searches == 1, $sformatf("relocked in Acquire with no restart (%0d) or search (%0d)", restarts, searches - 1));
+        end
+        end_case();
+    endtask
+
+    // Run the oscillator at exactly 3.2 GHz on a forced band with the pump off, so
+    // that the window restarts only when the case moves the phase. Delay the
+    // divider by half a Johnson step, because it starts on a reference edge and
+    // every sample would otherwise fall on a step.
+    task automatic begin_exact_case(input string name);
+        begin_case(name, 1.0, 1'b0);
+        plant.forced_ghz        = TARGET_GHZ;
+        plant.forced_from_start = 1'b1;
+        plant.pump_on           = 1'b0;
+        write_register(BAND, 8'(nearest_band(1.0)));
+        write_register(CONTROL, {1'b0, 3'd3, 1'b0, 1'b1, 2'b01});
+        for (int cycle = 0; cycle < 100 && !div_rst_n; cycle++) @(posedge ref_clk);
+        wait_cycles(2);
+        plant.lag_phase(0.5);
+        wait_release(100);
+        check(!preset, "preset released");
+    endtask
+
+    // Lock exactly one window after the release
+    task automatic case_window();
+        begin_exact_case("window_128");
+        wait_lock(400);
+        check(lock_cycle - release_cycle == LOCK_CYCLES,
+              $sformatf("lock %0d cycles after the release, expected %0d", lock_cycle - release_cycle, LOCK_CYCLES));
+        end_case();
+    endtask
+
+    // A steady one-count offset stays inside the window
+    task automatic case_window_offset();
+        begin_exact_case("window_offset_1");
+        wait_cycles(20);
+        plant.lag_phase(1.0);
+        wait_lock(400);
+        check(lock_cycle - release_cycle == LOCK_CYCLES,
+              $sformatf("lock %0d cycles after the release with a one-count lag, expected %0d", lock_cycle - release_cycle, LOCK_CYCLES));
+        end_case();
+    endtask
+
+    // A two-count step restarts the window
+    task automatic case_window_step();
+        int step_cycle;
+        begin_exact_case("window_step_2");
+        wait_cycles(20);
+        step_cycle = cycle_count;
+        plant.lead_phase(2);
+        wait_lock(400);
+        check(lock && lock_cycle - release_cycle > LOCK_CYCLES,
+              $sformatf("lock %0d cycles after the release, later than %0d", lock_cycle - release_cycle, LOCK_CYCLES));
+        check(lock && lock_cycle - step_cycle == LOCK_CYCLES + PHASE_PATH,
+              $sformatf("lock %0d cycles after the two-count step, expected %0d", lock_cycle - step_cycle, LOCK_CYCLES + PHASE_PATH));
+        end_case();
+    endtask
+
+    // Target a fraction of a band above code 13
+    task automatic case_band_fraction(input string name, input real fraction, input int expected);
+        real scale;
+        logic [7:0] count;
+        scale = TARGET_GHZ / (table_ghz(13) + fraction * band_spacing_ghz(13));
+        begin_case(name, scale, 1'b0);
+        wait_lock(2500);
+        check(lock, "lock asserted");
+        check(band == 5'(expected), $sformatf("band %0d kept, expected %0d", band, expected));
+        check(!cal_fail, "cal_fail clear");
+        read_register(COUNT, count);
+        check(2 * magnitude(count) <= band_counts(scale, 13),
+              $sformatf("last count error %0d within half a band (%0d counts)", $signed(count), band_counts(scale, 13)));
+        end_case();
+    endtask
+
+    // Target one and a half bands outside the bank
+    task automatic case_beyond(input string name, input bit above);
+        real scale;
+        bit  ever_locked;
+        int  expected;
+        if (above) begin
+            scale    = TARGET_GHZ / (table_ghz(31) + 1.5 * band_spacing_ghz(31));
+            expected = 31;
+        end else begin
+            scale    = TARGET_GHZ / (table_ghz(0) - 1.5 * band_spacing_ghz(0));
+            expected = 0;
+        end
+        begin_case(name, scale, 1'b1);
+        ever_locked = 1'b0;
+        for (int cycle = 0; cycle < 2500; cycle++) begin
+            @(posedge ref_clk);
+            ever_locked |= lock;
+        end
+        check(cal_fail, "cal_fail set");
+        check(release_cycle < 0, "cal_fail set by the Check step, with preset never released");
+        check(!ever_locked, "lock never asserted in 25 us");
+        check(band == 5'(expected), $sformatf("band %0d is the nearest, %0d", band, expected));
+        check(!en && !vco_en && dut.state == 0, "back in Idle with bias and oscillator off");
+        end_case();
+    endtask
+
+    // Forced band written 60 cycles into the search
+    task automatic case_band_write_search();
+        int expected;
+        begin_case("band_write_search", 1.0, 1'b0);
+        expected = nearest_band(1.0);
+        wait_state(STATE_SEARCH, 500);
+        wait_cycles(60);
+        write_register(BAND, 8'((expected + 8) % 32));
+        write_register(CONTROL, {1'b0, 3'd3, 1'b0, 1'b1, 2'b01});
+        wait_lock(2500);
+        check(lock, $sformatf("lock asserted (cal_fail %0d, step %0d)", cal_fail, dut.state));
+        check(!cal_fail, "cal_fail clear");
+        check(band == 5'(expected) || band == 5'(expected - 1) || band == 5'(expected + 1),
+              $sformatf("band %0d from the search, within one of the nearest band %0d", band, expected));
+        end_case();
+    endtask
+
+    // Forced band cleared while locked on it
+    task automatic case_forced_band_clear();
+        logic [7:0] status;
+        int   expected;
+        int   moves;
+        bit   dropped;
+        expected = nearest_band(1.0);
+        begin_case("forced_band_clear", 1.0, 1'b0);
+        write_register(BAND, 8'(expected));
+        write_register(CONTROL, {1'b0, 3'd3, 1'b0, 1'b1, 2'b01});
+        wait_lock(2500);
+        check(lock && band == 5'(expected), $sformatf("locked on forced band %0d", band));
+        write_register(CONTROL, {1'b0, 3'd3, 2'b00, 2'b01});
+        moves   = 0;
+        dropped = 1'b0;
+        for (int cycle = 0; cycle < 500; cycle++) begin
+            @(posedge ref_clk);
+            if (band != 5'(expected)) moves++;
+            dropped |= !lock;
+        end
+        check(moves == 0, $sformatf("band held at %0d (%0d cycles elsewhere)", expected, moves));
+        check(!dropped, "lock held for 5 us");
+        read_register(STATUS, status);
+        check(!status[1], $sformatf("no loss of lock (%08b)", status));
+        end_case();
+    endtask
+
+    // One-cycle glitches on the order and window inputs in lock
+    task automatic case_glitch();
+        logic [7:0] status;
+        bit   dropped;
+        begin_case("glitch_hold", 1.0, 1'b1);
+        wait_lock(2500);
+        check(lock, "first lock");
+        wait_cycles(50);
+        dropped = 1'b0;
+        fork
+            begin
+                @(negedge ref_clk) plant.q_lags = 1'b0;
+                @(negedge ref_clk) plant.q_lags = 1'b1;
+                wait_cycles(50);
+                @(negedge ref_clk) force plant.vlo = 1'b1;
+                @(negedge ref_clk) release plant.vlo;
+                wait_cycles(50);
+                @(negedge ref_clk) force plant.vhi = 1'b1;
+                @(negedge ref_clk) release plant.vhi;
+                wait_cycles(200);
+            end
+            begin
+                for (int cycle = 0; cycle < 310; cycle++) begin
+                    @(posedge ref_clk);
+                    dropped |= !lock;
+                end
+            end
+        join
+        check(!dropped, "lock held through one-cycle pulses on q_lags, vlo and vhi");
+        check(restarts == 0, $sformatf("%0d restarts", restarts));
+        read_register(STATUS, status);
+        check(!status[1] && !status[2], $sformatf("no loss of lock or drift (%08b)", status));
         end_case();
     endtask
 
@@ -609,11 +856,24 @@ module himqo_tb;
         run_band_case("band_31", 31);
         case_between();
         case_out_of_range();
-        case_slip();
+        case_slip("slip_0p8", 0.8);
         case_code_zero();
         case_drift();
         case_order_flip();
         case_forced_band();
+        case_phase_step("phase_step_restart", 3, 1'b1);
+        case_phase_step("phase_step_hold", -3, 1'b0);
+        case_slip("slip_0p6", 0.6);
+        case_window();
+        case_window_offset();
+        case_window_step();
+        case_band_fraction("band_13p2", 0.2, 13);
+        case_band_fraction("band_13p8", 0.8, 14);
+        case_beyond("above_range_1p5", 1'b1);
+        case_beyond("below_range_1p5", 1'b0);
+        case_band_write_search();
+        case_forced_band_clear();
+        case_glitch();
         case_trim();
         case_trim_sign();
         case_trim_sweep();
