@@ -58,6 +58,34 @@ test bench-time-limit {a run stopped by its time limit fails} -body {
     logic::parseBench "case good: running\nbench: time limit reached\n"
 } -returnCodes error -match glob -result {*time limit*}
 
+test bench-failed-cases {the failed cases are listed by name} -body {
+    logic::failedCases [benchText 2 2 1 "bench: checks = 12, failed = 2, cases = 4"]
+} -result {bad0 bad1}
+
+test slip-header {a slip that says what it is passes} -body {
+    logic::checkSlipHeader "Deliberate test bug: widens the window.\n\n--- a/rtl/himqo_lock.sv\n+++ b/rtl/himqo_lock.sv\n"
+} -result {}
+
+test slip-header-missing {a slip without its first line fails} -body {
+    logic::checkSlipHeader "--- a/rtl/himqo_lock.sv\n+++ b/rtl/himqo_lock.sv\n"
+} -returnCodes error -match glob -result {*deliberate test bug*}
+
+test slip-outside-rtl {a slip that patches nothing under rtl/ fails} -body {
+    logic::checkSlipHeader "Deliberate test bug: edits a script.\n\n--- a/scripts/logic.tcl\n+++ b/scripts/logic.tcl\n"
+} -returnCodes error -match glob -result {*no file under rtl/*}
+
+test slips-in-tree {every slip in tests/slips says what it is} -body {
+    set folder [file join [file dirname $script] .. tests slips]
+    set bad {}
+    set patches [glob -nocomplain -directory $folder *.patch]
+    foreach path $patches {
+        set file [open $path r]
+        if {[catch {logic::checkSlipHeader [read $file]}]} { lappend bad [file tail $path] }
+        close $file
+    }
+    list [expr {[llength $patches] >= 6}] $bad
+} -result {1 {}}
+
 test reset-clean {a clean reset test reads zero} -body {
     logic::parseReset "reset: asserting reset\nreset: released\nreset: 23 samples\nreset_unknowns = 0\n"
 } -result 0
