@@ -317,7 +317,8 @@ Third round
 The third table holds the cases found once the bank was drawn and the
 quadrature and duty rows were judged under mismatch, from copies of the
 oscillator bench, a sweep of the trim on the extracted bank, the duty bench at
-ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
+ss, 1.71 V and -40 C, the timing of a clean-clone CI run, and slips planted
+in copies of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -435,3 +436,53 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        extracted bank with other benches running (``signoff sim
        signoff/himqo.toml blocks --corner ss``), 20 to 21 minutes a corner
        in CI, where the three faults took 1032 s.
+   * - V-12
+     - moderate
+     - The logic bench passed five slips planted in copies of the logic: loss
+       of lock by phase removed, a lock tolerance of +-2 counts, lock after 64
+       cycles, the Check step's neighbour reversed, and cal_fail only beyond
+       two bands. Setting forced band 60 cycles into a search moved the bank
+       under the count and ended in cal_fail with the part back in Idle, and
+       clearing forced band in lock moved the bank to the search's code with
+       lock still asserted. A one-cycle pulse on q_lags, vlo or vhi in lock
+       reran the whole sequence when auto restart was set.
+     - Thirteen new cases aim at the slips, the register writes and the
+       pulses, and the bench runs on the tt, ss and ff tuning tables (the
+       control logic description, section Testbench). The forced band bit and
+       the band code are latched at the end of the Order step. q_lags, vlo and
+       vhi take a new level only after four reference cycles (section Input
+       filter). The plant takes the preset time constant from the
+       pump_transient bench (36 ns) and releases a set band bit's capacitor
+       over 20 ns. Each slip, and the band write without the latch, is a
+       patch that ``make slips`` applies to a copy of ``rtl/``.
+     - ``make slips`` (``tclsh scripts/logic.tcl slips``) catches every
+       patch. The cases that failed under each, on all three tables unless
+       a table is named:
+
+       * lock_phase_loss_removed: phase_step_restart and phase_step_hold.
+       * lock_tolerance_two: slip_0p6 and window_step_2, and
+         phase_step_restart at tt.
+       * lock_window_64: slip_0p8, slip_0p6, window_128, window_offset_1 and
+         window_step_2.
+       * check_neighbour_reversed: band_13p8, and drift_restart at ff.
+       * cal_fail_two_bands: above_range_1p5 and below_range_1p5.
+       * band_write_live (the band write): band_write_search and
+         forced_band_clear.
+
+       The sign-off fault logic_search_reversed still applies and fails the
+       18 cases that run the search. ``make logic`` runs 81 cases with no
+       failure. Without the input filter, glitch_hold alone fails.
+   * - V-13
+     - moderate
+     - The default Verilog reader of the stock OpenROAD flow refused
+       ``return`` in the two functions of the phase sampler. The project has
+       no constraints file.
+     - The functions assign their result to their own name. The constraints
+       (fb as a clock, asynchronous groups, bounded delay on the Gray and
+       phase buses, false paths on q_lags, vlo and vhi) are not written yet,
+       and the flow rows stand in ``signoff/pending``.
+     - ``yosys -p "read_verilog -defer -sv rtl/himqo_*.sv; synth -top
+       himqo_logic"``, the flow's default reader, and ``yosys -p "read_slang
+       rtl/himqo_*.sv --top himqo_logic; synth -top himqo_logic"`` both run
+       without error, and the lint of ``make logic`` is clean. The flow rows
+       are not yet covered.

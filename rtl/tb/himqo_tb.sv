@@ -17,7 +17,7 @@ module himqo_tb;
     localparam int  TRIM_WIDTH    = 7;
     localparam int  LOCK_CYCLES   = 129;
     localparam int  PHASE_PATH    = 4;
-    localparam int  PHASE_DROP_LIMIT = 12;
+    localparam int  DROP_LIMIT    = 12;
     localparam int  TRIM_LIMIT    = 2 ** (TRIM_WIDTH - 1) - 1;
     localparam logic [3:0] CONTROL = 4'h0;
     localparam logic [3:0] BAND    = 4'h1;
@@ -191,11 +191,6 @@ module himqo_tb;
     // Wait for lock, bounded in reference cycles
     task automatic wait_lock(input int limit);
         for (int cycle = 0; cycle < limit && !lock; cycle++) @(posedge ref_clk);
-    endtask
-
-    // Wait for lock to drop and return the cycles it took
-    task automatic wait_unlock(input int limit, output int cycles);
-        for (cycles = 0; cycles < limit && lock; cycles++) @(posedge ref_clk);
     endtask
 
     // Wait for a step of the sequence, bounded in reference cycles
@@ -462,11 +457,11 @@ module himqo_tb;
         else plant.lag_phase(-steps);
         $display("  phase moved by %0d counts", steps);
         flagged = 0;
-        for (cycles = 0; cycles < PHASE_DROP_LIMIT && lock; cycles++) begin
+        for (cycles = 0; cycles < DROP_LIMIT && lock; cycles++) begin
             @(posedge ref_clk);
             if (vlo || vhi) flagged++;
         end
-        check(!lock, $sformatf("lock dropped %0d cycles after the step, at most %0d", cycles, PHASE_DROP_LIMIT));
+        check(!lock, $sformatf("lock dropped %0d cycles after the step, at most %0d", cycles, DROP_LIMIT));
         check(flagged == 0, $sformatf("vctrl inside the window until the drop (%0d cycles with vlo or vhi)", flagged));
         wait_cycles(2);
         plant.pump_on = 1'b1;

@@ -239,11 +239,11 @@ depend on where a corner's table puts 3.2 GHz.
 | band_0 | 3.2 GHz at band 0, vmid | band 0 kept and locked |
 | band_31 | 3.2 GHz at band 31, vmid | band 31 kept and locked |
 | between_13_14 | 3.2 GHz midway between bands 13 and 14 | band 13 or 14, locked, count error within one band |
-| out_of_range | 3.2 GHz three bands above band 31 | cal_fail, lock never asserted, band 31 kept, en and vco_en low |
-| slip_0p8 | frequency 0.8 counts a window above 3.2 GHz after release, vctrl without effect | lock never asserted, cal_fail 1500 cycles after release |
+| out_of_range | 3.2 GHz three bands above band 31 | cal_fail from the Check step with preset never released, lock never asserted, band 31 kept, en and vco_en low |
+| slip_0p8 | frequency 0.8 counts a window above 3.2 GHz after release, pump off | lock never asserted, cal_fail 1500 cycles after release |
 | code_zero | 3.2 GHz half a band below band 0 | band 0 counted for at least 128 cycles in Check, kept, no cal_fail, locked |
-| drift_restart | in lock, the oscillator slows by 1.5 times what takes vctrl to vhi, auto restart | one restart from Start, vctrl within 5 mV of vmid and band 16 when the search starts, relocked on a higher band, loss and drift flags set and cleared |
-| order_flip | in lock, q_lags falls, auto restart | lock drops, swap set after the Order step, relocked, loss flag without drift |
+| drift_restart | in lock, the oscillator slows by 1.5 times what takes vctrl to vhi, auto restart | one restart from Start, preset high from Start to the end of Check, vctrl within 5 mV of vmid and band 16 when the search starts, relocked on a higher band, loss and drift flags set and cleared |
+| order_flip | in lock, q_lags falls, auto restart | lock drops, swap set after the Order step, preset high from Start to the end of Check, relocked, loss flag without drift |
 | forced_band | table as delivered, forced band set to the nearest band | no search, that band kept, locked |
 | phase_step_restart | in lock, the phase leads by 3 counts with the pump held off until lock drops, auto restart | lock drops within 12 cycles with vlo and vhi low, loss flag without drift, preset high from Start to the end of Check, one restart and relocked |
 | phase_step_hold | as phase_step_restart with a lag of 3 counts, no auto restart | lock drops within 12 cycles with vlo and vhi low, loss flag without drift, relocked from Acquire with no new search |
