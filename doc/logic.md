@@ -99,9 +99,9 @@ reference cycles (40 ns). A pulse of up to three cycles on any of them is
 ignored in every step. The phase test is not filtered.
 
 Without the filter, a one-cycle pulse dropped lock and, with auto restart
-set, reran the whole sequence, about 9 us without a clock. The comparators
+set, reran the sequence from Start, about 8 us without lock. The comparators
 watch vctrl, which carries the pump's pulses. In the testbench's filter, a
-pump pulse of a few ns lifts vctrl by several hundred mV for about one
+pump pulse of 1 ns at 300 uA lifts vctrl by about 0.33 V on C2 for about one
 reference cycle (R1·C1·C2/(C1+C2) is 10.5 ns). A real drift towards the
 window's edge or a change of the oscillator's mode lasts far longer than
 40 ns, so the filter costs four cycles of reaction time against a loss that
@@ -111,8 +111,8 @@ is seen once it holds its level for four cycles.
 With auto restart set, loss of lock restarts the sequence from the Start
 step with the oscillator and the divider left running. Preset is asserted,
 the pump is disabled and band 16 is selected (a latched forced band is kept)
-before the Order step reads q_lags again, and the search then runs with vctrl at vmid. A restart from a
-later step would search with the loop closed, so neighbouring bands would
+before the Order step reads q_lags again, and the search then runs with
+vctrl at vmid. A restart from a later step would search with the loop closed, so neighbouring bands would
 count nearly the same and the search could keep a band whose vctrl sits at
 the window's edge. Without auto restart the sequencer returns to Acquire and
 asserts lock again once the window holds and q_lags matches, with no time
