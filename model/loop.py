@@ -1,14 +1,18 @@
 """HIMQO loop model
 
-Model agreement: `compare` starts the model from the trace's first phase error,
-with the filter at rest and the oscillator at N fref. Each of the two responses
-is taken relative to its own final mean, the mean of its last 20 points (of
-its last half when the trace holds fewer than 40 points), and
+Model agreement: `compare` reads a settling trace and a transistor trace. The
+settling trace's final mean e_final, the mean of its last 20 points (of its
+last half when it holds fewer than 40), is the loop's static error. Each
+trace's step is its first error less e_final. The model steps by the same
+amount from its own static error, with the filter at rest and the oscillator
+at N fref, and for each trace
 
-    model_error_pct = 100 * max over the trace of |e_model(t) - e_sim(t)| / |e_sim(0)|
+    part = 100 * max |(e_model(t) - m_final) - (e_sim(t) - e_final)| / |e_sim(0) - e_final|
 
-where e_sim(0) is the trace's first error as read. The model is read at the
-trace's times by linear interpolation between its reference edges.
+over the trace's times, where m_final is the model's own final mean over the
+settling trace's times. model_error_pct is the larger of the two parts. The
+model is read at the trace's times by linear interpolation between its
+reference edges.
 """
 
 import itertools
@@ -234,14 +238,11 @@ def final_mean(errors):
     return float(np.mean(errors[-count:]))
 
 
-def model_error_pct(model_errors, sim_errors):
-    """Agreement rule of the module's docstring on two responses at the same times."""
-    model_errors = np.asarray(model_errors, dtype=float)
-    sim_errors = np.asarray(sim_errors, dtype=float)
-    if sim_errors[0] == 0:
-        raise ModelError("the trace starts with zero phase error, so there is no step to compare")
-    difference = (model_errors - final_mean(model_errors)) - (sim_errors - final_mean(sim_errors))
-    return float(100 * np.max(np.abs(difference)) / abs(sim_errors[0]))
+def model_error_pct(model_errors, sim_errors, step, model_level, sim_level):
+    """100 max |(e_model - model_level) - (e_sim - sim_level)| / |step|"""
+    difference = ((np.asarray(model_errors, dtype=float) - model_level)
+                  - (np.asarray(sim_errors, dtype=float) - sim_level))
+    return float(100 * np.max(np.abs(difference)) / abs(step))
 
 
 def read_trace(path):
@@ -283,12 +284,28 @@ def read_trace(path):
     return data[:, 0], data[:, 1]
 
 
-def compare(loop, times, errors):
-    """model_error_pct of a simulated phase-step trace."""
-    elapsed = times - times[0]
-    cycles = int(math.ceil(elapsed[-1] * loop.f_ref)) + 2
-    model_times, model_errors = step_response(loop, float(errors[0]), cycles)
-    return model_error_pct(np.interp(elapsed, model_times, model_errors), errors)
+def model_part(loop, step, times, settle_times):
+    """Model errors at the elapsed `times` after a step from its own static error, and that error"""
+    cycles = int(math.ceil(max(times[-1], settle_times[-1]) * loop.f_ref)) + 2
+    model_times, model_errors = step_response(loop, 0.0, cycles)
+    static = final_mean(np.interp(settle_times, model_times, model_errors))
+    model_times, model_errors = step_response(loop, static + step, cycles)
+    return (np.interp(times, model_times, model_errors),
+            final_mean(np.interp(settle_times, model_times, model_errors)))
+
+
+def compare(loop, settle, transistors):
+    """model_error_pct and its two parts, from the settling and transistor traces"""
+    settle_elapsed = settle[0] - settle[0][0]
+    level = final_mean(settle[1])
+    result = {}
+    for name, (times, errors) in (("settle", settle), ("transistor", transistors)):
+        step = float(errors[0]) - level
+        if step == 0:
+            raise ModelError(f"the {name} trace starts at the static error, so there is no step to compare")
+        model_errors, model_level = model_part(loop, step, times - times[0], settle_elapsed)
+        result[f"model_error_{name}_pct"] = model_error_pct(model_errors, errors, step, model_level, level)
+    return {"model_error_pct": max(result.values()), **result}
 
 
 # Lock time of the sequence
@@ -476,7 +493,7 @@ def show(values):
 
 
 USAGE = """usage: python3 model/loop.py figures PARAMS.json
-       python3 model/loop.py compare PARAMS.json TRACE
+       python3 model/loop.py compare PARAMS.json SETTLE_TRACE TRANSISTOR_TRACE
        python3 model/loop.py step PARAMS.json STEP_S [CYCLES]
        python3 model/loop.py budget PARAMS.json"""
 
@@ -489,15 +506,23 @@ def main(arguments):
         print(USAGE, file=sys.stderr)
         return 2
     command, path = arguments[0], arguments[1]
+    if command == "compare" and len(arguments) != 4:
+        print("loop: compare needs the settling trace and the transistor trace", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
+        return 2
     try:
         params = read_parameters(path)
         progress(f"{command} at corner {params.corner} from {path}")
         if command == "figures" and len(arguments) == 2:
             show(figures(params, progress))
-        elif command == "compare" and len(arguments) == 3:
-            times, errors = read_trace(arguments[2])
-            progress(f"trace of {len(times)} points from a {errors[0] * 1e12:.1f} ps step")
-            show({"model_error_pct": compare(params.loop, times, errors)})
+        elif command == "compare":
+            settle = read_trace(arguments[2])
+            transistors = read_trace(arguments[3])
+            level = final_mean(settle[1])
+            for name, (times, errors) in (("settling", settle), ("transistor", transistors)):
+                progress(f"{name} trace of {len(times)} points, a {(errors[0] - level) * 1e12:.1f} ps step "
+                         f"from the {level * 1e12:.1f} ps static error")
+            show(compare(params.loop, settle, transistors))
         elif command == "step" and len(arguments) in (3, 4):
             step = float(arguments[2])
             cycles = int(arguments[3]) if len(arguments) == 4 else 300

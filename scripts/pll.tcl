@@ -505,21 +505,27 @@ if {$mode eq "loop"} {
         set errors [measure::phaseErrors [dict get $cycles ref] [dict get $cycles fb] $referencePeriod]
         if {[llength $errors] < 10} { error "only [llength $errors] reference edges found a feedback edge" }
         set correction [measure::correction $errors]
+        writeTrace [file join $folder transistors_trace.txt] $cycles $errors
     } message]} { fail "$message, see $path" }
 
-    # Compare the model's phase-step response with the settling run
-    set model [runModel [list compare [file join $folder model.json] [file join $folder trace.txt]]]
-    if {![dict exists $model model_error_pct]} { fail "the model printed no model_error_pct" }
+    # Compare the model's phase-step response with the settling and transistor runs
+    set model [runModel [list compare [file join $folder model.json] [file join $folder trace.txt] \
+                             [file join $folder transistors_trace.txt]]]
+    foreach name {model_error_pct model_error_settle_pct model_error_transistor_pct} {
+        if {![dict exists $model $name]} { fail "the model printed no $name" }
+    }
 
     set locked [expr {[dict get $judged locked] && [dict get $correction shrinks] && [dict get $outputs count_right]}]
     puts "pll: settle_us, static_phase_error_ps and settle_locked come from the settling run with behavioural oscillator and dividers"
-    puts "pll: the other figures come from the transistor runs; model_error_pct compares the model with the settling run"
+    puts "pll: the other figures come from the transistor runs; model_error_pct is the worse of the model against the settling run and against the transistor run"
     show locked %d $locked
     show settle_locked %d [dict get $judged locked]
     show settle_us %.4f [expr {([dict get $judged settle] - [lindex [dict get $settle ref] 0]) * 1e6}]
     show static_phase_error_ps %.2f [expr {[dict get $judged static] * 1e12}]
     show phase_error_spread_ps %.2f [expr {[dict get $judged spread] * 1e12}]
     show model_error_pct %.2f [dict get $model model_error_pct]
+    show model_error_settle_pct %.2f [dict get $model model_error_settle_pct]
+    show model_error_transistor_pct %.2f [dict get $model model_error_transistor_pct]
     show transistor_count_min %d [dict get $outputs count_min]
     show transistor_count_max %d [dict get $outputs count_max]
     show transistor_correction %d [dict get $correction shrinks]

@@ -197,42 +197,96 @@ class Spur(unittest.TestCase):
 
 
 class Compare(unittest.TestCase):
-    def trace(self, folder, scale=1.0, points=200):
-        model = loop.read_parameters(CASES / "model_tt.json").loop
-        times, errors = loop.step_response(model, 0.5e-9, points)
-        path = Path(folder) / f"trace_{scale:g}.txt"
-        np.savetxt(path, np.column_stack([times + 4e-9, scale * errors]),
-                   header="time_s phase_error_s", comments="")
-        return path, errors
+    # Traces of the model's own response, shifted by a static error of 40 ps, read 0.
+    # A bump of 10 % of a trace's step at one reference edge reads 10 % in that
+    # trace's part, and model_error_pct is the larger part.
+    model = loop.read_parameters(CASES / "model_tt.json").loop
+    offset = 40e-12
 
-    def test_own_trace(self):
-        report("compare with the model's own trace")
+    def responses(self):
+        _, settle = loop.step_response(self.model, 0.5e-9, 300)
+        _, transistors = loop.step_response(self.model, 0.3e-9, 10)
+        settle = settle + self.offset
+        transistors = transistors + self.offset
+        level = loop.final_mean(settle)
+        return settle, transistors, settle[0] - level, transistors[0] - level
+
+    def write(self, folder, name, errors, start):
+        path = Path(folder) / f"{name}.txt"
+        times = start + np.arange(len(errors)) / self.model.f_ref
+        np.savetxt(path, np.column_stack([times, errors, np.full(len(errors), 0.9)]),
+                   header="time_s phase_error_s vctrl_v", comments="")
+        return path
+
+    def compare(self, folder, settle, transistors):
+        result = run_model("compare", CASES / "model_tt.json", self.write(folder, "settle", settle, 4e-9),
+                           self.write(folder, "transistors", transistors, 7.2e-9))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return printed(result.stdout)
+
+    def test_offset_reads_zero(self):
+        report("compare the model's own responses with a static error added")
+        settle, transistors, _, _ = self.responses()
         with tempfile.TemporaryDirectory() as folder:
-            path, _ = self.trace(folder)
-            result = run_model("compare", CASES / "model_tt.json", path)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertAlmostEqual(printed(result.stdout)["model_error_pct"], 0, delta=0.01)
+            values = self.compare(folder, settle, transistors)
+        for name in ("model_error_pct", "model_error_settle_pct", "model_error_transistor_pct"):
+            self.assertAlmostEqual(values[name], 0, delta=0.1, msg=name)
 
-    def test_scaled_trace(self):
-        # The rule divides by the simulated first error, so a model 1.2 times the
+    def test_settle_bump(self):
+        report("a bump of 10 % of the step in the settling trace")
+        settle, transistors, step, _ = self.responses()
+        settle[30] += 0.1 * step
+        with tempfile.TemporaryDirectory() as folder:
+            values = self.compare(folder, settle, transistors)
+        self.assertAlmostEqual(values["model_error_settle_pct"], 10, delta=0.1)
+        self.assertAlmostEqual(values["model_error_transistor_pct"], 0, delta=0.1)
+        self.assertEqual(values["model_error_pct"], values["model_error_settle_pct"])
+
+    def test_transistor_bump(self):
+        report("a bump of 10 % of the step in the transistor trace")
+        settle, transistors, _, step = self.responses()
+        transistors[5] -= 0.1 * step
+        with tempfile.TemporaryDirectory() as folder:
+            values = self.compare(folder, settle, transistors)
+        self.assertAlmostEqual(values["model_error_transistor_pct"], 10, delta=0.1)
+        self.assertAlmostEqual(values["model_error_settle_pct"], 0, delta=0.1)
+        self.assertEqual(values["model_error_pct"], values["model_error_transistor_pct"])
+
+    def test_worse_part(self):
+        report("the worse part, settling first and transistors first")
+        for settle_bump, transistor_bump in ((0.1, 0.05), (0.05, 0.1)):
+            settle, transistors, settle_step, transistor_step = self.responses()
+            settle[30] += settle_bump * settle_step
+            transistors[5] += transistor_bump * transistor_step
+            with tempfile.TemporaryDirectory() as folder:
+                values = self.compare(folder, settle, transistors)
+            self.assertAlmostEqual(values["model_error_settle_pct"], 100 * settle_bump, delta=0.1)
+            self.assertAlmostEqual(values["model_error_transistor_pct"], 100 * transistor_bump, delta=0.1)
+            self.assertAlmostEqual(values["model_error_pct"], 10, delta=0.1)
+
+    def test_scaled_response(self):
+        # The rule divides by the simulated step, so a model 1.2 times the
         # simulation reads 20 %, and a simulation 1.2 times the model 0.2 / 1.2 = 16.7 %.
         report("compare rule on a response scaled by 1.2")
-        model = loop.read_parameters(CASES / "model_tt.json").loop
-        _, errors = loop.step_response(replace(model, mismatch=0.0), 0.5e-9, 300)
-        self.assertAlmostEqual(loop.model_error_pct(1.2 * errors, errors), 20.0, delta=0.01)
-        self.assertAlmostEqual(loop.model_error_pct(errors, 1.2 * errors), 100 * 0.2 / 1.2, delta=0.01)
+        _, errors = loop.step_response(replace(self.model, mismatch=0.0), 0.5e-9, 300)
+        self.assertAlmostEqual(loop.model_error_pct(1.2 * errors, errors, errors[0], 0, 0), 20.0, delta=0.01)
+        self.assertAlmostEqual(loop.model_error_pct(errors, 1.2 * errors, 1.2 * errors[0], 0, 0),
+                               100 * 0.2 / 1.2, delta=0.01)
 
     def test_units_from_header(self):
-        report("trace in microseconds and picoseconds")
+        report("traces in microseconds and picoseconds")
+        settle, transistors, _, _ = self.responses()
         with tempfile.TemporaryDirectory() as folder:
-            _, errors = self.trace(folder)
-            path = Path(folder) / "trace_us.txt"
-            times = np.arange(len(errors)) * 1e-2
-            np.savetxt(path, np.column_stack([times, errors * 1e12, np.full(len(errors), 0.9)]),
-                       header="time_us phase_error_ps vctrl_v", comments="")
-            result = run_model("compare", CASES / "model_tt.json", path)
+            paths = []
+            for name, errors in (("settle", settle), ("transistors", transistors)):
+                path = Path(folder) / f"{name}_us.txt"
+                times = np.arange(len(errors)) * 1e-2
+                np.savetxt(path, np.column_stack([times, errors * 1e12, np.full(len(errors), 0.9)]),
+                           header="time_us phase_error_ps vctrl_v", comments="")
+                paths.append(path)
+            result = run_model("compare", CASES / "model_tt.json", *paths)
             self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertAlmostEqual(printed(result.stdout)["model_error_pct"], 0, delta=0.01)
+            self.assertAlmostEqual(printed(result.stdout)["model_error_pct"], 0, delta=0.1)
 
 
 class BadInputs(unittest.TestCase):
@@ -261,16 +315,29 @@ class BadInputs(unittest.TestCase):
                 self.assertFails(run_model("figures", path), message)
 
     def test_traces(self):
-        report("short and garbled traces")
+        report("short, garbled and missing traces")
         with tempfile.TemporaryDirectory() as folder:
+            good = Path(folder) / "good.txt"
+            good.write_text("time_s phase_error_s\n" + "".join(f"{k}e-8 {5e-10 * 0.9 ** k:e}\n" for k in range(40)))
             short = Path(folder) / "short.txt"
             short.write_text("time_s phase_error_s\n" + "".join(f"{k}e-8 5e-10\n" for k in range(9)))
-            self.assertFails(run_model("compare", CASES / "model_tt.json", short), "fewer than 10")
             garbled = Path(folder) / "garbled.txt"
             garbled.write_text("".join(f"{k}e-8 5e-10\n" for k in range(20)) + "2.1e-7 nan\n")
-            self.assertFails(run_model("compare", CASES / "model_tt.json", garbled), "cannot read")
-            self.assertFails(run_model("compare", CASES / "model_tt.json", Path(folder) / "absent.txt"),
-                             "cannot read trace")
+            absent = Path(folder) / "absent.txt"
+            for first, second, message in ((short, good, "fewer than 10"), (good, short, "fewer than 10"),
+                                           (garbled, good, "cannot read"), (good, garbled, "cannot read"),
+                                           (absent, good, "cannot read trace"), (good, absent, "cannot read trace")):
+                self.assertFails(run_model("compare", CASES / "model_tt.json", first, second), message)
+
+    def test_two_file_compare(self):
+        report("compare without the transistor trace")
+        with tempfile.TemporaryDirectory() as folder:
+            trace = Path(folder) / "settle.txt"
+            trace.write_text("time_s phase_error_s\n" + "".join(f"{k}e-8 {5e-10 * 0.9 ** k:e}\n" for k in range(40)))
+            result = run_model("compare", CASES / "model_tt.json", trace)
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("compare needs the settling trace and the transistor trace", result.stderr)
+        self.assertNotIn(" = ", result.stdout)
 
     def test_ripple_files(self):
         report("short, garbled and missing ripple files")

@@ -47,7 +47,7 @@ A missing or garbled file, a missing key, or a value of the wrong kind stops the
 | Command | Prints |
 |---|---|
 | `python3 model/loop.py figures PARAMS.json` | the figures below |
-| `python3 model/loop.py compare PARAMS.json TRACE` | `model_error_pct` |
+| `python3 model/loop.py compare PARAMS.json SETTLE_TRACE TRANSISTOR_TRACE` | `model_error_pct`, `model_error_settle_pct` and `model_error_transistor_pct` |
 | `python3 model/loop.py step PARAMS.json STEP_S [CYCLES]` | a trace of the phase-step response (`time_s phase_error_s`, 300 cycles unless given) |
 | `python3 model/loop.py budget PARAMS.json` | the bandwidth range and least margin over the spreads |
 
@@ -90,13 +90,19 @@ The ripple file holds vctrl from a PFD, pump and filter run in lock. The model c
 
 and likewise at 2 fref for `spur_2_dbc`. A file that holds less than one reference period fails.
 
-## Agreement with a simulated trace
+## Agreement with simulated traces
 
-The trace holds the phase error (fb less reference) at each reference edge of a run started with a phase step. Its columns are time_s and phase_error_s, and a header line may give other units (time_us, phase_error_ps). It must hold at least 10 points. The model starts from the trace's first error with the filter at rest and the oscillator at N fref, and is read at the trace's times. Each response is taken relative to its own final mean (the mean of its last 20 points, or of its last half for a trace shorter than 40 points), because the static phase error is not part of the step response. Then
+The model is scored against two traces of the loop bench at the same corner. The settling trace comes from the run with behavioural oscillator and dividers fitted at that corner, and the transistor trace holds the ten reference cycles of the run on transistors. Each trace holds the phase error (fb less reference) at each reference edge of a run started with a phase step. Its columns are time_s and phase_error_s, and a header line may give other units (time_us, phase_error_ps) or add a vctrl_v column, which the model ignores. Each trace must hold at least 10 points. A missing, short or garbled trace fails the run, and so does a call with one trace.
 
-    model_error_pct = 100 max |e_model(t) - e_sim(t)| / |e_sim(0)|
+The static phase error is not part of the step response. The settling trace's final mean e_final (the mean of its last 20 points, or of its last half for a trace shorter than 40 points) is taken as the loop's static error, and each trace's step is its first error less e_final. The model steps by that amount from its own static error m_final, with the filter at rest and the oscillator at N fref, and is read at the trace's times. For each trace
 
-Note that a trace equal to 1.2 times the model's own response reads about 0 %, because the model then starts from the larger step and the loop is linear. The rule itself reads 20 % where the model's response is 1.2 times the trace's, as tests/test_model.py checks.
+    part = 100 max |(e_model(t) - m_final) - (e_sim(t) - e_final)| / |e_sim(0) - e_final|
+
+over the trace's points, and `model_error_pct` is the larger of the settling part and the transistor part. The model's m_final is the final mean of its own response over the settling trace's times, and it is zero for a file with no PFD reset delay.
+
+The transistor trace is measured against the settling trace's final mean and not its own. Ten cycles are a fraction of the settling time, so their last points still carry most of the step, and the settling run is the bench's only estimate of where the loop comes to rest. The settling run shares the model's fit of the oscillator, so a wrong Kvco in that fit moves both alike and only the transistor part sees it.
+
+A trace equal to the model's response plus a constant reads 0 %, whatever the constant, and a bump of 10 % of the step at one reference edge, after the first and outside the final mean, reads 10 %. A trace equal to 1.2 times the model's own response also reads about 0 %, because the model then steps by the larger amount and the loop is linear. The rule itself reads 20 % where the model's response is 1.2 times the trace's. tests/test_model.py checks each of these.
 
 ## Spread budget
 
@@ -108,4 +114,4 @@ Kvco is taken as constant at its value at vmid, so the curvature of the tuning i
 
 ## Tests
 
-Run `python3 -m unittest discover -s tests -p 'test_*.py'`. The tests check a hand-worked bandwidth and margin, the step response against the linear continuous-time loop at fref / fc = 456, the static error from the pump mismatch, a cycle slip, the spur of a synthetic ripple, the agreement rule, and the failure of missing or garbled inputs.
+Run `python3 -m unittest discover -s tests -p 'test_*.py'`. The tests check a hand-worked bandwidth and margin, the step response against the linear continuous-time loop at fref / fc = 456, the static error from the pump mismatch, a cycle slip, the spur of a synthetic ripple, the agreement rule on traces with a known answer, and the failure of missing or garbled inputs.
