@@ -453,3 +453,26 @@ proc measure::partialCoverage {reference other} {
     }
     return $result
 }
+
+# Worse coverage of the two quadrature modes
+# The second mode's figures count only where it has them (measure::partialCoverage):
+# the higher low end, the lower high end and the smaller overlap.
+proc measure::worseCoverage {first second} {
+    set worst [dict create]
+    foreach {name pick} {low max high min overlap min} {
+        if {![dict exists $first $name]} {
+            error "the first mode's coverage has no $name"
+        }
+        set value [dict get $first $name]
+        if {[dict exists $second $name]} {
+            set value [tcl::mathfunc::$pick $value [dict get $second $name]]
+        }
+        dict set worst $name $value
+    }
+    return $worst
+}
+
+# PFD reset delay in picoseconds: the narrower of the UP and DN pulses in lock
+proc measure::resetWidthPs {log} {
+    return [expr {min([figure $log up_width_ps], [figure $log dn_width_ps])}]
+}

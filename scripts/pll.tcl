@@ -295,13 +295,7 @@ if {$mode eq "tuning"} {
     set cover(lead) [measure::partialCoverage $tables(lag) $tables(lead)]
 
     # Take the worse of the two modes, where the Q-leading mode's figure counts
-    set worst [dict create low [dict get $cover(lag) low] high [dict get $cover(lag) high] \
-                   overlap [dict get $cover(lag) overlap]]
-    foreach {name pick} {low max high min overlap min} {
-        if {[dict exists $cover(lead) $name]} {
-            dict set worst $name [expr "${pick}([dict get $worst $name], [dict get $cover(lead) $name])"]
-        }
-    }
+    set worst [measure::worseCoverage $cover(lag) $cover(lead)]
 
     puts "pll: coverage is the worse of the two quadrature modes; the Q-leading mode counts over the bands where it holds"
     show f_low_ghz %.4f [expr {[dict get $worst low] / 1e9}]
@@ -367,7 +361,7 @@ if {$mode eq "blocks"} {
         vdd_v $vdd kvco_hz_per_v [dict get $tuning kvco] vctrl_cap_f $vctrlCap] \
         [blockParameters $logs $lpf $icp $divider]]
     if {[catch {
-        dict set parameters pfd_reset_delay_s [expr {1e-12 * min([measure::figure $spurLog up_width_ps], [measure::figure $spurLog dn_width_ps])}]
+        dict set parameters pfd_reset_delay_s [expr {1e-12 * [measure::resetWidthPs $spurLog]}]
     } message]} { fail "$message (spur run)" }
     # Give the model the kept band and its checked neighbour at vmid for the band spacing
     set rows [lmap point $points {format {[%d, %.4f, %.6e]} $band {*}$point}]

@@ -322,4 +322,41 @@ test partial-none {a second mode that never holds gives no figure} -body {
     list [dict keys $cover] [dict get $cover pairs]
 } -result {pairs 0}
 
+test worse-coverage-first {the first mode's worse figures are kept} -body {
+    set first {low 2.95e9 high 3.40e9 overlap 2e6}
+    set second {low 2.90e9 high 3.50e9 overlap 5e6 pairs 30}
+    set worst [measure::worseCoverage $first $second]
+    list [dict get $worst low] [dict get $worst high] [dict get $worst overlap]
+} -result {2.95e9 3.40e9 2e6}
+
+test worse-coverage-second {the second mode's worse figures are kept} -body {
+    set first {low 2.90e9 high 3.50e9 overlap 5e6}
+    set second {low 2.95e9 high 3.40e9 overlap 2e6 pairs 30}
+    set worst [measure::worseCoverage $first $second]
+    list [dict get $worst low] [dict get $worst high] [dict get $worst overlap]
+} -result {2.95e9 3.40e9 2e6}
+
+test worse-coverage-mixed {each figure is picked on its own, and a negative overlap is the worse} -body {
+    set worst [measure::worseCoverage {low 2.95e9 high 3.50e9 overlap -1e6} {low 2.90e9 high 3.40e9 overlap 3e6}]
+    list [dict get $worst low] [dict get $worst high] [dict get $worst overlap]
+} -result {2.95e9 3.40e9 -1e6}
+
+test worse-coverage-partial {a figure the second mode lacks is the first mode's} -body {
+    set worst [measure::worseCoverage {low 2.90e9 high 3.50e9 overlap 5e6} {high 3.45e9 pairs 0}]
+    list [dict get $worst low] [dict get $worst high] [dict get $worst overlap]
+} -result {2.90e9 3.45e9 5e6}
+
+test worse-coverage-missing {a first mode without a figure fails} -body {
+    measure::worseCoverage {low 2.90e9 high 3.50e9} {low 2.95e9 high 3.40e9 overlap 2e6}
+} -returnCodes error -match glob -result {*has no overlap}
+
+test reset-width-order {the narrower pulse is taken, UP or DN} -body {
+    list [measure::resetWidthPs "up_width_ps = 212.5\ndn_width_ps = 230.1\n"] \
+        [measure::resetWidthPs "up_width_ps = 230.1\ndn_width_ps = 212.5\n"]
+} -result {212.5 212.5}
+
+test reset-width-missing {a missing pulse width fails} -body {
+    measure::resetWidthPs "up_width_ps = 212.5\n"
+} -returnCodes error -match glob -result {*no dn_width_ps}
+
 cleanupTests
