@@ -6,7 +6,13 @@
 # every marker is licon.16, each lies on a varactor gate of the trim units' size, and
 # their number is the number of trim fingers in cells/bank.sp. Any other error fails.
 
+# Take another layout, cell or netlist from the environment, as the tests do
 set gds build/layout/bank.gds
+set cell bank
+set netlist cells/bank.sp
+foreach {name variable} {BANK_DRC_GDS gds BANK_DRC_CELL cell BANK_DRC_NETLIST netlist} {
+    if {[info exists ::env($name)]} { set $variable $::env($name) }
+}
 set gateWidth 0.18
 set gateLength 1.0
 
@@ -16,7 +22,7 @@ proc fail {message} {
 }
 
 # Count the trim fingers of the schematic
-set channel [open cells/bank.sp]
+if {[catch {open $netlist} channel]} { fail "cannot read $netlist" }
 set fingers 0
 foreach line [split [read $channel] \n] {
     if {[regexp {sky130_fd_pr__cap_var_lvt\s+w=\S+\s+l=\S+\s+m=(\d+)} $line - count]} {
@@ -24,17 +30,18 @@ foreach line [split [read $channel] \n] {
     }
 }
 close $channel
-if {$fingers == 0} { fail "no trim varactor in cells/bank.sp" }
+if {$fingers == 0} { fail "no trim varactor in $netlist" }
 
 # Read and flatten the drawn bank
 puts "progress: reading $gds"
 if {![file exists $gds]} { fail "$gds is missing; run make layout" }
 drc off
 gds read $gds
-load bank
+if {$cell ni [cellname list allcells]} { fail "$gds holds no cell $cell" }
+load $cell
 select top cell
-flatten bank_flat
-load bank_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 snap internal
 
@@ -69,5 +76,5 @@ foreach {why boxes} $errors {
     }
 }
 if {$markers != $fingers} { fail "$markers licon.16 markers for $fingers trim fingers" }
-puts "bank_drc: PASS: no error in Magic's full rules but licon.16 on each of the $fingers trim varactor gates"
+puts "bank_drc: PASS: no error in Magic's full rules but licon.16 on each of the $fingers trim varactor gates of $cell"
 quit -noprompt

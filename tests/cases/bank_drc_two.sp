@@ -1,0 +1,2 @@
+* Trim case of bank_drc, two fingers
+XV t m vss sky130_fd_pr__cap_var_lvt w=1 l=0.18 m=2 $ two fingers
