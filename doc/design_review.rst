@@ -435,3 +435,23 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        extracted bank with other benches running (``signoff sim
        signoff/himqo.toml blocks --corner ss``), 20 to 21 minutes a corner
        in CI, where the three faults took 1032 s.
+   * - V-11
+     - moderate
+     - model_error_pct started the model from the trace's raw first error but
+       measured each response from its own final mean, so a trace with
+       exactly the model's dynamics read its static error over its first
+       error, 6.31 % of the 9.0 % at tt. It was scored only against the
+       settling run, whose oscillator shares the model's fit, so a Kvco 1.2
+       times too high still read 8.8 %.
+     - The step is the trace's first error less the settling run's final
+       mean. The model steps by that amount from its own static error, and
+       each part divides by the same step. The model is also scored against
+       the ten reference cycles on transistors, whose step is taken from the
+       settling run's final mean because ten cycles do not settle.
+       model_error_pct is the worse of the two parts (doc/model.md).
+     - ``tests/test_model.py``: the model's own responses with a 40 ps static
+       error read 0 %, a bump of 10 % of the step at one reference edge reads
+       10 % in the settling or the transistor part, and the worse part is
+       taken in both orders. ``loop`` bench, row model_agreement, with
+       model_error_settle_pct and model_error_transistor_pct printed beside
+       it.

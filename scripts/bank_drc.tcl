@@ -51,6 +51,13 @@ drc style drc(full)
 drc on
 drc check
 drc catchup
+
+# List the markers over the cell and 10 um around it
+# drc listall reports only markers that overlap the box, and a marker can lie
+# outside the cell's bounding box, as for a width error at its edge.
+select top cell
+lassign [box values] x1 y1 x2 y2
+box [expr {$x1 - 2000}] [expr {$y1 - 2000}] [expr {$x2 + 2000}] [expr {$y2 + 2000}]
 set errors [drc listall why]
 
 # Judge every marker
