@@ -187,6 +187,28 @@ foreach code 0 3 6
   echo "mismatch_pct_code$code = $&split_code"
   echo "supply_idle_ua_code$code = $&idle_supply"
 end
+
+* Read the steering overdrive and the reference loop's headroom at vmid, code 3
+echo "pump: steering and reference operating point"
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = $vs
+alter vup_in dc = $vs
+alter vdn_in dc = 0
+op
+let up_gate = v(vctrl) - @m.xpump.xmsuo.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let up_overdrive = v(xpump.nup) - up_gate - @m.xpump.xmsuo.msky130_fd_pr__pfet_01v8_lvt[vth]
+let follower_vds = v(xpump.vbp) - v(xpump.rsense)
+let amplifier_top = v(xpump.atail) - v(xpump.agate)
+echo "steer_up_overdrive_v = $&up_overdrive"
+echo "reference_follower_vds_v = $&follower_vds"
+echo "reference_amplifier_top_v = $&amplifier_top"
+alter vup_in dc = 0
+alter vdn_in dc = $vs
+op
+let dn_gate = v(vctrl) + @m.xpump.xmsdo.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let dn_overdrive = dn_gate - v(xpump.ndn) - @m.xpump.xmsdo.msky130_fd_pr__nfet_01v8_lvt[vth]
+echo "steer_dn_overdrive_v = $&dn_overdrive"
 .endc
 
 .end

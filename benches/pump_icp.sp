@@ -13,7 +13,8 @@ Vref_source ref_source 0 pulse(0 {vdd} 3n 60p 60p 4.94n 10n)
 Xref1 ref_source 0 0 vdd_clock vdd_clock ref_b sky130_fd_sc_hd__inv_2
 Xref2 ref_b 0 0 vdd_clock vdd_clock ref sky130_fd_sc_hd__inv_4
 
-* Feedback aligned for 6 cycles, lagging by skew for 6, then leading by skew for 6
+* Feedback aligned for 6 cycles, lagging by skew for 6, aligned for 1, then leading by skew for 6
+* The aligned cycle between the lagging and leading runs keeps the pulses apart up to 4 ns of skew
 Vfb_source fb_source 0 pwl(0 0
 + {3n} 0 {3n+60p} {vdd} {3n+5n} {vdd} {3n+5.06n} 0
 + {13n} 0 {13n+60p} {vdd} {13n+5n} {vdd} {13n+5.06n} 0
@@ -27,12 +28,13 @@ Vfb_source fb_source 0 pwl(0 0
 + {93n+skew} 0 {93n+skew+60p} {vdd} {93n+skew+5n} {vdd} {93n+skew+5.06n} 0
 + {103n+skew} 0 {103n+skew+60p} {vdd} {103n+skew+5n} {vdd} {103n+skew+5.06n} 0
 + {113n+skew} 0 {113n+skew+60p} {vdd} {113n+skew+5n} {vdd} {113n+skew+5.06n} 0
-+ {123n-skew} 0 {123n-skew+60p} {vdd} {123n-skew+5n} {vdd} {123n-skew+5.06n} 0
++ {123n} 0 {123n+60p} {vdd} {123n+5n} {vdd} {123n+5.06n} 0
 + {133n-skew} 0 {133n-skew+60p} {vdd} {133n-skew+5n} {vdd} {133n-skew+5.06n} 0
 + {143n-skew} 0 {143n-skew+60p} {vdd} {143n-skew+5n} {vdd} {143n-skew+5.06n} 0
 + {153n-skew} 0 {153n-skew+60p} {vdd} {153n-skew+5n} {vdd} {153n-skew+5.06n} 0
 + {163n-skew} 0 {163n-skew+60p} {vdd} {163n-skew+5n} {vdd} {163n-skew+5.06n} 0
-+ {173n-skew} 0 {173n-skew+60p} {vdd} {173n-skew+5n} {vdd} {173n-skew+5.06n} 0)
++ {173n-skew} 0 {173n-skew+60p} {vdd} {173n-skew+5n} {vdd} {173n-skew+5.06n} 0
++ {183n-skew} 0 {183n-skew+60p} {vdd} {183n-skew+5n} {vdd} {183n-skew+5.06n} 0)
 Xfb1 fb_source 0 0 vdd_clock vdd_clock fb_b sky130_fd_sc_hd__inv_2
 Xfb2 fb_b 0 0 vdd_clock vdd_clock fb sky130_fd_sc_hd__inv_4
 
@@ -66,12 +68,12 @@ XDbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDqord ib_qord ib_qord 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
 .ic v(vctrl)={vdd/2}
-.tran 5p 180n 0 20p
+.tran 5p 190n 0 20p
 .options method=trap
 
 .control
 set noaskquit
-echo "pump_icp: transient, 18 reference cycles"
+echo "pump_icp: transient, 19 reference cycles"
 run
 echo "pump_icp: measuring"
 let half = v(vdd)[0] / 2
@@ -84,12 +86,18 @@ meas tran fb_lead when v(fb)=half rise=16
 let lag = fb_lag - ref_lag
 let lead = ref_lead - fb_lead
 
-* Charge over 4 whole cycles in each state, windows 5 ns after the reference edges
-meas tran q_aligned integ i(vmeter) from=18n to=58n
-meas tran q_lagging integ i(vmeter) from=78n to=118n
-meas tran q_leading integ i(vmeter) from=138n to=178n
-meas tran vctrl_lagging avg v(vctrl) from=78n to=118n
-meas tran vctrl_leading avg v(vctrl) from=138n to=178n
+* Charge over 4 whole cycles in each state, windows 5.5 ns after the reference edges
+* At 4 ns of skew a lagging pulse ends and a leading one starts about 0.5 ns from those edges.
+meas tran q_aligned integ i(vmeter) from=18.5n to=58.5n
+meas tran q_lagging integ i(vmeter) from=78.5n to=118.5n
+meas tran q_leading integ i(vmeter) from=148.5n to=188.5n
+meas tran vctrl_lagging avg v(vctrl) from=78.5n to=118.5n
+meas tran vctrl_leading avg v(vctrl) from=148.5n to=188.5n
+
+* Read the dummy node's largest excursion from vctrl in each run
+let dummy_error = abs(v(xpump.dummy) - v(vctrl))
+meas tran dummy_lagging max dummy_error from=78.5n to=118.5n
+meas tran dummy_leading max dummy_error from=148.5n to=188.5n
 
 * Take UP from the extra charge of a late fb and DN from that of an early fb
 let i_up = (q_lagging - q_aligned) / 4 / lag
@@ -110,5 +118,9 @@ echo "icp_ua = $&icp_ua"
 echo "icp_mismatch_pct = $&icp_mismatch_pct"
 echo "aligned_charge_fc = $&aligned_charge_fc"
 echo "vctrl_v = $&vctrl_v"
+let dummy_lagging_mv = dummy_lagging * 1e3
+let dummy_leading_mv = dummy_leading * 1e3
+echo "dummy_error_lagging_mv = $&dummy_lagging_mv"
+echo "dummy_error_leading_mv = $&dummy_leading_mv"
 .endc
 .end

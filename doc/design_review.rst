@@ -435,3 +435,28 @@ ss, 1.71 V and -40 C, and the timing of a clean-clone CI run.
        extracted bank with other benches running (``signoff sim
        signoff/himqo.toml blocks --corner ss``), 20 to 21 minutes a corner
        in CI, where the three faults took 1032 s.
+   * - V-9
+     - moderate
+     - At ss, 1.71 V and -40 C the PFD-driven UP/DN mismatch read 1.85, 2.52
+       and 2.45 % at 1, 2 and 4 ns of skew against 2 %, while the DC
+       mismatch was 0.018 %, so the error is charge at the switch edges. The
+       reference loop is railed there. Its follower has 4 mV from drain to
+       source and the amplifier's output sits 64 mV below its tail, so
+       Icp·R1 is 9.7 % low and moves 2.79 times as steeply as VDD. The
+       ``pump_icp`` bench overlapped its lagging and leading runs at 4 ns.
+     - Not fixed in the cells. Three attempts were recorded (note "Pump at
+       ss, 1.71 V and -40 °C", section Attempts). A PMOS reference driven by
+       the amplifier brings Icp·R1 within 1.0 % and its slope against VDD to
+       1.04, but alone it raises the mismatch there to 1.97, 2.70 and
+       3.01 %. With 4 um DN switches the PFD's aligned charge rose from 3.9
+       to 7.9 fC at tt, and with drivers that make before they break the
+       mismatch reached 8.45 % at 4 ns, so none is adopted. ``pump_icp``
+       now keeps an aligned cycle between its runs, reads its charge 5.5 ns
+       after the reference edges and prints the dummy node's excursion, and
+       the pump bench prints the steering overdrive and the reference loop's
+       headroom.
+     - ``pump_icp`` bench, figure icp_mismatch_pct at ss, 1.71 V and -40 C
+       with skew=1n, 2n and 4n (``tclsh scripts/runbench.tcl pump_icp ss
+       vdd=1.71 temp=-40 skew=2n``), for a project row. The preset path
+       also fails there in ``pump_transient`` (189 and 264 mV from vmid at
+       210 ns) and stands open.
