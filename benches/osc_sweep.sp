@@ -157,9 +157,12 @@ Clqn qn 0 {cload}
 Ikick_p 0 qp pulse(0 {kickdir*0.6m} 20p 1p 1p 30p 1)
 Ikick_n qn 0 pulse(0 {kickdir*0.6m} 20p 1p 1p 30p 1)
 
+* The trapezoidal rule turns an oscillation at f into one at atan(pi*f*h)/(pi*h),
+* 0.12 % slow at 3.2 GHz and 6 ps, so each reading is mapped back
 .options method=trap
 .csparam mode={mode}
 .csparam midpass={midpass}
+.csparam tstep={tstep}
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
@@ -191,7 +194,8 @@ while n < count
   let f = 0
   let lag = 0
   if tb > ta
-    let f = 10/(tb-ta)/1e9
+    let warped = 10/(tb-ta)
+    let f = tan(pi*warped*tstep)/(pi*tstep)/1e9
     let lag = 360*(tq-ta)*f*1e9
     let lag = lag-360*floor((lag+180)/360)
   end

@@ -143,6 +143,20 @@ proc searchBand {} {
     return $found
 }
 
+# Tank common mode and single-ended peak of the kept band's search run
+# The divider bench is driven at these levels, so that its delay is that of the
+# corner's own oscillator.
+proc tankLevels {band} {
+    global folder
+    set path [file join $folder search band$band]
+    if {[catch {
+        set log [bench::readFile [file join $path bench.log]]
+        set levels [dict create vcm [measure::figure $log tank_cm_v] amplitude [measure::figure $log tank_peak_v]]
+    } message]} { fail "$message (search run of band $band in $path)" }
+    puts "pll: the divider bench runs at the tank's [format %.3f [dict get $levels vcm]] V common mode and [format %.3f [dict get $levels amplitude]] V peak"
+    return $levels
+}
+
 # Fit f(vctrl) on the band, find the lock vctrl and the gain there
 proc fitBand {points} {
     global vmid windowLow windowHigh target
@@ -326,7 +340,7 @@ if {$mode eq "blocks"} {
     set cap [prepareDeck osc_band vcap [dict create band $band vc0 $vmid span 0 npoints 0 vcap 1]]
     set lpf [prepareDeck lpf lpf]
     set icp [prepareDeck pump_icp icp]
-    set divider [prepareDeck div_delay divider]
+    set divider [prepareDeck div_delay divider [tankLevels $band]]
     set logs [runMany [list $cap $side $lpf $icp $divider] [list $divider] failed]
     set dividerFailure [expr {[dict exists $failed $divider] ? [dict get $failed $divider] : ""}]
     set points [lsort -real -index 0 [concat [bandPoints $side [dict get $logs $side]] \
@@ -447,7 +461,7 @@ proc clockLock {logs paths centre} {
 set runs [clockRuns $band $fitLock 1]
 set lpf [prepareDeck lpf lpf]
 set icp [prepareDeck pump_icp icp]
-set divider [prepareDeck div_delay divider]
+set divider [prepareDeck div_delay divider [tankLevels $band]]
 set logs [runMany [list {*}$runs $lpf $icp $divider]]
 set blocks [blockParameters $logs $lpf $icp $divider]
 set clock [clockLock $logs $runs $fitLock]
@@ -478,13 +492,7 @@ if {$mode eq "loop"} {
     writePreset $path $band [dict create vctrl $fitLock vmid_fit $vmid f0 $a0 f1 $a1 f2 $a2 \
         vctrl_cap_pf [expr {$vctrlCap * 1e12}] div_delay_ns [expr {[dict get $blocks divider_delay_s] * 1e9}] \
         ref_delay_ns 4 fb_delay_ns [expr {4 + $settleError}] tstop_ns 2000]
-    runOne $path
-    if {[catch {
-        set settle [readRun [file join $path settle.txt]]
-        set judged [measure::judgeLock [dict get $settle ref] [dict get $settle fb] $referencePeriod \
-                        $lockWindow $settleBand $staticLimit $periodTolerance]
-        writeTrace [file join $folder trace.txt] $settle [dict get $judged errors]
-    } message]} { fail "$message, see $path" }
+    set settlePath $path
 
     # Ten reference cycles on transistors, from a settled oscillator, feedback late
     set path [file join $folder transistors]
@@ -492,7 +500,19 @@ if {$mode eq "loop"} {
     writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
         ref_delay_ns [expr {$firstFeedback - $transistorError}] \
         tstop_ns [expr {$firstFeedback + 10 * $referencePeriod * 1e9 + 3}]]
-    runOne $path
+    set transistorPath $path
+
+    # Run both at once, since neither needs the other
+    runMany [list $transistorPath $settlePath]
+    set path $settlePath
+    if {[catch {
+        set settle [readRun [file join $path settle.txt]]
+        set judged [measure::judgeLock [dict get $settle ref] [dict get $settle fb] $referencePeriod \
+                        $lockWindow $settleBand $staticLimit $periodTolerance]
+        writeTrace [file join $folder trace.txt] $settle [dict get $judged errors]
+    } message]} { fail "$message, see $path" }
+
+    set path $transistorPath
     if {[catch {
         set cycles [readRun [file join $path loop.txt]]
         set outputs [outputFigures $cycles 20e-9]
@@ -543,8 +563,12 @@ if {$mode eq "loop"} {
                         $lockWindow $settleBand $staticLimit $periodTolerance]
         set outputs [outputFigures $whole 20e-9]
         writeTrace [file join $folder trace.txt] $whole [dict get $judged errors]
+        writeTrace [file join $folder first_cycles_trace.txt] $whole [lrange [dict get $judged errors] 0 9]
     } message]} { fail "$message, see $path" }
-    set model [runModel [list compare [file join $folder model.json] [file join $folder trace.txt]]]
+
+    # Score the model against the whole run and against its first ten cycles
+    set model [runModel [list compare [file join $folder model.json] [file join $folder trace.txt] \
+                             [file join $folder first_cycles_trace.txt]]]
     set locked [expr {[dict get $judged locked] && [dict get $outputs count_right]}]
 
     puts "pll: every figure comes from the whole loop on transistors"

@@ -4,10 +4,11 @@
 set presetTrim 0
 set presetIcp 3
 
-# Largest time step of the decks that hold the QVCO
-# The kit varactor model overflows a cosh when a Newton step overshoots, and
-# 6 ps steps ran into it at l = 1 um. The whole loop runs at 5 ps.
-set stepPs 4
+# Largest time step of the decks that hold the QVCO and its buffers
+# The kit varactor model overflowed a cosh at 6 ps steps when the varactors were
+# 1 um long. At 5 ps a quadrature sample reads 0.09 deg from its 4 ps reading and
+# takes about a fifth less time; the buffers' edges set most of the steps.
+set stepPs 5
 set wholeStepPs 5
 
 # Oscillator run time before the divider's reset is released (ns)
