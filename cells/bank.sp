@@ -4,18 +4,24 @@
 
 * Junction areas and perimeters are estimates (ad=as=0.29*W, pd=ps=2*(W+0.29)).
 * A set bit removes its capacitor, so band 0 is the lowest frequency. The open
-* switch has both its nodes pulled to vdd through the resistors so that the tank swing
-* cannot forward-bias its junctions.
-* A cleared bit turns its switch on only once its switch nodes have fallen from vdd, and
+* switch has both its nodes pulled through the resistors to about 1 V, where the tank
+* swing neither forward-biases its junctions nor turns it on, and its drain to gate
+* voltage stays under the kit's 1.95 V. An NMOS follower on the band bit sets that
+* level, and a mirrored sink of a few uA holds it so that leakage cannot pull it up.
+* A cleared bit turns its switch on only once its switch nodes have fallen, and
 * through the bias resistors alone that takes tens of ns. Small NMOS pull-downs, on with
 * the switch, discharge them in a few ns. A set bit keeps part of its
 * capacitance until its switch nodes have risen above the swing, so the resistors of
-* bits 2 to 4 scale with their capacitors. The resistors hang on a local inverter,
-* because from the band line they would load the logic's driver against the pull-downs
-* and hold the bit clear.
+* bits 2 to 4 scale with their capacitors. The resistors hang on the follower, not on the
+* band line, because from the band line they would load the logic's driver against the
+* pull-downs and hold the bit clear.
 
 * Fixed tank capacitance
 XCf outp outn sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ puts band 16 at vmid where it was before the trim cells took 46 fF
+
+* Load bias of the followers
+XQ nb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA; long so that it needs no reference
+XM nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the unit that each load mirrors
 
 * Band bit 0
 XC0p outp s0p sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24 $ 18 um2, one band step
@@ -27,8 +33,8 @@ XD0p s0p g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XD0n s0n g0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XD0p
 XI0p g0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate driver
 XI0n g0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate driver
-XJ0p r0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local bias level, keeps the resistor current off the band line
-XJ0n r0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local bias level
+XF0 vdd b0 r0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, puts the switch nodes near 1 V
+XJ0n r0 nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit of load, fixes the follower's level
 
 * Band bit 1
 XC1p outp s1p sky130_fd_pr__cap_mim_m3_1 w=6.00 l=6.00 $ 36 um2, 2 band steps
@@ -40,8 +46,8 @@ XD1p s1p g1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XD1n s1n g1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XD1p
 XI1p g1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate driver
 XI1n g1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate driver
-XJ1p r1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local bias level, keeps the resistor current off the band line
-XJ1n r1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local bias level
+XF1 vdd b1 r1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, puts the switch nodes near 1 V
+XJ1n r1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit of load, fixes the follower's level
 
 * Band bit 2
 XC2p outp s2p sky130_fd_pr__cap_mim_m3_1 w=8.49 l=8.49 $ 72 um2, 4 band steps
@@ -53,8 +59,8 @@ XD2p s2p g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XD2n s2n g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XD2p
 XI2p g2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate driver
 XI2n g2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate driver
-XJ2p r2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local bias level, keeps the resistor current off the band line
-XJ2n r2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local bias level
+XF2 vdd b2 r2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower, puts the switch nodes near 1 V
+XJ2n r2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit of load, fixes the follower's level
 
 * Band bit 3
 XC3p outp s3p sky130_fd_pr__cap_mim_m3_1 w=12.00 l=12.00 $ 144 um2, 8 band steps
@@ -66,8 +72,8 @@ XD3p s3p g3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XD3n s3n g3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XD3p
 XI3p g3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within 2 ns
 XI3n g3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gate within 2 ns
-XJ3p r3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local bias level, well below the resistors
-XJ3n r3 g3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local bias level
+XF3 vdd b3 r3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, charges the switch nodes within about 20 ns
+XJ3n r3 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units, shortens the last part of the release
 
 * Band bit 4
 XC4p outp s4p sky130_fd_pr__cap_mim_m3_1 w=16.97 l=16.97 $ 288 um2, 16 band steps
@@ -79,8 +85,8 @@ XD4p s4p g4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XD4n s4n g4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XD4p
 XI4p g4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the switch gate within 2 ns
 XI4n g4 b4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within 2 ns
-XJ4p r4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ local bias level, well below the resistors
-XJ4n r4 g4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local bias level
+XF4 vdd b4 r4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, charges the switch nodes within about 20 ns
+XJ4n r4 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight units, shortens the last part of the release
 
 * Trim units
 * Bit k is 2^k trim cells on each side. A cell is a series MIM from the tank node to a

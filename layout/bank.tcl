@@ -52,6 +52,14 @@ proc place {name type cx cy args} {
     select clear
 }
 
+# Lift nb from an m1 gate stub at x to the m4 track
+proc nbstack {x} {
+    set y [expr {$::yg + 0.15}]
+    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] 0.03 0.03
+    via via2 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}] 0.05 0.05
+    via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] 0.1 0.1
+}
+
 proc label_at {text layer x1 y1 x2 y2} {
     box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     label $text c $layer
@@ -64,10 +72,10 @@ set mim sky130_fd_pr__cap_mim_m3_1
 set res sky130_fd_pr__res_high_po_0p35
 set var sky130_fd_pr__cap_var_lvt
 
-# bit: MIM side, switch fingers and finger width, resistor bars and bar length, drivers (I p, I n, J p, J n)
+# bit: MIM side, switch fingers and finger width, resistor bars and bar length, drivers (I p, I n, F, J n)
 set bits {
-    4 {16.97 25 7.68 1 6    4 2 4 2}
-    3 {12.00 15 6.40 1 12.5 2 1 2 1}
+    4 {16.97 25 7.68 1 6    4 2 4 4}
+    3 {12.00 15 6.40 1 12.5 2 1 2 2}
     2 {8.49   5 9.60 2 12.5 1 0.5 1 0.5}
     1 {6.00   5 4.80 4 12.5 1 0.5 1 0.5}
     0 {4.24   3 4.00 4 12.5 1 0.5 1 0.5}
@@ -133,15 +141,15 @@ foreach {bit sizes} $bits {
     mr m1 [expr {$xfirst}] [expr {$ytopstripe + 0.16}] [expr {$xlast}] [expr {$ytopstripe + 0.39}]
     mr m1 [expr {$xs - 0.15}] [expr {$ytopstripe + 0.16}] [expr {$xs + 0.15}] [expr {$yg + 0.3}]
 
-    # Drivers beside the switch: I inverts the band bit, J biases the resistors
+    # Drivers beside the switch: I inverts the band bit, F follows it onto the resistors, J loads F
     set xin [expr {$x0 + $ws + 0.5 + 1.0}]
     set xip [expr {$xin + 1.0 + 0.5 + 1.055}]
-    set xjp [expr {$xip + 2.11}]
+    set xjp [expr {$xip + 1.055 + 0.5 + 1.0}]
     set xjn [expr {$xjp + 1.055 + 0.5 + 1.0}]
     set x1 [expr {$xjn + 1.0}]
     place XIn$bit $nfet $xin 0 w $win l 0.15 nf 1
     place XIp$bit $pfet $xip 0 w $wip l 0.15 nf 1
-    place XJp$bit $pfet $xjp 0 w $wjp l 0.15 nf 1
+    place XF$bit $nfet $xjp 0 w $wjp l 0.15 nf 1
     place XJn$bit $nfet $xjn 0 w $wjn l 0.15 nf 1
 
     # Join the drains and sources between neighbours
@@ -150,34 +158,38 @@ foreach {bit sizes} $bits {
     r m1 [expr {$xjp + 0.105}] -0.15 [expr {$xjn - 0.105}] 0.15
     r li [expr {$xin - 0.875}] -0.085 [expr {$xin - 0.22}] 0.085
     r li [expr {$xip + 0.22}] -0.085 [expr {$xip + 0.875}] 0.085
-    r li [expr {$xjp - 0.875}] -0.085 [expr {$xjp - 0.22}] 0.085
     r li [expr {$xjn + 0.22}] -0.085 [expr {$xjn + 0.875}] 0.085
 
-    # Band line to the I gates
-    foreach {x w} [list $xin $win $xip $wip] {
+    # Share J's grounded ring with F, whose drain is on vdd
+    r li [expr {$xjp + 0.705}] -0.085 [expr {$xjn - 0.705}] 0.085
+
+    # Band line to the I and F gates
+    foreach {x w} [list $xin $win $xip $wip $xjp $wjp] {
         r m1 [expr {$x - 0.145}] [expr {$w / 2.0 + 0.16}] [expr {$x + 0.145}] [expr {$yb + 0.3}]
         r m1 [expr {$x - 0.145}] [expr {-$w / 2.0 - 0.49}] [expr {$x + 0.145}] [expr {-$w / 2.0 - 0.16}]
     }
-    r m1 [expr {$xin - 0.145}] $yb [expr {$xip + 0.145}] [expr {$yb + 0.3}]
+    r m1 [expr {$xin - 0.145}] $yb [expr {$xjp + 0.145}] [expr {$yb + 0.3}]
     label_at b$bit m1 [expr {$xin}] $yb [expr {$xin + 0.1}] [expr {$yb + 0.3}]
 
-    # Gate line g: I drains to the J gates, the switch and the pull-downs
+    # Gate line g: I drains to the switch and the pull-downs
     set xg [expr {($xin + $xip) / 2}]
     r m2 [expr {$xg - 0.15}] [expr {-$yg - 0.3}] [expr {$xg + 0.15}] [expr {$yg + 0.3}]
     via via1 [expr {$xg - 0.13}] -0.13 [expr {$xg + 0.13}] 0.13 0.03 0.03
     mvia via1 [expr {$xg - 0.13}] [expr {$yg + 0.02}] [expr {$xg + 0.13}] [expr {$yg + 0.28}] 0.03 0.03
-    mr m1 [expr {$xs - 0.15}] $yg [expr {$xjn + 0.15}] [expr {$yg + 0.3}]
-    foreach {x w} [list $xjp $wjp $xjn $wjn] {
-        mr m1 [expr {$x - 0.145}] [expr {$w / 2.0 + 0.16}] [expr {$x + 0.145}] [expr {$yg + 0.3}]
-    }
+    mr m1 [expr {$xs - 0.15}] $yg [expr {$xg + 0.15}] [expr {$yg + 0.3}]
 
-    # Resistor bias line r: J drains
+    # Load bias nb: J's gate up to the m4 track
+    r m1 [expr {$xjn - 0.145}] [expr {$wjn / 2.0 + 0.16}] [expr {$xjn + 0.145}] [expr {$yg + 0.3}]
+    r m1 [expr {$xjn - 0.145}] [expr {-$wjn / 2.0 - 0.49}] [expr {$xjn + 0.145}] [expr {-$wjn / 2.0 - 0.16}]
+    nbstack $xjn
+
+    # Resistor bias line r: F source and J drain
     set xr [expr {($xjp + $xjn) / 2}]
     r m2 [expr {$xr - 0.15}] [expr {-$yr - 0.3}] [expr {$xr + 0.15}] [expr {$yr + 0.3}]
     via via1 [expr {$xr - 0.13}] -0.13 [expr {$xr + 0.13}] 0.13 0.03 0.03
     mvia via1 [expr {$xr - 0.13}] [expr {$yr + 0.02}] [expr {$xr + 0.13}] [expr {$yr + 0.28}] 0.03 0.03
 
-    # Supply: I and J sources up to the vdd track
+    # Supply: I source and F drain up to the vdd track
     set xv [expr {($xip + $xjp) / 2}]
     r m2 [expr {$xv - 0.2}] -0.15 [expr {$xv + 0.2}] [expr {$yvdd + 0.8}]
     via via1 [expr {$xv - 0.13}] -0.13 [expr {$xv + 0.13}] 0.13 0.03 0.03
@@ -258,6 +270,46 @@ foreach {bit sizes} $bits {
     }
     set x0 [expr {max($x1, $xm + ($side + 1.86) / 2) + 1.2}]
 }
+
+# Load bias of the pull-ups: XQ feeds the diode XM, and each bit's J mirrors XM
+set lq 10.0
+set xmb [expr {$x0 + 1.0}]
+set xqb [expr {$xmb + 1.0 + 0.5 + 1.055 + ($lq - 0.15) / 2}]
+place XM $nfet $xmb 0 w 0.5 l 0.15 nf 1
+place XQ $pfet $xqb 0 w 0.42 l $lq nf 1
+
+# Tie XM's source to its ring, and the ring to the vss track below
+r li [expr {$xmb - 0.875}] -0.085 [expr {$xmb - 0.22}] 0.085
+set xring [expr {$xmb - 0.79}]
+r m1 [expr {$xring - 0.115}] -0.25 [expr {$xring + 0.115}] 0.25
+r mcon [expr {$xring - 0.085}] -0.085 [expr {$xring + 0.085}] 0.085
+via via1 [expr {$xring - 0.13}] -0.13 [expr {$xring + 0.13}] 0.13 0 0.03
+r m2 [expr {$xring - 0.15}] [expr {-$yaux - 3.8}] [expr {$xring + 0.15}] 0.16
+
+# Join XM's gate to its drain and to XQ's drain, then lift nb to the track
+r m1 [expr {$xmb - 0.145}] 0.41 [expr {$xmb + 0.145}] [expr {$yg + 0.3}]
+r m1 [expr {$xmb - 0.145}] 0.6 [expr {$xmb + 0.4}] 0.9
+r m1 [expr {$xmb + 0.105}] -0.15 [expr {$xmb + 0.4}] 0.9
+r m1 [expr {$xmb + 0.105}] -0.15 [expr {$xqb - $lq / 2 - 0.03}] 0.15
+nbstack $xmb
+
+# Pad XM's lower gate contact to the m1 minimum area
+r m1 [expr {$xmb - 0.145}] -0.90 [expr {$xmb + 0.145}] -0.41
+
+# XQ's gate down to the vss track, its source and well up to the vdd track
+r m1 [expr {$xqb - 0.145}] [expr {-$yaux - 3.8}] [expr {$xqb + 0.145}] -0.37
+via via1 [expr {$xqb - 0.13}] [expr {-$yaux - 3.73}] [expr {$xqb + 0.13}] [expr {-$yaux - 3.47}] 0.03 0.03
+set xqs [expr {$xqb + $lq / 2 + 0.24}]
+r li [expr {$xqb + $lq / 2 + 0.145}] -0.085 [expr {$xqb + $lq / 2 + 0.8}] 0.085
+r m2 [expr {$xqs - 0.2}] -0.15 [expr {$xqs + 0.2}] [expr {$yvdd + 0.8}]
+via via1 [expr {$xqs - 0.13}] -0.13 [expr {$xqs + 0.13}] 0.13 0.03 0.03
+
+# Start the trim units 0.3 um past the 0.1 um grid. Magic's DRC works in steps and clips its
+# markers at their edges, and there no trim varactor gate crosses one.
+set x0 [expr {ceil(($xqb + $lq / 2 + 2.2) * 10) / 10.0 + 0.3}]
+
+# The nb track on m4, from bit 4's load to XM
+r m4 [expr {2 * $xcf + 1.2}] [expr {$yg - 0.2}] [expr {$xmb + 0.3}] [expr {$yg + 0.5}]
 set xband $x0
 
 # Supply track of the band, vss tracks, and the supply spine between band and trim
