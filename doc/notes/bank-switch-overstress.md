@@ -45,7 +45,7 @@ You can rerun the switch bench on the cells as they stand with `tclsh scripts/ru
 | Band 31 frequency | 3.7978 GHz | 3.6598 GHz | 3.6986 GHz | 3.9413 GHz |
 | Release of bit 4 | 14.9 ns | 24.0 ns | 19.0 ns | 9.0 ns |
 
-The trim bench gives 2.383 V at tt on the schematic, from the open run.
+The trim bench gives 2.383 V at tt and 2.507 V at ff on the schematic, both from the open run.
 
 ## Attempt 1: one shared level for the pull-up pfets
 
@@ -100,7 +100,7 @@ At the swing's low peak the switch nodes stay at 0.28 V or more, so the open swi
 | step_max_deg | 0.4224 | 0.6009 | 0.2814 | 0.3615 |
 | vmax_trim_varactor_v | 1.404 V | 1.440 V | 1.371 V | 1.404 V |
 
-The schematic figures at tt are from the first sizing, which differs only in the loads of bits 3 and 4. The unchanged schematic bank gives s_rad 50.10, range_pct 0.8808 and step_max_deg 0.4269 at tt, so the trim is unchanged. The extracted figures are the row on the drawn bank. The trim bench's band at tt is 16, the quadrature bench's lock point, so the lock point table stays as it was.
+The schematic figures at tt are from the first sizing, which differs only in the loads of bits 3 and 4. The unchanged schematic bank gives s_rad 50.10, range_pct 0.8808 and step_max_deg 0.4269 at tt, and 69.82, 0.8590 and 0.6017 at ff, so the trim is unchanged. The extracted figures are the row on the drawn bank. The trim bench's band at tt is 16, the quadrature bench's lock point, so the lock point table stays as it was.
 
 The largest voltage is now on a closed switch. Its gate sits at vdd, and its nodes, held at 0 V by the pull-downs, dip 10 to 20 mV below ground on the swing. At ff that reaches 1.903 V against 1.95 V, a margin that only a gate drive below vdd would widen.
 
