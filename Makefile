@@ -4,7 +4,7 @@ CONFIG := signoff/himqo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all loop tuning blocks logic slips loop-whole quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
+.PHONY: all loop tuning blocks logic tables slips loop-whole quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
 
 all: loop
 
@@ -23,6 +23,11 @@ blocks: layout
 # The logic bench, reset test and lint
 logic:
 	tclsh scripts/logic.tcl
+
+# Tuning tables of the logic bench on the extracted bank, tt, ss and ff (about 15 minutes, three ngspice)
+tables: layout
+	pids=""; for corner in tt ss ff; do tclsh scripts/tuning_table.tcl $$corner dir=build/tables/$$corner & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # The logic bench on copies of rtl/ with each planted slip and the logic fault
 slips:

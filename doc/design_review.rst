@@ -461,6 +461,18 @@ in copies of the logic.
        vdd=1.71 temp=-40 skew=2n``), for a project row. The preset path
        also fails there in ``pump_transient`` (189 and 264 mV from vmid at
        210 ns) and stands open.
+   * - V-10
+     - moderate
+     - The divider bench drove the chain from ideal tanks at 0.9 V of common
+       mode and 0.55 V of peak at every corner, while the oscillator runs at
+       about 0.81 V and 0.58 V at ss and 1.03 V and 0.69 V at ff.
+     - The oscillator bench prints the I tank's common mode and single-ended
+       peak, and the ``blocks`` and ``loop`` benches drive the divider bench
+       at the levels of the kept band's own search run at that corner.
+     - ``loop`` bench with ``signoff sim`` at tt, ss and ff on the extracted
+       bank: 0.893, 0.805 and 1.027 V of common mode and 0.651, 0.575 and
+       0.690 V of peak. The delay moved by less than 2 ps (840.9, 1056.6 and
+       690.3 ps, against 840.2, 1055.9 and 688.6 ps at the fixed levels).
    * - V-11
      - moderate
      - model_error_pct started the model from the trace's raw first error but
@@ -509,7 +521,8 @@ in copies of the logic.
          phase_step_restart at tt.
        * lock_window_64: slip_0p8, slip_0p6, window_128, window_offset_1 and
          window_step_2.
-       * check_neighbour_reversed: band_13p8, and drift_restart at ff.
+       * check_neighbour_reversed: band_13p8 (and drift_restart at ff on
+         the tables drawn from the schematic bank).
        * cal_fail_two_bands: above_range_1p5 and below_range_1p5.
        * band_write_live (the band write): band_write_search and
          forced_band_clear.
@@ -531,3 +544,16 @@ in copies of the logic.
        rtl/himqo_*.sv --top himqo_logic; synth -top himqo_logic"`` both run
        without error, and the lint of ``make logic`` is clean. The flow rows
        are not yet covered.
+   * - V-14
+     - minor
+     - The tuning tables that the logic bench reads were made on the
+       schematic bank before it was drawn.
+     - ``scripts/tuning_table.tcl`` runs the tuning sweep with its pass at
+       vmid on the extracted bank (``build/layout/bank_rc_merged.spice``, put
+       in both tanks) at tt, ss and ff, and each table says so in its first
+       line. The model still takes a 19 MHz band spacing for a parameter
+       file without tuning rows; the ``blocks`` bench always passes the kept
+       band and its neighbour.
+     - ``make tables`` after ``make layout``, then ``make logic``: 81 cases,
+       no failure, on the three new tables, and ``make slips`` catches all
+       seven patches.

@@ -13,8 +13,10 @@ set wholeStepPs 5
 
 # Oscillator run time before the divider's reset is released (ns)
 # The oscillator, vvar and the swing settle in this time, so the loop starts
-# from a running oscillator and not from rest.
-set oscillatorSettleNs 40
+# from a running oscillator and not from rest. After 40 ns vctrl at ss still sat
+# 20 mV above its lock level from the start-up kick, and the ten-cycle run read
+# 42 % from the model; after 80 ns it reads 12 %.
+set oscillatorSettleNs 80
 
 # Settling run: feedback late by this much at the start (ns)
 set settleError 0.5

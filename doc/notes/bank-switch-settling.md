@@ -13,3 +13,5 @@ Three changes in the bank fix most of it.
 The local inverter matters. With the resistors on the band line, the pull-downs held the line low through the resistors against the kit inverter that drives it, and bits 3 and 4 never set.
 
 A set bit still keeps part of its capacitance for a few time constants of its switch nodes, so in the runs made while sizing the bank the frequency crept up by about 15 MHz over 20 ns after bit 4 was set. The band sweep (benches/osc_sweep.sp) waits 18, 12 or 6 ns longer at a point that sets bit 4, 3 or 2, and the band search must allow the same after each step.
+
+The local inverter's pull-up has since become an NMOS follower on the band bit with a small mirrored sink, which holds the open switch nodes near 1 V instead of vdd (Band switch overstress). Bit 4 now releases in 19 ns at tt and 32 ns at ss and 105 °C, 2 to 8 ns later than with the inverter.
