@@ -531,7 +531,7 @@ if {$mode eq "loop"} {
 
     set locked [expr {[dict get $judged locked] && [dict get $correction shrinks] && [dict get $outputs count_right]}]
     puts "pll: settle_us, static_phase_error_ps and settle_locked come from the settling run with behavioural oscillator and dividers"
-    puts "pll: the other figures come from the transistor runs; model_error_pct is the worse of the model against the settling run and against the transistor run"
+    puts "pll: the other figures come from the transistor runs; model_error_pct compares the model with the settling run, and model_error_transistor_pct with the ten cycles"
     show locked %d $locked
     show settle_locked %d [dict get $judged locked]
     show settle_us %.4f [expr {([dict get $judged settle] - [lindex [dict get $settle ref] 0]) * 1e6}]

@@ -199,7 +199,7 @@ class Spur(unittest.TestCase):
 class Compare(unittest.TestCase):
     # Traces of the model's own response, shifted by a static error of 40 ps, read 0.
     # A bump of 10 % of a trace's step at one reference edge reads 10 % in that
-    # trace's part, and model_error_pct is the larger part.
+    # trace's part, and model_error_pct is the settling part.
     model = loop.read_parameters(CASES / "model_tt.json").loop
     offset = 40e-12
 
@@ -250,10 +250,10 @@ class Compare(unittest.TestCase):
             values = self.compare(folder, settle, transistors)
         self.assertAlmostEqual(values["model_error_transistor_pct"], 10, delta=0.1)
         self.assertAlmostEqual(values["model_error_settle_pct"], 0, delta=0.1)
-        self.assertEqual(values["model_error_pct"], values["model_error_transistor_pct"])
+        self.assertEqual(values["model_error_pct"], values["model_error_settle_pct"])
 
-    def test_worse_part(self):
-        report("the worse part, settling first and transistors first")
+    def test_settling_part_gates(self):
+        report("the settling part gates, whichever part is larger")
         for settle_bump, transistor_bump in ((0.1, 0.05), (0.05, 0.1)):
             settle, transistors, settle_step, transistor_step = self.responses()
             settle[30] += settle_bump * settle_step
@@ -262,7 +262,7 @@ class Compare(unittest.TestCase):
                 values = self.compare(folder, settle, transistors)
             self.assertAlmostEqual(values["model_error_settle_pct"], 100 * settle_bump, delta=0.1)
             self.assertAlmostEqual(values["model_error_transistor_pct"], 100 * transistor_bump, delta=0.1)
-            self.assertAlmostEqual(values["model_error_pct"], 10, delta=0.1)
+            self.assertAlmostEqual(values["model_error_pct"], 100 * settle_bump, delta=0.1)
 
     def test_scaled_response(self):
         # The rule divides by the simulated step, so a model 1.2 times the

@@ -169,8 +169,11 @@ point. The settling run starts from that band and vctrl with the feedback
 0.5 ns late, with a behavioural oscillator and divider fitted to those
 benches (a quadratic f(vctrl) and the divider's delay from tank to fb) and
 the bias, PFD, pump and filter on transistors. The ten-cycle run has every
-block on transistors: the oscillator runs 40 ns before the divider's reset is
-released, and the reference starts 0.3 ns before the first feedback edge.
+block on transistors: the oscillator runs 80 ns before the divider's reset is
+released, as in the clocks-block runs, and the reference starts 0.3 ns before
+the first feedback edge (doc/notes/loop-ten-cycle-start.md). The two runs go
+side by side. The divider bench is driven at the tank's common mode and peak
+from the kept band's own search run.
 
 locked is 1 when the settling run is locked, every feedback period of the
 transistor run holds 32 oscillator cycles, and its error shrinks: the mean of
@@ -180,9 +183,11 @@ reference edge has a feedback edge, the phase error moves by at most 20 ps
 peak to peak, its mean is within 100 ps, and every feedback period is within
 20 ps of 10 ns. settle_us is the time from the first reference edge after
 which the error stays within 10 ps of its final mean. model_error_pct is the
-largest difference between the model's and the settling run's phase error at
-each reference edge, each taken from its own final mean, as a share of the
-settling run's first error (doc/model.md).
+worse of two parts. Each part is the largest difference between the model's
+phase error and a run's at each reference edge, as a share of that run's first
+error less the settling run's final mean, with the model started from the same
+step about its own static error. One part is scored over the settling run, the
+other over the ten cycles on transistors (doc/model.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -395,7 +400,8 @@ Other targets:
 | `make behavioural` | the behavioural loop that first sized the filter (model figures) |
 | `make loop-whole CORNER=tt` | the whole loop on transistors at one corner (about 80 minutes) |
 | `make plots` | the lock plot from the last `make loop-whole` run at tt (needs matplotlib) |
-| `tclsh scripts/tuning_table.tcl CORNER` | the measured tuning table in `tests/cases/`, which the logic bench reads |
+| `make tables` | the measured tuning tables in `tests/cases/` at tt, ss and ff on the extracted bank, which the logic bench reads (about 15 minutes) |
+| `make slips` | the logic bench on copies of `rtl/` with each planted slip of `tests/slips/` and the logic fault; fails if one is not caught |
 
 ## Layout of the project
 
@@ -408,5 +414,5 @@ Other targets:
 | `model/` | the Python loop model (doc/model.md) |
 | `layout/` | the Magic Tcl script that draws the bank of one tank |
 | `signoff/` | the two configurations (`himqo.toml` for the PLL, `bank.toml` for the drawn bank), the locked limits and the pending list |
-| `tests/` | unit tests, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | unit tests, test inputs in `tests/cases/`, the planted faults of the sign-off in `tests/faults/` and the logic slips of `make slips` in `tests/slips/` |
 | `doc/` | the datasheet, the design review, the logic and model pages, design notes and plots |

@@ -1,0 +1,7 @@
+# Ten-cycle run started before the loop had settled
+
+The model's agreement with the ten reference cycles on transistors read 19.5 % at tt, 42.5 % at ss and 15.0 % at ff (loop bench, `signoff sim`, extracted bank), against 4.8, 6.9 and 3.6 % for the settling run. At ss the run's first error was -152 ps although the reference was set 0.3 ns ahead of the feedback edge that the clocks-block runs predict, and the transistor loop then corrected more slowly than the model. At tt it corrected faster.
+
+The cause was the run's start, not the loop. The oscillator starts from rest, and its start-up lifts vctrl by about 50 mV within 5 ns through the varactors. vctrl then relaxes through R1 into C1, but the divider's reset was released at 40 ns, when vctrl at ss still sat about 20 mV above its lock level. The oscillator ran fast during the first cycles, so the feedback edges came early and the error moved as the model cannot.
+
+The oscillator now runs 80 ns before the divider's reset is released, in the clocks-block runs and the ten-cycle run alike, so the predicted first feedback edge still holds. The first errors read 403, 316 and 228 ps at tt, ss and ff, and the ten-cycle part of the agreement reads 8.1, 12.2 and 12.8 %. The loop bench takes about 7 minutes more a corner.
