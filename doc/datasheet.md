@@ -237,19 +237,20 @@ where the oscillator is most sensitive to its tanks' mismatch.
 
 | Figure (trim bench, extracted bank in both tanks, no mismatch, CI run in the README) | tt | ss | ff |
 |---|---|---|---|
-| Band nearest 3.2 GHz at vctrl = VDD/2 | 16 | 21 | 9 |
-| Sensitivity S, I/Q phase over dC/C of tank I | 46.2 rad | 24.7 rad | 62.6 rad |
-| I-Q capacitance at code ±63, in % of the tank capacitance a node | 0.671 % | 0.668 % | 0.626 % |
-| Smaller I/Q phase change at code +63 or -63 | 15.8° | 8.8° | 17.8° |
-| Largest step between adjacent codes | 0.29° | 0.15° | 0.36° |
+| Band nearest 3.2 GHz at vctrl = VDD/2 | 16 | 22 | 9 |
+| Sensitivity S, I/Q phase over dC/C of tank I | 45.7 rad | 25.0 rad | 62.5 rad |
+| I-Q capacitance at code ±63, in % of the tank capacitance a node | 0.668 % | 0.672 % | 0.625 % |
+| Smaller I/Q phase change at code +63 or -63 | 15.7° | 8.9° | 17.7° |
+| Largest step between adjacent codes | 0.28° | 0.15° | 0.36° |
 | Code order | monotonic | monotonic | monotonic |
-| Largest voltage on a core varactor, a trim varactor (kit: 2.071 V) | 0.85 V, 1.37 V | 0.79 V, 1.34 V | 0.85 V, 1.41 V |
-| Largest voltage on an open band switch (kit: 1.95 V, not met) | 2.35 V | 2.20 V | 2.46 V |
+| Largest voltage on a core varactor, a trim varactor (kit: 2.071 V) | 0.84 V, 1.37 V | 0.79 V, 1.34 V | 0.85 V, 1.40 V |
+| Largest voltage between two terminals of a band switch (kit: 1.95 V) | 1.82 V | 1.73 V | 1.90 V |
+| The same on an open switch, its nodes held near 1 V | 1.54 V | 1.40 V | 1.65 V |
 
 | Figure (bench quadrature, 8 samples, extracted bank in both tanks, CI run in the README) | tt | ss |
 |---|---|---|
-| Error at clk_i and clk_q before trim | 1.14 to 8.08° | 1.06 to 4.93° |
-| Error after the trim search (at most 1.5°) | 0.03 to 0.52° | 0.01 to 0.29° |
+| Error at clk_i and clk_q before trim | 0.20 to 9.31° | 0.91 to 6.60° |
+| Error after the trim search (at most 1.5°) | 0.02 to 0.48° | 0.02 to 0.35° |
 
 The bench's search takes code 0, one probe and the code that the slope
 predicts, as a PHY's training might, and keeps the best of the three.
@@ -260,7 +261,9 @@ The bank of one tank is drawn by `layout/bank.tcl` with the kit's device
 generators and hand-placed wiring, and both tanks of every `himqo` bench use
 its extracted netlist. It holds the fixed MIM (13.8 µm a side), five binary
 MIM pairs (18 to 288 µm² a side) with their NMOS switches, bias resistors,
-pull-downs and gate drivers, and the six-bit trim of each side: 63 trim cells,
+pull-downs and gate drivers (an open switch's nodes are held near 1 V by an
+NMOS follower on the band bit, so that the tank swing keeps it within the
+kit's 1.95 V), and the six-bit trim of each side: 63 trim cells,
 each a series MIM unit, a shunt MIM unit and two cap_var_lvt fingers, with a
 bias resistor of 25 µm of res_high_po for each cell of a bit to a back-node
 level at VDD/3. The p half mirrors the n half about the differential axis.
@@ -273,8 +276,8 @@ resistor joined (doc/notes/bank-trim-bias.md).
 
 | Figure (`signoff run signoff/bank.toml`, extracted layout) | tt | ss | ff |
 |---|---|---|---|
-| bank_q, differential Q at 3.2 GHz, band 0, trim code 0 (at least 30) | 46.7 | 34.1 | 69.2 |
-| Differential capacitance at 3.2 GHz, band 0 | 1160 fF | 1308 fF | 1022 fF |
+| bank_q, differential Q at 3.2 GHz, band 0, trim code 0 (at least 30) | 46.8 | 34.1 | 69.1 |
+| Differential capacitance at 3.2 GHz, band 0 | 1161 fF | 1309 fF | 1024 fF |
 
 | Figure (extracted layout, benches/trim_bank.sp at band 16, a tank node) | tt | ss | ff |
 |---|---|---|---|
@@ -284,8 +287,8 @@ resistor joined (doc/notes/bank-trim-bias.md).
 
 | Figure (extracted layout, tt) | Value |
 |---|---|
-| Area | 42325 µm² (308.7 × 137.1 µm) |
-| Wiring capacitance (pex) | 1457 fF |
+| Area | 44834 µm² |
+| Wiring capacitance (pex) | 1474 fF |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 252 licon.16 markers, one on each trim varactor gate, a fault of the kit deck that `make bank-drc` judges apart (doc/notes/bank-varactor-drc.md) |
 | LVS | match, 346 devices and 15 ports |
