@@ -285,11 +285,8 @@ def read_trace(path):
     return data[:, 0], data[:, 1]
 
 
-def model_part(loop, step, times, settle_times):
-    """Model errors at the elapsed `times` after a step from its own static error, and that error"""
-    cycles = int(math.ceil(max(times[-1], settle_times[-1]) * loop.f_ref)) + 2
-    model_times, model_errors = step_response(loop, 0.0, cycles)
-    static = final_mean(np.interp(settle_times, model_times, model_errors))
+def model_part(loop, step, static, cycles, times, settle_times):
+    """Model errors at the elapsed `times` after a step from its static error, and its final mean"""
     model_times, model_errors = step_response(loop, static + step, cycles)
     return (np.interp(times, model_times, model_errors),
             final_mean(np.interp(settle_times, model_times, model_errors)))
@@ -299,12 +296,19 @@ def compare(loop, settle, transistors):
     """model_error_pct (the settling part) and both parts, from the settling and transistor traces"""
     settle_elapsed = settle[0] - settle[0][0]
     level = final_mean(settle[1])
+    longest = max(settle_elapsed[-1], transistors[0][-1] - transistors[0][0])
+    cycles = int(math.ceil(longest * loop.f_ref)) + 2
+
+    # Take the model's own static error once, over the settling trace's times
+    model_times, model_errors = step_response(loop, 0.0, cycles)
+    static = final_mean(np.interp(settle_elapsed, model_times, model_errors))
+
     result = {}
     for name, (times, errors) in (("settle", settle), ("transistor", transistors)):
         step = float(errors[0]) - level
         if step == 0:
             raise ModelError(f"the {name} trace starts at the static error, so there is no step to compare")
-        model_errors, model_level = model_part(loop, step, times - times[0], settle_elapsed)
+        model_errors, model_level = model_part(loop, step, static, cycles, times - times[0], settle_elapsed)
         result[f"model_error_{name}_pct"] = model_error_pct(model_errors, errors, step, model_level, level)
     return {"model_error_pct": result["model_error_settle_pct"], **result}
 
