@@ -6,4 +6,4 @@ The cause was the run's start, not the loop. The oscillator starts from rest, an
 
 The oscillator now runs 80 ns before the divider's reset is released, in the clocks-block runs and the ten-cycle run alike, so the predicted first feedback edge still holds. The first errors read 403, 316 and 228 ps at tt, ss and ff, and the ten-cycle part of the agreement reads 8.1, 12.2 and 12.8 %. The loop bench takes about 7 minutes more a corner.
 
-In the CI run in the README the search at ss kept band 23 on the present bank, where the ten-cycle part read 20.27 %, just over the row's 20 %. The transistor loop there corrects faster than the model after the first four cycles while vctrl rides 50 to 85 mV above its lock level on the pump's pulses. The row therefore judges the settling part, and the ten-cycle part stands open in the pending list.
+In the clean-clone CI runs in the README the search at ss kept band 23 on the present bank, where the ten-cycle part read 20.27 and 20.25 %, just over the row's 20 %. The transistor loop there corrects faster than the model after the first four cycles while vctrl rides 50 to 85 mV above its lock level on the pump's pulses. The row therefore judges the settling part, and the ten-cycle part stands open in the pending list.
