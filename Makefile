@@ -4,7 +4,8 @@ CONFIG := signoff/himqo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all loop tuning blocks logic tables slips loop-whole quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
+.PHONY: all loop tuning blocks logic tables slips loop-neighbour loop-whole ledger quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
+.PHONY: noise noise-check plot-noise
 
 all: loop
 
@@ -33,6 +34,10 @@ tables: layout
 slips:
 	tclsh scripts/logic.tcl slips
 
+# The loop bench started from the search's checked neighbour band with fb early, outside CI
+loop-neighbour: layout
+	LOOP_START=neighbour signoff sim $(CONFIG) loop --corner $(CORNER)
+
 # Whole loop on transistors at one corner, outside CI (over an hour)
 loop-whole:
 	tclsh scripts/pll.tcl whole $(CORNER) dir=build/pll/whole/$(CORNER)
@@ -58,7 +63,12 @@ unit:
 
 signoff: layout
 	cat signoff/pending
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	python3 scripts/cpu_ledger.py build/signoff || status=1; exit $$status
+
+# CPU ledger of the last sign-off run, from the benches' logs
+ledger:
+	python3 scripts/cpu_ledger.py build/signoff
 
 # Behavioural loop for sizing the filter
 behavioural:
@@ -93,3 +103,17 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# The noise bench at one corner, then its cross-check with seeded noise at tt (outside CI, about 30 CPU-minutes)
+NOISE_DIR := build/signoff/himqo.sim.noise/spec/noise/tt
+noise: layout
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+noise-check: layout
+	signoff sim $(CONFIG) noise --corner tt
+	tclsh scripts/noise.tcl check tt dir=$(NOISE_DIR)
+
+# Closed-loop phase noise by source at tt, from the bench's last run at tt
+plot-noise:
+	python3 scripts/plot_noise.py $(NOISE_DIR)/spectra.json doc/plots/phase_noise_tt.png \
+	    "HIMQO phase noise by source at tt, closed loop (model, noise bench)"

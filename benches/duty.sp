@@ -39,9 +39,14 @@ Vb4 b4 0 {vdd*bb4}
 Vtrim trim 0 0
 Vtune vctrl 0 {vctrl}
 
+* tail_short high shorts the tail filters, as before Lock. With the filters in, the
+* tail gates ride up by about 16 mV as the oscillation starts and return with a time
+* constant of 0.8 us, longer than the run.
+Vtail_short tail_short 0 {vdd}
+
 * Oscillator
 Xqvco vdd 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 trim trim trim trim trim trim
-+ trim trim trim trim trim trim ib_swi ib_cpli ib_swq ib_cplq en qvco
++ trim trim trim trim trim trim ib_swi ib_cpli ib_swq ib_cplq en tail_short qvco
 
 * Divider on I and matched load on Q, as in the clocks block
 Xdiv vdd 0 ip in div2p div2n ib_div en cml_div2

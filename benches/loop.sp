@@ -61,13 +61,16 @@ Xicp1 nicp1 0 0 vdd_logic vdd_logic icp1 sky130_fd_sc_hd__inv_1
 Xicp2 nicp2 0 0 vdd_logic vdd_logic icp2 sky130_fd_sc_hd__inv_1
 Vpreset npreset 0 {vdd}
 Xpreset npreset 0 0 vdd_logic vdd_logic preset sky130_fd_sc_hd__inv_1
+* Lock low, as in Acquire, so the tail filters stay shorted
+Vlock nlock 0 {vdd}
+Xlock nlock 0 0 vdd_logic vdd_logic lock sky130_fd_sc_hd__inv_1
 
 * Swap from q_lags through a kit inverter, as the sequencer sets it when Q leads
 Xswap q_lags 0 0 vdd_logic vdd_logic swap sky130_fd_sc_hd__inv_1
 
 * PLL
 Xdut vdd 0 en ref clk_i clk_q rst_n b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
-+ icp0 icp1 icp2 preset swap fb ph0 ph1 ph2 ph3 q_lags vlo vhi vctrl himqo
++ icp0 icp1 icp2 preset swap fb ph0 ph1 ph2 ph3 q_lags vlo vhi vctrl lock himqo
 
 * Output loads: a clkbuf_16 input and the wire estimate on each output
 Xload_i clk_i 0 0 vdd_load vdd_load clk_i_load sky130_fd_sc_hd__clkbuf_16
@@ -88,6 +91,11 @@ Cvhi vhi 0 3f
 * The .ic leaves a small current in the I coil and a 30 ps current pulse then
 * charges the Q tank a quarter period later, which starts that mode alone. The
 * divider stays in reset while the oscillator settles.
+* Hold vctrl at the lock level until just before the first reference edge
+Vhold vhold 0 {vctrl}
+Vhold_on hold_on 0 pwl(0 1 {hold_ns*1n} 1 {hold_ns*1n+10p} 0)
+Shold vhold vctrl hold_on 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 .ic v(vctrl)={vctrl} v(xdut.xlpf.zero)={vctrl}
 .ic v(xdut.xclocks.ip)=0.9006 v(xdut.xclocks.in)=0.8994 v(xdut.xclocks.qp)=0.9 v(xdut.xclocks.qn)=0.9
 Ikick_p 0 xdut.xclocks.qp pulse(0 0.6m 20p 1p 1p 30p 1)

@@ -11,6 +11,11 @@ Vload_supply vdd_load 0 {vdd}
 * Register outputs from kit inverters, as the logic drives them
 Ven nen 0 0
 Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
+
+* tail_short high shorts the tail filters, as before Lock. With the filters in, the
+* tail gates ride up by about 16 mV as the oscillation starts and return with a time
+* constant of 0.8 us, longer than the run.
+Vtail_short tail_short 0 {vdd}
 Vrst nrst 0 pwl(0 {vdd} {reset_ns*1n} {vdd} {reset_ns*1n+50p} 0)
 Xrst nrst 0 0 vdd_logic vdd_logic rst_n sky130_fd_sc_hd__inv_1
 Vb0 nb0 0 {vdd-band0}
@@ -55,7 +60,7 @@ Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bu
 XDpump ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xclocks vdd 0 en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
 + ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
-+ rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags clocks
++ rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags tail_short clocks
 Vtune vctrl 0 {vctrl}
 
 * Output loads: a clkbuf_16 input and the wire estimate on each output

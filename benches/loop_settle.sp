@@ -67,12 +67,25 @@ Ebuffer excess_buffer 0 excess 0 1
 Rsend excess_buffer excess_line 1k
 Tdivider excess_line 0 excess_delayed 0 z0=1k td={div_delay_ns*1n}
 Rterminate excess_delayed 0 1k
-Bfb fb_ideal 0 v = {vdd}*(0.5 + 0.5*tanh(40*sin(2*pi*(1e8*time - {fb_delay_ns*0.1} + 2*v(excess_delayed)))))
-Xfb1 fb_ideal 0 0 vdd_logic vdd_logic fb_b sky130_fd_sc_hd__inv_1
-Xfb2 fb_b 0 0 vdd_logic vdd_logic fb sky130_fd_sc_hd__inv_2
-
+* Clock the divide-by-8 on transistors, so that fb comes through its own output
+* buffer into its load. Its clock-to-fb delay is taken out of the line above, and
+* the reset is released half a clock before the edge that makes fb's first rise.
+Bck ck_ideal 0 v = {vdd}*(0.5 + 0.5*tanh(40*sin(2*pi*8*(1e8*time - {fb_delay_ns*0.1} + 2*v(excess_delayed)))))
+Xck1 ck_ideal 0 0 vdd_logic vdd_logic ck_b sky130_fd_sc_hd__inv_1
+Xck2 ck_b 0 0 vdd_logic vdd_logic ck_800 sky130_fd_sc_hd__inv_2
+Vrst nrst 0 pwl(0 {vdd} {rst_release_ns*1n} {vdd} {rst_release_ns*1n+50p} 0)
+Xrst nrst 0 0 vdd_logic vdd_logic rst_n sky130_fd_sc_hd__inv_1
+Xdiv8 vdd_logic 0 ck_800 rst_n fb ph0 ph1 ph2 ph3 div8
+Cw_fb fb 0 5f
+Cfb fb 0 5f
+Cph0 ph0 0 3f
+Cph1 ph1 0 3f
+Cph2 ph2 0 3f
+Cph3 ph3 0 3f
 .ic v(vctrl)={vctrl} v(xlpf.zero)={vctrl} v(excess)=0
-.tran 10p {tstop_ns*1n} 0 40p
+* The divide-by-8's clock edges need steps of at most 20 ps. At 40 ps the fb edge jumped
+* by up to 30 ps from one cycle to the next (spread 33 ps at tt against 0.3 ps at 20 ps).
+.tran 5p {tstop_ns*1n} 0 20p
 .save v(ref) v(fb) v(vctrl)
 .options method=trap
 

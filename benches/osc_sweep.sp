@@ -3,10 +3,10 @@
 .include cells.spice
 
 * mode = 1 starts the Q-lagging mode and -1 the Q-leading one. midpass = 1 adds a third
-* pass at vmid for the tuning table.
-.param mode=1 midpass=0 tstep=6p trimi=0 trimq=0
+* pass at vmid for the tuning table, and early = 1 reads the first four points alone.
+.param mode=1 midpass=0 early=0 tstep=6p trimi=0 trimq=0
 .param kicki=0.0006 kickdir={mode} cmic=0.9 vclo=0.45 vchi={vdd-0.45} vcmid={vdd/2}
-.param tstop={midpass > 0.5 ? 908.5n : 593.5n}
+.param tstop={early > 0.5 ? 60n : (midpass > 0.5 ? 908.5n : 593.5n)}
 
 * Supplies, with an ammeter on the oscillator
 V1 vdd 0 {vdd}
@@ -64,6 +64,7 @@ Xtq4 ntq4 0 0 vdd_logic vdd_logic tq4 sky130_fd_sc_hd__inv_1
 Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Ven nen 0 0
 Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
+Vtail_short tail_short 0 {vdd}
 
 * Band code from kit inverters, up at the low control voltage and down at the high one
 * A set bit keeps part of its capacitance while its switch nodes charge, so a point that
@@ -138,7 +139,7 @@ Xb4 nb4 0 0 vdd_logic vdd_logic b4 sky130_fd_sc_hd__inv_1
 
 * Oscillator
 Xqvco vddq 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
-+ ib_swi ib_cpli ib_swq ib_cplq en qvco
++ ib_swi ib_cpli ib_swq ib_cplq en tail_short qvco
 
 * Tank loads, an estimate for the divider, buffer and phase-order inputs and their wires
 * The estimate puts a band's frequency within a few MHz of the clocks block's.
@@ -162,6 +163,7 @@ Ikick_n qn 0 pulse(0 {kickdir*0.6m} 20p 1p 1p 30p 1)
 .options method=trap
 .csparam mode={mode}
 .csparam midpass={midpass}
+.csparam early={early}
 .csparam tstep={tstep}
 .tran {tstep} {tstop} 0 {tstep}
 
@@ -180,6 +182,9 @@ let wrongmode = 0
 let count = 64
 if midpass > 0.5
   let count = 96
+end
+if early > 0.5
+  let count = 4
 end
 let n = 0
 while n < count

@@ -75,9 +75,14 @@ Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Ven nen 0 0
 Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
 
+* tail_short high shorts the tail filters, as before Lock. With the filters in, the
+* tail gates ride up by about 16 mV as the oscillation starts and return with a time
+* constant of 0.8 us, longer than the run.
+Vtail_short tail_short 0 {vdd}
+
 * Oscillator
 Xqvco vddq 0 ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
-+ ib_swi ib_cpli ib_swq ib_cplq en qvco
++ ib_swi ib_cpli ib_swq ib_cplq en tail_short qvco
 
 * Tank loads, an estimate for the divider, buffer and phase-order inputs
 Clip ip 0 40f

@@ -3,6 +3,7 @@ HIMQO pump current driven by the PFD
 .include cells.spice
 
 .param skew=2n
+.param vstart={vdd/2}
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -67,7 +68,7 @@ XDbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDqord ib_qord ib_qord 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
-.ic v(vctrl)={vdd/2}
+.ic v(vctrl)={vstart}
 .tran 5p 190n 0 20p
 .options method=trap
 

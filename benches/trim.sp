@@ -76,6 +76,11 @@ Xtq5 ntq5 0 0 vdd_logic vdd_logic tq5 sky130_fd_sc_hd__inv_1
 Ven nen 0 0
 Xen nen 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__inv_1
 
+* tail_short high shorts the tail filters, as before Lock. With the filters in, the
+* tail gates ride up by about 16 mV as the oscillation starts and return with a time
+* constant of 0.8 us, longer than the run.
+Vtail_short tail_short 0 {vdd}
+
 * Oscillator and the probes, written by the script from the cells' ports
 .include dut.spice
 

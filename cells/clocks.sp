@@ -1,11 +1,11 @@
 * Oscillator, divider chain and output buffers
 .subckt clocks vdd vss en vctrl vvar ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd
 + ib_bufi ib_bufq ib_qord b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
-+ rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags
++ rst_n swap clk_i clk_q fb ph0 ph1 ph2 ph3 q_lags tail_short
 
 * Oscillator
 Xqvco vdd vss ip in qp qn vctrl vvar b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5
-+ ib_swi ib_cpli ib_swq ib_cplq en qvco
++ ib_swi ib_cpli ib_swq ib_cplq en tail_short qvco
 
 * Divider on I, matched load on Q
 Xdiv vdd vss ip in div2p div2n ib_div en cml_div2

@@ -12,6 +12,8 @@ Xinv0 ph0 vss vss vdd vdd ph0_n sky130_fd_sc_hd__inv_1 $ one gate load on ph0
 Xfeed ph0_n ph2 ph3 vss vss vdd vdd d0 sky130_fd_sc_hd__a21oi_1 $ single gate keeps the loop inside 1.25 ns at slow
 
 * Feedback output buffer
-Xfb ph3 vss vss vdd vdd fb sky130_fd_sc_hd__buf_1 $ isolates ph3 from the detector input and wire
+* A slow fb edge reaches the detector's flip-flop late: with buf_1 it rose in 190 ps at ss
+* and the loop locked with fb 113 ps early, against 63 ps with buf_4 (about the reference's edge).
+Xfb ph3 vss vss vdd vdd fb sky130_fd_sc_hd__buf_4 $ an edge as fast as the reference's at the detector
 
 .ends div8

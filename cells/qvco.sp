@@ -1,10 +1,10 @@
 * Quadrature LC VCO
 .subckt qvco vdd vss ip in qp qn vctrl vvar b0 b1 b2 b3 b4
-+ ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 ib_swi ib_cpli ib_swq ib_cplq en
++ ti0 ti1 ti2 ti3 ti4 ti5 tq0 tq1 tq2 tq3 tq4 tq5 ib_swi ib_cpli ib_swq ib_cplq en tail_short
 
 * Cores, Q driven by the inverted I tank
-XcoreI vdd vss ip in qp qn vctrl vvar ib_swi ib_cpli en vco_core
-XcoreQ vdd vss qp qn in ip vctrl vvar ib_swq ib_cplq en vco_core
+XcoreI vdd vss ip in qp qn vctrl vvar ib_swi ib_cpli en tail_short vco_core
+XcoreQ vdd vss qp qn in ip vctrl vvar ib_swq ib_cplq en tail_short vco_core
 
 * Banks
 XbankI ip in b0 b1 b2 b3 b4 ti0 ti1 ti2 ti3 ti4 ti5 vdd vss bank

@@ -1,5 +1,5 @@
 * Split-source LC VCO core
-.subckt vco_core vdd vss outp outn cplp cpln vctrl vvar ib_sw ib_cpl en
+.subckt vco_core vdd vss outp outn cplp cpln vctrl vvar ib_sw ib_cpl en tail_short
 
 * Junction areas and perimeters are estimates (ad=as=0.29*W, pd=ps=2*(W+0.29)).
 
@@ -21,9 +21,20 @@ XN4 outn gcn cpl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.5
 
 * Tail mirrors
 XD1 ib_sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode for 20 uA at low overdrive
-XT1 sw ib_sw vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.5 ad=145.00 as=145.00 pd=1000.58 ps=1000.58 $ 125 units for 2.5 mA
+XT1 sw gate_sw vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.5 ad=145.00 as=145.00 pd=1000.58 ps=1000.58 $ 125 units for 2.5 mA
 XD2 ib_cpl ib_cpl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode for 20 uA at low overdrive
-XT2 cpl ib_cpl vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 ad=72.50 as=72.50 pd=500.58 ps=500.58 $ 62.5 units for 1.25 mA
+XT2 cpl gate_cpl vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 ad=72.50 as=72.50 pd=500.58 ps=500.58 $ 62.5 units for 1.25 mA
+
+* Tail gate filters
+* Each pole is near 200 kHz and the tail's own gate is most of its capacitance. Any
+* capacitance added here must be charged by the diode's 20 uA after vco_en, before the
+* search counts, so the coupling gate is only brought up to the switching one's.
+* tail_short shorts each resistor until Lock, because the pole alone settles in microseconds.
+XRf1 ib_sw gate_sw vss sky130_fd_pr__res_xhigh_po w=0.69 l=168 $ 530 kOhm, with XT1's 1.51 pF of gate a pole at 200 kHz
+XSf1 ib_sw tail_short gate_sw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes 0.78 V at ss and -40 C, where w=1 left the tails 0.39 % short at 1.3 us
+XRf2 ib_cpl gate_cpl vss sky130_fd_pr__res_xhigh_po w=0.69 l=168 $ matches XRf1
+XCf2 gate_cpl vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, brings XT2's 0.75 pF of gate up to XT1's
+XSf2 ib_cpl tail_short gate_cpl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSf1
 
 * Disable the tails
 XI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter, no speed needed

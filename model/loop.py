@@ -5,13 +5,14 @@ settling trace's final mean e_final, the mean of its last 20 points (of its
 last half when it holds fewer than 40), is the loop's static error. Each
 trace's step is its first error less e_final. The model steps by the same
 amount from its own static error, with the filter at rest and the oscillator
-at N fref, and for each trace
+at N fref plus the trace's start offset, Kvco (v0 - v_lock), where v0 is the
+trace's vctrl at its first reference edge and v_lock the lock vctrl of the
+parameter file (no offset where the file gives none). For each trace
 
     part = 100 * max |(e_model(t) - m_final) - (e_sim(t) - e_final)| / |e_sim(0) - e_final|
 
 over the trace's times, where m_final is the model's own final mean over the
-settling trace's times. model_error_pct is the settling part; the transistor
-part is printed beside it and does not yet hold within 20 % at ss. The
+settling trace's times. model_error_pct is the worse of the two parts. The
 model is read at the trace's times by linear interpolation between its
 reference edges.
 """
@@ -72,6 +73,7 @@ class Parameters:
     corner: str
     tuning: tuple
     ripple_file: str
+    lock_vctrl: float = None
 
 
 # Parameter file
@@ -147,7 +149,12 @@ def read_parameters(path):
         if not isinstance(ripple, str) or not ripple:
             raise ModelError(f"{path}: ripple_file must be a path")
         ripple = os.path.join(os.path.dirname(os.path.abspath(path)), ripple)
-    return Parameters(loop=loop, corner=data["corner"], tuning=tuning, ripple_file=ripple)
+    # Take the lock vctrl, which sets each trace's start offset, where it is given
+    lock_vctrl = data.get("lock_vctrl_v")
+    if lock_vctrl is not None:
+        lock_vctrl = _number(path, "lock_vctrl_v", lock_vctrl, "positive")
+    return Parameters(loop=loop, corner=data["corner"], tuning=tuning, ripple_file=ripple,
+                      lock_vctrl=lock_vctrl)
 
 
 def _read_tuning(path, rows):
@@ -285,15 +292,32 @@ def read_trace(path):
     return data[:, 0], data[:, 1]
 
 
-def model_part(loop, step, static, cycles, times, settle_times):
+def start_vctrl(path):
+    """vctrl at a trace's first reference edge, from its third column"""
+    with open(path) as stream:
+        for line in stream:
+            fields = line.split()
+            if not fields or fields[0].startswith("#") or fields[0].startswith("time_"):
+                continue
+            try:
+                value = float(fields[2])
+            except (IndexError, ValueError):
+                raise ModelError(f"{path}: the first row holds no vctrl in its third column")
+            if not math.isfinite(value):
+                raise ModelError(f"{path}: the first row's vctrl is not finite")
+            return value
+    raise ModelError(f"{path}: the trace holds no row")
+
+
+def model_part(loop, step, static, cycles, times, settle_times, offset_hz=0.0):
     """Model errors at the elapsed `times` after a step from its static error, and its final mean"""
-    model_times, model_errors = step_response(loop, static + step, cycles)
+    model_times, model_errors = step_response(loop, static + step, cycles, offset_hz)
     return (np.interp(times, model_times, model_errors),
             final_mean(np.interp(settle_times, model_times, model_errors)))
 
 
-def compare(loop, settle, transistors):
-    """model_error_pct (the settling part) and both parts, from the settling and transistor traces"""
+def compare(loop, settle, transistors, offsets=(0.0, 0.0)):
+    """model_error_pct, the worse of the settling and transistor parts, and both parts"""
     settle_elapsed = settle[0] - settle[0][0]
     level = final_mean(settle[1])
     longest = max(settle_elapsed[-1], transistors[0][-1] - transistors[0][0])
@@ -304,13 +328,15 @@ def compare(loop, settle, transistors):
     static = final_mean(np.interp(settle_elapsed, model_times, model_errors))
 
     result = {}
-    for name, (times, errors) in (("settle", settle), ("transistor", transistors)):
+    for name, (times, errors), offset in zip(("settle", "transistor"), (settle, transistors), offsets):
         step = float(errors[0]) - level
         if step == 0:
             raise ModelError(f"the {name} trace starts at the static error, so there is no step to compare")
-        model_errors, model_level = model_part(loop, step, static, cycles, times - times[0], settle_elapsed)
+        model_errors, model_level = model_part(loop, step, static, cycles, times - times[0], settle_elapsed,
+                                               offset)
         result[f"model_error_{name}_pct"] = model_error_pct(model_errors, errors, step, model_level, level)
-    return {"model_error_pct": result["model_error_settle_pct"], **result}
+    worse = max(result["model_error_settle_pct"], result["model_error_transistor_pct"])
+    return {"model_error_pct": worse, **result}
 
 
 # Lock time of the sequence
@@ -524,10 +550,18 @@ def main(arguments):
             settle = read_trace(arguments[2])
             transistors = read_trace(arguments[3])
             level = final_mean(settle[1])
-            for name, (times, errors) in (("settling", settle), ("transistor", transistors)):
+            offsets = [0.0, 0.0]
+            for index, (name, trace, (times, errors)) in enumerate(
+                    (("settling", arguments[2], settle), ("transistor", arguments[3], transistors))):
+                if params.lock_vctrl is not None:
+                    offsets[index] = params.loop.kvco * (start_vctrl(trace) - params.lock_vctrl)
                 progress(f"{name} trace of {len(times)} points, a {(errors[0] - level) * 1e12:.1f} ps step "
-                         f"from the {level * 1e12:.1f} ps static error")
-            show(compare(params.loop, settle, transistors))
+                         f"from the {level * 1e12:.1f} ps static error, starting "
+                         f"{offsets[index] / 1e6:+.3f} MHz off")
+            values = compare(params.loop, settle, transistors, offsets)
+            values.update({"start_offset_settle_mhz": offsets[0] / 1e6,
+                           "start_offset_transistor_mhz": offsets[1] / 1e6})
+            show(values)
         elif command == "step" and len(arguments) in (3, 4):
             step = float(arguments[2])
             cycles = int(arguments[3]) if len(arguments) == 4 else 300

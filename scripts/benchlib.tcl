@@ -178,11 +178,38 @@ proc bench::prepare {folder deck corner temp vdd} {
     writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 }
 
+# Scheduling priority of this bench's ngspice runs
+# The loop bench, the longest chain of runs in a sign-off, keeps 0 so that the
+# other benches fill the cores around it instead of stretching it.
+namespace eval bench { variable niceness 5 }
+
+# Shell command that runs ngspice on a folder's deck and keeps its CPU time in cpu.txt
+proc bench::command {folder} {
+    variable niceness
+    return "cd '$folder' && { TIMEFORMAT='%3U %3S'; time nice -n $niceness ngspice -b bench.sp > bench.log 2>&1; } 2> cpu.txt"
+}
+
+# CPU seconds (user and system) of a finished run
+proc bench::cpuSeconds {folder} {
+    set path [file join $folder cpu.txt]
+    if {[catch {readFile $path} text] || ![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} $text - user system]} {
+        error "no CPU time in $path"
+    }
+    return [expr {$user + $system}]
+}
+
+# Print a finished run's CPU time, which the CI ledger adds up from the bench's log
+proc bench::reportCpu {folder} {
+    puts "bench: [file tail $folder] used [format %.1f [cpuSeconds $folder]] s of CPU"
+}
+
 # Run ngspice on the folder's deck; an error in its log is a failure
 proc bench::run {folder} {
     variable exits
-    set exits($folder) [catch {exec sh -c "cd '$folder' && exec ngspice -b bench.sp > bench.log 2>&1"}]
-    return [checkLog $folder]
+    set exits($folder) [catch {exec bash -c [command $folder]}]
+    set log [checkLog $folder]
+    reportCpu $folder
+    return $log
 }
 
 # Run several prepared folders, at most `workers` ngspice processes at a time
@@ -201,7 +228,7 @@ proc bench::runAll {folders workers {optional {}} {failedName {}}} {
     while {$finished < $total} {
         while {$running < $workers && [llength $pending]} {
             set pending [lassign $pending folder]
-            set channel [open "|sh -c {cd '$folder' && exec ngspice -b bench.sp > bench.log 2>&1}" r]
+            set channel [open |[list bash -c [command $folder]] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list bench::reap $channel $folder]
             incr running
@@ -210,8 +237,10 @@ proc bench::runAll {folders workers {optional {}} {failedName {}}} {
     }
     foreach folder $folders {
         if {![catch {checkLog $folder} log]} {
+            reportCpu $folder
             dict set logs $folder $log
         } elseif {$folder in $optional} {
+            catch {reportCpu $folder}
             dict set failed $folder $log
         } else {
             lappend failures $log

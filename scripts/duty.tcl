@@ -13,6 +13,11 @@ set usage "usage: tclsh scripts/duty.tcl CORNER ?seed=N? ?temp=T? ?vdd=V? ?dir=D
 set oscillatorStop 26e-9
 set oscillatorRead 20e-9
 
+# Oscillator run's step
+# At 6 ps against 3 ps the tank levels of tt sample 1 moved by 0.3 mV at most and its
+# duty by 0.001 %, and the run took 24 s of CPU against 39 s.
+set oscillatorStep 6e-12
+
 # Buffer run, read over the last 4 ns after the AC-coupled stage has settled
 # At ss and -40 C the duty settles to within 0.05 % by about 16 ns. The drift
 # figures compare the two halves of the window.
@@ -136,7 +141,7 @@ proc settled {times values from} {
 # Run the oscillator
 puts "progress: oscillator run, band 16, vctrl at mid-supply"
 set before [childSeconds]
-set oscillatorParams [dict merge [dict create tstop $oscillatorStop step 3e-12] $params]
+set oscillatorParams [dict merge [dict create tstop $oscillatorStop step $oscillatorStep] $params]
 if {[catch {bench::setParams $oscillatorFolder $oscillatorParams} message]} { fail $message }
 if {[catch {bench::run $oscillatorFolder} log]} { fail $log }
 

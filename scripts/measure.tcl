@@ -378,16 +378,17 @@ proc measure::coverage {table} {
 }
 
 # Correction over a run started with a phase error: the error must shrink
-# It shrinks when the mean of the last three errors is at most 0.8 of the
-# first error's size and has moved from the first towards zero.
-proc measure::correction {errors} {
+# Errors are taken from the lock phase. It shrinks when the mean of the last
+# three errors is at most half of the first error's size and has moved from the
+# first towards the lock phase.
+proc measure::correction {errors {lock 0.0}} {
     if {[llength $errors] < 4} {
         error "the correction needs at least four phase errors"
     }
-    set first [lindex $errors 0 1]
-    set last [lindex $errors end 1]
-    set tail [mean [lmap pair [lrange $errors end-2 end] {lindex $pair 1}]]
-    set shrinks [expr {abs($tail) <= 0.8 * abs($first) && ($first - $tail) * $first > 0}]
+    set first [expr {[lindex $errors 0 1] - $lock}]
+    set last [expr {[lindex $errors end 1] - $lock}]
+    set tail [expr {[mean [lmap pair [lrange $errors end-2 end] {lindex $pair 1}]] - $lock}]
+    set shrinks [expr {abs($tail) <= 0.5 * abs($first) && ($first - $tail) * $first > 0}]
     return [dict create first $first last $last tail $tail shrinks $shrinks]
 }
 

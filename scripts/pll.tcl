@@ -10,7 +10,7 @@ source [file join $here search.tcl]
 set referencePeriod 10e-9
 set divideRatio 32
 set target 3.2e9
-set usage "usage: tclsh scripts/pll.tcl tuning|blocks|loop|whole ?CORNER? ?temp=T? ?vdd=V? ?dir=D?"
+set usage "usage: tclsh scripts/pll.tcl tuning|blocks|loop|whole ?CORNER? ?temp=T? ?vdd=V? ?dir=D? ?start=neighbour?"
 
 proc show {name format value} {
     puts "$name = [format $format $value]"
@@ -44,14 +44,21 @@ if {[info exists ::env(SIGNOFF_CORNER)]} {
     set folder [file join $bench::root build pll $mode $corner]
     set options [lrange $argv 2 end]
 }
+set start search
+if {[info exists ::env(LOOP_START)]} { lappend options start=$::env(LOOP_START) }
 foreach option $options {
-    if {![regexp {^(temp|vdd|dir)=(.+)$} $option - key value]} { fail "unknown option $option" }
+    if {![regexp {^(temp|vdd|dir|start)=(.+)$} $option - key value]} { fail "unknown option $option" }
     switch $key {
         temp { set temp $value }
         vdd { set vdd $value }
         dir { set folder [file normalize $value] }
+        start {
+            if {$value ne "neighbour"} { fail "start must be neighbour, not $value" }
+            set start $value
+        }
     }
 }
+if {$mode in {loop whole}} { set bench::niceness 0 }
 set vmid [expr {$vdd / 2.0}]
 set windowLow 0.45
 set windowHigh [expr {$vdd - 0.45}]
@@ -247,9 +254,16 @@ proc outputFigures {run window} {
 }
 
 # Keep the phase error and vctrl at each reference edge
-proc writeTrace {path run errors} {
+# With `window`, vctrl is its mean over that time before the edge, which takes out
+# the oscillator's ripple on vctrl in a transistor run (tens of mV through the varactors).
+proc writeTrace {path run errors {window 0}} {
     set times [lmap pair $errors {lindex $pair 0}]
-    set levels [measure::sampleAt [dict get $run times] [measure::column [dict get $run table] v(vctrl)] $times]
+    set vctrl [measure::column [dict get $run table] v(vctrl)]
+    if {$window > 0} {
+        set levels [lmap time $times {measure::average [dict get $run times] $vctrl [expr {$time - $window}] $time}]
+    } else {
+        set levels [measure::sampleAt [dict get $run times] $vctrl $times]
+    }
     set channel [open $path w]
     puts $channel "time_s phase_error_s vctrl_v"
     foreach pair $errors level $levels {
@@ -291,7 +305,8 @@ proc blockParameters {logs lpf icp divider} {
             c2_f [expr {1e-12 * [measure::figure [dict get $logs $lpf] c2_pf]}] \
             icp_a [expr {1e-6 * [measure::figure [dict get $logs $icp] icp_ua]}] \
             icp_mismatch [expr {0.01 * [measure::figure [dict get $logs $icp] icp_mismatch_pct]}] \
-            divider_delay_s [expr {1e-12 * [measure::figure [dict get $logs $divider] div_delay_ps]}]]
+            divider_delay_s [expr {1e-12 * [measure::figure [dict get $logs $divider] div_delay_ps]}] \
+            div8_delay_s [expr {1e-12 * [measure::figure [dict get $logs $divider] div8_stage_ps]}]]
     } message]} { fail "$message (filter, pump or divider bench)" }
     return $values
 }
@@ -299,12 +314,25 @@ proc blockParameters {logs lpf icp divider} {
 if {$mode eq "tuning"} {
     puts "pll: tuning bench at $corner, $vdd V, $temp C in $folder"
 
-    # Run the coverage sweeps of both quadrature modes
+    # Run the Q-lagging sweep, and the Q-leading one's first four points beside it
+    # A sweep that has fallen into the Q-lagging mode stays in it at every later
+    # point, as the Q-lagging sweep shows, and every band's high end comes after
+    # the low ends. So once the fourth point has left the Q-leading mode no band
+    # can hold that mode at both ends, and the rest of that sweep is not run.
     set sweeps [dict create lag [prepareDeck osc_sweep sweep_lag {mode 1}] \
-                    lead [prepareDeck osc_sweep sweep_lead {mode -1}]]
+                    lead [prepareDeck osc_sweep sweep_lead_start {mode -1 early 1}]]
     set logs [runMany [dict values $sweeps]]
     set tables(lag) [lagTable [dict get $logs [dict get $sweeps lag]]]
-    set tables(lead) [sweepTable [dict get $logs [dict get $sweeps lead]] lead]
+    set startLog [dict get $logs [dict get $sweeps lead]]
+    if {[catch {measure::figure $startLog mode_b3_lo} fourth]} { fail "$fourth (start of the Q-leading sweep)" }
+    if {$fourth == 1} {
+        puts "pll: the Q-leading mode still holds at the fourth point, so its whole sweep runs"
+        set path [prepareDeck osc_sweep sweep_lead {mode -1}]
+        set tables(lead) [sweepTable [dict get [runMany [list $path]] $path] lead]
+    } else {
+        puts "pll: the Q-leading sweep left its mode by the fourth point (band 3 at the low end), so no band holds it"
+        set tables(lead) [dict create]
+    }
     set cover(lag) [measure::coverage $tables(lag)]
     set cover(lead) [measure::partialCoverage $tables(lag) $tables(lead)]
 
@@ -405,12 +433,26 @@ if {$mode eq "blocks"} {
 puts "pll: $mode bench at $corner, $vdd V, $temp C in $folder"
 set found [searchBand]
 set band [dict get $found band]
+set settleStart $settleError
+set transistorStart $transistorError
 
-# Fit f(vctrl) at that band from the oscillator bench, in three runs at once
+# Start a held-out run from the checked neighbour band, with the opposite phase error
+if {$start eq "neighbour"} {
+    set neighbour [lindex [lsearch -inline -all -not -integer [dict get $found checked] $band] 0]
+    if {$neighbour eq ""} { fail "the search checked no neighbour of band $band" }
+    puts "pll: held-out start from band $neighbour, the neighbour of band $band, with fb early"
+    set band $neighbour
+    set settleStart [expr {-$settleError}]
+    set transistorStart [expr {-$transistorError}]
+}
+
+# Fit f(vctrl) at that band from the oscillator bench, about its estimated lock vctrl
 # The capacitance run reads no point of its own, because the search has read vmid.
+set centre [expr {$vmid + ($target - [dict get $found visited $band]) / $placementGain}]
+set centre [expr {min(max($centre, $windowLow + $lockSpan / 2), $windowHigh - $lockSpan / 2)}]
 set paths [list [prepareDeck osc_band tune [dict create band $band vc0 $vmid span 0 npoints 0 vcap 1]] \
-               [prepareDeck osc_band tune_outer [dict create band $band vc0 $vmid span $tuneSpan npoints 2 vcap 0]] \
-               [prepareDeck osc_band tune_inner [dict create band $band vc0 $vmid span [expr {$tuneSpan / 2}] npoints 2 vcap 0]]]
+               [prepareDeck osc_band tune_outer [dict create band $band vc0 $centre span $lockSpan npoints 2 vcap 0]] \
+               [prepareDeck osc_band tune_inner [dict create band $band vc0 $centre span [expr {$lockSpan / 2}] npoints 2 vcap 0]]]
 set logs [runMany $paths]
 set points [list [list $vmid [dict get $found visited $band]]]
 foreach path [lrange $paths 1 end] {
@@ -422,6 +464,7 @@ set log [dict get $logs [lindex $paths 0]]
 if {[catch {set vctrlCap [expr {1e-12 * [measure::figure $log vctrl_cap_pf]}]} message]} { fail "$message (band run)" }
 set kvco [dict get $tuning kvco]
 set fitLock [dict get $tuning lock]
+puts "pll: f(vctrl) fitted from [format %.3f [lindex $points 0 0]] to [format %.3f [lindex $points end 0]] V about [format %.3f $centre] V"
 
 # Prepare the two clocks-block runs about a vctrl
 proc clockRuns {band centre attempt} {
@@ -460,7 +503,7 @@ proc clockLock {logs paths centre} {
 # locks outside its two runs, they are run again about its own lock vctrl.
 set runs [clockRuns $band $fitLock 1]
 set lpf [prepareDeck lpf lpf]
-set icp [prepareDeck pump_icp icp]
+set icp [prepareDeck pump_icp icp [dict create vstart $fitLock]]
 set divider [prepareDeck div_delay divider [tankLevels $band]]
 set logs [runMany [list {*}$runs $lpf $icp $divider]]
 set blocks [blockParameters $logs $lpf $icp $divider]
@@ -479,26 +522,35 @@ if {$lockVctrl < $windowLow || $lockVctrl > $windowHigh} {
 }
 puts "pll: lock vctrl [format %.4f $lockVctrl] V, first feedback edge at [format %.3f $firstFeedback] ns"
 
-# Write the model's parameters
+# Write the model's parameters: Kvco at the lock vctrl from the clocks block, Icp there
 set parameters [dict merge [dict create corner $corner f_ref_hz 1e8 divide_ratio $divideRatio \
-    vdd_v $vdd kvco_hz_per_v $kvco vctrl_cap_f $vctrlCap pfd_reset_delay_s 0] $blocks]
+    vdd_v $vdd kvco_hz_per_v $clockKvco vctrl_cap_f $vctrlCap pfd_reset_delay_s 0 lock_vctrl_v $lockVctrl] \
+    [dict remove $blocks div8_delay_s]]
 writeModelParameters [file join $folder model.json] $parameters
 
 if {$mode eq "loop"} {
-    # Settle with behavioural oscillator and dividers fitted at this corner
-    lassign [dict get $tuning coefficients] a0 a1 a2
+    # Settle with a behavioural oscillator and dividers fitted at this corner
+    # The oscillator locks where the clocks block does, with its gain there and the
+    # oscillator bench's curvature. fb comes from the divide-by-8 on transistors, whose
+    # own delay is taken out of the behavioural line.
+    set a2 [lindex [dict get $tuning coefficients] 2]
+    set div8Ns [expr {[dict get $blocks div8_delay_s] * 1e9}]
+    set fbDelay [expr {$settleReferenceNs + $settleStart - $div8Ns}]
     set path [file join $folder settle]
     bench::prepare $path [file join $bench::root benches loop_settle.sp] $corner $temp $vdd
-    writePreset $path $band [dict create vctrl $fitLock vmid_fit $vmid f0 $a0 f1 $a1 f2 $a2 \
-        vctrl_cap_pf [expr {$vctrlCap * 1e12}] div_delay_ns [expr {[dict get $blocks divider_delay_s] * 1e9}] \
-        ref_delay_ns 4 fb_delay_ns [expr {4 + $settleError}] tstop_ns 2000]
+    writePreset $path $band [dict create vctrl $lockVctrl vmid_fit $lockVctrl f0 $target f1 $clockKvco f2 $a2 \
+        vctrl_cap_pf [expr {$vctrlCap * 1e12}] \
+        div_delay_ns [expr {[dict get $blocks divider_delay_s] * 1e9 - $div8Ns}] \
+        ref_delay_ns $settleReferenceNs fb_delay_ns $fbDelay rst_release_ns [expr {$fbDelay - 3.5 * 1.25}] \
+        tstop_ns 2000]
     set settlePath $path
 
-    # Ten reference cycles on transistors, from a settled oscillator, feedback late
+    # Ten reference cycles on transistors, from a settled oscillator held at lock, feedback late
     set path [file join $folder transistors]
+    set referenceNs [expr {$firstFeedback - $transistorStart}]
     bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
     writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
-        ref_delay_ns [expr {$firstFeedback - $transistorError}] \
+        ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] \
         tstop_ns [expr {$firstFeedback + 10 * $referencePeriod * 1e9 + 3}]]
     set transistorPath $path
 
@@ -518,20 +570,21 @@ if {$mode eq "loop"} {
         set outputs [outputFigures $cycles 20e-9]
         set errors [measure::phaseErrors [dict get $cycles ref] [dict get $cycles fb] $referencePeriod]
         if {[llength $errors] < 10} { error "only [llength $errors] reference edges found a feedback edge" }
-        set correction [measure::correction $errors]
-        writeTrace [file join $folder transistors_trace.txt] $cycles $errors
+        set correction [measure::correction $errors [dict get $judged static]]
+        writeTrace [file join $folder transistors_trace.txt] $cycles $errors 1e-9
     } message]} { fail "$message, see $path" }
 
     # Compare the model's phase-step response with the settling and transistor runs
     set model [runModel [list compare [file join $folder model.json] [file join $folder trace.txt] \
                              [file join $folder transistors_trace.txt]]]
-    foreach name {model_error_pct model_error_settle_pct model_error_transistor_pct} {
+    foreach name {model_error_pct model_error_settle_pct model_error_transistor_pct start_offset_transistor_mhz} {
         if {![dict exists $model $name]} { fail "the model printed no $name" }
     }
 
     set locked [expr {[dict get $judged locked] && [dict get $correction shrinks] && [dict get $outputs count_right]}]
     puts "pll: settle_us, static_phase_error_ps and settle_locked come from the settling run with behavioural oscillator and dividers"
-    puts "pll: the other figures come from the transistor runs; model_error_pct compares the model with the settling run, and model_error_transistor_pct with the ten cycles"
+    puts "pll: the other figures come from the transistor runs; model_error_pct is the worse of the model against the settling run and against the ten cycles"
+    puts "pll: the ten cycles' errors are taken from the settling run's lock phase"
     show locked %d $locked
     show settle_locked %d [dict get $judged locked]
     show settle_us %.4f [expr {([dict get $judged settle] - [lindex [dict get $settle ref] 0]) * 1e6}]
@@ -543,14 +596,17 @@ if {$mode eq "loop"} {
     show transistor_count_min %d [dict get $outputs count_min]
     show transistor_count_max %d [dict get $outputs count_max]
     show transistor_correction %d [dict get $correction shrinks]
-    show transistor_first_error_ps %.2f [expr {[dict get $correction first] * 1e12}]
-    show transistor_last_error_ps %.2f [expr {[dict get $correction last] * 1e12}]
+    show transistor_first_from_lock_ps %.2f [expr {[dict get $correction first] * 1e12}]
+    show transistor_tail_from_lock_ps %.2f [expr {[dict get $correction tail] * 1e12}]
+    show transistor_tail_share %.3f [expr {[dict get $correction tail] / [dict get $correction first]}]
+    show start_offset_transistor_mhz %.3f [dict get $model start_offset_transistor_mhz]
 } else {
     # Every block on transistors from the search's band, with a phase error
     set path [file join $folder whole]
     bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
+    set referenceNs [expr {$firstFeedback - $wholeError}]
     writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $wholeStepPs \
-        ref_delay_ns [expr {$firstFeedback - $wholeError}] tstop_ns $wholeStopNs]
+        ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] tstop_ns $wholeStopNs]
 
     # Bypass unchanged devices, which saves about 15 % of the run time here
     set channel [open [file join $path preset.spice] a]

@@ -31,6 +31,21 @@ set wholeStopNs 950
 # Span of the points on the kept band for the fit of f(vctrl), about vmid (V)
 set tuneSpan 0.3
 
+# Span of the loop bench's points about its estimated lock vctrl (V)
+# The settling run's excursion must stay inside the fit: a start one band off at
+# ff took vctrl 0.23 V below lock. The gain only places the points.
+set lockSpan 0.5
+set placementGain 125e6
+
+# Hold vctrl at the lock level until this long before the first reference edge (ns)
+# Left free, vctrl rose 3.5 to 4 mV while the oscillator started.
+set holdLeadNs 0.5
+
+# Settling run: first reference edge (ns)
+# The divide-by-8's reset is released half a clock before its first fb edge,
+# which needs about 5 ns from the start.
+set settleReferenceNs 6
+
 # Lock rule over the last reference cycles: spread, static error, period
 set lockWindow 20
 set settleBand 20e-12

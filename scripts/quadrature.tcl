@@ -12,10 +12,11 @@ set usage "usage: tclsh scripts/quadrature.tcl ?CORNER? ?seed=N? ?code=T? ?stop_
 # The extracted bank carries about seven bands more capacitance than the
 # schematic one. The first run checks that the oscillator runs near 3.2 GHz, so
 # a stale entry costs a run of the band correction below instead of reading the
-# wrong band.
+# wrong band. At ss every sample started at band 21 moved to band 22 or 23 in
+# the CI run before this entry, so each spent a fourth run.
 set lockPoints {
     schematic {tt {9 0.900} ss {15 0.896}}
-    extracted {tt {16 0.900} ss {21 0.896}}
+    extracted {tt {16 0.900} ss {22 0.896}}
 }
 set target 3.2e9
 set frequencyTolerance 20e6

@@ -216,11 +216,17 @@ test counts-unequal {a short period then a long one, and the reverse, are counte
     list $early $late
 } -result {{31 32} {33 30}}
 
-test correction-shrinks {a late error that decays towards zero shrinks} -body {
+test correction-shrinks {a late error that decays to under half of the first shrinks} -body {
     set errors {}
     foreach value {300e-12 250e-12 200e-12 160e-12 120e-12 90e-12} { lappend errors [list 0 $value] }
     dict get [measure::correction $errors] shrinks
 } -result 1
+
+test correction-slow {an error that keeps more than half of the first does not shrink} -body {
+    set errors {}
+    foreach value {300e-12 280e-12 260e-12 240e-12 220e-12 200e-12} { lappend errors [list 0 $value] }
+    dict get [measure::correction $errors] shrinks
+} -result 0
 
 test correction-grows {an error that grows, or crosses far past zero, does not shrink} -body {
     set growing {}
@@ -235,6 +241,16 @@ test correction-early {an early error that decays towards zero shrinks too} -bod
     foreach value {-300e-12 -200e-12 -120e-12 -80e-12 -60e-12} { lappend errors [list 0 $value] }
     dict get [measure::correction $errors] shrinks
 } -result 1
+
+test correction-lock {errors are judged from the lock phase, not from zero} -body {
+    set errors {}
+    foreach value {350e-12 200e-12 100e-12 -10e-12 -40e-12 -45e-12 -50e-12} { lappend errors [list 0 $value] }
+    set toLock [measure::correction $errors -50e-12]
+    set stalled {}
+    foreach value {300e-12 250e-12 200e-12 170e-12 150e-12 140e-12 130e-12} { lappend stalled [list 0 $value] }
+    list [dict get $toLock shrinks] [format %.0f [expr {[dict get $toLock first] * 1e12}]] \
+        [dict get [measure::correction $stalled -50e-12] shrinks] [dict get [measure::correction $stalled] shrinks]
+} -result {1 400 0 1}
 
 test correction-short {three errors are too few} -body {
     measure::correction {{0 1e-10} {0 1e-10} {0 1e-10}}

@@ -199,28 +199,28 @@ class Spur(unittest.TestCase):
 class Compare(unittest.TestCase):
     # Traces of the model's own response, shifted by a static error of 40 ps, read 0.
     # A bump of 10 % of a trace's step at one reference edge reads 10 % in that
-    # trace's part, and model_error_pct is the settling part.
+    # trace's part, and model_error_pct is the worse of the two parts.
     model = loop.read_parameters(CASES / "model_tt.json").loop
     offset = 40e-12
 
-    def responses(self):
+    def responses(self, transistor_offset_hz=0.0):
         _, settle = loop.step_response(self.model, 0.5e-9, 300)
-        _, transistors = loop.step_response(self.model, 0.3e-9, 10)
+        _, transistors = loop.step_response(self.model, 0.3e-9, 10, transistor_offset_hz)
         settle = settle + self.offset
         transistors = transistors + self.offset
         level = loop.final_mean(settle)
         return settle, transistors, settle[0] - level, transistors[0] - level
 
-    def write(self, folder, name, errors, start):
+    def write(self, folder, name, errors, start, vctrl=0.9):
         path = Path(folder) / f"{name}.txt"
         times = start + np.arange(len(errors)) / self.model.f_ref
-        np.savetxt(path, np.column_stack([times, errors, np.full(len(errors), 0.9)]),
+        np.savetxt(path, np.column_stack([times, errors, np.full(len(errors), vctrl)]),
                    header="time_s phase_error_s vctrl_v", comments="")
         return path
 
-    def compare(self, folder, settle, transistors):
-        result = run_model("compare", CASES / "model_tt.json", self.write(folder, "settle", settle, 4e-9),
-                           self.write(folder, "transistors", transistors, 7.2e-9))
+    def compare(self, folder, settle, transistors, parameters=CASES / "model_tt.json", vctrl=0.9):
+        result = run_model("compare", parameters, self.write(folder, "settle", settle, 4e-9),
+                           self.write(folder, "transistors", transistors, 7.2e-9, vctrl))
         self.assertEqual(result.returncode, 0, result.stderr)
         return printed(result.stdout)
 
@@ -240,7 +240,7 @@ class Compare(unittest.TestCase):
             values = self.compare(folder, settle, transistors)
         self.assertAlmostEqual(values["model_error_settle_pct"], 10, delta=0.1)
         self.assertAlmostEqual(values["model_error_transistor_pct"], 0, delta=0.1)
-        self.assertEqual(values["model_error_pct"], values["model_error_settle_pct"])
+        self.assertAlmostEqual(values["model_error_pct"], 10, delta=0.1)
 
     def test_transistor_bump(self):
         report("a bump of 10 % of the step in the transistor trace")
@@ -250,10 +250,10 @@ class Compare(unittest.TestCase):
             values = self.compare(folder, settle, transistors)
         self.assertAlmostEqual(values["model_error_transistor_pct"], 10, delta=0.1)
         self.assertAlmostEqual(values["model_error_settle_pct"], 0, delta=0.1)
-        self.assertEqual(values["model_error_pct"], values["model_error_settle_pct"])
+        self.assertAlmostEqual(values["model_error_pct"], 10, delta=0.1)
 
-    def test_settling_part_gates(self):
-        report("the settling part gates, whichever part is larger")
+    def test_worse_part_gates(self):
+        report("the worse of the two parts gates, whichever it is")
         for settle_bump, transistor_bump in ((0.1, 0.05), (0.05, 0.1)):
             settle, transistors, settle_step, transistor_step = self.responses()
             settle[30] += settle_bump * settle_step
@@ -262,7 +262,24 @@ class Compare(unittest.TestCase):
                 values = self.compare(folder, settle, transistors)
             self.assertAlmostEqual(values["model_error_settle_pct"], 100 * settle_bump, delta=0.1)
             self.assertAlmostEqual(values["model_error_transistor_pct"], 100 * transistor_bump, delta=0.1)
-            self.assertAlmostEqual(values["model_error_pct"], 100 * settle_bump, delta=0.1)
+            self.assertAlmostEqual(values["model_error_pct"], 100 * max(settle_bump, transistor_bump), delta=0.1)
+
+    def test_start_offset(self):
+        # A transistor trace that starts 5 mV above lock runs Kvco x 5 mV fast; with the
+        # lock vctrl given, the model starts with that offset and reads 0.
+        report("a transistor trace that starts 5 mV above the lock vctrl")
+        offset_hz = self.model.kvco * 5e-3
+        settle, transistors, _, _ = self.responses(offset_hz)
+        with tempfile.TemporaryDirectory() as folder:
+            parameters = Path(folder) / "model.json"
+            data = json.loads((CASES / "model_tt.json").read_text())
+            data["lock_vctrl_v"] = 0.9
+            parameters.write_text(json.dumps(data))
+            with_lock = self.compare(folder, settle, transistors, parameters, vctrl=0.905)
+            without = self.compare(folder, settle, transistors, vctrl=0.905)
+        self.assertAlmostEqual(with_lock["model_error_transistor_pct"], 0, delta=0.1)
+        self.assertAlmostEqual(with_lock["start_offset_transistor_mhz"], offset_hz / 1e6, delta=1e-3)
+        self.assertGreater(without["model_error_transistor_pct"], 1.0)
 
     def test_scaled_response(self):
         # The rule divides by the simulated step, so a model 1.2 times the
