@@ -563,3 +563,109 @@ in copies of the logic.
      - ``make tables`` after ``make layout``, then ``make logic``: 81 cases,
        no failure, on the three new tables, and ``make slips`` catches all
        seven patches.
+
+Fourth round
+------------
+
+The fourth table holds the cases that a review found on the clean-clone CI
+run's own traces and on copies of the loop bench, with the repairs made in the
+loop bench, the model, the divider and the QVCO's bias. X-4 to X-10, X-12,
+X-14 and X-15 are not in this table yet: they belong to the output buffers'
+skew, the trim under mismatch, the logic's watchdog and lock window, the
+logic's timing in the stock flow and the pump at ss and -40 C, and they stand
+in ``signoff/pending`` until those blocks are reworked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X-1
+     - serious
+     - model_error_pct had been changed to the settling part alone after the
+       part against the ten transistor cycles read 20.27 % at ss, so the
+       model_agreement row passed on the easier of its two figures.
+     - The row judges the worse of the two parts again. The model and the
+       bench were mended (X-2, X-3), not the rule.
+     - tests/test_model.py: the model's own responses plus a constant read
+       0 within 0.1 %, a bump of 10 % of the step at one reference edge reads
+       10 % within 0.1 % in either part and in model_error_pct, and the worse
+       part gates whichever it is. The ``loop`` bench at tt, ss and ff in
+       the CI run in the README: model_error_pct 6.27, 7.34 and 9.95 %, the
+       settling part 4.63, 7.34 and 4.14 % and the ten-cycle part 6.27, 7.25
+       and 9.95 %.
+   * - X-2
+     - serious
+     - The settling run's fb came from kit inverters and rose in about 40 ps,
+       while div8's own buffer into its load rose in 138 to 192 ps. At ss the
+       settling run with fb through div8's buf_1 locked with fb 113 ps early,
+       outside the bench's 100 ps lock rule, where the old settling run read
+       -46.7 ps. The ten-cycle run started with vctrl 3.5 to 4 mV above the
+       clocks block's lock.
+     - The settling run clocks div8 on transistors from a behavioural
+       800 MHz edge, so fb comes through the cell's own buffer into the
+       detector and the wires, and div8 drives fb with buf_4, an edge like the
+       reference's (-63.5 ps at ss on the same parameters,
+       doc/notes/loop-feedback-edge.md). That run needs steps of at most 20 ps
+       (at 40 ps the fb edge jumped by up to 30 ps a cycle). The ten-cycle run
+       holds vctrl at the clocks block's lock through a switch until 0.5 ns
+       before the first reference edge, and its trace takes vctrl as the mean
+       over the nanosecond before each edge, which removes the tank's ripple.
+       The model takes Kvco at the lock vctrl from the clocks block, Icp from
+       the pump bench at the lock vctrl, and the start offset from that mean.
+     - ``loop`` bench at tt, ss and ff in the CI run: static error of the
+       settling run -39.6, -61.6 and -27.2 ps with a spread of 0.27, 1.23 and
+       2.24 ps, every corner locked, and the ten cycles starting 0.23, 0.37
+       and 0.84 MHz off by vctrl's mean before their first edge.
+   * - X-3
+     - serious
+     - A start from band 11 at ff (the search keeps 10) with the opposite
+       phase error locked, but the model read 26.0 % against the ten cycles,
+       because vctrl fell to 0.72 V, outside the f(vctrl) fit of vmid ± 0.15 V.
+       The ten cycles' correction was judged against zero at 0.8 of the first
+       error, which a loop with half the gain would pass.
+     - The settling run's oscillator locks where the clocks block does, with
+       the clocks block's gain there, and takes its curvature from five points
+       within ± 0.25 V of the estimated lock vctrl. The ten cycles' errors are
+       taken from the settling run's lock phase, and the mean of the last three
+       must be at most half of the first.
+     - tests/measure.test (correction-slow, correction-lock); ``make
+       loop-neighbour CORNER=ff``, the loop bench from the checked neighbour
+       band with fb early, run once before the CI run: it locks (settling
+       0.95 µs, static -23.8 ps, the ten cycles' tail 0.47 of their first
+       error from lock), but the model reads 27.6 % against the settling run
+       and 16.9 % against the ten cycles, as vctrl falls from 0.808 to 0.705 V
+       and the band's gain falls below the model's linear Kvco. That held-out
+       case is not yet covered and stands in ``signoff/pending``
+       (model_agreement_heldout).
+   * - X-11
+     - moderate
+     - The review found that signoff sizes a cap_var_lvt written with vm and
+       no m as vm fingers, and took the 'tool:' row on vm to be untrue.
+     - The bank was written with vm and no m in cells/bank.sp and in both
+       extracted netlists. pex passed, but lvs failed on every trim bit ("XV0p
+       is cap_var_lvt W=1 L=0.18 in the schematic and W=2 L=0.18 in the
+       layout"): the lvs of a drawn block multiplies by m alone (signoff help
+       drawn, lvs). The vm reading that the review saw serves the kit's
+       KLayout deck. The kit's model also leaves the fixed 0.15 fF a terminal
+       unscaled by vm. The netlists keep m and the benches' rewrite stays.
+     - Not fixed: the varactor_vm 'tool:' row in ``signoff/pending`` states
+       the failure. ``signoff run signoff/bank.toml`` passes lvs and pex on
+       the netlists with m.
+   * - X-13
+     - moderate
+     - The bias lines fed the 125:1 tail mirrors unfiltered: 1.27 nA/√Hz of
+       switching-tail noise at 1 MHz and 0.59 at 10 MHz at tt (tail_noise
+       deck, tanks and drains held at their DC point).
+     - Each tail gate takes an RC from its diode (530 kΩ of res_xhigh_po and
+       the tail's own gate, 0.73 pF more on the coupling tail, a pole near
+       200 kHz), shorted by a kit NMOS until the logic asserts lock, so the
+       tails settle as fast as before during the Start step and the search,
+       and the Acquire step's first cycles see no switch charge. The tail
+       noise fell to 0.39 and 0.048 nA/√Hz (doc/notes/qvco-tail-filter.md).
+     - ``bias`` bench, project rows tail_settle and tail_settle_ss_cold
+       (0.0005, 0.0003 and 0.0012 % at tt, ss and ss at -40 C in the CI run in the README); the ``noise`` bench's jitter_bias_ps (0.12, 0.08 and 0.24 ps).

@@ -38,59 +38,65 @@ junction areas and estimated wire loads, with the tank bank's extracted
 netlist in both tanks. "Extracted" figures come from the drawn bank alone,
 extracted with wire and via resistance (`signoff/bank.toml`).
 "Behavioural" figures come from the loop bench's settling run, whose
-oscillator and divider are behavioural and fitted at that corner to the
-oscillator and divider benches, with the bias, PFD, pump and filter on
-transistors. "Model" figures come from the Python loop model in `model/`, fed
-with the block benches' figures at that corner. `tuning`, `blocks`, `loop`,
-`trim`, `quadrature`, `duty` and `logic` are the sign-off benches; other
+oscillator and divider up to 800 MHz are behavioural and fitted at that
+corner to the oscillator, clocks-block and divider benches, with the bias,
+PFD, pump, filter and divide-by-8 on transistors. "Model" figures come from
+the Python models in `model/`, fed with the benches' figures at that corner;
+the jitter figures are estimates from simulated sensitivities and device
+noise. `tuning`, `blocks`, `loop`, `noise`, `bias`, `trim`, `quadrature`,
+`duty` and `logic` are the sign-off benches; other
 names are block benches (`make bench BENCH=NAME CORNER=C`). Rows of the
 specification that are not met or not built yet are listed in
 `signoff/pending`.
 
 | Row | Figure at tt / ss / ff | Specification | Run | Source |
 |---|---|---|---|---|
-| osc_low: lowest band at 0.45 V, worse of both modes | 2.905 / 2.787 / 3.033 GHz | at most 3.12 GHz | `tuning` | schematic |
-| osc_high: highest band at VDD - 0.45 V | 3.532 / 3.418 / 3.648 GHz | at least 3.28 GHz | `tuning` | schematic |
-| osc_overlap: least overlap of adjacent bands | 64.2 / 51.7 / 71.3 MHz | at least 10 MHz | `tuning` | schematic |
+| osc_low: lowest band at 0.45 V, worse of both modes | 2.905 / 2.788 / 3.034 GHz | at most 3.12 GHz | `tuning` | schematic |
+| osc_high: highest band at VDD - 0.45 V | 3.533 / 3.419 / 3.650 GHz | at least 3.28 GHz | `tuning` | schematic |
+| osc_overlap: least overlap of adjacent bands | 64.7 / 51.7 / 71.4 MHz | at least 10 MHz | `tuning` | schematic |
 | osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.449 GHz | at least 3.28 GHz | `tuning` at ss, -40 °C | schematic |
-| loop_bandwidth | 2.176 / 2.038 / 2.222 MHz | 1.5 to 3 MHz | `blocks` | model |
-| phase_margin | 66.7 / 69.7 / 63.5° | at least 55° | `blocks` | model |
-| lock_time: enable to lock, search included | 9.42 / 9.55 / 9.35 µs | at most 20 µs | `blocks` | model |
-| ref_spur (stretch -45 dBc) | -60.9 / -56.1 / -63.2 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| loop_bandwidth | 2.182 / 2.039 / 2.210 MHz | 1.5 to 3 MHz | `blocks` | model |
+| phase_margin | 66.6 / 69.4 / 63.3° | at least 55° | `blocks` | model |
+| lock_time: enable to lock, search included | 9.41 / 9.55 / 9.35 µs | at most 20 µs | `blocks` | model |
+| ref_spur (stretch -45 dBc) | -60.9 / -56.5 / -63.3 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| jitter, 10 kHz to 50 MHz (unmet at tt and ss, in `signoff/pending`) | 1.83 / 2.29 / 1.46 ps | at most 1.5 ps | `noise` | model estimate |
+| jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 1.814, 0.080, 0.089, 0.122, 0.107, 0.039 ps; ss: 0.087, 2.280, 0.097, 0.083, 0.083, 0.153, 0.044 ps; ff: 0.137, 1.429, 0.056, 0.085, 0.242, 0.069, 0.033 ps | none | `noise` | model estimate |
+| phase noise at 1 MHz, free running (reported) | -112.9 / -115.5 / -108.1 dBc/Hz | none | `noise` | model estimate |
+| jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -220.4 / -219.3 / -221.6 dB | none | `noise`, with the power of the blocks it simulates (27.6 / 22.6 / 32.6 mW) | model estimate |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
 | power: supply power in lock at tt | 33.61 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, model against the settling run (model_error_pct, corrected step) | 4.80 / 6.86 / 4.57 % | at most 20 % | `loop` | model against behavioural |
-| the same against the ten cycles on transistors (model_error_transistor_pct, reported, listed as unmet) | 8.13 / 20.25 / 12.83 % | at most 20 % | `loop` | model against schematic |
+| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 6.27 / 7.34 / 9.95 % (settling part 4.63 / 7.34 / 4.14 %, ten-cycle part 6.27 / 7.25 / 9.95 %) | at most 20 % | `loop` | model against behavioural and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 81 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
-| Kvco at the band the search keeps, at its lock vctrl | 128 / 126 / 125 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
-| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.68 to 49.71 / 49.75 to 52.70 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
-| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 48.01 to 49.44 / 49.00 to 52.40 / 49.30 to 50.26 % | 47 to 53 % | `duty` | schematic |
-| duty_i_ss_cold, duty_q_ss_cold: at ss, 1.71 V, -40 °C (project rows) | 49.87 to 52.13 %, 49.39 to 51.96 % | 47 to 53 % | `duty` at ss, -40 °C | schematic |
-| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.016 to 0.484 / 0.020 to 0.349° | at most 1.5° | `quadrature` | schematic |
-| iq_error_untrimmed (reported) | 0.20 to 9.31 / 0.91 to 6.60° | none | `quadrature` | schematic |
+| Kvco at the band the search keeps, at its lock vctrl | 129 / 126 / 124 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
+| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.67 to 49.72 / 49.75 to 52.73 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
+| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 48.01 to 49.42 / 49.01 to 52.37 / 49.29 to 50.26 % | 47 to 53 % | `duty` | schematic |
+| duty_i_ss_cold, duty_q_ss_cold: at ss, 1.71 V, -40 °C (project rows) | 49.80 to 52.01 %, 49.31 to 51.74 % | 47 to 53 % | `duty` at ss, -40 °C | schematic |
+| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.008 to 0.167 / 0.009 to 0.224° | at most 1.5° | `quadrature` | schematic |
+| iq_error_untrimmed (reported) | 0.92 to 5.97 / 0.12 to 3.74° | none | `quadrature` | schematic |
+| tail_settle, tail_settle_ss_cold: worst tail current's error at 1.3 µs (project rows, tt / ss / ss at -40 °C) | 0.0005 / 0.0003 / 0.0012 % | at most 0.5 % | `bias` | schematic |
 | trim_range: I-Q capacitance at code ±63 (project row) | 0.668 / 0.672 / 0.625 % of the tank capacitance | at least 0.6 % | `trim` | schematic |
-| trim_step: largest I/Q step between adjacent codes (project row) | 0.28 / 0.15 / 0.36° | at most 0.5° | `trim` | schematic |
+| trim_step: largest I/Q step between adjacent codes (project row) | 0.30 / 0.15 / 0.41° | at most 0.5° | `trim` | schematic |
 | trim_monotonic (project row) | 1 / 1 / 1 | 1 | `trim` | schematic |
-| iq_sensitivity S (project row, reported) | 45.7 / 25.0 / 62.5 rad | none | `trim` | schematic |
-| vmax_core_varactor, vmax_trim_varactor (project rows, tt / ff) | 0.84 / 0.85 V, 1.37 / 1.40 V | at most 2.071 V | `trim` | schematic |
+| iq_sensitivity S (project row, reported) | 49.0 / 25.0 / 70.5 rad | none | `trim` | schematic |
+| vmax_core_varactor, vmax_trim_varactor (project rows, tt / ff) | 0.85 / 0.85 V, 1.37 / 1.40 V | at most 2.071 V | `trim` | schematic |
 | vmax_band_switch (project row, tt / ff) | 1.82 / 1.90 V (a closed switch, gate at VDD; an open one 1.54 / 1.65 V) | at most 1.95 V | `trim` | schematic, extracted bank |
 | qlead_bands (project row) | 0 / 0 / 0, and 0 at ss, -40 °C | at most 0 | `tuning` | schematic |
 | bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 46.8 / 34.1 / 69.1 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
 | Bank area and wiring capacitance | 44834 µm², 1474 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
-| jitter | not built | at most 1.5 ps | `noise`, not built |  |
 
 In the CI run `signoff run signoff/himqo.toml` ended `SIGNOFF OPEN`. Every
-row above is met, and the rows that failed (jitter, the logic's flow) are
-listed in `signoff/pending`. model_agreement judges the model against the
-settling run alone (4.80, 6.86 and 4.57 %). The model against the ten cycles
-on transistors, which the row should also judge, read 20.25 % at ss; it is
-printed beside the row and listed as unmet in `signoff/pending`
-(model_agreement_transistor, doc/model.md).
-`signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on one 'tool:' row: the
-kit's Magic deck marks every trim varactor gate, which `make bank-drc` judges
-in its place (doc/notes/bank-varactor-drc.md). The duty at ss reaches
-52.70 %, 0.30 % inside its limit. The pump's UP/DN mismatch at ss, 1.71 V and
--40 °C reads 2.52 % at 2 ns of skew against the plan's 2 %
+row above is met except jitter at tt and ss, and the rows that failed
+(jitter and the logic's flow) are listed in `signoff/pending`.
+model_agreement judges the worse of its two parts again, and both are within
+10 % at every corner. `signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on
+one 'tool:' row: the kit's Magic deck marks every trim varactor gate, which
+`make bank-drc` judges in its place (doc/notes/bank-varactor-drc.md). The
+duty at ss reaches 52.73 %, 0.27 % inside its limit. The tail filters' new
+devices draw their own mismatch, so the quadrature samples differ from the
+CI run before (untrimmed 0.92 to 5.97° at tt against 0.20 to 9.31°), and
+their switches and capacitor moved S at ff from 62.5 to 70.5 rad and the
+trim's largest step there from 0.36 to 0.41°. The pump's UP/DN mismatch at
+ss, 1.71 V and -40 °C reads 2.52 % at 2 ns of skew against the plan's 2 %
 (doc/notes/pump-slow-cold.md, listed in `signoff/pending`).
 
 ### Tuning bench at each corner
@@ -105,12 +111,12 @@ over the bands where each mode held. It runs at tt, ss and ff and at ss and
 
 | Figure | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|
-| f_low_ghz | 2.9052 | 2.7873 | 3.0334 | 2.7947 |
-| f_high_ghz | 3.5315 | 3.4181 | 3.6479 | 3.4486 |
-| overlap_mhz | 64.15 | 51.68 | 71.29 | 58.30 |
-| f_low_qlag_ghz | 2.9052 | 2.7873 | 3.0334 | 2.7947 |
-| f_high_qlag_ghz | 3.5315 | 3.4181 | 3.6479 | 3.4486 |
-| overlap_qlag_mhz | 64.15 | 51.68 | 71.29 | 58.30 |
+| f_low_ghz | 2.9049 | 2.7875 | 3.0337 | 2.7944 |
+| f_high_ghz | 3.5327 | 3.4189 | 3.6495 | 3.4490 |
+| overlap_mhz | 64.68 | 51.72 | 71.44 | 58.63 |
+| f_low_qlag_ghz | 2.9049 | 2.7875 | 3.0337 | 2.7944 |
+| f_high_qlag_ghz | 3.5327 | 3.4189 | 3.6495 | 3.4490 |
+| overlap_qlag_mhz | 64.68 | 51.72 | 71.44 | 58.63 |
 | bands_held_qlead | 0 | 0 | 0 | 0 |
 | pairs_judged_qlead | 0 | 0 | 0 | 0 |
 
@@ -118,7 +124,11 @@ The Q-leading sweep held no band at any corner: a start towards that mode
 falls into the Q-lagging mode within 20 ns, because the coupling gate
 resistors make Q lagging the only mode that holds
 (doc/notes/qvco-leading-mode.md). Coverage is therefore the Q-lagging
-mode's, and no Q-leading figure is printed.
+mode's, and no Q-leading figure is printed. The bench runs only the first
+four points of the Q-leading sweep, since a sweep that has left that mode
+holds no band at both ends (CPU ledger below); the whole sweep still runs if
+the fourth point holds the Q-leading mode. The figures moved in the fourth
+digit from the CI run before with the tail filters' devices.
 
 ### Blocks bench at each corner
 
@@ -131,38 +141,40 @@ filter in lock with that capacitance, and the model, which takes the band
 spacing from the kept band and its checked neighbour. The band runs take 6 ps
 steps with the trapezoidal rule's frequency warping mapped back, and the
 capacitance run 4 ps (doc/notes/oscillator-run-step.md). In the CI run it
-took 13 to 15 minutes a corner with every core busy; at tt alone (`signoff
-sim signoff/himqo.toml blocks --corner tt`) it took 5.2 minutes.
+took 12 to 20 minutes a corner at lower priority beside the loop bench, and
+about 12 minutes of CPU a corner (ledger below). The divider's delay is
+about 10 ps shorter than in the CI run before, because the divide-by-8 now
+drives fb with buf_4 (doc/notes/loop-feedback-edge.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band | 17 | 23 | 10 |
-| vctrl_lock_v | 0.9047 | 0.7851 | 0.9558 |
-| kvco_mhz_per_v | 128.38 | 126.03 | 124.77 |
-| vctrl_cap_pf | 0.875 | 0.656 | 1.094 |
+| vctrl_lock_v | 0.9039 | 0.7842 | 0.9515 |
+| kvco_mhz_per_v | 128.77 | 126.28 | 124.15 |
+| vctrl_cap_pf | 0.878 | 0.684 | 1.112 |
 | divider_ok | 1 | 1 | 1 |
 | icp_ua | 291.07 | 233.76 | 365.95 |
 | icp_mismatch_pct | 0.266 | 0.345 | -0.561 |
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
-| div_delay_ps | 840.9 | 1056.6 | 690.2 |
-| static_phase_ns | -0.0212 | -0.0434 | -0.022 |
-| up_width_ps | 703.2 | 923.7 | 586.2 |
-| dn_width_ps | 728.6 | 973.2 | 611.5 |
-| vctrl_ripple_mv | 22.4 | 30.45 | 21.89 |
-| bandwidth_mhz | 2.176 | 2.038 | 2.222 |
-| phase_margin_deg | 66.67 | 69.69 | 63.45 |
-| fc_over_fref | 0.0218 | 0.0204 | 0.0222 |
+| div_delay_ps | 831.0 | 1048.6 | 678.9 |
+| static_phase_ns | -0.0212 | -0.0394 | -0.0219 |
+| up_width_ps | 703.2 | 924.8 | 586.2 |
+| dn_width_ps | 728.6 | 968.6 | 611.4 |
+| vctrl_ripple_mv | 22.34 | 28.41 | 21.6 |
+| bandwidth_mhz | 2.182 | 2.039 | 2.21 |
+| phase_margin_deg | 66.64 | 69.41 | 63.33 |
+| fc_over_fref | 0.0218 | 0.0204 | 0.0221 |
 | zero_hz | 3.788e+05 | 2.871e+05 | 5.102e+05 |
-| pole_hz | 1.393e+07 | 1.479e+07 | 1.393e+07 |
-| lock_time_us | 9.42 | 9.55 | 9.35 |
+| pole_hz | 1.389e+07 | 1.427e+07 | 1.372e+07 |
+| lock_time_us | 9.41 | 9.55 | 9.35 |
 | steps_us | 7.73 | 7.73 | 7.73 |
 | search_us | 3.77 | 3.77 | 3.77 |
-| acquire_us | 0.41 | 0.54 | 0.34 |
-| residual_offset_mhz | 21.21 | 22.55 | 19.61 |
-| spur_dbc | -60.94 | -56.09 | -63.17 |
-| spur_2_dbc | -67.22 | -62.23 | -69.49 |
+| acquire_us | 0.4 | 0.54 | 0.34 |
+| residual_offset_mhz | 21.23 | 22.55 | 19.6 |
+| spur_dbc | -60.93 | -56.49 | -63.33 |
+| spur_2_dbc | -67.21 | -62.7 | -69.64 |
 
 ### Loop bench at each corner
 
@@ -170,67 +182,79 @@ The whole loop on transistors takes about 5 s of CPU for each simulated
 nanosecond, so about 90 minutes a corner, which is beyond the bench's time
 limit. The loop bench therefore runs the two runs that the specification
 allows in its place. It first runs the logic's band search on transistors at
-vmid (only the bands that the search visits), fits f(vctrl) at the band it
-keeps from five points of the oscillator bench, and reads the clocks block's
-frequency and first feedback edge at two vctrl 50 mV apart about the lock
-point. The settling run starts from that band and vctrl with the feedback
-0.5 ns late, with a behavioural oscillator and divider fitted to those
-benches (a quadratic f(vctrl) and the divider's delay from tank to fb) and
-the bias, PFD, pump and filter on transistors. The ten-cycle run has every
-block on transistors: the oscillator runs 80 ns before the divider's reset is
-released, as in the clocks-block runs, and the reference starts 0.3 ns before
-the first feedback edge (doc/notes/loop-ten-cycle-start.md). The two runs go
-side by side. The divider bench is driven at the tank's common mode and peak
-from the kept band's own search run.
+vmid (only the bands that the search visits), reads f(vctrl) at the band it
+keeps at four more points within 0.25 V of its estimated lock vctrl, and
+reads the clocks block's frequency and first feedback edge at two vctrl 50 mV
+apart about the lock point. The settling run starts from that band with the
+feedback 0.5 ns late. Its oscillator is behavioural and locks where the
+clocks block does, with the clocks block's gain there and the curvature of
+the oscillator bench's five points. Its divider is behavioural up to the
+800 MHz clock, and the divide-by-8 runs on transistors, so fb reaches the
+detector through the cell's own output buffer and load, as in the PLL
+(doc/notes/loop-feedback-edge.md). The bias, PFD, pump and filter are on
+transistors. The ten-cycle run has every block on transistors: the
+oscillator runs 80 ns before the divider's reset is released, as in the
+clocks-block runs, vctrl is held at the clocks block's lock until 0.5 ns
+before the first reference edge, and the reference starts 0.3 ns before the
+first feedback edge (doc/notes/loop-ten-cycle-start.md). The tail filters
+stay shorted in both runs, as they are until Lock. The two runs go side by
+side. The divider bench is driven at the tank's common mode and peak from the
+kept band's own search run, and the pump bench holds vctrl at the lock level.
 
 locked is 1 when the settling run is locked, every feedback period of the
-transistor run holds 32 oscillator cycles, and its error shrinks: the mean of
-its last three errors is at most 0.8 of the first and has moved towards zero.
-The lock rule of a run is that over the last 20 reference cycles every
-reference edge has a feedback edge, the phase error moves by at most 20 ps
-peak to peak, its mean is within 100 ps, and every feedback period is within
-20 ps of 10 ns. settle_us is the time from the first reference edge after
-which the error stays within 10 ps of its final mean. model_error_pct is the
-worse of two parts. Each part is the largest difference between the model's
-phase error and a run's at each reference edge, as a share of that run's first
-error less the settling run's final mean, with the model started from the same
-step about its own static error. One part is scored over the settling run, the
-other over the ten cycles on transistors (doc/model.md).
+transistor run holds 32 oscillator cycles, and its error shrinks: taken from
+the settling run's lock phase, the mean of its last three errors is at most
+half of the first and has moved towards the lock phase. The lock rule of a
+run is that over the last 20 reference cycles every reference edge has a
+feedback edge, the phase error moves by at most 20 ps peak to peak, its mean
+is within 100 ps, and every feedback period is within 20 ps of 10 ns.
+settle_us is the time from the first reference edge after which the error
+stays within 10 ps of its final mean. model_error_pct is the worse of two
+parts. Each part is the largest difference between the model's phase error
+and a run's at each reference edge, as a share of that run's first error less
+the settling run's final mean, with the model started from the same step
+about its own static error and from the run's own start offset (Kvco times
+vctrl's mean over the nanosecond before the first edge, less the lock
+vctrl). One part is scored over the settling run, the other over the ten
+cycles on transistors (doc/model.md). The model takes Kvco at the lock vctrl
+from the clocks block and Icp from the pump bench at the lock vctrl.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | settle_locked | 1 | 1 | 1 |
-| settle_us | 1.0200 | 1.3000 | 0.9300 |
-| static_phase_error_ps | -31.64 | -46.72 | -13.74 |
-| phase_error_spread_ps | 2.94 | 3.35 | 1.66 |
-| model_error_pct (the settling part) | 4.80 | 6.86 | 4.57 |
-| model_error_settle_pct | 4.80 | 6.86 | 4.57 |
-| model_error_transistor_pct | 8.13 | 20.25 | 12.83 |
+| settle_us | 0.9800 | 1.3200 | 0.7000 |
+| static_phase_error_ps | -39.62 | -61.57 | -27.17 |
+| phase_error_spread_ps | 0.27 | 1.23 | 2.24 |
+| model_error_pct (the worse part) | 6.27 | 7.34 | 9.95 |
+| model_error_settle_pct | 4.63 | 7.34 | 4.14 |
+| model_error_transistor_pct | 6.27 | 7.25 | 9.95 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_error_ps | 402.95 | 224.55 | 228.06 |
-| transistor_last_error_ps | -4.13 | -49.27 | -17.44 |
+| transistor_first_from_lock_ps | 179.83 | 283.90 | 269.74 |
+| transistor_tail_from_lock_ps | 37.09 | 69.63 | 53.31 |
+| transistor_tail_share | 0.206 | 0.245 | 0.198 |
+| start_offset_transistor_mhz | 0.232 | 0.370 | 0.840 |
 | band | 17 | 23 | 10 |
-| power_mw | 33.611 | 29.088 | 37.196 |
-| iq_phase_deg | 90.73 | 90.26 | 91.32 |
+| power_mw | 33.605 | 29.093 | 37.206 |
+| iq_phase_deg | 90.81 | 90.24 | 91.46 |
 | q_lags | 1 | 1 | 1 |
-| duty_i_pct | 49.20 | 51.30 | 50.07 |
-| duty_q_pct | 49.20 | 51.30 | 50.07 |
-| duty_i_clkbuf_pct | 56.64 | 60.06 | 58.18 |
-| duty_q_clkbuf_pct | 56.65 | 60.05 | 58.18 |
-| kvco_mhz_per_v | 128.62 | 126.23 | 125.56 |
-| clock_kvco_mhz_per_v | 133.40 | 128.80 | 130.60 |
-| vctrl_cap_pf | 0.875 | 0.656 | 1.094 |
-| icp_ua | 291.07 | 233.76 | 365.95 |
-| icp_mismatch_pct | 0.266 | 0.345 | -0.561 |
+| duty_i_pct | 49.20 | 51.30 | 50.08 |
+| duty_q_pct | 49.21 | 51.30 | 50.08 |
+| duty_i_clkbuf_pct | 56.62 | 60.05 | 58.18 |
+| duty_q_clkbuf_pct | 56.63 | 60.04 | 58.18 |
+| kvco_mhz_per_v | 125.14 | 121.47 | 118.20 |
+| clock_kvco_mhz_per_v | 134.00 | 129.20 | 130.60 |
+| vctrl_cap_pf | 0.878 | 0.684 | 1.112 |
+| icp_ua | 291.07 | 233.73 | 365.94 |
+| icp_mismatch_pct | 0.262 | 0.353 | -0.613 |
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
-| div_delay_ps | 840.9 | 1056.6 | 690.2 |
-| vctrl_lock_v | 0.8989 | 0.7972 | 0.9385 |
-| first_feedback_ns | 85.246 | 85.624 | 85.313 |
+| div_delay_ps | 831.0 | 1048.6 | 678.9 |
+| vctrl_lock_v | 0.8949 | 0.7953 | 0.9327 |
+| first_feedback_ns | 85.232 | 85.632 | 85.327 |
 
 iq_phase_deg and the duty cycles are read at clk_i and clk_q, which carry
 a clkbuf_16 input and the 100 fF wire estimate each, without mismatch; the
@@ -238,23 +262,125 @@ clkbuf_16 outputs' duty is printed beside them and gates nothing. The
 specification's duty and I/Q rows are judged by the duty and quadrature
 benches under mismatch.
 
-Every corner locks, and Kvco at the lock vctrl is 126 to 129 MHz/V from
-the oscillator bench and 129 to 133 MHz/V from the clocks block at tt, ss and
-ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md gives
-it over the whole lock window at five points, with the five-bit trim of that
-time). The static phase error (behavioural settling run) is set by charge
-that the pump injects and shares at its switch edges, which the loop cancels
-by holding DN longer than UP (doc/notes/pump-static-phase.md). Power rose
-from 24.8 mW to 32.9 mW at tt when the output buffers took over their 100 fF
-wire loads (design review W-4), and to 33.5 mW with the low-Vt buffer stages
-that hold the duty cold; it reads 33.6 mW with the band switches' followers
-and 37.2 mW at ff, where no power row applies.
-In the CI run the loop bench started with the spec checks, beside the
-tuning bench at four corners and the blocks bench at tt, and took 42 to 46
-minutes a corner, two ngspice at a time, with the extracted bank in both
-tanks. The ten-cycle part at ss and two of its figures (the last error and
-the clocks block's Kvco) moved in the fourth digit from the CI run before,
-which read 20.27 %, -49.32 ps and 129.00 MHz/V on its own build of the bank.
+Every corner locks, and Kvco at the lock vctrl is 118 to 125 MHz/V from the
+oscillator bench's fit and 129 to 134 MHz/V from the clocks block at tt, ss
+and ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md).
+The static phase error (settling run) is set by charge that the pump injects
+and shares at its switch edges, which the loop cancels by holding DN longer
+than UP (doc/notes/pump-static-phase.md), and by the fb edge at the
+detector. With fb through the divide-by-8's own buf_4 it reads -39.6, -61.6
+and -27.2 ps; with the buf_1 that the cell had before, the settling run at ss
+locked with fb 113 ps early, outside the bench's 100 ps rule
+(doc/notes/loop-feedback-edge.md). The ten cycles start 0.23, 0.37 and
+0.84 MHz off, from vctrl's mean over the nanosecond before their first edge
+against the clocks block's lock, which the model takes as its start offset,
+and their last three errors keep 0.21, 0.25 and 0.20 of the first from the
+lock phase. Power reads 33.6 mW at tt and 37.2 mW at ff, where no power row
+applies. In the CI run the loop bench took 23 to 26 minutes a corner at
+normal priority, two ngspice at a time, and 41 minutes of CPU a corner.
+
+A held-out start, `make loop-neighbour CORNER=ff` (band 11, the checked
+neighbour of the kept band 10, with fb 0.5 ns early and 0.3 ns early in the
+ten cycles), was run once before the CI run on the same tree's cells. It
+locked (settling 0.95 µs, static -23.8 ps, the ten cycles' tail 0.47 of
+their first error from lock), but the model read 27.63 % against the
+settling run and 16.93 % against the ten cycles. vctrl fell from the band's
+lock at 0.808 V to 0.705 V, where the band's gain is below the 102 MHz/V that
+the linear model takes at lock. That case is listed in `signoff/pending`
+(model_agreement_heldout).
+
+### Noise bench at each corner
+
+Every jitter and phase-noise figure here is an estimate from simulated
+sensitivities and device noise, not a measured random jitter: ngspice's
+devices are silent in transient. The noise bench finds its own band near
+3.2 GHz from one run and the bank's AC sweep, as the trim bench does, and its
+vctrl for 3.2 GHz. It kicks the QVCO with 24 small charges in one transient
+(8 on the tanks, 4 on each tail's common node, 2 on each slow node: vctrl,
+vvar and the tail gates) and reads each kick's phase shift against an
+unkicked run beside it, which gives the impulse sensitivity function of each
+node. It takes the devices' white and flicker noise at 16 bias points of the
+cycle from .noise with the default solver, and combines them with the
+sensitivity (white noise through its rms, flicker up-converted through its
+mean, which is an upper estimate). The slow nodes are read as frequency
+sensitivities. The pump's noise comes from .noise of the pump with its
+switches on, weighted by the share of the reference period that UP and DN
+conduct in lock; the filter's R1 from the filter; the dividers' and buffers'
+noise from .noise at their switching points, as jitter through their slopes;
+and the reference is the assumed one of -140 dBc/Hz at 10 kHz with a
+-155 dBc/Hz floor. model/noise.py shapes each source by the loop's transfer
+at that corner, from the bench's own Kvco, Icp, R1, C1 and C2, and integrates
+from 10 kHz to 50 MHz. fom_db is 10 log10 of jitter squared (s²) times
+power (mW), with the power of the blocks that the bench simulates (the QVCO,
+the divider chain with one output buffer, the bias, PFD and pump; the Q
+buffer, the matched load and qorder are not counted, so the figure is
+slightly optimistic).
+
+| Figure (model estimate) | tt | ss | ff |
+|---|---|---|---|
+| band | 18 | 23 | 11 |
+| vctrl_lock_v | 0.7713 | 0.7842 | 0.8291 |
+| kvco_mhz_per_v | 133.64 | 126.28 | 106.69 |
+| kvco_kick_mhz_per_v | 106.42 | 117.92 | 79.22 |
+| vctrl_cap_pf | 0.884 | 0.738 | 0.988 |
+| icp_ua | 291.07 | 233.76 | 365.95 |
+| up_width_ps | 712.7 | 934.9 | 595.1 |
+| dn_width_ps | 715.1 | 939.6 | 596.6 |
+| jitter_ps | 1.828 | 2.292 | 1.462 |
+| jitter_vco_ps | 0.08501 | 0.08659 | 0.1369 |
+| jitter_pump_ps | 1.814 | 2.28 | 1.429 |
+| jitter_r1_ps | 0.08038 | 0.09734 | 0.05625 |
+| jitter_ref_ps | 0.08868 | 0.08303 | 0.08457 |
+| jitter_bias_ps | 0.1224 | 0.08289 | 0.2416 |
+| jitter_div_ps | 0.1072 | 0.1531 | 0.06882 |
+| jitter_buf_ps | 0.03936 | 0.04387 | 0.03319 |
+| pn_100khz_dbc | -73.45 | -78.39 | -68.17 |
+| pn_1mhz_dbc | -112.9 | -115.5 | -108.1 |
+| pn_10mhz_dbc | -141.9 | -141.7 | -139.7 |
+| power_mw | 27.55 | 22.58 | 32.62 |
+| fom_db | -220.4 | -219.3 | -221.6 |
+| cpu_s | 702 | 699 | 716 |
+
+The figures come from the CI run below. kvco_kick_mhz_per_v is the gain that the kicks on vctrl read, 6 to 26 % below the band points' value, which the jitter uses.
+
+The pump's noise is nearly all of the jitter. It comes from the pump's
+reference loop and the replica's units, whose 25 µA gates the output groups
+copy twelve times at code 3 (doc/notes/noise-pump-bias.md). The jitter row
+is therefore unmet at tt and ss and stands in `signoff/pending` with these
+figures; the next attempt is an RC low-pass on the pump's vbp and vbn. The
+tail filters (below) took the bias cell's share down. The sensitivities
+stay linear within 2 % on the tanks and tails and within 6 % on the tail
+gates and vctrl between 10 and 20 fC kicks; vvar's moved by 52 %, so its
+small share is uncertain by about a factor of two
+(doc/notes/noise-kick-linearity.md). The PFD's own edge noise is not
+simulated.
+
+`make noise-check` runs the free-running QVCO at tt in one transient with
+seeded white noise sources sized from .noise, 20 dB above their level and
+taken back, and compares its phase noise at 1 MHz with the ISF estimate for
+the same sources. Run once at tt (outside CI, on the noise bench's tt run
+before the CI run below), it read -122.43 dBc/Hz from the transient against
+-124.06 dBc/Hz from the ISF, a difference of +1.63 dB, and took 813 s of CPU.
+`make plot-noise` draws `doc/plots/phase_noise_tt.png`, the closed-loop phase
+noise by source at tt, from the noise bench's last run at tt.
+
+### Bias settling and the tail filters
+
+Each core's two tail mirrors take their gates through 530 kΩ and the tail's
+own gate capacitance (a pole near 200 kHz), and a kit NMOS shorts each
+resistor until the logic asserts lock (doc/notes/qvco-tail-filter.md). The
+tails therefore settle in the Start step as fast as before, and the filters
+are in only in Lock, where they cut the switching tail's noise at tt from
+1.27 to 0.39 nA/√Hz at 1 MHz and from 0.59 to 0.048 nA/√Hz at 10 MHz
+(tail_noise deck, tanks held at their DC point). The bias bench starts from
+en low with the sequencer's timing (en at 0, the cores at the Start step,
+1.0 µs) and prints the worst tail current's error at 1.3 µs, where the search
+starts counting, for the project rows tail_settle and tail_settle_ss_cold
+(at most 0.5 %). The cores are disabled through the Bias step in this design,
+so the tails carry no current at its end and are judged where the search
+begins. In the CI run the worst tail read 0.0005 % at tt, 0.0003 % at ss and
+0.0012 % at ss and -40 °C, and the bias outputs 0.0007, 0.0013 and 0.0011 %
+at the end of the Bias step, in about 3 s of CPU a run.
 
 ### Trim, quadrature and duty benches
 
@@ -268,16 +394,17 @@ largest step in degrees (the largest capacitance step times the steepest
 slope measured), whether the code is monotonic, and the largest voltage on
 each core and trim varactor and between any two terminals of each band
 switch over a cycle, at that band and at band 31. In the CI run on the
-extracted bank S was 45.7, 25.0 and 62.5 rad at tt, ss and ff, the range
+extracted bank S was 49.0, 25.0 and 70.5 rad at tt, ss and ff, the range
 0.668, 0.672 and 0.625 % of the tank capacitance a node, the largest step
-0.28, 0.15 and 0.36°, the code monotonic, and the varactors saw at most
+0.30, 0.15 and 0.41°, the code monotonic, and the varactors saw at most
 1.40 V against the kit's 2.071 V. The band switches saw at most 1.82 V at tt
 and 1.90 V at ff, both on a closed switch whose gate sits at VDD, against the
 kit's 1.95 V. An open switch's nodes are held near 1 V by an NMOS follower on
 its band bit, and it saw 1.54 and 1.65 V, where it saw 2.35 and 2.46 V with
 its nodes at VDD (doc/notes/bank-switch-overstress.md). S on the schematic
-bank is in doc/notes/qvco-sensitivity.md. The bench took 366 to 491 s of
-wall time a corner in CI, on two ngspice runs.
+bank is in doc/notes/qvco-sensitivity.md. The bench took 6.6 to 9.1 minutes
+of wall time and about 15 minutes of CPU a corner in the CI run, two ngspice
+at a time.
 
 The quadrature bench runs the clocks block with the bias cell and the
 extracted bank in both tanks at the corner's lock band and a held vctrl,
@@ -289,10 +416,10 @@ probe code of the sign that lowers the error (16 to 24 codes), and at the
 code that the slope between the two predicts, and keeps the best. Every
 bench run writes the bank's multi-finger varactors with the kit's vm, so
 that their mismatch is averaged over the drawn fingers
-(doc/notes/bank-trim-mismatch.md). In the CI run a sample took 458 to
-775 s of wall time with every core busy and more ngspice runs than cores, so
-the plan's 6 minutes a sample is not held there. The first three tt samples
-(733 to 775 s) ran beside the loop, tuning and blocks benches.
+(doc/notes/bank-trim-mismatch.md). A sample at ss starts at band 22, where
+most samples of the CI run before moved after a first run at band 21. In
+the CI run a sample took 3.6 to 10.7 minutes of wall time and 5.8 minutes of
+CPU on average (ledger below), within the plan's 6 minutes.
 
 The duty bench runs each sample twice in one run folder: a 26 ns run of the
 QVCO with the bias cell, both extracted banks and the dividers at band 16,
@@ -301,7 +428,8 @@ buffers with the bias cell, driven at those levels through 175 Ω a side by
 3.2 GHz sines, each output carrying a clkbuf_16 input and 100 fF. It reads
 the duty at clk_i and clk_q from 16 to 20 ns, fails where an output drops a
 pulse, and prints the clkbuf_16 outputs' duty (53 to 72 %) as figures that
-gate nothing. A sample takes about 1 minute of CPU. The buffer's
+gate nothing. The oscillator run takes 6 ps steps, and a sample takes about
+36 s of CPU. The buffer's
 self-biased inverter and second stage are low-Vt devices, the second a
 replica of the first, so the duty holds at ss, 1.71 V and -40 °C
 (doc/notes/c2c-slow-cold-mismatch.md).
@@ -316,8 +444,10 @@ once at tt, on the cells before the 0.25 µm varactor fingers, the coupling
 gate resistors and the c2c mirror change, beside a CI run and at lower
 priority, and its deck took 4595 s of wall time. It has not been run on the
 present cells. The target now lets the oscillator run 80 ns before the
-reset is released and scores the model against the whole run and its first
-ten cycles. The run at tt printed:
+reset is released, holds vctrl at the clocks block's lock until 0.5 ns before
+the first reference edge, keeps the tail filters shorted as in Acquire, and
+scores the model against the whole run and its first ten cycles. The run at
+tt printed:
 
 | Figure | Value |
 |---|---|
@@ -354,7 +484,7 @@ error against time.
 | Python 3 with NumPy 2.4.6 and SciPy 1.17.1 | the loop model and its tests (`scripts/install.sh` installs the pinned versions) |
 | Icarus Verilog 13, Verilator | the logic bench, its reset test and the lint |
 | Magic 8.3 with the kit's sky130A technology | draws, checks and extracts the tank bank (`make layout`, `make bank-drc`) |
-| matplotlib | the lock plot only (`make plots`) |
+| matplotlib | the plots only (`make plots`, `make plot-noise`) |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout plot only (`scripts/plot_layout.py`) |
 
 `signoff run signoff/himqo.toml` and `signoff run signoff/bank.toml` each end
@@ -376,35 +506,64 @@ sh scripts/install.sh && make test
 ```
 
 CI (`time bash .ci/run` on a clean clone, with an empty HOME and the locked
-limits' source folder beside it) took 4693 s of wall time (78.2 minutes) and
-531 minutes of CPU (31702 s user and 173 s system) on this 8-core machine,
-and exited 0: 3743 s for the spec checks of `signoff/himqo.toml`, 889 s for
-its three faults, and under a minute for the layout, the unit tests and the
-bank's configuration. That is 3 minutes over the 75 minutes that CI is held
-to, over its 60-minute aim, and over the plan's budget of about 500
-CPU-minutes. The wall times below come from the run folders' file times in
-that run. No bench prints its own CPU time yet.
+limits' source folder beside it) took 4154 s of wall time (69.2 minutes) and 443
+minutes of CPU (26413 s user and 151 s system) on this 8-core machine, and
+exited 0: 3219 s for the spec checks of `signoff/himqo.toml`, 857 s for its
+three faults, and about a minute for the layout, the unit tests and the
+bank's configuration. That is within the 75 minutes that CI is held to, over
+its 60-minute aim, and within the 450 CPU-minutes set for this tree before
+the logic's flow and the output buffers' new rows; the CI run before took
+4693 s and 531 CPU-minutes.
 
-| Bench | Runs | Wall time in the CI run | ngspice a run |
+Every bench run prints each ngspice run's CPU time (user and system) in its
+log, and `make ledger` (`scripts/cpu_ledger.py`, which CI also runs after the
+sign-off) adds them up for each bench from signoff's run folders, with each
+run's wall time from the folder's file times. The ledger of that CI run:
+
+| Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) |
+|---|---|---|---|---|
+| loop | 3 | 46 | 23.3 to 25.5 | 123.5 |
+| quadrature | 16 | 16 | 3.6 to 10.7 | 92.2 |
+| tuning | 4 | 8 | 22.0 to 24.2 | 48.1 |
+| trim | 3 | 31 | 6.6 to 9.1 | 44.7 |
+| blocks | 3 | 34 | 11.9 to 20.4 | 35.9 |
+| noise | 3 | 0 | 7.3 to 7.4 | 35.3 |
+| fault lpf_r1_half | 3 | 34 | 7.1 to 7.2 | 33.0 |
+| duty | 32 | 64 | 0.6 to 0.7 | 19.4 |
+| fault c2c_driver_pullup_half | 8 | 16 | 0.7 to 0.8 | 5.8 |
+| bias | 3 | 3 | 0.1 to 0.1 | 0.2 |
+| logic | 1 | 0 | 0.2 to 0.2 | 0.0 |
+| fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 |
+| all ngspice runs | | 252 | | 438.0 |
+
+In that CI run the noise bench still ran its ngspice through its own
+procedure, so its row was taken from the total that it prints (cpu_s); it now
+runs them through the benches' shared runner, which logs each run like the
+others (the same figures at tt, 739 s of CPU). The rest of the 443 minutes is
+Magic, the logic bench and the scripts.
+
+The cuts below leave every figure that they touch as it was, shown at one
+corner before and after:
+
+| Cut | Before | After | CPU saved in CI |
 |---|---|---|---|
-| loop | tt, ss, ff | 42 to 46 minutes each, all three from the start | two |
-| tuning | tt, ss, ff, ss at -40 °C | 17 to 20 minutes each, all four from the start | two |
-| blocks | tt, ss, ff | 15 minutes at tt from the start, 13 minutes at ss and ff after the tuning bench | two |
-| quadrature | 8 samples at tt and ss | 458 to 775 s a sample, from 18 to 55 minutes in | one |
-| duty | 8 samples at tt, ss, ff and ss at -40 °C | 49 to 69 s a sample, from 47 to 55 minutes in | one, then one |
-| logic | no corner | 12 s | none |
-| trim | tt, ss, ff | 366 to 491 s, from 54 minutes in | two |
-| faults | the filter fault reruns blocks at 3 corners (888 s), the buffer fault reruns duty (690 s), the logic fault the logic bench (10 s) | 889 s in all, from 62 minutes in | |
+| The tuning bench runs only the first four points of the Q-leading sweep, which left that mode by the first point at every corner in the CI run before; a sweep that has fallen into the Q-lagging mode stays there, as the Q-lagging sweep shows, and every high end comes after the low ends, so no band can hold the Q-leading mode at both ends. The whole sweep still runs if the fourth point holds that mode. | tt: 584 s of CPU for the Q-leading sweep; 2.9052 / 3.5315 GHz, 64.15 MHz, 0 bands held | tt: 53 s; 2.9052 / 3.5315 GHz, 64.15 MHz, 0 bands held (`signoff sim signoff/himqo.toml tuning --corner tt`) | about 35 minutes over four runs |
+| The duty bench's oscillator run, which reads the tank's levels, takes 6 ps steps, about 50 a cycle, instead of 3 ps. | tt sample 1: 39 s; levels 0.8806 / 0.8798 V, 0.6481 / 0.6447 V; duty 48.680 / 48.772 % | 24 s; 0.8807 / 0.8797 V, 0.6478 / 0.6447 V; duty 48.681 / 48.772 % | about 8 minutes in the spec checks and 2 in the fault |
+| The output-driver fault is caught by duty_i_ss_cold, which reruns 8 samples, instead of duty_i with 24; the slip reads 43.5 to 46.6 % at tt, ss and ff in the CI run before and 42.7 % at ss and -40 °C (sample 1 on the schematic bank), against at least 47 %. | 24 samples | 8 samples | about 11 minutes |
+| The quadrature bench starts ss samples at band 22, where the CI run before moved five of its eight samples from band 21 after a first run. | 4 runs for each ss sample | 3 runs for the samples that lock at band 22 | about 12 minutes |
 
-The locked limits list the closed loop's rows first, and signoff starts a
-configuration's runs in the order of its rows, so the loop bench now starts
-at once. It starts beside the tuning bench at four corners and the blocks
-bench at tt, and as each of those runs two ngspice, 16 simulations share the
-8 cores for the first 15 minutes and every run there takes about twice its
-time alone. The trim bench, whose rows come last, starts 54 minutes in, and
-the faults follow the spec checks. The oscillator runs take half the time
-they did at 3 ps (doc/notes/oscillator-run-step.md), and the loop bench runs
-its settling and ten-cycle runs side by side.
+The loop bench's runs now go at normal priority and every other bench's at
+nice 5, so the loop bench, the longest chain of runs, is not stretched by
+the others; that changes no CPU time. Against the cuts, the noise bench
+adds about 13 CPU-minutes a corner, the bias bench a few seconds, and the
+settling run, now with the divide-by-8 on transistors at 20 ps steps, about
+2 minutes a corner.
+
+The cuts above add up to about 67 CPU-minutes against the 100 that were
+asked for with no figure changed; the tail filters' devices moved the
+tuning, trim and mismatch-sampled figures in the same tree, so the CI run's
+total (88 CPU-minutes below the run before, with the noise bench added)
+mixes both, and the missing cut stays listed in `signoff/pending`.
 
 Other targets:
 
@@ -413,6 +572,11 @@ Other targets:
 | `make tuning CORNER=ss` | the tuning bench (coverage in both modes) at one corner |
 | `make blocks CORNER=ss` | the blocks bench and the model at one corner |
 | `make logic` | the logic bench, its reset test and the lint |
+| `make loop-neighbour CORNER=ff` | the loop bench started from the search's checked neighbour band with fb early, a held-out start outside CI |
+| `make noise CORNER=ss` | the noise bench at one corner |
+| `make noise-check` | the noise bench at tt, then the free-running QVCO with seeded noise sources against the ISF estimate (about 30 CPU-minutes) |
+| `make plot-noise` | `doc/plots/phase_noise_tt.png` from the noise bench's last run at tt |
+| `make ledger` | the CPU ledger of the last sign-off run in `build/signoff` |
 | `make layout` | draws the bank (`layout/bank.tcl`), extracts it with wire and via resistance and reduces the network, in `build/layout/` |
 | `make bank` | `signoff run signoff/bank.toml`, the drawn bank alone |
 | `make bank-drc` | Magic's full rules on the bank, with the kit deck's varactor marker judged apart (`scripts/bank_drc.tcl`) |

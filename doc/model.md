@@ -29,7 +29,7 @@ The sign-off bench writes one JSON file at each corner. Every value is in SI uni
 | `corner` | corner name, for example tt |
 | `f_ref_hz` | reference frequency |
 | `divide_ratio` | N, a whole number |
-| `kvco_hz_per_v` | Kvco at vmid, which must be positive |
+| `kvco_hz_per_v` | Kvco, which must be positive (the blocks bench gives it at vmid, the loop bench at the lock vctrl) |
 | `vctrl_cap_f` | varactor capacitance on vctrl, added to C2 |
 | `icp_a` | pump current |
 | `icp_mismatch` | (Iup - Idn) / Icp |
@@ -39,6 +39,7 @@ The sign-off bench writes one JSON file at each corner. Every value is in SI uni
 | `vdd_v` | supply, which sets vmid = VDD / 2 and the pump window |
 | `tuning` | optional rows `[band, vctrl_v, f_hz]` of the oscillator's tuning |
 | `ripple_file` | optional vctrl in lock, two columns (time_s, vctrl_v), relative to the JSON file's folder unless absolute |
+| `lock_vctrl_v` | optional lock vctrl, from which `compare` takes each trace's start offset |
 
 A missing or garbled file, a missing key, or a value of the wrong kind stops the model with a message and a non-zero exit.
 
@@ -47,7 +48,7 @@ A missing or garbled file, a missing key, or a value of the wrong kind stops the
 | Command | Prints |
 |---|---|
 | `python3 model/loop.py figures PARAMS.json` | the figures below |
-| `python3 model/loop.py compare PARAMS.json SETTLE_TRACE TRANSISTOR_TRACE` | `model_error_pct`, `model_error_settle_pct` and `model_error_transistor_pct` |
+| `python3 model/loop.py compare PARAMS.json SETTLE_TRACE TRANSISTOR_TRACE` | `model_error_pct`, `model_error_settle_pct`, `model_error_transistor_pct` and each trace's start offset |
 | `python3 model/loop.py step PARAMS.json STEP_S [CYCLES]` | a trace of the phase-step response (`time_s phase_error_s`, 300 cycles unless given) |
 | `python3 model/loop.py budget PARAMS.json` | the bandwidth range and least margin over the spreads |
 
@@ -92,17 +93,19 @@ and likewise at 2 fref for `spur_2_dbc`. A file that holds less than one referen
 
 ## Agreement with simulated traces
 
-The model is scored against two traces of the loop bench at the same corner. The settling trace comes from the run with behavioural oscillator and dividers fitted at that corner, and the transistor trace holds the ten reference cycles of the run on transistors. Each trace holds the phase error (fb less reference) at each reference edge of a run started with a phase step. Its columns are time_s and phase_error_s, and a header line may give other units (time_us, phase_error_ps) or add a vctrl_v column, which the model ignores. Each trace must hold at least 10 points. A missing, short or garbled trace fails the run, and so does a call with one trace.
+The model is scored against two traces of the loop bench at the same corner. The settling trace comes from the run with a behavioural oscillator and divider fitted at that corner, and the transistor trace holds the ten reference cycles of the run on transistors. Each trace holds the phase error (fb less reference) at each reference edge of a run started with a phase step, and vctrl at that edge. Its columns are time_s, phase_error_s and vctrl_v, and a header line may give other units (time_us, phase_error_ps). Each trace must hold at least 10 points. A missing, short or garbled trace fails the run, and so does a call with one trace.
 
-The static phase error is not part of the step response. The settling trace's final mean e_final (the mean of its last 20 points, or of its last half for a trace shorter than 40 points) is taken as the loop's static error, and each trace's step is its first error less e_final. The model steps by that amount from its own static error m_final, with the filter at rest and the oscillator at N fref, and is read at the trace's times. For each trace
+The model takes every parameter from a bench at that corner and never from the step response: Kvco at the lock vctrl from the two clocks-block runs, Icp from the pump bench with vctrl held at the fitted lock level, R1, C1 and C2 from the filter bench, the capacitance on vctrl from the oscillator bench and the divider's delay from the divider bench. The parameter file also gives the lock vctrl v_lock, and a trace that starts at v0 starts the model Kvco (v0 - v_lock) off N fref.
+
+The static phase error is not part of the step response. The settling trace's final mean e_final (the mean of its last 20 points, or of its last half for a trace shorter than 40 points) is taken as the loop's static error, and each trace's step is its first error less e_final. The model steps by that amount from its own static error m_final, with the filter at rest, and is read at the trace's times. For each trace
 
     part = 100 max |(e_model(t) - m_final) - (e_sim(t) - e_final)| / |e_sim(0) - e_final|
 
-over the trace's points. `model_error_pct`, which the model_agreement row judges, is the settling part, and the transistor part is printed beside it as `model_error_transistor_pct`. The transistor part read 8.1, 20.3 and 12.8 % at tt, ss and ff in the CI run in the README, so at ss it is over the 20 % that the row allows, and it stays out of the row until the model follows the transistor loop there. The transistor loop at ss corrects faster than the model after the first four cycles, while vctrl rides 50 to 85 mV above its lock level on the pump's pulses. A quadratic f(vctrl) in the model's integration is the first thing to try. The model's m_final is the final mean of its own response over the settling trace's times, and it is zero for a file with no PFD reset delay.
+over the trace's points. `model_error_pct`, which the model_agreement row judges, is the worse of the two parts, and both are printed beside it (`model_error_settle_pct`, `model_error_transistor_pct`). The model's m_final is the final mean of its own response over the settling trace's times, and it is zero for a file with no PFD reset delay.
 
-The transistor trace is measured against the settling trace's final mean and not its own. Ten cycles are a fraction of the settling time, so their last points still carry most of the step, and the settling run is the bench's only estimate of where the loop comes to rest. The settling run shares the model's fit of the oscillator, so a wrong Kvco in that fit moves both alike and only the transistor part sees it.
+The transistor trace is measured against the settling trace's final mean and not its own. Ten cycles are a fraction of the settling time, so their last points still carry much of the step, and the settling run is the bench's estimate of where the loop comes to rest. That estimate is the transistor loop's own, because the settling run's fb comes from the divide-by-8 on transistors through its output buffer into the detector, as in the PLL (doc/notes/loop-feedback-edge.md), and its oscillator locks where the clocks block does, with the clocks block's gain there.
 
-A trace equal to the model's response plus a constant reads 0 %, whatever the constant, and a bump of 10 % of the step at one reference edge, after the first and outside the final mean, reads 10 %. A trace equal to 1.2 times the model's own response also reads about 0 %, because the model then steps by the larger amount and the loop is linear. The rule itself reads 20 % where the model's response is 1.2 times the trace's. tests/test_model.py checks each of these.
+A trace equal to the model's response plus a constant reads 0 %, whatever the constant, and a bump of 10 % of the step at one reference edge, after the first and outside the final mean, reads 10 % in that trace's part and in `model_error_pct`, whichever trace carries it. A trace of the model started Kvco x 5 mV fast reads 0 % when its vctrl column starts 5 mV above v_lock. A trace equal to 1.2 times the model's own response also reads about 0 %, because the model then steps by the larger amount and the loop is linear. The rule itself reads 20 % where the model's response is 1.2 times the trace's. tests/test_model.py checks each of these.
 
 ## Spread budget
 
@@ -110,7 +113,7 @@ A trace equal to the model's response plus a constant reads 0 %, whatever the co
 
 ## Limits of the model
 
-Kvco is taken as constant at its value at vmid, so the curvature of the tuning is not in the response. The model holds no noise, so it gives no jitter figure. Loss of lock, restart and the logic's own timing are not modelled beyond the fixed cycle counts above.
+Kvco is taken as constant at the value that its parameter file gives, so the curvature of the tuning is not in the response. The loop model itself holds no noise; model/noise.py shapes each noise source by this loop's transfer for the jitter estimate. Loss of lock, restart and the logic's own timing are not modelled beyond the fixed cycle counts above.
 
 ## Tests
 
