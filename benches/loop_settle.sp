@@ -5,6 +5,8 @@ HIMQO settling run with behavioural oscillator and dividers
 
 * Supplies
 Vdd vdd 0 {vdd}
+* Pump bias filters shorted, as before Lock
+Vtail_short tail_short 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 Vref_supply vdd_ref 0 {vdd}
 
@@ -29,7 +31,7 @@ Xpreset npreset 0 0 vdd_logic vdd_logic preset sky130_fd_sc_hd__inv_1
 Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
 + ib_pump vmid vvar vpump bias
 Xpfd vdd 0 ref fb up upb dn dnb pfd
-Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
+Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi tail_short pump
 Xlpf vctrl 0 lpf
 
 * Wire estimates on the nets between blocks, as in the PLL

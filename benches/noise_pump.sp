@@ -6,6 +6,8 @@
 .options sparse
 
 Vdd vdd 0 {vdd}
+* Pump bias filters engaged, as after Lock
+Vtail_short tail_short 0 0
 Ven en 0 {vdd}
 Vpreset preset 0 0
 Vicp0 icp0 0 {vdd}
@@ -20,7 +22,7 @@ Vdnb dnb 0 {vdd}
 
 Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
 + ib_pump vmid vvar vpump bias
-Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
+Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi tail_short pump
 
 * vctrl held at the lock level through a noiseless 1 ohm, whose voltage is the current
 Rhold vctrl hold 1 noisy=0

@@ -4,6 +4,8 @@
 .options method=trap
 
 V1 vdd 0 {vdd}
+* Pump bias filters engaged, as after Lock
+Vtail_short tail_short 0 0
 
 * Reference and feedback edges every 10 ns through kit inverters
 * fb lags ref by 0, 0, 5, -5, 20, -20, 50, -50, 1000 and -1000 ps in cycles 0 to 9
@@ -17,7 +19,7 @@ Vsense vdd vddp 0
 Xpfd vddp 0 ref fb up upb dn dnb pfd
 
 * Charge pump and loop filter as the load
-Xpump vdd 0 up upb dn dnb ib icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
+Xpump vdd 0 up upb dn dnb ib icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi tail_short pump
 Xfilter vctrl 0 lpf
 .ic v(vctrl)={vdd/2} v(xfilter.zero)={vdd/2}
 

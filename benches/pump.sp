@@ -5,6 +5,8 @@
 .options method=trap
 
 V1 vdd 0 {vdd}
+* Pump bias filters engaged, as after Lock
+Vtail_short tail_short 0 0
 
 * Bias output as a kit PMOS mirror of a 20 uA reference
 Iref_bias bias_diode 0 20u
@@ -45,7 +47,7 @@ Vhold vctrl 0 0.9
 * Supply of the pump alone
 Vsense vdd vdd_pump 0
 
-Xpump vdd_pump 0 up upb dn dnb ib icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
+Xpump vdd_pump 0 up upb dn dnb ib icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi tail_short pump
 
 .control
 set noaskquit

@@ -7,6 +7,8 @@ HIMQO pump current driven by the PFD
 
 * Supplies
 Vdd vdd 0 {vdd}
+* Pump bias filters engaged, as after Lock
+Vtail_short tail_short 0 0
 Vclock_supply vdd_clock 0 {vdd}
 
 * Reference at 100 MHz through kit inverters
@@ -50,7 +52,7 @@ Vicp2 icp2 0 0
 Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
 + ib_pump vmid vvar vpump bias
 Xpfd vdd 0 ref fb up upb dn dnb pfd
-Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump pump_out vlo vhi pump
+Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump pump_out vlo vhi tail_short pump
 
 * Hold vctrl with a 200 pF kit MIM, so 4 cycles of 2 ns move it by about 12 mV
 Vmeter pump_out vctrl 0

@@ -5,6 +5,8 @@
 .options method=trap
 
 V1 vdd 0 {vdd}
+* Pump bias filters shorted, as before Lock
+Vtail_short tail_short 0 {vdd}
 
 * Bias outputs as kit PMOS mirrors of a 20 uA reference
 Iref_bias bias_diode 0 20u
@@ -39,12 +41,12 @@ Vpreset_edge preset_edge_src 0 PWL(0 {vdd} 10n {vdd} 10.03n 0)
 Xpreset_edge preset_edge_src 0 0 vdd vdd preset_edge sky130_fd_sc_hd__inv_1
 
 * Pump a starts at the bottom of the window
-Xpump_a vdd 0 idle_up idle_upb idle_dn idle_dnb ib_a icp0 icp1 icp2 preset_edge vmid vpump vctrl_a vlo_a vhi_a pump
+Xpump_a vdd 0 idle_up idle_upb idle_dn idle_dnb ib_a icp0 icp1 icp2 preset_edge vmid vpump vctrl_a vlo_a vhi_a tail_short pump
 Xfilter_a vctrl_a 0 lpf
 Cvaractor_a vctrl_a 0 1p
 
 * Pump b starts at the top of the window
-Xpump_b vdd 0 idle_up idle_upb idle_dn idle_dnb ib_b icp0 icp1 icp2 preset_edge vmid vpump vctrl_b vlo_b vhi_b pump
+Xpump_b vdd 0 idle_up idle_upb idle_dn idle_dnb ib_b icp0 icp1 icp2 preset_edge vmid vpump vctrl_b vlo_b vhi_b tail_short pump
 Xfilter_b vctrl_b 0 lpf
 Cvaractor_b vctrl_b 0 1p
 
@@ -117,7 +119,7 @@ Vpreset_start preset_start_src 0 PWL(0 0 150n 0 150.03n {vdd})
 Xpreset_start preset_start_src 0 0 vdd vdd preset_start sky130_fd_sc_hd__inv_1
 
 * Pump c drives the filter through an ammeter
-Xpump_c vdd 0 up upb dn dnb ib_c icp0 icp1 icp2 preset_start vmid vpump out_c vlo_c vhi_c pump
+Xpump_c vdd 0 up upb dn dnb ib_c icp0 icp1 icp2 preset_start vmid vpump out_c vlo_c vhi_c tail_short pump
 Vmeter out_c vctrl_c 0
 Xfilter_c vctrl_c 0 lpf
 Cvaractor_c vctrl_c 0 1p

@@ -7,6 +7,8 @@ HIMQO reference spur run, PFD, pump and filter in lock
 
 * Supplies
 Vdd vdd 0 {vdd}
+* Pump bias filters engaged, as after Lock
+Vtail_short tail_short 0 0
 Vclock_supply vdd_clock 0 {vdd}
 
 * Reference and feedback at 100 MHz through kit inverters
@@ -29,7 +31,7 @@ Vicp2 icp2 0 0
 Xbias vdd 0 en ib_swi ib_cpli ib_swq ib_cplq ib_div ib_dum ib_bufd ib_bufi ib_bufq ib_qord
 + ib_pump vmid vvar vpump bias
 Xpfd vdd 0 ref fb up upb dn dnb pfd
-Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump pump_out vlo vhi pump
+Xpump vdd 0 up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump pump_out vlo vhi tail_short pump
 Vmeter pump_out vctrl 0
 Xlpf vctrl 0 lpf
 

@@ -19,7 +19,7 @@ Xtail lock vss vss vdd vdd tail_short sky130_fd_sc_hd__inv_1 $ the logic's lock 
 
 * Phase detector, pump and filter
 Xpfd vdd vss ref fb up upb dn dnb pfd
-Xpump vdd vss up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi pump
+Xpump vdd vss up upb dn dnb ib_pump icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi tail_short pump
 Xlpf vctrl vss lpf
 
 * Wire estimates on the nets between blocks

@@ -1,5 +1,5 @@
 * Charge pump with replica amplifier
-.subckt pump vdd vss up upb dn dnb ib icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi
+.subckt pump vdd vss up upb dn dnb ib icp0 icp1 icp2 preset vmid vpump vctrl vlo vhi tail_short
 * Junction areas and perimeters are layout estimates (ad=as=0.29*W, pd=ps=2*(W+0.29)).
 
 * Bias from ib
@@ -43,24 +43,37 @@ XMPDS pdsrc vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds vbp against switching
 
 * UP groups, 2 fingers a unit
-XMUFX nup vbp usFX vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 $ 6 fingers of 25 uA
+XMUFX nup vbpf usFX vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=6 $ 6 fingers of 25 uA
 XMUFXS usFX preset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ group enable
-XMUB0 nup vbp usB0 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ 2 fingers of 25 uA
+XMUB0 nup vbpf usB0 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ 2 fingers of 25 uA
 XMUB0S usB0 pgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ group enable
-XMUB1 nup vbp usB1 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ 4 fingers of 25 uA
+XMUB1 nup vbpf usB1 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ 4 fingers of 25 uA
 XMUB1S usB1 pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ group enable
-XMUB2 nup vbp usB2 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 $ 8 fingers of 25 uA
+XMUB2 nup vbpf usB2 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 $ 8 fingers of 25 uA
 XMUB2S usB2 pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ group enable
 
 * DN groups
-XMDFX ndn vbn dsFX vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6 $ 6 fingers of 25 uA
+XMDFX ndn vbnf dsFX vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6 $ 6 fingers of 25 uA
 XMDFXS dsFX presetb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=6 $ group enable
-XMDB0 ndn vbn dsB0 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 fingers of 25 uA
+XMDB0 ndn vbnf dsB0 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ 2 fingers of 25 uA
 XMDB0S dsB0 ngate0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 $ group enable
-XMDB1 ndn vbn dsB1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ 4 fingers of 25 uA
+XMDB1 ndn vbnf dsB1 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ 4 fingers of 25 uA
 XMDB1S dsB1 ngate1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 $ group enable
-XMDB2 ndn vbn dsB2 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 $ 8 fingers of 25 uA
+XMDB2 ndn vbnf dsB2 vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 $ 8 fingers of 25 uA
 XMDB2S dsB2 ngate2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 $ group enable
+
+* Bias filters of the output groups
+* The groups copy one 25 uA unit twelve times at code 3, so the reference loop's and the
+* replica's noise reaches vctrl with 22 dB of gain. A pole near 1.7 kHz, below the 10 kHz
+* where the jitter's band starts, removes it; the resistor's own noise falls as 1/f^2
+* above that pole. tail_short shorts each resistor until Lock, because the pole alone
+* takes about half a millisecond to settle and the replica's vbn must follow vctrl while it moves.
+XRFP vbp vbpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=640 $ 4.8 Mohm at tt; its own noise left above 10 kHz goes as 1/(R C^2)
+XCFP vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 $ 20 pF of gate at tt, inverted at vbp; with XRFP a pole near 1.7 kHz
+XSFP vbp tail_short vbpf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes vbp, about 0.56 V at tt, with a gate at VDD
+XRFN vbn vbnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=640 $ matches XRFP
+XCFN vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 $ 23 pF of gate at tt, inverted at vbn, matches XCFP
+XSFN vbn tail_short vbnf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XSFP
 
 * Steering switches
 XMSUO nup upb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=5.33 l=0.35 ad=1.5457 as=1.5457 pd=11.24 ps=11.24 m=6 $ UP into vctrl, sized for 6 units

@@ -91,6 +91,33 @@ proc noise::runAll {folders} {
     return $logs
 }
 
+# Thermal noise of the kit's res_xhigh_po bodies in a .noise deck's cells
+# The kit writes that body as a resistor whose value depends on its own voltage,
+# which ngspice turns into a behavioural source with no noise, so only the two
+# heads of such a resistor are noisy. Each instance gets a noisy resistor of its
+# body's value, from the kit's own sheet and width terms at the corner, and a
+# noiseless twin of the negative value, which together add 4kT/R and no conductance.
+proc noise::resistorNoise {path} {
+    set file [file join $path cells.spice]
+    set lines {}
+    set count 0
+    foreach line [split [bench::readFile $file] \n] {
+        lappend lines $line
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\s+(.*)$} $line - name a b rest]} continue
+        if {![regexp -nocase {(?:^|\s)w=([0-9.]+)} $rest - w] || ![regexp -nocase {(?:^|\s)l=([0-9.]+)} $rest - l]} {
+            fail "no w or l on the res_xhigh_po line '$line'"
+        }
+        if {[regexp -nocase {(?:^|\s)(m|mult)=} $rest]} { fail "a res_xhigh_po with m or mult is not handled: '$line'" }
+        set body "sw_sky130_fd_pr__res_xhigh_po_rs*($l-0.0592)/($w-0.056+2*sw_polycd-0.0672*max(0.69-$w,0))"
+        set tc "tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6"
+        lappend lines "R${name}_noise $a $b r={$body} $tc"
+        lappend lines "R${name}_twin $a $b r={-($body)} $tc noisy=0"
+        incr count
+    }
+    bench::writeFile $file [join $lines \n]
+    return $count
+}
+
 # Oscillator instance and probes on the tail mirrors' gates
 # The gate of each tail is found from the core's schematic: the bias line itself
 # without a filter, or the filter's inner node with one.
@@ -153,22 +180,14 @@ proc noise::main {argv} {
     set benchStart [clock seconds]
 
     # Read the corner and folder from signoff or the command line
+    if {[catch {bench::options noise $argv "tclsh scripts/noise.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?"} parsed]} {
+        fail $parsed
+    }
+    dict with parsed {}
     if {[info exists ::env(SIGNOFF_CORNER)]} {
-        set corner $::env(SIGNOFF_CORNER)
-        foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER} {
             if {![info exists ::env($name)]} { fail "$name is not set" }
         }
-        set folder $::env(SIGNOFF_DIR)
-        set vdd $::env(SIGNOFF_VDD)
-        set temp $::env(SIGNOFF_TEMP)
-    } else {
-        set corner [lindex $argv 0]
-        if {[catch {bench::runOptions $corner [lrange $argv 1 end] [file join $bench::root build noise $corner]} parsed]
-                || [dict size [dict get $parsed params]]} {
-            puts stderr "usage: tclsh scripts/noise.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?"
-            exit 2
-        }
-        dict with parsed {}
     }
     file mkdir $folder
     set vmid [expr {$vdd / 2.0}]
@@ -197,6 +216,9 @@ proc noise::main {argv} {
         bench::prepare $path [file join $bench::root benches $deck.sp] $corner $temp $vdd
         if {[catch {bench::setParams $path $parameters} message]} { noise::fail $message }
         if {$dut ne ""} { bench::writeFile [file join $path dut.spice] $dut }
+        if {[string match noise_* $deck] && $deck ne "noise_isf" && $deck ne "noise_pfd"} {
+            puts "noise: $name: [noise::resistorNoise $path] res_xhigh_po bodies given their thermal noise"
+        }
         return $path
     }}
     set runs {}
@@ -340,12 +362,7 @@ proc noise::main {argv} {
 proc noise::check {argv} {
     variable target
     variable stepPs
-    set corner [lindex $argv 0]
-    if {[catch {bench::runOptions $corner [lrange $argv 1 end] [file join $bench::root build noise $corner]} parsed]
-            || [dict size [dict get $parsed params]]} {
-        puts stderr "usage: tclsh scripts/noise.tcl check CORNER ?dir=D?"
-        exit 2
-    }
+    if {[catch {bench::options noise $argv "tclsh scripts/noise.tcl check CORNER ?dir=D?"} parsed]} { fail $parsed }
     dict with parsed {}
     set gain 100
     set stopNs 120
@@ -365,6 +382,7 @@ proc noise::check {argv} {
     set held [file join $folder check_held]
     file delete -force $held
     bench::prepare $held [file join $bench::root benches noise_qvco.sp] $corner $temp $vdd
+    resistorNoise $held
     bench::setParams $held [dict create band $band vc $vctrl_lock_v vvar_level $vvar_v]
     file copy -force [file join $folder qvco dut.spice] [file join $held dut.spice]
     model [list check-held [file join $folder isf isf.json] $target [file join $held held.spice]]

@@ -154,6 +154,11 @@ the pump's switch gates (bench pfd, loaded by the pump and filter).
 Current steering with a replica amplifier of complementary low-threshold
 input pairs, a preset follower and the vlo and vhi comparators. Icp is
 VDD/4 across an 18 kΩ res_high_po of R1's width, so Icp·R1 follows VDD.
+The output groups' gates sit behind an RC low-pass each (4.8 MΩ of
+res_xhigh_po and about 20 pF of MOS gate, a pole near 1.7 kHz at tt), which
+keeps the reference loop's and replica's noise out of the loop's band; a
+switch driven by tail_short shorts each resistor until Lock
+(doc/notes/noise-pump-bias.md).
 
 | Figure (benches pump and pump_transient) | tt | ss | ff |
 |---|---|---|---|
