@@ -61,6 +61,8 @@ class Loop:
     vdd: float = 1.8
     # Pump window, from each rail
     headroom: float = 0.45
+    # Curvature of f(vctrl), its second-order coefficient (Hz/V^2), which the sampled loop uses
+    kvco2: float = 0.0
 
     @property
     def c2_total(self):
@@ -149,10 +151,12 @@ def read_parameters(path):
         if not isinstance(ripple, str) or not ripple:
             raise ModelError(f"{path}: ripple_file must be a path")
         ripple = os.path.join(os.path.dirname(os.path.abspath(path)), ripple)
-    # Take the lock vctrl, which sets each trace's start offset, where it is given
+    # Take the lock vctrl, which sets each trace's start offset, and the curvature where they are given
     lock_vctrl = data.get("lock_vctrl_v")
     if lock_vctrl is not None:
         lock_vctrl = _number(path, "lock_vctrl_v", lock_vctrl, "positive")
+    if "kvco2_hz_per_v2" in data:
+        loop = replace(loop, kvco2=_number(path, "kvco2_hz_per_v2", data["kvco2_hz_per_v2"], "finite"))
     return Parameters(loop=loop, corner=data["corner"], tuning=tuning, ripple_file=ripple,
                       lock_vctrl=lock_vctrl)
 
@@ -316,8 +320,22 @@ def model_part(loop, step, static, cycles, times, settle_times, offset_hz=0.0):
             final_mean(np.interp(settle_times, model_times, model_errors)))
 
 
-def compare(loop, settle, transistors, offsets=(0.0, 0.0)):
-    """model_error_pct, the worse of the settling and transistor parts, and both parts"""
+def start_loop(loop, deviation):
+    """Loop and frequency offset of a start `deviation` volts from the lock vctrl.
+
+    f(v) - N fref = Kvco (v - lock) + Kvco2 (v - lock)^2 about the lock, so about
+    the start it is offset + (Kvco + 2 Kvco2 deviation) x + Kvco2 x^2.
+    """
+    offset = loop.kvco * deviation + loop.kvco2 * deviation ** 2
+    return replace(loop, kvco=loop.kvco + 2 * loop.kvco2 * deviation), offset
+
+
+def compare(loop, settle, transistors, offsets=(0.0, 0.0), deviations=None):
+    """model_error_pct, the worse of the settling and transistor parts, and both parts
+
+    With `deviations` (each trace's start vctrl less the lock vctrl) each part's
+    model starts there on the curved f(vctrl); otherwise it starts at `offsets`.
+    """
     settle_elapsed = settle[0] - settle[0][0]
     level = final_mean(settle[1])
     longest = max(settle_elapsed[-1], transistors[0][-1] - transistors[0][0])
@@ -328,11 +346,12 @@ def compare(loop, settle, transistors, offsets=(0.0, 0.0)):
     static = final_mean(np.interp(settle_elapsed, model_times, model_errors))
 
     result = {}
-    for name, (times, errors), offset in zip(("settle", "transistor"), (settle, transistors), offsets):
+    for index, (name, (times, errors)) in enumerate(zip(("settle", "transistor"), (settle, transistors))):
         step = float(errors[0]) - level
         if step == 0:
             raise ModelError(f"the {name} trace starts at the static error, so there is no step to compare")
-        model_errors, model_level = model_part(loop, step, static, cycles, times - times[0], settle_elapsed,
+        part, offset = (loop, offsets[index]) if deviations is None else start_loop(loop, deviations[index])
+        model_errors, model_level = model_part(part, step, static, cycles, times - times[0], settle_elapsed,
                                                offset)
         result[f"model_error_{name}_pct"] = model_error_pct(model_errors, errors, step, model_level, level)
     worse = max(result["model_error_settle_pct"], result["model_error_transistor_pct"])
@@ -551,14 +570,16 @@ def main(arguments):
             transistors = read_trace(arguments[3])
             level = final_mean(settle[1])
             offsets = [0.0, 0.0]
+            deviations = None if params.lock_vctrl is None else [0.0, 0.0]
             for index, (name, trace, (times, errors)) in enumerate(
                     (("settling", arguments[2], settle), ("transistor", arguments[3], transistors))):
-                if params.lock_vctrl is not None:
-                    offsets[index] = params.loop.kvco * (start_vctrl(trace) - params.lock_vctrl)
+                if deviations is not None:
+                    deviations[index] = start_vctrl(trace) - params.lock_vctrl
+                    offsets[index] = start_loop(params.loop, deviations[index])[1]
                 progress(f"{name} trace of {len(times)} points, a {(errors[0] - level) * 1e12:.1f} ps step "
                          f"from the {level * 1e12:.1f} ps static error, starting "
                          f"{offsets[index] / 1e6:+.3f} MHz off")
-            values = compare(params.loop, settle, transistors, offsets)
+            values = compare(params.loop, settle, transistors, offsets, deviations)
             values.update({"start_offset_settle_mhz": offsets[0] / 1e6,
                            "start_offset_transistor_mhz": offsets[1] / 1e6})
             show(values)

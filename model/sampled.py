@@ -22,8 +22,9 @@ class SampledLoop:
     The pump holds its current only inside its window, `headroom` from each
     rail. Where it would drive vctrl beyond, vctrl is held at the window's
     edge and C1 charges through R1 alone (dd/dt = -d / (R1 C1)).
-    Oscillator, with the tank phase Phi counted in reference cycles:
-        dPhi/dt = (N fref + offset + Kvco (vctrl - vmid)) / N
+    Oscillator, with the tank phase Phi counted in reference cycles and x = vctrl - vmid:
+        dPhi/dt = (N fref + offset + Kvco x + Kvco2 x^2) / N
+    Between events x = a + b t + c exp(-t / tau_p), so both integrals are exact.
     The tank passes divider edge m at Phi = m, and fb follows it by the divider
     delay. Phase errors are fb edge m less reference edge m (fb late is positive).
     """
@@ -38,7 +39,9 @@ class SampledLoop:
         self.i_down = loop.icp * (1 - loop.mismatch / 2)
         self.vmid = loop.vdd / 2
         self.limit = self.vmid - loop.headroom
-        slowest = loop.divide_ratio * loop.f_ref + offset_hz - loop.kvco * self.limit
+        slowest = (loop.divide_ratio * loop.f_ref + offset_hz
+                   + min(-loop.kvco * self.limit + loop.kvco2 * self.limit ** 2,
+                         loop.kvco * self.limit + loop.kvco2 * self.limit ** 2, 0.0))
         if self.limit <= 0 or slowest <= 0:
             raise ModelError("the pump window or the oscillator's tuning leaves no room to lock")
 
@@ -80,7 +83,7 @@ class SampledLoop:
             level = self.clamp * self.limit
             difference = self.difference * math.exp(-span / (loop.r1 * loop.c1))
             charge = self.capacitance * level - loop.c1 * difference
-            advance = (self.offset + loop.kvco * level) * span / loop.divide_ratio
+            advance = (self.offset + loop.kvco * level + loop.kvco2 * level ** 2) * span / loop.divide_ratio
             return charge, difference, advance
 
         final = current * self.tau_pole / loop.c2_total
@@ -88,8 +91,22 @@ class SampledLoop:
         difference = final + (self.difference - final) * (1 - decay)
         area = (self.charge * span + current * span * span / 2
                 + loop.c1 * (final * span + (self.difference - final) * self.tau_pole * decay))
-        advance = (self.offset * span + loop.kvco * area / self.capacitance) / loop.divide_ratio
-        return self.charge + current * span, difference, advance
+        advance = self.offset * span + loop.kvco * area / self.capacitance
+        if loop.kvco2:
+            advance += loop.kvco2 * self._square_area(span, current, final, decay)
+        return self.charge + current * span, difference, advance / loop.divide_ratio
+
+    def _square_area(self, span, current, final, decay):
+        """Integral of x^2 over `span`, with x = a + b t + c exp(-t / tau_p)"""
+        tau = self.tau_pole
+        a = (self.charge + self.loop.c1 * final) / self.capacitance
+        b = current / self.capacitance
+        c = self.loop.c1 * (self.difference - final) / self.capacitance
+        u = span / tau
+        ramp_decay = decay - u * math.exp(-u)
+        return (a * a * span + a * b * span ** 2 + b * b * span ** 3 / 3
+                + 2 * a * c * tau * decay + 2 * b * c * tau * tau * ramp_decay
+                - c * c * tau / 2 * math.expm1(-2 * u))
 
     def _level(self, span, current):
         charge, difference, _ = self._advance(span, current)

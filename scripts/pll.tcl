@@ -522,10 +522,12 @@ if {$lockVctrl < $windowLow || $lockVctrl > $windowHigh} {
 }
 puts "pll: lock vctrl [format %.4f $lockVctrl] V, first feedback edge at [format %.3f $firstFeedback] ns"
 
-# Write the model's parameters: Kvco at the lock vctrl from the clocks block, Icp there
+# Write the model's parameters: Kvco at the lock vctrl from the clocks block, Icp there,
+# and the curvature of the oscillator bench's f(vctrl), which the settling run's oscillator has too
+set a2 [lindex [dict get $tuning coefficients] 2]
 set parameters [dict merge [dict create corner $corner f_ref_hz 1e8 divide_ratio $divideRatio \
-    vdd_v $vdd kvco_hz_per_v $clockKvco vctrl_cap_f $vctrlCap pfd_reset_delay_s 0 lock_vctrl_v $lockVctrl] \
-    [dict remove $blocks div8_delay_s]]
+    vdd_v $vdd kvco_hz_per_v $clockKvco kvco2_hz_per_v2 $a2 vctrl_cap_f $vctrlCap pfd_reset_delay_s 0 \
+    lock_vctrl_v $lockVctrl] [dict remove $blocks div8_delay_s]]
 writeModelParameters [file join $folder model.json] $parameters
 
 if {$mode eq "loop"} {
@@ -533,7 +535,6 @@ if {$mode eq "loop"} {
     # The oscillator locks where the clocks block does, with its gain there and the
     # oscillator bench's curvature. fb comes from the divide-by-8 on transistors, whose
     # own delay is taken out of the behavioural line.
-    set a2 [lindex [dict get $tuning coefficients] 2]
     set div8Ns [expr {[dict get $blocks div8_delay_s] * 1e9}]
     set fbDelay [expr {$settleReferenceNs + $settleStart - $div8Ns}]
     set path [file join $folder settle]

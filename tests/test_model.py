@@ -281,6 +281,42 @@ class Compare(unittest.TestCase):
         self.assertAlmostEqual(with_lock["start_offset_transistor_mhz"], offset_hz / 1e6, delta=1e-3)
         self.assertGreater(without["model_error_transistor_pct"], 1.0)
 
+    def test_curved_start(self):
+        # A transistor trace that starts 100 mV below lock on a curved f(vctrl) reads 0
+        # when the parameters give the lock vctrl and the curvature, and not without it.
+        report("a transistor trace that starts 100 mV below lock on a curved f(vctrl)")
+        curved = replace(self.model, kvco2=-4e8)
+        part, offset_hz = loop.start_loop(curved, -0.1)
+        _, settle = loop.step_response(curved, 0.5e-9, 300)
+        _, transistors = loop.step_response(part, 0.3e-9, 10, offset_hz)
+        settle, transistors = settle + self.offset, transistors + self.offset
+        with tempfile.TemporaryDirectory() as folder:
+            data = json.loads((CASES / "model_tt.json").read_text())
+            data["lock_vctrl_v"] = 0.9
+            linear = Path(folder) / "linear.json"
+            linear.write_text(json.dumps(data))
+            data["kvco2_hz_per_v2"] = -4e8
+            parameters = Path(folder) / "curved.json"
+            parameters.write_text(json.dumps(data))
+            with_curve = self.compare(folder, settle, transistors, parameters, vctrl=0.8)
+            without = self.compare(folder, settle, transistors, linear, vctrl=0.8)
+        self.assertAlmostEqual(with_curve["model_error_transistor_pct"], 0, delta=0.1)
+        self.assertAlmostEqual(with_curve["start_offset_transistor_mhz"], offset_hz / 1e6, delta=1e-3)
+        self.assertGreater(without["model_error_transistor_pct"], 1.0)
+
+    def test_square_area(self):
+        # The exact integral of x^2 between events matches a quadrature of the level.
+        report("integral of the squared vctrl deviation between events")
+        from scipy.integrate import quad
+        sampled = loop.SampledLoop(replace(self.model, kvco2=-4e8), 0.3e-9)
+        sampled.charge, sampled.difference = 2e-14, 3e-3
+        for current, span in ((3e-4, 2e-9), (-3e-4, 7e-9), (0.0, 5e-9)):
+            final = current * sampled.tau_pole / sampled.loop.c2_total
+            decay = -math.expm1(-span / sampled.tau_pole)
+            exact = sampled._square_area(span, current, final, decay)
+            numeric, _ = quad(lambda tau: sampled._level(tau, current) ** 2, 0, span, epsabs=0, epsrel=1e-12)
+            self.assertAlmostEqual(exact / numeric, 1, delta=1e-9)
+
     def test_scaled_response(self):
         # The rule divides by the simulated step, so a model 1.2 times the
         # simulation reads 20 %, and a simulation 1.2 times the model 0.2 / 1.2 = 16.7 %.

@@ -16,7 +16,7 @@ The time-domain model follows the loop edge by edge. The PFD sets UP on a refere
     dq/dt = i,  dd/dt = i / C2 - d / τp,  τp = R1 C1 C2 / (C1 + C2)
     vctrl = vmid + (q + C1 d) / (C1 + C2)
 
-where q is the charge on both capacitors and d the voltage across R1. UP delivers Icp (1 + m/2) and DN Icp (1 - m/2), with m the pump mismatch. The oscillator runs at N fref + Δf + Kvco (vctrl - vmid), where Δf is the frequency error at vmid, and fb follows each N-th tank cycle by the divider delay. The phase error of reference edge k is fb edge k less reference edge k, positive when fb is late.
+where q is the charge on both capacitors and d the voltage across R1. UP delivers Icp (1 + m/2) and DN Icp (1 - m/2), with m the pump mismatch. The oscillator runs at N fref + Δf + Kvco x + Kvco2 x², with x = vctrl - vmid, where Δf is the frequency error at vmid and Kvco2 the tuning's curvature (zero unless the parameter file gives it), and fb follows each N-th tank cycle by the divider delay. The phase error of reference edge k is fb edge k less reference edge k, positive when fb is late.
 
 The pump holds its current only inside its window, 0.45 V from each rail. Where it would push vctrl beyond, the model holds vctrl at the window's edge and C1 charges through R1 alone. This is a conservative stand-in for a pump whose current falls outside the window. It matters only for large initial errors in acquisition. With the limit at the rails in place of the window, the acquisition of the example below would take 0.17 µs instead of 0.44 µs.
 
@@ -40,6 +40,7 @@ The sign-off bench writes one JSON file at each corner. Every value is in SI uni
 | `tuning` | optional rows `[band, vctrl_v, f_hz]` of the oscillator's tuning |
 | `ripple_file` | optional vctrl in lock, two columns (time_s, vctrl_v), relative to the JSON file's folder unless absolute |
 | `lock_vctrl_v` | optional lock vctrl, from which `compare` takes each trace's start offset |
+| `kvco2_hz_per_v2` | optional curvature of f(vctrl), its second-order coefficient, which the loop bench takes from the oscillator bench's fit, as its settling run's oscillator does |
 
 A missing or garbled file, a missing key, or a value of the wrong kind stops the model with a message and a non-zero exit.
 
@@ -95,7 +96,7 @@ and likewise at 2 fref for `spur_2_dbc`. A file that holds less than one referen
 
 The model is scored against two traces of the loop bench at the same corner. The settling trace comes from the run with a behavioural oscillator and divider fitted at that corner, and the transistor trace holds the ten reference cycles of the run on transistors. Each trace holds the phase error (fb less reference) at each reference edge of a run started with a phase step, and vctrl at that edge. Its columns are time_s, phase_error_s and vctrl_v, and a header line may give other units (time_us, phase_error_ps). Each trace must hold at least 10 points. A missing, short or garbled trace fails the run, and so does a call with one trace.
 
-The model takes every parameter from a bench at that corner and never from the step response: Kvco at the lock vctrl from the two clocks-block runs, Icp from the pump bench with vctrl held at the fitted lock level, R1, C1 and C2 from the filter bench, the capacitance on vctrl from the oscillator bench and the divider's delay from the divider bench. The parameter file also gives the lock vctrl v_lock, and a trace that starts at v0 starts the model Kvco (v0 - v_lock) off N fref.
+The model takes every parameter from a bench at that corner and never from the step response: Kvco at the lock vctrl from the two clocks-block runs, Icp from the pump bench with vctrl held at the fitted lock level, R1, C1 and C2 from the filter bench, the capacitance on vctrl from the oscillator bench and the divider's delay from the divider bench. The parameter file also gives the lock vctrl v_lock and the curvature Kvco2, and a trace that starts at v0 = v_lock + δ starts the model Kvco δ + Kvco2 δ² off N fref, with a gain of Kvco + 2 Kvco2 δ there.
 
 The static phase error is not part of the step response. The settling trace's final mean e_final (the mean of its last 20 points, or of its last half for a trace shorter than 40 points) is taken as the loop's static error, and each trace's step is its first error less e_final. The model steps by that amount from its own static error m_final, with the filter at rest, and is read at the trace's times. For each trace
 
@@ -105,7 +106,7 @@ over the trace's points. `model_error_pct`, which the model_agreement row judges
 
 The transistor trace is measured against the settling trace's final mean and not its own. Ten cycles are a fraction of the settling time, so their last points still carry much of the step, and the settling run is the bench's estimate of where the loop comes to rest. That estimate is the transistor loop's own, because the settling run's fb comes from the divide-by-8 on transistors through its output buffer into the detector, as in the PLL (doc/notes/loop-feedback-edge.md), and its oscillator locks where the clocks block does, with the clocks block's gain there.
 
-A trace equal to the model's response plus a constant reads 0 %, whatever the constant, and a bump of 10 % of the step at one reference edge, after the first and outside the final mean, reads 10 % in that trace's part and in `model_error_pct`, whichever trace carries it. A trace of the model started Kvco x 5 mV fast reads 0 % when its vctrl column starts 5 mV above v_lock. A trace equal to 1.2 times the model's own response also reads about 0 %, because the model then steps by the larger amount and the loop is linear. The rule itself reads 20 % where the model's response is 1.2 times the trace's. tests/test_model.py checks each of these.
+A trace equal to the model's response plus a constant reads 0 %, whatever the constant, and a bump of 10 % of the step at one reference edge, after the first and outside the final mean, reads 10 % in that trace's part and in `model_error_pct`, whichever trace carries it. A trace of the model started Kvco x 5 mV fast reads 0 % when its vctrl column starts 5 mV above v_lock, and a trace of a curved model started 100 mV below v_lock reads 0 % with the curvature given and more than 1 % without it. The exact integral of x² between events matches a numerical quadrature. A trace equal to 1.2 times the model's own response also reads about 0 %, because the model then steps by the larger amount and the loop is linear. The rule itself reads 20 % where the model's response is 1.2 times the trace's. tests/test_model.py checks each of these.
 
 ## Spread budget
 
@@ -113,7 +114,7 @@ A trace equal to the model's response plus a constant reads 0 %, whatever the co
 
 ## Limits of the model
 
-Kvco is taken as constant at the value that its parameter file gives, so the curvature of the tuning is not in the response. The loop model itself holds no noise; model/noise.py shapes each noise source by this loop's transfer for the jitter estimate. Loss of lock, restart and the logic's own timing are not modelled beyond the fixed cycle counts above.
+The tuning is a parabola about the lock vctrl at most; the bandwidth, margin, lock-time and spur figures take Kvco alone. The loop model itself holds no noise; model/noise.py shapes each noise source by this loop's transfer for the jitter estimate. Loss of lock, restart and the logic's own timing are not modelled beyond the fixed cycle counts above.
 
 ## Tests
 
