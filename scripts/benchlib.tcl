@@ -54,6 +54,30 @@ proc bench::runOptions {corner options folder} {
     return [dict create vdd $vdd temp $temp folder $folder params $params]
 }
 
+# Corner, folder, supply, temperature and parameters of a bench script's run
+# Under signoff they come from its environment and the script takes no options;
+# otherwise from CORNER ?temp=T? ?vdd=V? ?dir=D? ?PARAMETER=VALUE ...?, in
+# build/NAME/CORNER unless dir= names another folder. A bad command line prints
+# the usage and exits 2.
+proc bench::options {name argv usage {withParams 0}} {
+    variable root
+    if {[info exists ::env(SIGNOFF_CORNER)]} {
+        foreach variable {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
+            if {![info exists ::env($variable)]} { error "$variable is not set" }
+        }
+        if {[llength $argv]} { error "signoff passes no options" }
+        return [dict create corner $::env(SIGNOFF_CORNER) folder $::env(SIGNOFF_DIR) \
+                    vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) params {}]
+    }
+    set corner [lindex $argv 0]
+    if {[catch {runOptions $corner [lrange $argv 1 end] [file join $root build $name $corner]} parsed]
+            || (!$withParams && [dict size [dict get $parsed params]])} {
+        puts stderr "usage: $usage"
+        exit 2
+    }
+    return [dict merge $parsed [dict create corner $corner]]
+}
+
 # Write the corner's model header, as signoff writes it
 proc bench::writeHeader {path corner temp vdd} {
     variable combined

@@ -10,22 +10,11 @@ proc fail {message} {
 }
 
 # Read the corner and folder from signoff or the command line
-set params {}
-if {[info exists ::env(SIGNOFF_CORNER)]} {
-    set corner $::env(SIGNOFF_CORNER)
-    if {![info exists ::env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
-    if {[llength $argv]} { fail "signoff passes no options" }
-    set folder $::env(SIGNOFF_DIR)
-    set vdd $::env(SIGNOFF_VDD)
-    set temp $::env(SIGNOFF_TEMP)
-} else {
-    set corner [lindex $argv 0]
-    if {[catch {bench::runOptions $corner [lrange $argv 1 end] [file join $bench::root build bias $corner]} parsed]} {
-        puts stderr "usage: tclsh scripts/bias_settle.tcl CORNER ?temp=T? ?vdd=V? ?dir=D? ?PARAMETER=VALUE ...?"
-        exit 2
-    }
-    dict with parsed {}
+if {[catch {bench::options bias $argv \
+                "tclsh scripts/bias_settle.tcl CORNER ?temp=T? ?vdd=V? ?dir=D? ?PARAMETER=VALUE ...?" 1} parsed]} {
+    fail $parsed
 }
+dict with parsed {}
 puts "bias: bench at $corner, $vdd V, $temp C in $folder"
 puts "bias: the cores are disabled through the Bias step, so the tails carry no current at its end;\
       they are judged at 1.3 us, where the search starts counting, and the bias outputs at 1.0 us"

@@ -406,22 +406,10 @@ proc trim::main {argv} {
     set benchStart [clock seconds]
 
     # Read the corner and folder from signoff or the command line
-    if {[info exists ::env(SIGNOFF_CORNER)]} {
-        set corner $::env(SIGNOFF_CORNER)
-        if {![info exists ::env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not set" }
-        if {[llength $argv]} { fail "signoff passes no options" }
-        set folder $::env(SIGNOFF_DIR)
-        set vdd $::env(SIGNOFF_VDD)
-        set temp $::env(SIGNOFF_TEMP)
-    } else {
-        set corner [lindex $argv 0]
-        if {[catch {bench::runOptions $corner [lrange $argv 1 end] [file join $bench::root build trim $corner]} parsed]
-                || [dict size [dict get $parsed params]]} {
-            puts stderr "usage: tclsh scripts/trim.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?"
-            exit 2
-        }
-        dict with parsed {}
+    if {[catch {bench::options trim $argv "tclsh scripts/trim.tcl CORNER ?temp=T? ?vdd=V? ?dir=D?"} parsed]} {
+        fail $parsed
     }
+    dict with parsed {}
     file mkdir $folder
     puts "trim: bench at $corner, $vdd V, $temp C in $folder"
 

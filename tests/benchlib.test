@@ -62,5 +62,32 @@ test varactor-fingers-others {vm, m=1 and other devices stay as written} -body {
     expr {[bench::varactorFingers $text] eq $text}
 } -result 1
 
+test script-options-signoff {under signoff a script's run comes from the environment and takes no options} -setup {
+    array set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_CORNER ff SIGNOFF_DIR /tmp/run SIGNOFF_VDD 1.89 SIGNOFF_TEMP -40}
+} -body {
+    list [bench::options trim {} usage] [catch {bench::options trim {tt} usage} message] $message
+} -cleanup {
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} { unset -nocomplain ::env($name) }
+    array set ::env [array get saved]
+} -result {{corner ff folder /tmp/run vdd 1.89 temp -40 params {}} 1 {signoff passes no options}}
+
+test script-options-command-line {on the command line a script's run goes to build/NAME/CORNER with the corner's supply} -body {
+    set parsed [bench::options trim {ss temp=-40} usage]
+    list [dict get $parsed corner] [dict get $parsed vdd] [dict get $parsed temp] \
+        [string match */build/trim/ss [dict get $parsed folder]]
+} -result {ss 1.71 -40 1}
+
+test script-options-signoff-missing {a missing signoff variable is an error, not a default} -setup {
+    array set saved [array get ::env SIGNOFF_*]
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} { unset -nocomplain ::env($name) }
+    set ::env(SIGNOFF_CORNER) tt
+} -body {
+    bench::options noise {} usage
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+    array set ::env [array get saved]
+} -returnCodes error -result {SIGNOFF_DIR is not set}
+
 cleanupTests
 file delete -force $scratch

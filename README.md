@@ -343,12 +343,19 @@ slightly optimistic).
 
 The figures come from the CI run below. kvco_kick_mhz_per_v is the gain that the kicks on vctrl read, 6 to 26 % below the band points' value, which the jitter uses.
 
-The pump's noise is nearly all of the jitter. It comes from the pump's
-reference loop and the replica's units, whose 25 µA gates the output groups
-copy twelve times at code 3 (doc/notes/noise-pump-bias.md). The jitter row
-is therefore unmet at tt and ss and stands in `signoff/pending` with these
-figures; the next attempt is an RC low-pass on the pump's vbp and vbn. The
-tail filters (below) took the bias cell's share down. The sensitivities
+The pump's output groups copy one 25 µA unit twelve times at code 3, so the
+noise of its reference loop and replica reached vctrl with 22 dB of gain and
+set 1.81 of the 1.83 ps at tt in the CI run before this one. Each group's gate
+now sits behind 4.8 MΩ of res_xhigh_po and about 20 pF of MOS gate, a pole
+near 1.7 kHz, shorted until Lock like the tail filters; that took the pump's
+share at tt to 0.43 ps (`make noise CORNER=tt` before the CI run,
+doc/notes/noise-pump-bias.md), and the jitter row is met at every corner. ngspice drops the thermal noise of the kit's
+res_xhigh_po bodies, whose value depends on their own voltage, so the bench
+gives each such body in its .noise decks a noisy resistor of the same value
+and a noiseless negative twin (doc/notes/noise-xhigh-po-body.md). With that
+noise counted, the tail filters' 530 kΩ resistors set most of the
+free-running phase noise at 1 MHz (-106.9 against -112.9 dBc/Hz at tt
+without it) and doubled jitter_bias_ps. The sensitivities
 stay linear within 2 % on the tanks and tails and within 6 % on the tail
 gates and vctrl between 10 and 20 fC kicks; vvar's moved by 52 %, so its
 small share is uncertain by about a factor of two
