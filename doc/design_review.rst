@@ -636,12 +636,13 @@ in ``signoff/pending`` until those blocks are reworked.
      - tests/measure.test (correction-slow, correction-lock); ``make
        loop-neighbour CORNER=ff``, the loop bench from the checked neighbour
        band with fb early, run once before the CI run: it locks (settling
-       0.95 µs, static -23.8 ps, the ten cycles' tail 0.47 of their first
-       error from lock), but the model reads 27.6 % against the settling run
-       and 16.9 % against the ten cycles, as vctrl falls from 0.808 to 0.705 V
-       and the band's gain falls below the model's linear Kvco. That held-out
-       case is not yet covered and stands in ``signoff/pending``
-       (model_agreement_heldout).
+       0.84 µs, static -18.7 ps, the ten cycles' tail 0.46 of their first
+       error from lock). With the linear Kvco the model read 27.6 % against
+       the settling run, as vctrl falls from 0.808 to 0.705 V; with the
+       oscillator bench's curvature, which the settling run's oscillator
+       has too, it reads 18.87 % against the settling run and 11.21 %
+       against the ten cycles (doc/notes/model-curvature.md,
+       tests/test_model.py test_curved_start and test_square_area).
    * - X-11
      - moderate
      - The review found that signoff sizes a cap_var_lvt written with vm and

@@ -59,13 +59,13 @@ specification that are not met or not built yet are listed in
 | phase_margin | 66.6 / 69.4 / 63.3° | at least 55° | `blocks` | model |
 | lock_time: enable to lock, search included | 9.41 / 9.55 / 9.35 µs | at most 20 µs | `blocks` | model |
 | ref_spur (stretch -45 dBc) | -60.9 / -56.5 / -63.3 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
-| jitter, 10 kHz to 50 MHz (unmet at tt and ss, in `signoff/pending`) | 1.83 / 2.29 / 1.46 ps | at most 1.5 ps | `noise` | model estimate |
-| jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 1.814, 0.080, 0.089, 0.122, 0.107, 0.039 ps; ss: 0.087, 2.280, 0.097, 0.083, 0.083, 0.153, 0.044 ps; ff: 0.137, 1.429, 0.056, 0.085, 0.242, 0.069, 0.033 ps | none | `noise` | model estimate |
-| phase noise at 1 MHz, free running (reported) | -112.9 / -115.5 / -108.1 dBc/Hz | none | `noise` | model estimate |
-| jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -220.4 / -219.3 / -221.6 dB | none | `noise`, with the power of the blocks it simulates (27.6 / 22.6 / 32.6 mW) | model estimate |
+| jitter, 10 kHz to 50 MHz | 0.532 / 0.581 / 0.601 ps | at most 1.5 ps | `noise` | model estimate |
+| jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 0.433, 0.080, 0.089, 0.247, 0.107, 0.039 ps; ss: 0.087, 0.501, 0.097, 0.083, 0.193, 0.153, 0.044 ps; ff: 0.137, 0.383, 0.056, 0.085, 0.424, 0.069, 0.033 ps | none | `noise` | model estimate |
+| phase noise at 1 MHz, free running (reported) | -106.9 / -110.3 / -102.9 dBc/Hz | none | `noise` | model estimate |
+| jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -231.1 / -231.2 / -229.3 dB | none | `noise`, with the power of the blocks it simulates (27.6 / 22.6 / 32.6 mW) | model estimate |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
 | power: supply power in lock at tt | 33.61 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 6.27 / 7.34 / 9.95 % (settling part 4.63 / 7.34 / 4.14 %, ten-cycle part 6.27 / 7.25 / 9.95 %) | at most 20 % | `loop` | model against behavioural and schematic |
+| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 8.29 / 10.03 / 11.41 % (settling part 5.49 / 6.94 / 4.51 %, ten-cycle part 8.29 / 10.03 / 11.41 %) | at most 20 % | `loop` | model against behavioural and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 81 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
 | Kvco at the band the search keeps, at its lock vctrl | 129 / 126 / 124 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
 | duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.67 to 49.72 / 49.75 to 52.73 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
@@ -84,11 +84,14 @@ specification that are not met or not built yet are listed in
 | bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 46.8 / 34.1 / 69.1 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
 | Bank area and wiring capacitance | 44834 µm², 1474 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
 
-In the CI run `signoff run signoff/himqo.toml` ended `SIGNOFF OPEN`. Every
-row above is met except jitter at tt and ss, and the rows that failed
-(jitter and the logic's flow) are listed in `signoff/pending`.
-model_agreement judges the worse of its two parts again, and both are within
-10 % at every corner. `signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on
+The jitter, phase-noise, figure-of-merit and model_agreement figures above
+come from the clean-clone CI run of this tree (see CI below), which had
+finished its loop, noise, tuning, blocks and quadrature benches when the tree
+was handed in; the other rows' figures come from the CI run before, on the
+cells before the pump's bias filters. In that earlier run
+`signoff run signoff/himqo.toml` ended `SIGNOFF OPEN` with the jitter and the
+logic's flow open; jitter is now met at every corner. model_agreement
+judges the worse of its two parts, both within 12 % at every corner. `signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on
 one 'tool:' row: the kit's Magic deck marks every trim varactor gate, which
 `make bank-drc` judges in its place (doc/notes/bank-varactor-drc.md). The
 duty at ss reaches 52.73 %, 0.27 % inside its limit. The tail filters' new
@@ -281,13 +284,15 @@ normal priority, two ngspice at a time, and 41 minutes of CPU a corner.
 
 A held-out start, `make loop-neighbour CORNER=ff` (band 11, the checked
 neighbour of the kept band 10, with fb 0.5 ns early and 0.3 ns early in the
-ten cycles), was run once before the CI run on the same tree's cells. It
-locked (settling 0.95 µs, static -23.8 ps, the ten cycles' tail 0.47 of
-their first error from lock), but the model read 27.63 % against the
-settling run and 16.93 % against the ten cycles. vctrl fell from the band's
-lock at 0.808 V to 0.705 V, where the band's gain is below the 102 MHz/V that
-the linear model takes at lock. That case is listed in `signoff/pending`
-(model_agreement_heldout).
+ten cycles), was run once before the CI run on this tree's cells. It locked
+(settling 0.84 µs, static -18.7 ps, the ten cycles' tail 0.46 of their first
+error from lock), and the model read 18.87 % against the settling run and
+11.21 % against the ten cycles, within the row's 20 %. vctrl falls from the
+band's lock at 0.808 V to about 0.705 V there, and the model with the linear
+Kvco alone had read 27.63 % and 16.93 % on the run before the pump's bias
+filters (23.95 % and 16.50 % on these cells). The model now takes the
+curvature of f(vctrl) from the oscillator bench's fit, as the settling run's
+oscillator does (doc/notes/model-curvature.md).
 
 ### Noise bench at each corner
 
@@ -512,7 +517,18 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-CI (`time bash .ci/run` on a clean clone, with an empty HOME and the locked
+The clean-clone CI run of this tree had not finished when the tree was
+handed in: after 68 minutes it had passed the loop, noise, tuning, blocks and
+quadrature benches at every corner and was running the trim and duty benches,
+with its faults still to come, so it will take more than the 75 minutes that
+CI is held to. Its ledger at that point read 181.4 CPU-minutes for the loop
+bench (34.5 to 35.9 minutes a corner), 111.4 for the quadrature bench, 59.1
+for the tuning bench, 43.8 for the noise bench and 39.6 for the blocks bench.
+The tuning bench, which the pump's filters do not touch, took 23 % more CPU
+than in the run below, so this machine runs slower; the loop bench took 47 %
+more. That time stands in `signoff/pending` (ci_time).
+
+The CI run before (`time bash .ci/run` on a clean clone, with an empty HOME and the locked
 limits' source folder beside it) took 4154 s of wall time (69.2 minutes) and 443
 minutes of CPU (26413 s user and 151 s system) on this 8-core machine, and
 exited 0: 3219 s for the spec checks of `signoff/himqo.toml`, 857 s for its
