@@ -595,9 +595,10 @@ in ``signoff/pending`` until those blocks are reworked.
        0 within 0.1 %, a bump of 10 % of the step at one reference edge reads
        10 % within 0.1 % in either part and in model_error_pct, and the worse
        part gates whichever it is. The ``loop`` bench at tt, ss and ff in
-       the CI run in the README: model_error_pct 6.27, 7.34 and 9.95 %, the
-       settling part 4.63, 7.34 and 4.14 % and the ten-cycle part 6.27, 7.25
-       and 9.95 %.
+       the CI run before the pump's bias filters (README): model_error_pct
+       6.27, 7.34 and 9.95 % (settling part 4.63, 7.34 and 4.14 %,
+       ten-cycle part 6.27, 7.25 and 9.95 %), and 8.29, 10.03 and 11.41 %
+       with them in this tree's CI run.
    * - X-2
      - serious
      - The settling run's fb came from kit inverters and rose in about 40 ps,
@@ -669,4 +670,6 @@ in ``signoff/pending`` until those blocks are reworked.
        and the Acquire step's first cycles see no switch charge. The tail
        noise fell to 0.39 and 0.048 nA/√Hz (doc/notes/qvco-tail-filter.md).
      - ``bias`` bench, project rows tail_settle and tail_settle_ss_cold
-       (0.0005, 0.0003 and 0.0012 % at tt, ss and ss at -40 C in the CI run in the README); the ``noise`` bench's jitter_bias_ps (0.12, 0.08 and 0.24 ps).
+       (0.0005, 0.0003 and 0.0012 % at tt, ss and ss at -40 C in the CI run in the README); the ``noise`` bench's jitter_bias_ps (0.12, 0.08 and 0.24 ps; 0.25,
+       0.19 and 0.42 ps once the bench counts the filter resistors' own
+       noise, which ngspice drops, doc/notes/noise-xhigh-po-body.md).
