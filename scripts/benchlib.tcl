@@ -95,7 +95,7 @@ proc bench::writeHeader {path corner temp vdd} {
     append text ".include $combined/corners/$process/specialized_cells.spice\n"
     append text ".include $combined/rescap/res_${rescap}__cap_${rescap}.spice\n"
     append text ".include $combined/rescap/res_${rescap}__cap_${rescap}__lin.spice\n"
-    append text ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
+    append text ".option seed=1 klu pivrel=1e-2\n.temp $temp\n.param vdd=$vdd\n"
     writeFile $path $text
 }
 
@@ -199,7 +199,23 @@ proc bench::prepare {folder deck corner temp vdd} {
         writeCells [file join $folder cells.spice]
     }
     file copy -force $deck [file join $folder bench.sp]
+    if {[string match *noise* [file tail $deck]]} { sparseSolver [file join $folder header.spice] }
     writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+# Take KLU and its pivot threshold off a header's option lines, so that ngspice
+# keeps its default solver with its default threshold
+# KLU breaks .noise, so the noise decks, named for it, run on the default solver
+# whole, their transients too, and read as they did before KLU.
+proc bench::sparseSolver {path} {
+    set lines {}
+    foreach line [split [readFile $path] \n] {
+        if {[regexp -nocase {^\.options?\s} $line]} {
+            regsub -all -nocase {\s+(klu|pivrel=\S+)(?=\s|$)} $line {} line
+        }
+        lappend lines $line
+    }
+    writeFile $path [join $lines \n]
 }
 
 # Scheduling priority of this bench's ngspice runs
@@ -210,7 +226,9 @@ namespace eval bench { variable niceness 5 }
 # Shell command that runs ngspice on a folder's deck and keeps its CPU time in cpu.txt
 proc bench::command {folder} {
     variable niceness
-    return "cd '$folder' && { TIMEFORMAT='%3U %3S'; time nice -n $niceness ngspice -b bench.sp > bench.log 2>&1; } 2> cpu.txt"
+    variable root
+    set script [file join $root scripts ngspice.sh]
+    return "cd '$folder' && { TIMEFORMAT='%3U %3S'; time sh '$script' $niceness; } 2> cpu.txt"
 }
 
 # CPU seconds (user and system) of a finished run
@@ -225,6 +243,9 @@ proc bench::cpuSeconds {folder} {
 # Print a finished run's CPU time, which the CI ledger adds up from the bench's log
 proc bench::reportCpu {folder} {
     puts "bench: [file tail $folder] used [format %.1f [cpuSeconds $folder]] s of CPU"
+    if {[file exists [file join $folder bench_klu.log]]} {
+        puts "bench: [file tail $folder] aborted on KLU and ran again on the default solver (bench_klu.log)"
+    }
 }
 
 # Run ngspice on the folder's deck; an error in its log is a failure

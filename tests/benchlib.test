@@ -89,5 +89,55 @@ test script-options-signoff-missing {a missing signoff variable is an error, not
     array set ::env [array get saved]
 } -returnCodes error -result {SIGNOFF_DIR is not set}
 
+# Write a header with KLU and prepare a deck of the given name from it under signoff
+proc preparedHeader {deckName} {
+    global scratch
+    set header [file join $scratch header-$deckName.spice]
+    bench::writeFile $header "* tt\n.option seed=1 method=trap klu pivrel=1e-2\n.options klu reltol=1e-3\n.temp 27\n.param vdd=1.8\n"
+    set netlist [file join $scratch netlist-$deckName.spice]
+    bench::writeFile $netlist "* cells\n"
+    set deck [file join $scratch $deckName.sp]
+    bench::writeFile $deck "* deck\n.end\n"
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set folder [file join $scratch run-$deckName]
+    bench::prepare $folder $deck tt 27 1.8
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return [bench::readFile [file join $folder header.spice]]
+}
+
+test sparse-solver-noise {a noise deck's header loses klu and pivrel on every option line and keeps the rest} -body {
+    set header [preparedHeader noise_pump]
+    list [regexp -nocase {klu|pivrel} $header] [regexp -line {^\.option seed=1 method=trap$} $header] \
+        [regexp -line {^\.options reltol=1e-3$} $header]
+} -result {0 1 1}
+
+test sparse-solver-other {any other deck keeps klu} -body {
+    regexp -line {^\.option seed=1 method=trap klu pivrel=1e-2$} [preparedHeader loop_settle]
+} -result 1
+
+# Write a deck folder whose header asks for KLU
+proc kluFolder {name text} {
+    set folder [deckFolder $name $text]
+    bench::writeFile [file join $folder header.spice] "* tt\n.option seed=1 klu pivrel=1e-2\n"
+    return $folder
+}
+
+test klu-good {a run that passes on KLU runs once and keeps its header} -constraints ngspice -body {
+    set folder [kluFolder klu-good "* good\n.include header.spice\n[string range $goodDeck [string first v1 $goodDeck] end]"]
+    set logs [bench::runAll [list $folder] 1]
+    list [regexp -line {^Using KLU} [dict get $logs $folder]] [file exists [file join $folder bench_klu.log]] \
+        [regexp {klu} [bench::readFile [file join $folder header.spice]]]
+} -result {1 0 1}
+
+test klu-retry {a run that fails on KLU runs again on the default solver, and still fails if it fails there} -constraints ngspice -body {
+    set folder [kluFolder klu-bad "* bad\n.include header.spice\n[string range $badDeck [string first v1 $badDeck] end]"]
+    list [catch {bench::runAll [list $folder] 1}] [file exists [file join $folder bench_klu.log]] \
+        [regexp {klu|pivrel} [bench::readFile [file join $folder header.spice]]] \
+        [regexp -line {^Using KLU} [bench::readFile [file join $folder bench.log]]]
+} -result {1 1 0 0}
+
 cleanupTests
 file delete -force $scratch

@@ -7,7 +7,8 @@ the divider and PFD and the two clkbuf_16 loads are counted.
 Timed at tt, the whole loop takes 5.35 s of CPU for each simulated nanosecond
 with a 5 ps step. A 6.25 ps step (50 steps a cycle) takes 0.86 of that, and
 `.option bypass=1` takes 0.85 of it. KLU, gear integration, looser tolerances
-and XSPICE logic in place of the kit flip-flops gave no gain. About 45 % of
+and XSPICE logic in place of the kit flip-flops gave no gain. (A later measurement on the ten-cycle run's first 30 ns found KLU
+26 % faster, and the benches now use it: doc/notes/klu-solver.md.) About 45 % of
 the time goes into BSIM4 and 17 % into the varactors' expressions. A 10 ps
 step ran 100 ns without an abort but read the oscillator 8 MHz low, because
 it breaks the 50 steps a cycle that a frequency needs, so it is not used.
