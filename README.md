@@ -55,17 +55,17 @@ specification that are not met or not built yet are listed in
 | osc_high: highest band at VDD - 0.45 V | 3.533 / 3.419 / 3.650 GHz | at least 3.28 GHz | `tuning` | schematic |
 | osc_overlap: least overlap of adjacent bands | 64.7 / 51.7 / 71.4 MHz | at least 10 MHz | `tuning` | schematic |
 | osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.449 GHz | at least 3.28 GHz | `tuning` at ss, -40 °C | schematic |
-| loop_bandwidth | 2.182 / 2.039 / 2.210 MHz | 1.5 to 3 MHz | `blocks` | model |
+| loop_bandwidth | 2.181 / 2.039 / 2.213 MHz | 1.5 to 3 MHz | `blocks` | model |
 | phase_margin | 66.6 / 69.4 / 63.3° | at least 55° | `blocks` | model |
-| lock_time: enable to lock, search included | 9.41 / 9.55 / 9.35 µs | at most 20 µs | `blocks` | model |
-| ref_spur (stretch -45 dBc) | -60.9 / -56.5 / -63.3 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| lock_time: enable to lock, search included | 9.42 / 9.55 / 9.35 µs | at most 20 µs | `blocks` | model |
+| ref_spur (stretch -45 dBc) | -61.0 / -56.6 / -64.2 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
 | jitter, 10 kHz to 50 MHz | 0.532 / 0.581 / 0.601 ps | at most 1.5 ps | `noise` | model estimate |
 | jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 0.433, 0.080, 0.089, 0.247, 0.107, 0.039 ps; ss: 0.087, 0.501, 0.097, 0.083, 0.193, 0.153, 0.044 ps; ff: 0.137, 0.383, 0.056, 0.085, 0.424, 0.069, 0.033 ps | none | `noise` | model estimate |
 | phase noise at 1 MHz, free running (reported) | -106.9 / -110.3 / -102.9 dBc/Hz | none | `noise` | model estimate |
 | jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -231.1 / -231.2 / -229.3 dB | none | `noise`, with the power of the blocks it simulates (27.6 / 22.6 / 32.6 mW) | model estimate |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
 | power: supply power in lock at tt | 33.61 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 8.29 / 10.03 / 11.41 % (settling part 5.49 / 6.94 / 4.51 %, ten-cycle part 8.29 / 10.03 / 11.41 %) | at most 20 % | `loop` | model against behavioural and schematic |
+| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 16.86 / 10.04 / 11.46 % (settling part 5.49 / 6.94 / 4.41 %, ten-cycle part 16.86 / 10.04 / 11.46 %; at tt the ten cycles started from 47 ps of phase error instead of 140 ps, see below) | at most 20 % | `loop` | model against behavioural and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 81 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
 | Kvco at the band the search keeps, at its lock vctrl | 129 / 126 / 124 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
 | duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.67 to 49.72 / 49.75 to 52.73 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
@@ -84,17 +84,23 @@ specification that are not met or not built yet are listed in
 | bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 46.8 / 34.1 / 69.1 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
 | Bank area and wiring capacitance | 44834 µm², 1474 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
 
-The jitter, phase-noise, figure-of-merit and model_agreement figures above
-come from the clean-clone CI run of this tree (see CI below), which had
-finished its loop, noise, tuning, blocks and quadrature benches when the tree
-was handed in; the other rows' figures come from the CI run before, on the
-cells before the pump's bias filters. In that earlier run
-`signoff run signoff/himqo.toml` ended `SIGNOFF OPEN` with the jitter and the
-logic's flow open; jitter is now met at every corner. model_agreement
-judges the worse of its two parts, both within 12 % at every corner. `signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on
+The figures above come from the clean-clone CI run of this tree (CI
+below), whose transients ran on KLU (doc/notes/klu-solver.md).
+`signoff run signoff/himqo.toml` ended `SIGNOFF OPEN` with only the logic's
+flow rows open, and `signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on
 one 'tool:' row: the kit's Magic deck marks every trim varactor gate, which
-`make bank-drc` judges in its place (doc/notes/bank-varactor-drc.md). The
-duty at ss reaches 52.73 %, 0.27 % inside its limit. The tail filters' new
+`make bank-drc` judges in its place (doc/notes/bank-varactor-drc.md).
+Against the figures that this table gave before, from runs on the default
+solver, the jitter moved by at most 1 fs, the coverage and loop rows by
+at most 0.2 %, and the reference spur by up to 0.85 dB at ff (-63.3 to
+-64.2 dBc, where the earlier figure came from the cells before the pump's
+bias filters). The ten-cycle part of model_agreement at tt went from 8.29
+to 16.86 %: one of the two clocks-block
+runs that predict the first feedback edge started its divider one
+oscillator period later, so the ten cycles on transistors started from
+47 ps of phase error instead of 140 ps, and the same few picoseconds of difference
+are a larger share of that smaller step (doc/notes/loop-first-edge-slip.md,
+listed in `signoff/pending`). The duty at ss reaches 52.73 %, 0.27 % inside its limit. The tail filters' new
 devices draw their own mismatch, so the quadrature samples differ from the
 CI run before (untrimmed 0.92 to 5.97° at tt against 0.20 to 9.31°), and
 their switches and capacitor moved S at ff from 62.5 to 70.5 rad and the
@@ -517,53 +523,52 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-The clean-clone CI run of this tree had not finished when the tree was
-handed in: after 68 minutes it had passed the loop, noise, tuning, blocks and
-quadrature benches at every corner and was running the trim and duty benches,
-with its faults still to come, so it will take more than the 75 minutes that
-CI is held to. Its ledger at that point read 181.4 CPU-minutes for the loop
-bench (34.5 to 35.9 minutes a corner), 111.4 for the quadrature bench, 59.1
-for the tuning bench, 43.8 for the noise bench and 39.6 for the blocks bench.
-The tuning bench, which the pump's filters do not touch, took 23 % more CPU
-than in the run below, so this machine runs slower; the loop bench took 47 %
-more. That time stands in `signoff/pending` (ci_time).
-
-The CI run before (`time bash .ci/run` on a clean clone, with an empty HOME and the locked
-limits' source folder beside it) took 4154 s of wall time (69.2 minutes) and 443
-minutes of CPU (26413 s user and 151 s system) on this 8-core machine, and
-exited 0: 3219 s for the spec checks of `signoff/himqo.toml`, 857 s for its
-three faults, and about a minute for the layout, the unit tests and the
-bank's configuration. That is within the 75 minutes that CI is held to, over
-its 60-minute aim, and within the 450 CPU-minutes set for this tree before
-the logic's flow and the output buffers' new rows; the CI run before took
-4693 s and 531 CPU-minutes.
+The clean-clone CI run of this tree (`time bash .ci/run` on a clean clone
+of commit 52f437f, with an empty HOME and the locked limits' source folder
+beside it, on this 8-core machine with nothing else running) exited 0 after
+4701 s from the end of the install to the end of the sign-off (78.4 minutes
+in all with the install), and used 509 minutes of CPU (30397 s user and
+150 s system): 3635 s for the spec checks of `signoff/himqo.toml`, 1010 s
+for its three faults, and about a minute for the layout, the unit tests and
+the bank's configuration. That is over the 75 minutes that CI is held to and
+over the 450 CPU-minutes set for this tree, so it stands in `signoff/pending`
+(ci_time). The tree before, on the default solver, took 5667 s in its
+hand-in CI run on a machine of the same kind, and its own clean-clone run had
+reached only the trim and duty benches after 68 minutes.
 
 Every bench run prints each ngspice run's CPU time (user and system) in its
 log, and `make ledger` (`scripts/cpu_ledger.py`, which CI also runs after the
 sign-off) adds them up for each bench from signoff's run folders, with each
-run's wall time from the folder's file times. The ledger of that CI run:
+run's wall time from the folder's file times. A run that aborts on KLU and
+runs again on the default solver is logged once, with the CPU of both. The
+ledger of that CI run:
 
 | Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) |
 |---|---|---|---|---|
-| loop | 3 | 46 | 23.3 to 25.5 | 123.5 |
-| quadrature | 16 | 16 | 3.6 to 10.7 | 92.2 |
-| tuning | 4 | 8 | 22.0 to 24.2 | 48.1 |
-| trim | 3 | 31 | 6.6 to 9.1 | 44.7 |
-| blocks | 3 | 34 | 11.9 to 20.4 | 35.9 |
-| noise | 3 | 0 | 7.3 to 7.4 | 35.3 |
-| fault lpf_r1_half | 3 | 34 | 7.1 to 7.2 | 33.0 |
-| duty | 32 | 64 | 0.6 to 0.7 | 19.4 |
-| fault c2c_driver_pullup_half | 8 | 16 | 0.7 to 0.8 | 5.8 |
+| quadrature | 16 | 16 | 7.0 to 12.9 | 152.3 |
+| loop | 3 | 46 | 21.4 to 22.3 | 111.2 |
+| noise | 3 | 33 | 13.0 to 15.0 | 53.0 |
+| trim | 3 | 31 | 7.2 to 9.3 | 45.2 |
+| fault lpf_r1_half | 3 | 34 | 7.5 to 9.3 | 41.1 |
+| tuning | 4 | 8 | 18.8 to 22.3 | 38.5 |
+| blocks | 3 | 34 | 9.0 to 17.8 | 32.1 |
+| duty | 32 | 64 | 0.6 to 1.0 | 24.5 |
+| fault c2c_driver_pullup_half | 8 | 16 | 0.7 to 1.0 | 6.1 |
 | bias | 3 | 3 | 0.1 to 0.1 | 0.2 |
-| logic | 1 | 0 | 0.2 to 0.2 | 0.0 |
+| logic | 1 | 0 | 0.3 to 0.3 | 0.0 |
 | fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 |
-| all ngspice runs | | 252 | | 438.0 |
+| all ngspice runs | | 285 | | 504.3 |
 
-In that CI run the noise bench still ran its ngspice through its own
-procedure, so its row was taken from the total that it prints (cpu_s); it now
-runs them through the benches' shared runner, which logs each run like the
-others (the same figures at tt, 739 s of CPU). The rest of the 443 minutes is
-Magic, the logic bench and the scripts.
+The loop bench took 111.2 CPU-minutes and 21.4 to 22.3 minutes a corner,
+against 181.4 and 34.5 to 35.9 in the tree before's unfinished run. Every
+quadrature sample at ss aborted on KLU at its initial time point and ran
+on the default solver, and the tt samples, on KLU, took 467 to 588 s of CPU
+each with all benches running beside them; the same tt sample 1 on KLU
+alone took 323 s. CPU time grows by about half when every core is busy, so
+the ledgers of two runs compare only under the same load. The run before
+the pump's bias filters, on the default solver, took 4154 s and 443
+CPU-minutes, 123.5 of them in the loop bench and 92.2 in the quadrature
+bench.
 
 The cuts below leave every figure that they touch as it was, shown at one
 corner before and after:
@@ -574,6 +579,7 @@ corner before and after:
 | The duty bench's oscillator run, which reads the tank's levels, takes 6 ps steps, about 50 a cycle, instead of 3 ps. | tt sample 1: 39 s; levels 0.8806 / 0.8798 V, 0.6481 / 0.6447 V; duty 48.680 / 48.772 % | 24 s; 0.8807 / 0.8797 V, 0.6478 / 0.6447 V; duty 48.681 / 48.772 % | about 8 minutes in the spec checks and 2 in the fault |
 | The output-driver fault is caught by duty_i_ss_cold, which reruns 8 samples, instead of duty_i with 24; the slip reads 43.5 to 46.6 % at tt, ss and ff in the CI run before and 42.7 % at ss and -40 °C (sample 1 on the schematic bank), against at least 47 %. | 24 samples | 8 samples | about 11 minutes |
 | The quadrature bench starts ss samples at band 22, where the CI run before moved five of its eight samples from band 21 after a first run. | 4 runs for each ss sample | 3 runs for the samples that lock at band 22 | about 12 minutes |
+| Every transient and AC run takes ngspice's KLU solver with a pivot threshold of 1e-2; the noise bench's decks keep the default solver, because KLU breaks .noise, and a run that aborts on KLU runs again on the default solver. This cut changes figures by the solver's rounding, so it is not one of the cuts that leave every figure as it was (README table above). | the tree before's clean-clone CI run, default solver: loop bench 181.4 CPU-minutes over three corners, 34.5 to 35.9 minutes a corner; model_agreement at ss 10.03 % | this tree's clean-clone CI run, KLU: loop bench 111.2 CPU-minutes, 21.4 to 22.3 minutes a corner; model_agreement at ss 10.04 % | about 70 minutes in the loop bench; the whole run's total is given above |
 
 The loop bench's runs now go at normal priority and every other bench's at
 nice 5, so the loop bench, the longest chain of runs, is not stretched by
@@ -582,11 +588,10 @@ adds about 13 CPU-minutes a corner, the bias bench a few seconds, and the
 settling run, now with the divide-by-8 on transistors at 20 ps steps, about
 2 minutes a corner.
 
-The cuts above add up to about 67 CPU-minutes against the 100 that were
-asked for with no figure changed; the tail filters' devices moved the
-tuning, trim and mismatch-sampled figures in the same tree, so the CI run's
-total (88 CPU-minutes below the run before, with the noise bench added)
-mixes both, and the missing cut stays listed in `signoff/pending`.
+The first four cuts add up to about 67 CPU-minutes against the 100 that
+were asked for with no figure changed; the solver's cut changes figures by
+rounding and, at tt, the ten-cycle start (above). The missing cut and the
+CI time stay listed in `signoff/pending`.
 
 Other targets:
 

@@ -35,3 +35,14 @@ solver and threshold (bench::sparseSolver in scripts/benchlib.tcl), and the
 noise bench reads as before: jitter 0.5322 ps at tt with KLU elsewhere
 (`signoff sim signoff/himqo.toml noise --corner tt`), 0.532 ps in the CI run
 before.
+
+## In the CI run
+
+In the clean-clone CI run of this tree (README), 28 of its 281 ngspice runs
+aborted on KLU and ran again on the default solver, among them every
+quadrature sample at ss, at its initial time point. In a try outside CI a
+threshold of 1e-1 took two of those ss samples past that point on KLU but
+made a tune_inner run at ss, which passes at 1e-2, abort at a later point,
+so 1e-2 stays. The solver's rounding moved one clocks-block run's divider
+start by an oscillator period at tt, which doubled model_agreement there
+(doc/notes/loop-first-edge-slip.md).
