@@ -7,15 +7,17 @@
 # run again, whole, on ngspice's default solver and threshold; its KLU log stays
 # as bench_klu.log. Usage, in the run folder: sh ngspice.sh NICENESS
 niceness=$1
+here=$(cd "$(dirname "$0")" && pwd)
 
 # Run the deck as the header asks
 nice -n "$niceness" ngspice -b bench.sp > bench.log 2>&1
 code=$?
 
-# Run it again on the default solver if it failed on KLU
+# Run it again on the default solver if it failed on KLU, with the header's
+# options stripped by the same procedure that the noise decks use
 if grep -q '^Using KLU' bench.log && { [ "$code" -ne 0 ] || grep -qE '^Error|Timestep too small|simulation\(s\) aborted' bench.log; }; then
     mv bench.log bench_klu.log
-    sed -i -E '/^\.options?[[:space:]]/I s/[[:space:]]+(klu|pivrel=[^[:space:]]+)\b//Ig' header.spice
+    echo "source {$here/benchlib.tcl}; bench::sparseSolver header.spice" | tclsh || exit 1
     nice -n "$niceness" ngspice -b bench.sp > bench.log 2>&1
     code=$?
 fi
