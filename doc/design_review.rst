@@ -598,10 +598,12 @@ in ``signoff/pending`` until those blocks are reworked.
        the CI run before the pump's bias filters (README): model_error_pct
        6.27, 7.34 and 9.95 % (settling part 4.63, 7.34 and 4.14 %,
        ten-cycle part 6.27, 7.25 and 9.95 %), 8.29, 10.03 and 11.41 %
-       with them in the CI run after, and 16.86, 10.04 and 11.46 % in this
-       tree's CI run on KLU, where a slip of the predicted first feedback
-       edge at tt started the ten cycles nearer lock
-       (doc/notes/loop-first-edge-slip.md, pending).
+       with them in the CI run after, 16.86, 10.04 and 11.46 % in the CI
+       run on KLU, where a slip of the predicted first feedback edge at tt
+       started the ten cycles nearer lock, and 5.72, 8.70 and 12.15 % in
+       the loop bench's runs at each corner once that edge was read from
+       the ten-cycle deck itself (README, Loop bench at each corner;
+       doc/notes/loop-first-edge-slip.md).
    * - X-2
      - serious
      - The settling run's fb came from kit inverters and rose in about 40 ps,

@@ -516,11 +516,13 @@ if {[dict get $clock share] < 0 || [dict get $clock share] > 1} {
 }
 set clockKvco [dict get $clock gain]
 set lockVctrl [dict get $clock lock]
-set firstFeedback [dict get $clock first]
 if {$lockVctrl < $windowLow || $lockVctrl > $windowHigh} {
     fail "3.2 GHz needs vctrl at [format %.3f $lockVctrl] V on the clocks block, outside the pump's window"
 }
-puts "pll: lock vctrl [format %.4f $lockVctrl] V, first feedback edge at [format %.3f $firstFeedback] ns"
+
+# Keep the edge interpolated between the two runs, where the whole-loop run starts
+set firstFeedback [dict get $clock first]
+puts "pll: lock vctrl [format %.4f $lockVctrl] V, first feedback edge interpolated at [format %.3f $firstFeedback] ns"
 
 # Write the model's parameters: Kvco at the lock vctrl from the clocks block, Icp there,
 # and the curvature of the oscillator bench's f(vctrl), which the settling run's oscillator has too
@@ -546,6 +548,25 @@ if {$mode eq "loop"} {
         tstop_ns 2000]
     set settlePath $path
 
+    # Run the ten-cycle deck up to its first feedback edge, with no reference edge
+    # The divider leaves reset on whichever oscillator edge follows the release,
+    # and the oscillator's phase there differs between the clocks-block runs and
+    # this deck, so the interpolated edge can be tens of picoseconds or a whole
+    # period off (doc/notes/loop-first-edge-slip.md). Up to that edge this run
+    # and the ten-cycle run are the same circuit with vctrl held.
+    set path [file join $folder first_edge]
+    set stopNs [expr {$oscillatorSettleNs + 10.01}]
+    bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
+    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
+        ref_delay_ns [expr {$stopNs + 10}] hold_ns [expr {$stopNs + 5}] tstop_ns $stopNs]
+    runOne $path
+    if {[catch {
+        set edges [dict get [readRun [file join $path loop.txt]] fb]
+        set edge [lindex [measure::within $edges [expr {$oscillatorSettleNs * 1e-9}] [expr {$stopNs * 1e-9}]] 0]
+    } message] || $edge eq ""} { fail "no feedback edge after the reset in $path" }
+    set firstFeedback [expr {$edge * 1e9}]
+    puts "pll: the ten-cycle deck's first feedback edge is at [format %.3f $firstFeedback] ns"
+
     # Ten reference cycles on transistors, from a settled oscillator held at lock, feedback late
     set path [file join $folder transistors]
     set referenceNs [expr {$firstFeedback - $transistorStart}]
@@ -557,6 +578,26 @@ if {$mode eq "loop"} {
 
     # Run both at once, since neither needs the other
     runMany [list $transistorPath $settlePath]
+
+    # Run the ten cycles once more with the reference moved by the first edge's miss
+    # The first-edge run places the reference, but where the divider's release falls
+    # on an oscillator edge, rounding can still move the edge by a period. The
+    # oscillator and divider run as before up to the first edge, so the second
+    # start is the one asked for.
+    if {[catch {
+        set edges [dict get [readRun [file join $transistorPath loop.txt]] fb]
+        set edge [lindex [measure::within $edges [expr {$oscillatorSettleNs * 1e-9}] 1] 0]
+    } message] || $edge eq ""} { fail "no feedback edge after the reset in $transistorPath" }
+    set miss [expr {$edge * 1e9 - $firstFeedback}]
+    puts "pll: the ten-cycle run's first feedback edge is [format %.2f [expr {$miss * 1e3}]] ps from the first-edge run's"
+    if {abs($miss) > $startToleranceNs} {
+        puts "pll: running the ten cycles again with the reference moved by that much"
+        set referenceNs [expr {$referenceNs + $miss}]
+        writePreset $transistorPath $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
+            ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] \
+            tstop_ns [expr {$referenceNs + $transistorStart + 10 * $referencePeriod * 1e9 + 3}]]
+        runOne $transistorPath
+    }
     set path $settlePath
     if {[catch {
         set settle [readRun [file join $path settle.txt]]

@@ -65,7 +65,7 @@ specification that are not met or not built yet are listed in
 | jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -231.1 / -231.2 / -229.3 dB | none | `noise`, with the power of the blocks it simulates (27.6 / 22.6 / 32.6 mW) | model estimate |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
 | power: supply power in lock at tt | 33.61 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 16.86 / 10.04 / 11.46 % (settling part 5.49 / 6.94 / 4.41 %, ten-cycle part 16.86 / 10.04 / 11.46 %; at tt the ten cycles started from 47 ps of phase error instead of 140 ps, see below) | at most 20 % | `loop` | model against behavioural and schematic |
+| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 5.72 / 8.70 / 12.15 % (settling part 5.49 / 6.94 / 4.28 %, ten-cycle part 5.72 / 8.70 / 12.15 %; from the loop bench's runs at each corner after the first-edge fix, see below) | at most 20 % | `loop` | model against behavioural and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 81 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
 | Kvco at the band the search keeps, at its lock vctrl | 129 / 126 / 124 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
 | duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.67 to 49.72 / 49.75 to 52.73 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
@@ -94,13 +94,19 @@ Against the figures that this table gave before, from runs on the default
 solver, the jitter moved by at most 1 fs, the coverage and loop rows by
 at most 0.2 %, and the reference spur by up to 0.85 dB at ff (-63.3 to
 -64.2 dBc, where the earlier figure came from the cells before the pump's
-bias filters). The ten-cycle part of model_agreement at tt went from 8.29
-to 16.86 %: one of the two clocks-block
-runs that predict the first feedback edge started its divider one
-oscillator period later, so the ten cycles on transistors started from
-47 ps of phase error instead of 140 ps, and the same few picoseconds of difference
-are a larger share of that smaller step (doc/notes/loop-first-edge-slip.md,
-listed in `signoff/pending`). The duty at ss reaches 52.73 %, 0.27 % inside its limit. The tail filters' new
+bias filters). In that CI run the ten-cycle part of model_agreement at tt
+went from 8.29 to 16.86 %: one of the two clocks-block runs that predicted
+the first feedback edge started its divider one oscillator period later,
+so the ten cycles on transistors started from 47 ps of phase error instead
+of about 230 ps, and the same few picoseconds of difference were a larger
+share of that smaller step (doc/notes/loop-first-edge-slip.md). The loop
+bench now reads that edge from a run of the ten-cycle deck itself; its
+runs at each corner on this tree (`signoff sim signoff/himqo.toml loop
+--corner tt`, then ss and ff, schematic, on KLU) give the model_agreement
+figures in the table, 5.72 / 8.70 / 12.15 %, and the table in the section
+on the loop bench below. Against the CI run they lock at every corner, the
+static phase error moved by at most 0.02 ps, the power at tt by 0.011 mW
+and settle_us by 0.01 to 0.02 µs. The duty at ss reaches 52.73 %, 0.27 % inside its limit. The tail filters' new
 devices draw their own mismatch, so the quadrature samples differ from the
 CI run before (untrimmed 0.92 to 5.97° at tt against 0.20 to 9.31°), and
 their switches and capacitor moved S at ff from 62.5 to 70.5 rad and the
@@ -205,7 +211,12 @@ transistors. The ten-cycle run has every block on transistors: the
 oscillator runs 80 ns before the divider's reset is released, as in the
 clocks-block runs, vctrl is held at the clocks block's lock until 0.5 ns
 before the first reference edge, and the reference starts 0.3 ns before the
-first feedback edge (doc/notes/loop-ten-cycle-start.md). The tail filters
+first feedback edge (doc/notes/loop-ten-cycle-start.md). That edge is read
+from a run of the same deck up to it, with no reference edge, because an
+edge interpolated between the clocks-block runs can be a whole oscillator
+period off (doc/notes/loop-first-edge-slip.md); a ten-cycle run whose own
+first feedback edge lands more than 30 ps from that run's runs once more
+with the reference moved. The tail filters
 stay shorted in both runs, as they are until Lock. The two runs go side by
 side. The divider bench is driven at the tank's common mode and peak from the
 kept band's own search run, and the pump bench holds vctrl at the lock level.
@@ -228,42 +239,46 @@ vctrl). One part is scored over the settling run, the other over the ten
 cycles on transistors (doc/model.md). The model takes Kvco at the lock vctrl
 from the clocks block and Icp from the pump bench at the lock vctrl.
 
+The table comes from the loop bench's runs on this tree after the
+first-edge fix (`signoff sim signoff/himqo.toml loop --corner C` at tt, ss
+and ff; schematic, transients on KLU), not from the CI run.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | settle_locked | 1 | 1 | 1 |
-| settle_us | 0.9800 | 1.3200 | 0.7000 |
-| static_phase_error_ps | -39.62 | -61.57 | -27.17 |
-| phase_error_spread_ps | 0.27 | 1.23 | 2.24 |
-| model_error_pct (the worse part) | 6.27 | 7.34 | 9.95 |
-| model_error_settle_pct | 4.63 | 7.34 | 4.14 |
-| model_error_transistor_pct | 6.27 | 7.25 | 9.95 |
+| settle_us | 1.0700 | 1.1600 | 0.8700 |
+| static_phase_error_ps | -30.25 | -50.28 | -18.13 |
+| phase_error_spread_ps | 0.35 | 0.73 | 0.15 |
+| model_error_pct (the worse part) | 5.72 | 8.70 | 12.15 |
+| model_error_settle_pct | 5.49 | 6.94 | 4.28 |
+| model_error_transistor_pct | 5.72 | 8.70 | 12.15 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_from_lock_ps | 179.83 | 283.90 | 269.74 |
-| transistor_tail_from_lock_ps | 37.09 | 69.63 | 53.31 |
-| transistor_tail_share | 0.206 | 0.245 | 0.198 |
-| start_offset_transistor_mhz | 0.232 | 0.370 | 0.840 |
+| transistor_first_from_lock_ps | 250.48 | 256.67 | 248.24 |
+| transistor_tail_from_lock_ps | 53.93 | 75.35 | 37.93 |
+| transistor_tail_share | 0.215 | 0.294 | 0.153 |
+| start_offset_transistor_mhz | -1.088 | -0.179 | 1.022 |
 | band | 17 | 23 | 10 |
-| power_mw | 33.605 | 29.093 | 37.206 |
-| iq_phase_deg | 90.81 | 90.24 | 91.46 |
+| power_mw | 33.609 | 29.096 | 37.197 |
+| iq_phase_deg | 90.82 | 90.23 | 91.47 |
 | q_lags | 1 | 1 | 1 |
-| duty_i_pct | 49.20 | 51.30 | 50.08 |
-| duty_q_pct | 49.21 | 51.30 | 50.08 |
-| duty_i_clkbuf_pct | 56.62 | 60.05 | 58.18 |
-| duty_q_clkbuf_pct | 56.63 | 60.04 | 58.18 |
-| kvco_mhz_per_v | 125.14 | 121.47 | 118.20 |
-| clock_kvco_mhz_per_v | 134.00 | 129.20 | 130.60 |
+| duty_i_pct | 49.20 | 51.28 | 50.08 |
+| duty_q_pct | 49.21 | 51.28 | 50.08 |
+| duty_i_clkbuf_pct | 56.63 | 60.02 | 58.19 |
+| duty_q_clkbuf_pct | 56.64 | 60.02 | 58.19 |
+| kvco_mhz_per_v | 125.11 | 121.46 | 118.18 |
+| clock_kvco_mhz_per_v | 134.00 | 129.20 | 130.80 |
 | vctrl_cap_pf | 0.878 | 0.684 | 1.112 |
-| icp_ua | 291.07 | 233.73 | 365.94 |
-| icp_mismatch_pct | 0.262 | 0.353 | -0.613 |
+| icp_ua | 291.08 | 234.21 | 366.29 |
+| icp_mismatch_pct | 0.728 | 0.328 | 0.208 |
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
 | div_delay_ps | 831.0 | 1048.6 | 678.9 |
-| vctrl_lock_v | 0.8949 | 0.7953 | 0.9327 |
-| first_feedback_ns | 85.232 | 85.632 | 85.327 |
+| vctrl_lock_v | 0.8949 | 0.7952 | 0.9327 |
+| first_feedback_ns | 85.152 | 85.648 | 85.340 |
 
 iq_phase_deg and the duty cycles are read at clk_i and clk_q, which carry
 a clkbuf_16 input and the 100 fF wire estimate each, without mismatch; the
@@ -277,16 +292,19 @@ and ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md).
 The static phase error (settling run) is set by charge that the pump injects
 and shares at its switch edges, which the loop cancels by holding DN longer
 than UP (doc/notes/pump-static-phase.md), and by the fb edge at the
-detector. With fb through the divide-by-8's own buf_4 it reads -39.6, -61.6
-and -27.2 ps; with the buf_1 that the cell had before, the settling run at ss
+detector. With fb through the divide-by-8's own buf_4 it reads -30.3, -50.3
+and -18.1 ps; with the buf_1 that the cell had before, the settling run at ss
 locked with fb 113 ps early, outside the bench's 100 ps rule
-(doc/notes/loop-feedback-edge.md). The ten cycles start 0.23, 0.37 and
-0.84 MHz off, from vctrl's mean over the nanosecond before their first edge
+(doc/notes/loop-feedback-edge.md). The ten cycles start -1.09, -0.18 and
+1.02 MHz off, from vctrl's mean over the nanosecond before their first edge
 against the clocks block's lock, which the model takes as its start offset,
-and their last three errors keep 0.21, 0.25 and 0.20 of the first from the
+and their last three errors keep 0.22, 0.29 and 0.15 of the first from the
 lock phase. Power reads 33.6 mW at tt and 37.2 mW at ff, where no power row
-applies. In the CI run the loop bench took 23 to 26 minutes a corner at
-normal priority, two ngspice at a time, and 41 minutes of CPU a corner.
+applies. The three runs, side by side with nothing else running, took 40 to
+44 minutes a corner, two ngspice at a time; in the same runs the clocks-block
+runs took about twice the CPU that they took in the CI run, so the machine
+ran slower than then. In every corner the ten-cycle run's first feedback
+edge landed within 0.1 ps of the first-edge run's, so none ran twice.
 
 A held-out start, `make loop-neighbour CORNER=ff` (band 11, the checked
 neighbour of the kept band 10, with fb 0.5 ns early and 0.3 ns early in the
@@ -535,6 +553,20 @@ over the 450 CPU-minutes set for this tree, so it stands in `signoff/pending`
 (ci_time). The tree before, on the default solver, took 5667 s in its
 hand-in CI run on a machine of the same kind, and its own clean-clone run had
 reached only the trim and duty benches after 68 minutes.
+
+The hand-in CI run of the next commit, 50499e2, which changed only how
+`scripts/ngspice.sh` strips KLU from a failed run's header, failed: exit 2
+after 6315 s, with `SIGNOFF FAIL` on the spec group and the three faults
+caught. The part of its output that was kept names no failed row. Its
+ledger read 627 CPU-minutes, the loop bench 29.7 to 31.2 minutes a corner
+and the quadrature bench 196.7 CPU-minutes, so its machine ran slower. The
+loop bench's first-edge slip (doc/notes/loop-first-edge-slip.md), which had
+already moved model_agreement at tt from 8.29 to 16.86 % between two runs,
+is the one figure known to move by an oscillator period with rounding; it is
+mended in this tree (Loop bench at each corner, above), and no clean-clone
+CI run of this tree has been made since.
+The fallback itself was run again by hand on a duty oscillator deck that
+aborts on KLU at ss, and ran to its end on the default solver.
 
 Every bench run prints each ngspice run's CPU time (user and system) in its
 log, and `make ledger` (`scripts/cpu_ledger.py`, which CI also runs after the

@@ -31,9 +31,20 @@ doubled the figure. At ss and ff the two runs' edges differ by -178 and
 
 ## Fix
 
-Not made yet; the row holds at every corner, and the item stands in
-signoff/pending (loop_first_edge). The prediction must not depend on which
-edge releases a divider in a different run: read the first edge from a run
-at the lock vctrl itself, or release the divider's reset on an edge of the
-oscillator in both decks, so that the start error is the one the bench
-asks for.
+The loop bench now runs the ten-cycle deck itself up to its first feedback
+edge (run first_edge: 90 ns, no reference edge, vctrl held) and starts the
+reference source 0.3 ns before that edge. Up to the edge the ten-cycle run is
+the same circuit, since the reference and the release of vctrl come less
+than a nanosecond before it. Where the ten-cycle run's own first feedback
+edge still lands more than 30 ps (a tenth of a period) from the first-edge
+run's, it runs once more with the reference moved by the difference. The
+first-edge run adds about a third of a ten-cycle run's CPU at each corner.
+The whole-loop run outside CI still places its reference from the
+interpolated edge and prints the start it got (initial_phase_error_ps).
+
+A clocks-block run at the lock vctrl, tried first at tt, read the edge at
+85.139 ns, 13 ps from the ten-cycle deck's 85.152 ns, against 85.325 ns
+interpolated; the same deck is used so that the tanks' loads are the same.
+The start error that the bench reads is counted at the ref node, behind the
+reference's two kit inverters, so the 0.3 ns at the source reads about
+0.23 ns there, as it did at ss and ff before.
