@@ -38,7 +38,8 @@ the same circuit, since the reference and the release of vctrl come less
 than a nanosecond before it. Where the ten-cycle run's own first feedback
 edge still lands more than 30 ps (a tenth of a period) from the first-edge
 run's, it runs once more with the reference moved by the difference. The
-first-edge run adds about a third of a ten-cycle run's CPU at each corner.
+first-edge run adds a little under half of a ten-cycle run's CPU at each corner
+(410 to 453 s against 937 to 1014 s, README, Loop bench at each corner).
 The whole-loop run outside CI still places its reference from the
 interpolated edge and prints the start it got (initial_phase_error_ps).
 
