@@ -221,6 +221,16 @@ proc readRun {path} {
     return $run
 }
 
+# First feedback edge after the divider's reset in a run of loop.sp (ns)
+proc firstFeedbackNs {path} {
+    global oscillatorSettleNs
+    if {[catch {
+        set edges [dict get [readRun [file join $path loop.txt]] fb]
+        set edge [lindex [measure::within $edges [expr {$oscillatorSettleNs * 1e-9}] 1] 0]
+    } message] || $edge eq ""} { fail "no feedback edge after the reset in $path" }
+    return [expr {$edge * 1e9}]
+}
+
 # Phase, duty, power and count over the end of a transistor run
 # Phase and duty are read at clk_i and clk_q, which carry the clkbuf_16 inputs
 # and the wire; the clkbuf_16 outputs' duty is printed beside them.
@@ -498,6 +508,14 @@ proc clockLock {logs paths centre} {
     return [dict create gain $gain lock $lock first $edge share $share]
 }
 
+# Write the ten-cycle run's preset: reference source at referenceNs, first fb edge at firstNs
+proc tenCyclePreset {path referenceNs firstNs} {
+    global band lockVctrl oscillatorSettleNs stepPs holdLeadNs referencePeriod
+    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
+        ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] \
+        tstop_ns [expr {$firstNs + 10 * $referencePeriod * 1e9 + 3}]]
+}
+
 # Measure the clocks block near the lock vctrl, with the filter, pump and divider benches
 # The oscillator bench's tank loads are an estimate, so where the clocks block
 # locks outside its two runs, they are run again about its own lock vctrl.
@@ -560,20 +578,14 @@ if {$mode eq "loop"} {
     writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
         ref_delay_ns [expr {$stopNs + 10}] hold_ns [expr {$stopNs + 5}] tstop_ns $stopNs]
     runOne $path
-    if {[catch {
-        set edges [dict get [readRun [file join $path loop.txt]] fb]
-        set edge [lindex [measure::within $edges [expr {$oscillatorSettleNs * 1e-9}] [expr {$stopNs * 1e-9}]] 0]
-    } message] || $edge eq ""} { fail "no feedback edge after the reset in $path" }
-    set firstFeedback [expr {$edge * 1e9}]
+    set firstFeedback [firstFeedbackNs $path]
     puts "pll: the ten-cycle deck's first feedback edge is at [format %.3f $firstFeedback] ns"
 
     # Ten reference cycles on transistors, from a settled oscillator held at lock, feedback late
     set path [file join $folder transistors]
     set referenceNs [expr {$firstFeedback - $transistorStart}]
     bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
-    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
-        ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] \
-        tstop_ns [expr {$firstFeedback + 10 * $referencePeriod * 1e9 + 3}]]
+    tenCyclePreset $path $referenceNs $firstFeedback
     set transistorPath $path
 
     # Run both at once, since neither needs the other
@@ -584,18 +596,11 @@ if {$mode eq "loop"} {
     # on an oscillator edge, rounding can still move the edge by a period. The
     # oscillator and divider run as before up to the first edge, so the second
     # start is the one asked for.
-    if {[catch {
-        set edges [dict get [readRun [file join $transistorPath loop.txt]] fb]
-        set edge [lindex [measure::within $edges [expr {$oscillatorSettleNs * 1e-9}] 1] 0]
-    } message] || $edge eq ""} { fail "no feedback edge after the reset in $transistorPath" }
-    set miss [expr {$edge * 1e9 - $firstFeedback}]
+    set miss [expr {[firstFeedbackNs $transistorPath] - $firstFeedback}]
     puts "pll: the ten-cycle run's first feedback edge is [format %.2f [expr {$miss * 1e3}]] ps from the first-edge run's"
     if {abs($miss) > $startToleranceNs} {
         puts "pll: running the ten cycles again with the reference moved by that much"
-        set referenceNs [expr {$referenceNs + $miss}]
-        writePreset $transistorPath $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
-            ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] \
-            tstop_ns [expr {$referenceNs + $transistorStart + 10 * $referencePeriod * 1e9 + 3}]]
+        tenCyclePreset $transistorPath [expr {$referenceNs + $miss}] [expr {$firstFeedback + $miss}]
         runOne $transistorPath
     }
     set path $settlePath
