@@ -563,8 +563,14 @@ and the quadrature bench 196.7 CPU-minutes, so its machine ran slower. The
 loop bench's first-edge slip (doc/notes/loop-first-edge-slip.md), which had
 already moved model_agreement at tt from 8.29 to 16.86 % between two runs,
 is the one figure known to move by an oscillator period with rounding; it is
-mended in this tree (Loop bench at each corner, above), and no clean-clone
-CI run of this tree has been made since.
+mended in this tree (Loop bench at each corner, above). A clean-clone CI
+run of this tree (commit bf5eab7, empty HOME) was started and stopped
+unfinished after 22 minutes, inside the loop bench: by then the unit tests
+had passed (111 and 15 of 15), `signoff/bank.toml` had ended `SIGNOFF OPEN`
+on its tool row, and the lock check of `signoff/himqo.toml` had passed. Its
+runs took 1.7 to 1.9 times the CPU of the same runs in the CI run of
+52f437f (47.6 against 28.3 s for the search's band 17 at tt), so the whole
+run would have taken well over two hours on the machine as it was.
 The fallback itself was run again by hand on a duty oscillator deck that
 aborts on KLU at ss, and ran to its end on the default solver.
 
