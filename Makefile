@@ -61,10 +61,15 @@ unit:
 	tclsh tests/run.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
+# Every configuration, the CPU ledger, then each table's rows not met, last so that
+# a log's tail names them
 signoff: layout
 	cat signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	python3 scripts/cpu_ledger.py build/signoff || status=1; exit $$status
+	python3 scripts/cpu_ledger.py build/signoff || status=1; \
+	for table in build/signoff/*/spec/table.md; do \
+	  echo "rows not met in $$table:"; awk -F'|' 'NR > 2 && $$(NF-1) !~ /^ *met *$$/' $$table; \
+	done; exit $$status
 
 # CPU ledger of the last sign-off run, from the benches' logs
 ledger:
