@@ -19,12 +19,15 @@
 # schematic multiplies by m alone; the bench runner writes them with vm
 # (bench::varactorFingers, doc/notes/bank-trim-mismatch.md).
 
+import heapq
+import re
 import sys
 from collections import defaultdict
 
 MAX_DEGREE = 10
 SHORT_OHM = 1e-3
 KEPT_BARS = 3
+SIGNIFICANT = 5
 
 
 def value(text):
@@ -42,8 +45,110 @@ def read(path):
     return lines[:start + 1], lines[start + 1:end], lines[end:]
 
 
+def rounded(text):
+    """A value with SIGNIFICANT digits, its scale letter kept"""
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        sys.exit(f"bank_reduce: unreadable value {text}")
+    return f"{float(match.group(1)):.{SIGNIFICANT}g}{match.group(2)}"
+
+
+def canonical(body):
+    """Name the inner nodes and order the lines alike on every build of the same layout
+
+    Magic's resistance extraction numbers a net's inner nodes (net.t3, net.n17) and orders
+    its lines differently on each build, and a few capacitances differ in the sixth digit
+    (1.53126 against 1.53127 fF). ngspice numbers nodes in the order they first appear, so
+    each build rounded differently and moved the benches' figures in their last digits. Each
+    node is coloured by its net and its neighbourhood until the colours stop splitting (the
+    Weisfeiler-Lehman refinement); the devices' names, which Magic keeps, anchor it. A
+    net's nodes are then numbered from 0, device pins first in the devices' order, then by
+    colour, and every value is rounded to SIGNIFICANT digits. Returns the lines and the
+    number of nodes that no colour told apart.
+    """
+    suffix = re.compile(r"(.+)\.([a-z])(\d+)")
+    elements = []
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].upper()
+        if kind in "RC":
+            elements.append((kind, fields[0], fields[1:3], [rounded(fields[3]), *fields[4:]]))
+        elif kind == "X":
+            model = next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
+            elements.append((kind, fields[0], fields[1:model], fields[model:]))
+        else:
+            sys.exit(f"bank_reduce: unexpected line: {line}")
+
+    # Colour each node by its net, and each element by its kind and value or name
+    def group(node):
+        match = suffix.fullmatch(node)
+        return f"{match.group(1)}.{match.group(2)}" if match else node
+
+    nodes = sorted({node for _, _, pins, _ in elements for node in pins})
+    ranks = {name: i for i, name in enumerate(sorted({group(node) for node in nodes}))}
+    colour = {node: ranks[group(node)] for node in nodes}
+    signatures = sorted({(kind, name if kind == "X" else "", " ".join(rest)) for kind, name, _, rest in elements})
+    label = {signature: i for i, signature in enumerate(signatures)}
+    incident = {node: [] for node in nodes}
+    for index, (kind, name, pins, rest) in enumerate(elements):
+        for position, node in enumerate(pins):
+            incident[node].append((index, position))
+    tags = [label[(kind, name if kind == "X" else "", " ".join(rest))] for kind, name, _, rest in elements]
+
+    # Split the colours by each node's elements and their other pins' colours
+    # A resistor or capacitor reads alike either way round, a device by its pin order.
+    count = len(set(colour.values()))
+    while True:
+        keys = {}
+        for node in nodes:
+            seen = []
+            for index, position in incident[node]:
+                kind, _, pins, _ = elements[index]
+                if kind == "X":
+                    seen.append((tags[index], position, tuple(colour[pin] for pin in pins)))
+                else:
+                    seen.append((tags[index], -1, tuple(sorted(colour[pin] for pin in pins))))
+            keys[node] = (colour[node], tuple(sorted(seen)))
+        order = {key: i for i, key in enumerate(sorted(set(keys.values())))}
+        colour = {node: order[keys[node]] for node in nodes}
+        if len(order) == count:
+            break
+        count = len(order)
+
+    # Number each net's nodes, device pins first
+    first = {}
+    devices = sorted((e for e in elements if e[0] == "X"), key=lambda e: (len(e[1]), e[1]))
+    for rank, (_, _, pins, _) in enumerate(devices):
+        for position, node in enumerate(pins):
+            first.setdefault(node, (rank, position))
+    members = defaultdict(list)
+    for node in nodes:
+        if suffix.fullmatch(node):
+            members[group(node)].append(node)
+    names = {node: node for node in nodes}
+    ties = 0
+    for net, found in members.items():
+        found.sort(key=lambda node: (first.get(node, (len(devices), 0)), colour[node]))
+        keys = [(first.get(node), colour[node]) for node in found]
+        ties += len(keys) - len(set(keys))
+        for number, node in enumerate(found):
+            names[node] = f"{net}{number}"
+
+    # Write the devices in their order, then the resistors and capacitors sorted
+    lines = [" ".join([name, *(names[pin] for pin in pins), *rest]) for _, name, pins, rest in devices]
+    for kind in "RC":
+        texts = sorted(" ".join([*sorted(names[pin] for pin in pins), *rest])
+                       for k, _, pins, rest in elements if k == kind)
+        lines.extend(f"{kind}{number} {text}" for number, text in enumerate(texts, 1))
+    return lines, ties
+
+
 def main(source, target, merge):
     head, body, tail = read(source)
+    body, ties = canonical(body)
+    print(f"progress: {ties} inner nodes that no colour told apart")
     ports = head[-1].split()[2:]
     protected = set(ports)
     devices = []
@@ -135,38 +240,42 @@ def main(source, target, merge):
                     rebuilt[a][b] = rebuilt[a].get(b, 0.0) + amount
         table.clear()
         table.update(rebuilt)
-    # Remove inner nodes, fewest neighbours first
+    # Remove inner nodes, always one with the fewest neighbours, by name among equals
+    # A stale heap entry (a node whose neighbours have changed since) is put back with
+    # its count now.
     removed = 0
-    while True:
-        inner = [n for n in conductance if n not in protected and len(conductance[n]) <= MAX_DEGREE]
-        if not inner:
+    heap = [(len(row), node) for node, row in conductance.items() if node not in protected]
+    heapq.heapify(heap)
+    while heap:
+        degree, node = heapq.heappop(heap)
+        if node not in conductance:
+            continue
+        if degree != len(conductance[node]):
+            heapq.heappush(heap, (len(conductance[node]), node))
+            continue
+        if degree > MAX_DEGREE:
             break
-        inner.sort(key=lambda n: len(conductance[n]))
-        progress = False
-        for node in inner:
-            if node not in conductance or len(conductance[node]) > MAX_DEGREE:
-                continue
-            neighbours = conductance.pop(node)
-            total = sum(neighbours.values())
-            for other in neighbours:
-                del conductance[other][node]
-            names = list(neighbours)
-            for i, a in enumerate(names):
-                for b in names[i + 1:]:
-                    g = neighbours[a] * neighbours[b] / total
-                    conductance[a][b] = conductance[a].get(b, 0.0) + g
-                    conductance[b][a] = conductance[b].get(a, 0.0) + g
-            for other, c in capacitance.pop(node, {}).items():
-                del capacitance[other][node]
-                for a in names:
-                    if a != other:
-                        share = c * neighbours[a] / total
-                        capacitance[a][other] = capacitance[a].get(other, 0.0) + share
-                        capacitance[other][a] = capacitance[other].get(a, 0.0) + share
-            removed += 1
-            progress = True
-        if not progress:
-            break
+        neighbours = conductance.pop(node)
+        total = sum(neighbours.values())
+        for other in neighbours:
+            del conductance[other][node]
+        names = sorted(neighbours)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                g = neighbours[a] * neighbours[b] / total
+                conductance[a][b] = conductance[a].get(b, 0.0) + g
+                conductance[b][a] = conductance[b].get(a, 0.0) + g
+        for other, c in sorted(capacitance.pop(node, {}).items()):
+            del capacitance[other][node]
+            for a in names:
+                if a != other:
+                    share = c * neighbours[a] / total
+                    capacitance[a][other] = capacitance[a].get(other, 0.0) + share
+                    capacitance[other][a] = capacitance[other].get(a, 0.0) + share
+        for other in names:
+            if other not in protected:
+                heapq.heappush(heap, (len(conductance[other]), other))
+        removed += 1
 
     if merge:
         device_lines = merge_bars(device_lines, conductance, capacitance)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "bank_reduce.py"
 CASE = ROOT / "tests" / "cases" / "bank_network.spice"
 FINGERS = ROOT / "tests" / "cases" / "bank_fingers.spice"
+RENUMBERED = ROOT / "tests" / "cases" / "bank_network_renumbered.spice"
 
 
 def report(message):
@@ -74,6 +75,12 @@ class Reduction(unittest.TestCase):
         report("checking that fingers stay apart without --merge-fingers")
         devices = [line for line in reduce(case=FINGERS).splitlines() if line.startswith("X")]
         self.assertEqual(len(devices), 2)
+
+    def test_another_build_reads_alike(self):
+        report("checking that the same network, numbered, ordered and rounded otherwise, reduces to the same text after the title")
+        for options in ((), ("--merge-fingers",)):
+            first, second = reduce(*options), reduce(*options, case=RENUMBERED)
+            self.assertEqual(first[first.index(".subckt"):], second[second.index(".subckt"):])
 
 
 if __name__ == "__main__":
