@@ -68,7 +68,7 @@ signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	python3 scripts/cpu_ledger.py build/signoff || status=1; \
 	for table in build/signoff/*/spec/table.md; do \
-	  echo "rows not met in $$table:"; awk -F'|' 'NR > 2 && $$(NF-1) !~ /^ *met *$$/' $$table; \
+	  echo "rows not met in $$table:"; awk -F'|' 'NR > 2 && $$(NF-1) !~ /^ *(met|measured)( |$$)/' $$table; \
 	done; exit $$status
 
 # CPU ledger of the last sign-off run, from the benches' logs

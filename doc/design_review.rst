@@ -660,6 +660,9 @@ in ``signoff/pending`` until those blocks are reworked.
        drawn, lvs). The vm reading that the review saw serves the kit's
        KLayout deck. The kit's model also leaves the fixed 0.15 fF a terminal
        unscaled by vm. The netlists keep m and the benches' rewrite stays.
+       Run again on a copy with cells/bank.sp alone written with vm and no m,
+       comments off the varactor lines (``signoff run signoff/bank.toml
+       --only lvs``): the same failure on every trim bit.
      - Not fixed: the varactor_vm 'tool:' row in ``signoff/pending`` states
        the failure. ``signoff run signoff/bank.toml`` passes lvs and pex on
        the netlists with m.

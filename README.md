@@ -542,44 +542,63 @@ sh scripts/install.sh && make test
 ```
 
 The clean-clone CI run of this tree (`time bash .ci/run` on a clean clone
-of commit 52f437f, with an empty HOME and the locked limits' source folder
+of commit 97f9a20, with an empty HOME and the locked limits' source folder
 beside it, on this 8-core machine with nothing else running) exited 0 after
-4701 s from the end of the install to the end of the sign-off (78.4 minutes
-in all with the install), and used 509 minutes of CPU (30397 s user and
-150 s system): 3635 s for the spec checks of `signoff/himqo.toml`, 1010 s
-for its three faults, and about a minute for the layout, the unit tests and
-the bank's configuration. That is over the 75 minutes that CI is held to and
-over the 450 CPU-minutes set for this tree, so it stands in `signoff/pending`
-(ci_time). The tree before, on the default solver, took 5667 s in its
-hand-in CI run on a machine of the same kind, and its own clean-clone run had
-reached only the trim and duty benches after 68 minutes.
+4560 s from the end of the install to the end of the sign-off (75 minutes 59
+seconds in all with the install), and used 511 minutes of CPU (30508 s user
+and 132 s system): 3772 s for the spec checks of `signoff/himqo.toml`, 704 s
+for its three faults, and about two minutes for the layout, the unit tests and
+the bank's configuration. `signoff/himqo.toml` ended `SIGNOFF OPEN` with only
+the three flow rows open, and `signoff/bank.toml` `SIGNOFF OPEN` on its tool
+row. That is over the 75 minutes that CI is held to and over the 450
+CPU-minutes set for this tree, so it stands in `signoff/pending` (ci_time).
+This machine ran about 1.25 times slower than in the CI run of 52f437f (35.4
+against 28.3 s of CPU for the search's band 17 at tt in the loop bench), which
+took 4701 s and 509 CPU-minutes.
 
-The hand-in CI run of the next commit, 50499e2, which changed only how
-`scripts/ngspice.sh` strips KLU from a failed run's header, failed: exit 2
-after 6315 s, with `SIGNOFF FAIL` on the spec group and the three faults
-caught. The part of its output that was kept names no failed row. Its
-ledger read 627 CPU-minutes, the loop bench 29.7 to 31.2 minutes a corner
-and the quadrature bench 196.7 CPU-minutes, so its machine ran slower. The
-loop bench's first-edge slip (doc/notes/loop-first-edge-slip.md), which had
-already moved model_agreement at tt from 8.29 to 16.86 % between two runs,
-is the one figure known to move by an oscillator period with rounding; it is
-mended in this tree (Loop bench at each corner, above). A clean-clone CI
-run of this tree (commit bf5eab7, empty HOME) was started and stopped
-unfinished after 22 minutes, inside the loop bench: by then the unit tests
-had passed (111 and 15 of 15), `signoff/bank.toml` had ended `SIGNOFF OPEN`
-on its tool row, and the lock check of `signoff/himqo.toml` had passed. Its
-runs took 1.7 to 1.9 times the CPU of the same runs in the CI run of
-52f437f (47.6 against 28.3 s for the search's band 17 at tt), so the whole
-run would have taken well over two hours on the machine as it was.
-The fallback itself was run again by hand on a duty oscillator deck that
-aborts on KLU at ss, and ran to its end on the default solver.
+The hand-in CI runs of 50499e2 and of c5e3412 failed: exit 2 after 6315 and
+6469 s, each with `SIGNOFF FAIL` on the spec group and the three faults
+caught, the second with 693 CPU-minutes in its ngspice runs and its loop
+bench at 47.6 to 48.8 minutes a corner. The part of their output that was
+kept names no failed row. Magic's resistance extraction numbered and ordered
+the bank's netlist differently on each build, so every build rounded
+differently and moved figures in their last digits; a row near its limit may
+have crossed it on the hand-in's build, which was not kept. The bank's netlist
+is now the same on every build (doc/notes/bank-extraction-order.md), so this
+run's figures are those of any other run of this tree on this machine, and
+`make signoff` ends by printing every specification row not met, so that the
+kept tail of a CI log names it. Since this tree's bank netlist is new, its
+figures moved by rounding from the runs that the tables above name: the
+trimmed I/Q error reads 0.004 to 0.313 deg (tt sample 3 worst), duty_i 48.67
+to 52.74 % (ss sample 6), model_agreement 5.71 / 8.75 / 12.08 %, every row
+met as before (`build/signoff/himqo/spec/table.md` of this run).
 
 Every bench run prints each ngspice run's CPU time (user and system) in its
 log, and `make ledger` (`scripts/cpu_ledger.py`, which CI also runs after the
 sign-off) adds them up for each bench from signoff's run folders, with each
 run's wall time from the folder's file times. A run that aborts on KLU and
 runs again on the default solver is logged once, with the CPU of both. The
-ledger of that CI run:
+ledger of the CI run of 97f9a20:
+
+| Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) |
+|---|---|---|---|---|
+| loop | 3 | 49 | 33.1 to 34.5 | 154.6 |
+| quadrature | 16 | 16 | 5.0 to 11.1 | 119.9 |
+| tuning | 4 | 8 | 20.4 to 28.4 | 57.4 |
+| noise | 3 | 33 | 11.8 to 12.5 | 44.6 |
+| trim | 3 | 31 | 6.8 to 9.0 | 42.1 |
+| blocks | 3 | 34 | 14.1 to 15.2 | 35.2 |
+| fault lpf_r1_half | 3 | 34 | 5.7 to 6.4 | 27.9 |
+| duty | 32 | 64 | 0.5 to 0.7 | 19.2 |
+| fault c2c_driver_pullup_half | 8 | 16 | 0.5 to 0.6 | 4.5 |
+| bias | 3 | 3 | 0.1 to 0.1 | 0.3 |
+| logic | 1 | 0 | 0.3 to 0.3 | 0.0 |
+| fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 |
+| all ngspice runs | | 288 | | 505.6 |
+
+The loop bench's three extra ngspice runs against 52f437f are the first-edge
+runs, one a corner (Loop bench at each corner, above). The ledger of the CI
+run of 52f437f, which the paragraph and the cuts below discuss:
 
 | Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) |
 |---|---|---|---|---|
