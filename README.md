@@ -564,8 +564,9 @@ kept names no failed row. Magic's resistance extraction numbered and ordered
 the bank's netlist differently on each build, so every build rounded
 differently and moved figures in their last digits; a row near its limit may
 have crossed it on the hand-in's build, which was not kept. The bank's netlist
-is now the same on every build (doc/notes/bank-extraction-order.md), so this
-run's figures are those of any other run of this tree on this machine, and
+is now the same on every build (doc/notes/bank-extraction-order.md), so every
+run of this tree simulates the same netlist (two CI runs of one tree have not
+been compared figure by figure), and
 `make signoff` ends by printing every specification row not met, so that the
 kept tail of a CI log names it. Since this tree's bank netlist is new, its
 figures moved by rounding from the runs that the tables above name: the
