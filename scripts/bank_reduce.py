@@ -45,6 +45,11 @@ def read(path):
     return lines[:start + 1], lines[start + 1:end], lines[end:]
 
 
+def model_index(fields):
+    """Where a device line's kit model stands, after its pins"""
+    return next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
+
+
 def rounded(text):
     """A value with SIGNIFICANT digits, its scale letter kept"""
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
@@ -76,7 +81,7 @@ def canonical(body):
         if kind in "RC":
             elements.append((kind, fields[0], fields[1:3], [rounded(fields[3]), *fields[4:]]))
         elif kind == "X":
-            model = next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
+            model = model_index(fields)
             elements.append((kind, fields[0], fields[1:model], fields[model:]))
         else:
             sys.exit(f"bank_reduce: unexpected line: {line}")
@@ -89,13 +94,13 @@ def canonical(body):
     nodes = sorted({node for _, _, pins, _ in elements for node in pins})
     ranks = {name: i for i, name in enumerate(sorted({group(node) for node in nodes}))}
     colour = {node: ranks[group(node)] for node in nodes}
-    signatures = sorted({(kind, name if kind == "X" else "", " ".join(rest)) for kind, name, _, rest in elements})
-    label = {signature: i for i, signature in enumerate(signatures)}
+    signatures = [(kind, name if kind == "X" else "", " ".join(rest)) for kind, name, _, rest in elements]
+    label = {signature: i for i, signature in enumerate(sorted(set(signatures)))}
+    tags = [label[signature] for signature in signatures]
     incident = {node: [] for node in nodes}
-    for index, (kind, name, pins, rest) in enumerate(elements):
+    for index, (_, _, pins, _) in enumerate(elements):
         for position, node in enumerate(pins):
             incident[node].append((index, position))
-    tags = [label[(kind, name if kind == "X" else "", " ".join(rest))] for kind, name, _, rest in elements]
 
     # Split the colours by each node's elements and their other pins' colours
     # A resistor or capacitor reads alike either way round, a device by its pin order.
@@ -131,8 +136,8 @@ def canonical(body):
     ties = 0
     for net, found in members.items():
         found.sort(key=lambda node: (first.get(node, (len(devices), 0)), colour[node]))
-        keys = [(first.get(node), colour[node]) for node in found]
-        ties += len(keys) - len(set(keys))
+        told = [(first.get(node), colour[node]) for node in found]
+        ties += len(told) - len(set(told))
         for number, node in enumerate(found):
             names[node] = f"{net}{number}"
 
@@ -186,7 +191,7 @@ def main(source, target, merge):
     joined = {}
     merged = {}
     for fields in devices:
-        model = next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
+        model = model_index(fields)
         pins = fields[1:model]
         params = dict(field.split("=", 1) for field in fields[model + 1:])
         nets = [pin.split(".")[0] for pin in pins]
@@ -320,7 +325,7 @@ def merge_bars(device_lines, conductance, capacitance):
     kept = []
     for line in device_lines:
         fields = line.split()
-        model = next(i for i, field in enumerate(fields) if field.startswith("sky130_"))
+        model = model_index(fields)
         for pin in fields[1:model]:
             pins[pin] += 1
         if "res_high_po" in fields[model] and model == 4:
