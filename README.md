@@ -542,19 +542,21 @@ sh scripts/install.sh && make test
 ```
 
 The clean-clone CI run of this tree (`time bash .ci/run` on a clean clone
-of commit 97f9a20, with an empty HOME and the locked limits' source folder
+of commit 62b48cf, with an empty HOME and the locked limits' source folder
 beside it, on this 8-core machine with nothing else running) exited 0 after
-4560 s from the end of the install to the end of the sign-off (75 minutes 59
-seconds in all with the install), and used 511 minutes of CPU (30508 s user
-and 132 s system): 3772 s for the spec checks of `signoff/himqo.toml`, 704 s
+3915 s from the end of the install to the end of the sign-off (65 minutes 19
+seconds in all with the install), and used 452 minutes of CPU (26902 s user
+and 216 s system): 3344 s for the spec checks of `signoff/himqo.toml`, 506 s
 for its three faults, and about two minutes for the layout, the unit tests and
 the bank's configuration. `signoff/himqo.toml` ended `SIGNOFF OPEN` with only
 the three flow rows open, and `signoff/bank.toml` `SIGNOFF OPEN` on its tool
-row. That is over the 75 minutes that CI is held to and over the 450
-CPU-minutes set for this tree, so it stands in `signoff/pending` (ci_time).
-This machine ran about 1.25 times slower than in the CI run of 52f437f (35.4
-against 28.3 s of CPU for the search's band 17 at tt in the loop bench), which
-took 4701 s and 509 CPU-minutes.
+row. That is within the 75 minutes that CI is held to, but 2 over the 450
+CPU-minutes set for this tree, so the CPU stays in `signoff/pending`
+(ci_time). This machine ran about 1.5 times faster than in the CI run of
+97f9a20 (23.2 against 35.4 s of CPU for the search's band 17 at tt in the
+loop bench), which took 4560 s from the install's end (75 minutes 59 seconds
+in all) and 511 CPU-minutes; at that speed this run would again be over 75
+minutes.
 
 The hand-in CI runs of 50499e2 and of c5e3412 failed: exit 2 after 6315 and
 6469 s, each with `SIGNOFF FAIL` on the spec group and the three faults
@@ -565,37 +567,43 @@ the bank's netlist differently on each build, so every build rounded
 differently and moved figures in their last digits; a row near its limit may
 have crossed it on the hand-in's build, which was not kept. The bank's netlist
 is now the same on every build (doc/notes/bank-extraction-order.md), so every
-run of this tree simulates the same netlist (two CI runs of one tree have not
-been compared figure by figure), and
+run of this tree simulates the same netlist, and
 `make signoff` ends by printing every specification row not met, so that the
 kept tail of a CI log names it. Since this tree's bank netlist is new, its
 figures moved by rounding from the runs that the tables above name: the
 trimmed I/Q error reads 0.004 to 0.313 deg (tt sample 3 worst), duty_i 48.67
 to 52.74 % (ss sample 6), model_agreement 5.71 / 8.75 / 12.08 %, every row
-met as before (`build/signoff/himqo/spec/table.md` of this run).
+met as before, in the CI runs of 97f9a20 and of 62b48cf alike
+(`build/signoff/himqo/spec/table.md` of each; only these rows were compared).
 
 Every bench run prints each ngspice run's CPU time (user and system) in its
 log, and `make ledger` (`scripts/cpu_ledger.py`, which CI also runs after the
 sign-off) adds them up for each bench from signoff's run folders, with each
 run's wall time from the folder's file times. A run that aborts on KLU and
 runs again on the default solver is logged once, with the CPU of both. The
-ledger of the CI run of 97f9a20:
+ledger of the CI run of 62b48cf:
 
 | Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) |
 |---|---|---|---|---|
-| loop | 3 | 49 | 33.1 to 34.5 | 154.6 |
-| quadrature | 16 | 16 | 5.0 to 11.1 | 119.9 |
-| tuning | 4 | 8 | 20.4 to 28.4 | 57.4 |
-| noise | 3 | 33 | 11.8 to 12.5 | 44.6 |
-| trim | 3 | 31 | 6.8 to 9.0 | 42.1 |
-| blocks | 3 | 34 | 14.1 to 15.2 | 35.2 |
-| fault lpf_r1_half | 3 | 34 | 5.7 to 6.4 | 27.9 |
-| duty | 32 | 64 | 0.5 to 0.7 | 19.2 |
-| fault c2c_driver_pullup_half | 8 | 16 | 0.5 to 0.6 | 4.5 |
-| bias | 3 | 3 | 0.1 to 0.1 | 0.3 |
-| logic | 1 | 0 | 0.3 to 0.3 | 0.0 |
-| fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 |
-| all ngspice runs | | 288 | | 505.6 |
+| loop | 3 | 49 | 32.5 to 33.6 | 141.0 |
+| quadrature | 16 | 16 | 4.6 to 11.8 | 113.5 |
+| tuning | 4 | 8 | 17.2 to 24.3 | 51.6 |
+| noise | 3 | 33 | 11.9 to 13.4 | 44.0 |
+| trim | 3 | 31 | 5.4 to 6.3 | 30.7 |
+| blocks | 3 | 34 | 12.3 to 12.7 | 30.6 |
+| fault lpf_r1_half | 3 | 34 | 4.1 to 4.6 | 19.9 |
+| duty | 32 | 64 | 0.3 to 0.5 | 12.9 |
+| fault c2c_driver_pullup_half | 8 | 16 | 0.4 to 0.5 | 3.3 |
+| bias | 3 | 3 | 0.1 to 0.1 | 0.2 |
+| logic | 1 | 0 | 0.2 to 0.2 | 0.0 |
+| fault logic_search_reversed | 1 | 0 | 0.1 to 0.1 | 0.0 |
+| all ngspice runs | | 288 | | 447.6 |
+
+The spec checks are bound by CPU in this run: 447.6 CPU-minutes on 8 cores
+are 56 minutes, and the spec checks took 3344 s, while the longest bench, the
+loop bench, took at most 33.6 minutes. So a cut of the CPU, not of one
+bench's chain, shortens CI: the loop bench's first-edge runs took 405 to 456 s
+of CPU a corner, 21 CPU-minutes in all.
 
 The loop bench's three extra ngspice runs against 52f437f are the first-edge
 runs, one a corner (Loop bench at each corner, above). The ledger of the CI
