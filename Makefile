@@ -4,22 +4,27 @@ CONFIG := signoff/himqo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
+# Show each bench's progress on the console as it runs, and share one set of
+# ngspice slots with the copies of the project that signoff makes for its faults
+RUN := sh scripts/progress.sh
+export HIMQO_SLOTS := $(CURDIR)/build/slots
+
 .PHONY: all loop tuning blocks logic tables slips loop-neighbour loop-whole ledger quadrature trim duty test unit signoff behavioural bench plots clean layout bank bank-drc
-.PHONY: noise noise-check plot-noise
+.PHONY: noise noise-check plot-noise speed-probe
 
 all: loop
 
 # The sign-off loop bench at one corner
 loop: layout
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The tuning bench's coverage at one corner
 tuning: layout
-	signoff sim $(CONFIG) tuning --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) tuning --corner $(CORNER)
 
 # The blocks bench and the model at one corner
 blocks: layout
-	signoff sim $(CONFIG) blocks --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 # The logic bench, reset test and lint
 logic:
@@ -36,7 +41,7 @@ slips:
 
 # The loop bench started from the search's checked neighbour band with fb early, outside CI
 loop-neighbour: layout
-	LOOP_START=neighbour signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_START=neighbour $(RUN) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Whole loop on transistors at one corner, outside CI (over an hour)
 loop-whole:
@@ -44,15 +49,15 @@ loop-whole:
 
 # I/Q error under mismatch with the trim search, at tt and ss
 quadrature: layout
-	signoff sim $(CONFIG) quadrature --corner tt,ss
+	$(RUN) signoff sim $(CONFIG) quadrature --corner tt,ss
 
 # Sensitivity, trim range and step, and operating limits at one corner
 trim: layout
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # Output buffers' duty under mismatch at one corner
 duty: layout
-	signoff sim $(CONFIG) duty --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) duty --corner $(CORNER)
 
 # The drawn bank, the unit tests, the bank's own DRC check, then every configuration
 test: layout unit bank-drc signoff
@@ -65,7 +70,7 @@ unit:
 # a log's tail names them
 signoff: layout
 	cat signoff/pending
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; \
 	python3 scripts/cpu_ledger.py build/signoff || status=1; \
 	for table in build/signoff/*/spec/table.md; do \
 	  echo "rows not met in $$table:"; awk -F'|' 'NR > 2 && $$(NF-1) !~ /^ *(met|measured)( |$$)/' $$table; \
@@ -74,6 +79,11 @@ signoff: layout
 # CPU ledger of the last sign-off run, from the benches' logs
 ledger:
 	python3 scripts/cpu_ledger.py build/signoff
+
+# The speed probe beside a ledger: the last sign-off's search run of band 17 at tt, three
+# times alone; run it on an idle machine
+speed-probe:
+	bash scripts/speed_probe.sh
 
 # Behavioural loop for sizing the filter
 behavioural:
@@ -86,19 +96,28 @@ bench:
 # The drawn bank and its netlist with wire and via resistance
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Run a Magic script with its own lines in a log of build/layout; its progress and
+# verdict lines and any error reach the console
+magic_logged = log=build/layout/magic_$(basename $(notdir $(1))).log; \
+	echo "layout: magic $(1), log in $$log"; \
+	$(MAGIC) $(1) > $$log 2>&1; status=$$?; \
+	grep -E '^(progress|bank_drc|Error|error)' $$log; \
+	if [ $$status -ne 0 ]; then tail -20 $$log; fi; exit $$status
+
 layout:
-	$(MAGIC) layout/bank.tcl
-	$(MAGIC) scripts/bank_extract.tcl
+	@mkdir -p build/layout
+	@$(call magic_logged,layout/bank.tcl)
+	@$(call magic_logged,scripts/bank_extract.tcl)
 	python3 scripts/bank_reduce.py build/layout/bank_rc_full.spice build/layout/bank_rc.spice
 	python3 scripts/bank_reduce.py --merge-fingers build/layout/bank_rc_full.spice build/layout/bank_rc_merged.spice
 
 # Sign-off of the drawn bank alone
 bank: layout
-	signoff run signoff/bank.toml
+	$(RUN) signoff run signoff/bank.toml
 
 # Magic's full rules on the bank, with the kit deck's varactor marker judged apart
 bank-drc: layout
-	$(MAGIC) scripts/bank_drc.tcl
+	@$(call magic_logged,scripts/bank_drc.tcl)
 
 # Plots from the last runs, and of the drawn bank
 plots: layout
@@ -112,10 +131,10 @@ clean:
 # The noise bench at one corner, then its cross-check with seeded noise at tt (outside CI, about 30 CPU-minutes)
 NOISE_DIR := build/signoff/himqo.sim.noise/spec/noise/tt
 noise: layout
-	signoff sim $(CONFIG) noise --corner $(CORNER)
+	$(RUN) signoff sim $(CONFIG) noise --corner $(CORNER)
 
 noise-check: layout
-	signoff sim $(CONFIG) noise --corner tt
+	$(RUN) signoff sim $(CONFIG) noise --corner tt
 	tclsh scripts/noise.tcl check tt dir=$(NOISE_DIR)
 
 # Closed-loop phase noise by source at tt, from the bench's last run at tt

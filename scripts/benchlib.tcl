@@ -1,5 +1,7 @@
 # Bench run library
 
+source [file join [file dirname [info script]] console.tcl]
+
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pdk [file join $::env(PDK_ROOT) sky130A]
@@ -218,17 +220,22 @@ proc bench::sparseSolver {path} {
     writeFile $path [join $lines \n]
 }
 
-# Scheduling priority of this bench's ngspice runs
-# The loop bench, the longest chain of runs in a sign-off, keeps 0 so that the
-# other benches fill the cores around it instead of stretching it.
-namespace eval bench { variable niceness 5 }
+# Scheduling priority of this bench's ngspice runs, and whether they take a free slot first
+# The loop bench, the longest chain of runs in a sign-off, keeps niceness 0 and
+# priority 1 so that the other benches fill the cores around it instead of
+# stretching it.
+namespace eval bench {
+    variable niceness 5
+    variable priority 0
+}
 
 # Shell command that runs ngspice on a folder's deck and keeps its CPU time in cpu.txt
 proc bench::command {folder} {
     variable niceness
+    variable priority
     variable root
     set script [file join $root scripts ngspice.sh]
-    return "cd '$folder' && { TIMEFORMAT='%3U %3S'; time sh '$script' $niceness; } 2> cpu.txt"
+    return "cd '$folder' && { TIMEFORMAT='%3U %3S'; time sh '$script' $niceness $priority; } 2> cpu.txt"
 }
 
 # CPU seconds (user and system) of a finished run

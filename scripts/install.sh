@@ -2,10 +2,11 @@
 # Install what the project uses
 set -e
 
-# Debian packages: Tcl with tcltest, make
+# Debian packages: Tcl with tcltest, make, flock for the ngspice slots
 missing=""
 command -v tclsh >/dev/null 2>&1 || missing="$missing tcl"
 command -v make >/dev/null 2>&1 || missing="$missing make"
+command -v flock >/dev/null 2>&1 || missing="$missing util-linux"
 echo 'package require tcltest' | tclsh >/dev/null 2>&1 || missing="$missing tcl"
 if [ -n "$missing" ]; then
     echo "install: apt-get install$missing"

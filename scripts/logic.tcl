@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Logic bench
 
+source [file join [file dirname [info script]] console.tcl]
+
 namespace eval logic {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corners {tt ss ff}
