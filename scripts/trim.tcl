@@ -33,6 +33,15 @@ namespace eval trim {
     # Largest distance from 3.2 GHz of the chosen band's run, in band steps
     variable bandTolerance 0.5
 
+    # Share of the bank's small-signal change of capacitance between bands that the
+    # oscillating tank sees
+    # Predicted from band 31 with the whole change, the band that the bench keeps ran
+    # 12.4 and 13.7 MHz above its prediction at tt and ff, and the bench moved one band
+    # down; at ss it ran 9.4 MHz above. The three read 0.952, 0.950 and 0.959 of the
+    # change (sign-off run of the tree before this share), so the prediction takes 0.953
+    # and the move stays for a band that still lands over half a step off.
+    variable bankShare 0.953
+
     # Parallel ngspice runs
     variable workers 2
 
@@ -356,12 +365,12 @@ proc trim::bankTable {log} {
 
 # Band nearest the target, predicted from one run's frequency and the bank's band table
 # The tank's differential capacitance at the run is 1/(w^2 L); another band adds
-# the bank's change.
-proc trim::predictBand {bands runBand frequency inductance target} {
+# the given share of the bank's change.
+proc trim::predictBand {bands runBand frequency inductance target {share 1.0}} {
     set tank [expr {1.0 / (pow(2 * acos(-1) * $frequency, 2) * $inductance)}]
     set best {}
     dict for {band c} $bands {
-        set total [expr {$tank + ($c - [dict get $bands $runBand]) * 1e-15}]
+        set total [expr {$tank + $share * ($c - [dict get $bands $runBand]) * 1e-15}]
         set predicted [expr {1.0 / (2 * acos(-1) * sqrt($inductance * $total))}]
         if {$best eq {} || abs($predicted - $target) < abs([lindex $best 1] - $target)} {
             set best [list $band $predicted]
@@ -399,6 +408,7 @@ proc trim::main {argv} {
     variable openReadNs
     variable stepPs
     variable bandTolerance
+    variable bankShare
     variable workers
     variable varactorLimit
     variable switchLimit
@@ -470,7 +480,7 @@ proc trim::main {argv} {
     } message]} { fail $message }
 
     # Choose the band nearest 3.2 GHz, and move once more if its run lands over half a band step off
-    lassign [predictBand $bandTable $openBand [dict get $openPhase frequency] $inductance $target] band predicted
+    lassign [predictBand $bandTable $openBand [dict get $openPhase frequency] $inductance $target $bankShare] band predicted
     set tankAtTarget [expr {1.0 / (pow(2 * acos(-1) * $target, 2) * $inductance)}]
     set bandStep [expr {([dict get $bandTable 0] - [dict get $bandTable 31]) * 1e-15 / 31 / (2 * $tankAtTarget) * $target}]
     puts "trim: band $openBand runs at [format %.4f [expr {[dict get $openPhase frequency] / 1e9}]] GHz, band $band predicted at [format %.4f [expr {$predicted / 1e9}]] GHz, band step [format %.1f [expr {$bandStep / 1e6}]] MHz"
@@ -486,7 +496,7 @@ proc trim::main {argv} {
         if {[catch {phase [readWave [file join $base trim_wave.txt]] [expr {$readNs * 1e-9}]} basePhase]} { fail $basePhase }
         set frequency [dict get $basePhase frequency]
         if {abs($frequency - $target) <= $bandTolerance * $bandStep} break
-        lassign [predictBand $bandTable $band $frequency $inductance $target] next predicted
+        lassign [predictBand $bandTable $band $frequency $inductance $target $bankShare] next predicted
         if {$next in $tried} break
         puts "trim: band $band runs at [format %.4f [expr {$frequency / 1e9}]] GHz, over half a band step from 3.2 GHz, so the bench moves to band $next"
         set band $next
