@@ -101,6 +101,7 @@ Istart_n qn 0 pulse(0 0.6m 20p 1p 1p 30p 1)
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
+.save v(ip) v(in) v(qp) v(qn) v(xqvco.xcorei.sw) v(xqvco.xcorei.cpl) v(xqvco.xcoreq.sw) v(xqvco.xcoreq.cpl) v(vctrl) v(vvar_pin) v(xqvco.xcorei.gp) v(bias_gate_sw) v(bias_gate_cpl) v(vdd) i(vmeter)
 
 .control
 set wr_singlescale

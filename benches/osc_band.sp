@@ -115,6 +115,7 @@ Ikick_n qn 0 pulse(0 {mode*0.6m} 20p 1p 1p 30p 1)
 * 2, 3 and 5 ps agreed with that law within 2 %, which shows the steps stay at h.
 .options method=trap
 .tran {tstep} {tstop} 0 {tstep}
+.save v(ip) v(in) v(qp) v(qn) v(vvar) v(vdd) i(vmeter) i(vcmeter)
 
 .control
 * Read the frequency at each vctrl point, after the swing and vvar settle

@@ -166,6 +166,7 @@ Ikick_n qn 0 pulse(0 {kickdir*0.6m} 20p 1p 1p 30p 1)
 .csparam early={early}
 .csparam tstep={tstep}
 .tran {tstep} {tstop} 0 {tstep}
+.save v(ip) v(in) v(qp) v(qn)
 
 .control
 run
