@@ -92,6 +92,8 @@ Cvhi vhi 0 3f
 * charges the Q tank a quarter period later, which starts that mode alone. The
 * divider stays in reset while the oscillator settles.
 * Hold vctrl at the lock level until just before the first reference edge
+* With first_edge = 1 the control block places the reference and the hold's
+* release from the first fb edge that the run itself makes.
 Vhold vhold 0 {vctrl}
 Vhold_on hold_on 0 pwl(0 1 {hold_ns*1n} 1 {hold_ns*1n+10p} 0)
 Shold vhold vctrl hold_on 0 hold_switch
@@ -104,11 +106,61 @@ Ikick_n xdut.xclocks.qn 0 pulse(0 0.6m 20p 1p 1p 30p 1)
 .tran {step_ps*1p} {tstop_ns*1n} 0 {step_ps*1p}
 .save v(ref) v(fb) v(clk_i) v(clk_q) v(clk_i_load) v(clk_q_load) v(q_lags) v(vctrl) i(vdd)
 .options method=trap
+.csparam first_edge={first_edge}
+.csparam reset_ns={reset_ns}
+.csparam half={vdd/2}
+.csparam vdd_level={vdd}
+.csparam lead_ns={lead_ns}
+.csparam hold_lead_ns={hold_lead_ns}
+.csparam cycles={cycles}
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+if first_edge > 0.5
+  * Stop at the first rise of fb after the reset
+  * The stop is armed on time, then on fb low, so that fb held high through the
+  * reset is not taken for an edge.
+  let reset_time = reset_ns * 1n
+  stop when time > $&reset_time
+  run
+  delete all
+  stop when v(fb) < $&half
+  resume
+  delete all
+  stop when v(fb) > $&half
+  resume
+  meas tran first_fb when v(fb)=$&half rise=1 td=$&reset_time
+
+  * Answer that edge with one reference pulse at once, which ends the detector's DN
+  * pulse while vctrl is still held, then start the reference lead_ns before the next
+  * fb edge and free vctrl hold_lead_ns before that
+  * The sources' edges cannot be moved back in time, so the loop starts one fb period
+  * after the edge found here; the early pulse keeps the detector from holding DN on
+  * through that period. The reference source is altered twice rather than given a
+  * second source in series, which tripled the run's Newton iterations on KLU. The
+  * brackets of alter take no expressions.
+  let now = time[length(time) - 1]
+  let early = now + 10p
+  let early_done = early + 6n
+  let ref_delay = first_fb + (10 - lead_ns) * 1n
+  let hold_at = ref_delay - hold_lead_ns * 1n
+  let hold_end = hold_at + 10p
+  let end_time = ref_delay + (cycles * 10 + 3 + lead_ns) * 1n
+  alter @vref_source[pulse] = [ 0 $&vdd_level $&early 60p 60p 4.94n 10n ]
+  alter @vhold_on[pwl] = [ 0 1 $&hold_at 1 $&hold_end 0 ]
+  delete all
+  stop when time > $&early_done
+  resume
+  alter @vref_source[pulse] = [ 0 $&vdd_level $&ref_delay 60p 60p 4.94n 10n ]
+  delete all
+  stop when time > $&end_time
+  resume
+  let first_fb_ns = first_fb * 1e9
+  echo "first_fb_ns = $&first_fb_ns"
+else
+  run
+end
 wrdata loop.txt v(ref) v(fb) v(clk_i) v(clk_q) v(clk_i_load) v(clk_q_load) v(q_lags) v(vctrl) i(vdd)
 .endc
 .end

@@ -84,8 +84,10 @@ Ikick_p 0 xclocks.qp pulse(0 0.6m 20p 1p 1p 30p 1)
 Ikick_n xclocks.qn 0 pulse(0 0.6m 20p 1p 1p 30p 1)
 
 .tran {step_ps*1p} {stop_ns*1n} 0 {step_ps*1p}
+.save v(xclocks.ip) v(xclocks.in) v(fb) v(vdd)
 .options method=trap
 .csparam reset_ns={reset_ns}
+.csparam stop_ns={stop_ns}
 
 .control
 run
@@ -96,13 +98,15 @@ let vi = v(xclocks.ip) - v(xclocks.in)
 meas tran cycle_start when vi=0 rise=1 td=$&start_time
 meas tran cycle_end when vi=0 rise=21 td=$&start_time
 let f_ghz = 20 / (cycle_end - cycle_start) / 1e9
-
-* Read the first feedback edge after the reset
-let reset_time = reset_ns * 1n
-let half = v(vdd)[0] / 2
-meas tran first_fb when v(fb)=$&half rise=1 td=$&reset_time
-let first_fb_ns = first_fb * 1e9
 echo "f_ghz = $&f_ghz"
-echo "first_fb_ns = $&first_fb_ns"
+
+* Read the first feedback edge after the reset, where the run goes on past it
+if stop_ns > reset_ns
+  let reset_time = reset_ns * 1n
+  let half = v(vdd)[0] / 2
+  meas tran first_fb when v(fb)=$&half rise=1 td=$&reset_time
+  let first_fb_ns = first_fb * 1e9
+  echo "first_fb_ns = $&first_fb_ns"
+end
 .endc
 .end

@@ -58,7 +58,10 @@ foreach option $options {
         }
     }
 }
-if {$mode in {loop whole}} { set bench::niceness 0 }
+if {$mode in {loop whole}} {
+    set bench::niceness 0
+    set bench::priority 1
+}
 set vmid [expr {$vdd / 2.0}]
 set windowLow 0.45
 set windowHigh [expr {$vdd - 0.45}]
@@ -140,13 +143,16 @@ proc searchFrequencies {bands} {
     return $frequencies
 }
 
-# Search the band on transistors, two bands at a time
+# Search the band on transistors, two bands at a time after the first
 proc searchBand {} {
     global workers
     set found [search::runAhead searchFrequencies $workers]
     puts "pll: the search keeps band [dict get $found band] (final count [dict get $found final_count]\
           of [search::target $search::checkCycles]) after [dict get $found rounds] rounds\
-          and [dict size [dict get $found visited]] bands"
+          and [dict size [dict get $found visited]] bands measured"
+    if {[llength [dict get $found decided]]} {
+        puts "pll: the prediction decided band [join [dict get $found decided] {, }] beyond doubt, so they were not measured"
+    }
     return $found
 }
 
@@ -219,16 +225,6 @@ proc readRun {path} {
     dict set run ref [measure::crossings $times [measure::column $table v(ref)] $half rise]
     dict set run fb [measure::crossings $times [measure::column $table v(fb)] $half rise]
     return $run
-}
-
-# First feedback edge after the divider's reset in a run of loop.sp (ns)
-proc firstFeedbackNs {path} {
-    global oscillatorSettleNs
-    if {[catch {
-        set edges [dict get [readRun [file join $path loop.txt]] fb]
-        set edge [lindex [measure::within $edges [expr {$oscillatorSettleNs * 1e-9}] 1] 0]
-    } message] || $edge eq ""} { fail "no feedback edge after the reset in $path" }
-    return [expr {$edge * 1e9}]
 }
 
 # Phase, duty, power and count over the end of a transistor run
@@ -329,8 +325,11 @@ if {$mode eq "tuning"} {
     # point, as the Q-lagging sweep shows, and every band's high end comes after
     # the low ends. So once the fourth point has left the Q-leading mode no band
     # can hold that mode at both ends, and the rest of that sweep is not run.
+    # The whole sweep runs on the default solver from the start: on KLU it aborted
+    # at 60.6 to 62.3 ns, on a band bit's edge, at every corner (doc/notes/klu-solver.md).
     set sweeps [dict create lag [prepareDeck osc_sweep sweep_lag {mode 1}] \
                     lead [prepareDeck osc_sweep sweep_lead_start {mode -1 early 1}]]
+    bench::sparseSolver [file join [dict get $sweeps lag] header.spice]
     set logs [runMany [dict values $sweeps]]
     set tables(lag) [lagTable [dict get $logs [dict get $sweeps lag]]]
     set startLog [dict get $logs [dict get $sweeps lead]]
@@ -338,6 +337,7 @@ if {$mode eq "tuning"} {
     if {$fourth == 1} {
         puts "pll: the Q-leading mode still holds at the fourth point, so its whole sweep runs"
         set path [prepareDeck osc_sweep sweep_lead {mode -1}]
+        bench::sparseSolver [file join $path header.spice]
         set tables(lead) [sweepTable [dict get [runMany [list $path]] $path] lead]
     } else {
         puts "pll: the Q-leading sweep left its mode by the fourth point (band 3 at the low end), so no band holds it"
@@ -477,26 +477,30 @@ set fitLock [dict get $tuning lock]
 puts "pll: f(vctrl) fitted from [format %.3f [lindex $points 0 0]] to [format %.3f [lindex $points end 0]] V about [format %.3f $centre] V"
 
 # Prepare the two clocks-block runs about a vctrl
+# The loop bench reads only their frequency, which ends 20 cycles after 8 ns
+# before the reset, so its runs stop half a nanosecond before the reset. The
+# whole loop also reads their first feedback edge, so its runs go on past it.
 proc clockRuns {band centre attempt} {
-    global folder corner temp vdd clockStep oscillatorSettleNs stepPs
+    global folder corner temp vdd clockStep oscillatorSettleNs stepPs mode
+    set stopNs [expr {$mode eq "whole" ? $oscillatorSettleNs + 15.01 : $oscillatorSettleNs - 0.5}]
     set paths {}
     foreach side {low high} offset [list [expr {-$clockStep / 2}] [expr {$clockStep / 2}]] {
         set path [file join $folder parameters_${attempt}_$side]
         bench::prepare $path [file join $bench::root benches loop_parameters.sp] $corner $temp $vdd
         writePreset $path $band [dict create vctrl [expr {$centre + $offset}] reset_ns $oscillatorSettleNs \
-                                     step_ps $stepPs stop_ns [expr {$oscillatorSettleNs + 15.01}]]
+                                     step_ps $stepPs stop_ns $stopNs]
         lappend paths $path
     }
     return $paths
 }
 
-# Lock vctrl, gain and first feedback edge of the clocks block from its two runs
+# Lock vctrl, gain and, for the whole loop, first feedback edge of the clocks block from its two runs
 proc clockLock {logs paths centre} {
-    global clockStep target
+    global clockStep target mode
     if {[catch {
         foreach path $paths {
             lappend frequencies [expr {1e9 * [measure::figure [dict get $logs $path] f_ghz]}]
-            lappend edges [measure::figure [dict get $logs $path] first_fb_ns]
+            if {$mode eq "whole"} { lappend edges [measure::figure [dict get $logs $path] first_fb_ns] }
         }
     } message]} { fail "$message (clocks-block runs)" }
     set gain [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / $clockStep}]
@@ -504,16 +508,11 @@ proc clockLock {logs paths centre} {
     set middle [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2.0}]
     set lock [expr {$centre + ($target - $middle) / $gain}]
     set share [expr {($lock - $centre + $clockStep / 2) / $clockStep}]
-    set edge [expr {[lindex $edges 0] + ([lindex $edges 1] - [lindex $edges 0]) * $share}]
-    return [dict create gain $gain lock $lock first $edge share $share]
-}
-
-# Write the ten-cycle run's preset: reference source at referenceNs, first fb edge at firstNs
-proc tenCyclePreset {path referenceNs firstNs} {
-    global band lockVctrl oscillatorSettleNs stepPs holdLeadNs referencePeriod
-    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
-        ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] \
-        tstop_ns [expr {$firstNs + 10 * $referencePeriod * 1e9 + 3}]]
+    set clock [dict create gain $gain lock $lock share $share]
+    if {$mode eq "whole"} {
+        dict set clock first [expr {[lindex $edges 0] + ([lindex $edges 1] - [lindex $edges 0]) * $share}]
+    }
+    return $clock
 }
 
 # Measure the clocks block near the lock vctrl, with the filter, pump and divider benches
@@ -538,9 +537,7 @@ if {$lockVctrl < $windowLow || $lockVctrl > $windowHigh} {
     fail "3.2 GHz needs vctrl at [format %.3f $lockVctrl] V on the clocks block, outside the pump's window"
 }
 
-# Keep the edge interpolated between the two runs, where the whole-loop run starts
-set firstFeedback [dict get $clock first]
-puts "pll: lock vctrl [format %.4f $lockVctrl] V, first feedback edge interpolated at [format %.3f $firstFeedback] ns"
+puts "pll: lock vctrl [format %.4f $lockVctrl] V on the clocks block"
 
 # Write the model's parameters: Kvco at the lock vctrl from the clocks block, Icp there,
 # and the curvature of the oscillator bench's f(vctrl), which the settling run's oscillator has too
@@ -566,43 +563,27 @@ if {$mode eq "loop"} {
         tstop_ns 2000]
     set settlePath $path
 
-    # Run the ten-cycle deck up to its first feedback edge, with no reference edge
-    # The divider leaves reset on whichever oscillator edge follows the release,
-    # and the oscillator's phase there differs between the clocks-block runs and
-    # this deck, so the interpolated edge can be tens of picoseconds or a whole
-    # period off (doc/notes/loop-first-edge-slip.md). Up to that edge this run
-    # and the ten-cycle run are the same circuit with vctrl held.
-    set path [file join $folder first_edge]
-    set stopNs [expr {$oscillatorSettleNs + 10.01}]
-    bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
-    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
-        ref_delay_ns [expr {$stopNs + 10}] hold_ns [expr {$stopNs + 5}] tstop_ns $stopNs]
-    runOne $path
-    set firstFeedback [firstFeedbackNs $path]
-    puts "pll: the ten-cycle deck's first feedback edge is at [format %.3f $firstFeedback] ns"
-
     # Ten reference cycles on transistors, from a settled oscillator held at lock, feedback late
+    # The run finds its own first feedback edge after the reset and starts the
+    # reference transistorStart before the next one (benches/loop.sp), because the
+    # divider leaves reset on whichever oscillator edge follows the release and an
+    # edge predicted from other runs can be a period off (doc/notes/loop-first-edge-slip.md).
     set path [file join $folder transistors]
-    set referenceNs [expr {$firstFeedback - $transistorStart}]
     bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
-    tenCyclePreset $path $referenceNs $firstFeedback
+    set boundNs [expr {$oscillatorSettleNs + 20 + 10 * $referencePeriod * 1e9 * 1.1 + 3}]
+    writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $stepPs \
+        first_edge 1 lead_ns $transistorStart hold_lead_ns $holdLeadNs cycles 10 \
+        ref_delay_ns [expr {$boundNs + 10}] hold_ns [expr {$boundNs + 5}] tstop_ns $boundNs]
     set transistorPath $path
 
     # Run both at once, since neither needs the other
-    runMany [list $transistorPath $settlePath]
-
-    # Run the ten cycles once more with the reference moved by the first edge's miss
-    # The first-edge run places the reference, but where the divider's release falls
-    # on an oscillator edge, rounding can still move the edge by a period. The
-    # oscillator and divider run as before up to the first edge, so the second
-    # start is the one asked for.
-    set miss [expr {[firstFeedbackNs $transistorPath] - $firstFeedback}]
-    puts "pll: the ten-cycle run's first feedback edge is [format %.2f [expr {$miss * 1e3}]] ps from the first-edge run's"
-    if {abs($miss) > $startToleranceNs} {
-        puts "pll: running the ten cycles again with the reference moved by that much"
-        tenCyclePreset $transistorPath [expr {$referenceNs + $miss}] [expr {$firstFeedback + $miss}]
-        runOne $transistorPath
+    set logs [runMany [list $transistorPath $settlePath]]
+    if {[catch {measure::figure [dict get $logs $transistorPath] first_fb_ns} firstFeedback]} {
+        fail "$firstFeedback (ten-cycle run in $transistorPath)"
     }
+    puts "pll: the ten-cycle run's first feedback edge after the reset is at [format %.3f $firstFeedback] ns,\
+          and its reference starts [format %.2f $transistorStart] ns before the next one"
+
     set path $settlePath
     if {[catch {
         set settle [readRun [file join $path settle.txt]]
@@ -614,6 +595,9 @@ if {$mode eq "loop"} {
     set path $transistorPath
     if {[catch {
         set cycles [readRun [file join $path loop.txt]]
+
+        # Leave out the early reference edge that answered the first fb edge under the hold
+        dict set cycles ref [measure::within [dict get $cycles ref] [expr {($firstFeedback + 5) * 1e-9}] 1]
         set outputs [outputFigures $cycles 20e-9]
         set errors [measure::phaseErrors [dict get $cycles ref] [dict get $cycles fb] $referencePeriod]
         if {[llength $errors] < 10} { error "only [llength $errors] reference edges found a feedback edge" }
@@ -651,8 +635,11 @@ if {$mode eq "loop"} {
     # Every block on transistors from the search's band, with a phase error
     set path [file join $folder whole]
     bench::prepare $path [file join $bench::root benches loop.sp] $corner $temp $vdd
+    set firstFeedback [dict get $clock first]
+    puts "pll: first feedback edge interpolated between the clocks-block runs at [format %.3f $firstFeedback] ns"
     set referenceNs [expr {$firstFeedback - $wholeError}]
     writePreset $path $band [dict create vctrl $lockVctrl reset_ns $oscillatorSettleNs step_ps $wholeStepPs \
+        first_edge 0 lead_ns 0 hold_lead_ns 0 cycles 0 \
         ref_delay_ns $referenceNs hold_ns [expr {$referenceNs - $holdLeadNs}] tstop_ns $wholeStopNs]
 
     # Bypass unchanged devices, which saves about 15 % of the run time here

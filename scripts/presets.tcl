@@ -24,11 +24,6 @@ set settleError 0.5
 # Ten-cycle transistor run: feedback late by this much at the start (ns)
 set transistorError 0.3
 
-# Largest distance of the ten-cycle run's first feedback edge from the first-edge
-# run's before it is run again with the reference moved (ns): a tenth of an
-# oscillator period
-set startToleranceNs 0.03
-
 # Whole transistor loop: phase error at the start and length of the run
 set wholeError 0.25
 set wholeStopNs 950

@@ -31,21 +31,35 @@ doubled the figure. At ss and ff the two runs' edges differ by -178 and
 
 ## Fix
 
-The loop bench now runs the ten-cycle deck itself up to its first feedback
-edge (run first_edge: 90 ns, no reference edge, vctrl held) and starts the
-reference source 0.3 ns before that edge. Up to the edge the ten-cycle run is
-the same circuit, since the reference and the release of vctrl come less
-than a nanosecond before it. Where the ten-cycle run's own first feedback
-edge still lands more than 30 ps (a tenth of a period) from the first-edge
-run's, it runs once more with the reference moved by the difference. The
-first-edge run adds a little under half of a ten-cycle run's CPU at each corner
-(410 to 453 s against 937 to 1014 s, README, Loop bench at each corner).
-The whole-loop run outside CI still places its reference from the
-interpolated edge and prints the start it got (initial_phase_error_ps).
+The ten-cycle run now finds its own first feedback edge and places its
+reference from it (benches/loop.sp, control block). It stops at the reset,
+then on fb low, then on fb's first rise past VDD/2, measures that edge, and
+alters the reference source and the release of vctrl's hold, then resumes.
+A source's edge cannot be put back in time, so the reference starts 0.3 ns
+before the next fb edge, one fb period later, and vctrl is released 0.5 ns
+before that, as before; the oscillator runs 10 ns longer with vctrl held.
 
-A clocks-block run at the lock vctrl, tried first at tt, read the edge at
-85.139 ns, 13 ps from the ten-cycle deck's 85.152 ns, against 85.325 ns
-interpolated; the same deck is used so that the tanks' loads are the same.
-The start error that the bench reads is counted at the ref node, behind the
-reference's two kit inverters, so the 0.3 ns at the source reads about
-0.23 ns there, as it did at ss and ff before.
+The first try left the first fb edge unanswered: the detector held DN for
+the 9.8 ns up to the first reference edge, and when the hold released vctrl
+0.5 ns before that edge, DN was still on and vctrl fell from 0.893 to
+0.690 V within a nanosecond. At tt the ten cycles started -7.1 MHz off and
+model_agreement read 25.32 % against the ten cycles. So the run now answers
+the first fb edge at once with one early reference pulse, 10 ps after it finds
+the edge, by altering the reference source, and alters it again 6 ns later for
+the reference proper. The detector's short DN pulse falls under the hold, and
+the bench leaves that early edge out of the phase errors. A second source in
+series with the reference source, tried first for the early pulse, left the
+circuit the same but tripled the run's Newton iterations on KLU (58071
+against 19772 over its first 20 ns at ff), and the ten-cycle run took 2490 s
+of CPU at ff in a CI run against about 1530 s for the first-edge and
+ten-cycle runs before.
+
+At tt the run read against the tree before (first-edge run and ten-cycle
+run, same cells, the clean-clone CI run's other runs replayed): first edge
+85.152 ns both, ten-cycle part of model_agreement 5.71 % both, first error
+from lock 250.21 against 250.46 ps, tail share 0.215 both, start offset
+-1.077 against -1.088 MHz, power 33.609 mW both. The separate first-edge run
+(410 to 580 s of CPU a corner) and the ten-cycle rerun on a missed edge are
+gone. The whole-loop run outside CI still places its reference from the
+edge interpolated between its clocks-block runs, which it runs on past the
+reset, and prints the start it got (initial_phase_error_ps).
