@@ -681,3 +681,76 @@ in ``signoff/pending`` until those blocks are reworked.
        (0.0005, 0.0003 and 0.0012 % at tt, ss and ss at -40 C in the CI run in the README); the ``noise`` bench's jitter_bias_ps (0.12, 0.08 and 0.24 ps; 0.25,
        0.19 and 0.42 ps once the bench counts the filter resistors' own
        noise, which ngspice drops, doc/notes/noise-xhigh-po-body.md).
+
+Fifth round
+-----------
+
+The fifth table holds the cases on the cost of CI and the main job that a
+review found on a clean-clone CI run's ledger and on copies of its run
+folders. Y-1 to Y-5, Y-8 to Y-14, Y-17 and Y-18 are not in this table yet:
+they belong to the pump's noise weighting and the noise bench's bias points,
+the loop's mode changes and its model, and the outputs' rework, and are
+repaired with those.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Y-6
+     - serious
+     - CI took 77.4 minutes and 513.6 CPU-minutes on 8 cores. Each bench ran
+       two ngspice at a time, so 16 runs shared 8 cores, and a niced band run
+       took about 40 % more CPU than the same run alone. The Q-lagging sweep's
+       KLU attempt aborted about 60 ns into its 593.5 ns at every corner; the
+       trim bench's first band prediction ran 9 to 14 MHz high and moved a
+       band at tt and ff; the clocks-block runs went 15 ns past what the loop
+       bench reads; the oscillator decks saved every vector; the search
+       measured bands whose decision was already certain; and a first-edge
+       run repeated the ten-cycle deck up to its first feedback edge.
+     - Each ngspice run takes one of as many slots as the machine has cores
+       (scripts/slot.sh, flock), the loop bench's runs first. The sweeps run
+       on the default solver from the start; the trim bench predicts with
+       the share of the bank's change that the tank sees
+       (doc/notes/trim-band-prediction.md); the clocks-block runs stop half
+       a nanosecond before the reset in the loop bench; every oscillator deck
+       saves only the vectors it reads; a search step is decided by
+       prediction only where it lies more than half a band's spacing per band
+       of distance from its threshold, and the kept band and its neighbour
+       are always measured. The ten-cycle run finds its own first feedback
+       edge and answers it with one early reference edge under the hold
+       (doc/notes/loop-first-edge-slip.md).
+     - tests/slot.test, tests/search.test, tests/trim.test; the clean-clone
+       CI run's ledger in the README; the loop bench at tt against the tree
+       before (model_agreement's ten-cycle part 5.67 against 5.71 %).
+   * - Y-7
+     - moderate
+     - Every oscillator, loop-parameter and quadrature run at ss aborted on
+       KLU at its initial time point and ran on the default solver, while the
+       README said that every transient takes KLU.
+     - Not mended. KLU at the threshold 1e-3 takes those runs past their
+       start, but at ss it needs about five times the default solver's Newton
+       iterations (a quadrature sample: 465153 against 87305, 1041 against
+       269 s of CPU), so an aborted run goes to the default solver as before,
+       after an attempt of seconds (doc/notes/klu-solver.md). The README
+       states which runs take which solver.
+     - ``rusage all`` on copies of the CI runs (doc/notes/klu-solver.md); the
+       bench logs, which name each run that ran on the default solver.
+   * - Y-15
+     - minor
+     - ``make loop`` printed thousands of Magic extraction lines, then nothing
+       for about 26 minutes.
+     - Magic's own lines go to logs in build/layout with its progress lines
+       on the console; each bench script copies its lines, led by its bench
+       and corner, to a progress file that scripts/progress.sh shows while
+       signoff runs, for ``make loop``, every bench target and CI.
+     - tests/console.test; ``make loop`` at tt.
+   * - Y-16
+     - correction
+     - X-11 was wrong about lvs: signoff's lvs multiplies a device by m alone.
+     - None needed: the varactor_vm 'tool:' row stays in signoff/pending.
+     - ``signoff run signoff/bank.toml`` (lvs).

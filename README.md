@@ -147,9 +147,14 @@ digit from the CI run before with the tail filters' devices.
 
 ### Blocks bench at each corner
 
-The blocks bench runs the logic's band search on transistors at vmid, two
-bands at a time (the band that the count points to and the one it would try
-next), and at the band it keeps reads two more points of f(vctrl), the
+The blocks bench runs the logic's band search on transistors at vmid: band
+16 first, then two bands at a time (the band that the count points to and the
+one it would try next). A step whose band the bands measured so far predict
+more than half a band's spacing, for each band of distance, beyond the count's
+threshold is decided by that prediction and not measured; the band kept and
+its checked neighbour are always measured. On 15 band tables, linear and
+curved, the search keeps the band that it keeps with every band measured
+(tests/search.test). At the band it keeps it reads two more points of f(vctrl), the
 capacitance on vctrl (25 mV ramps of 40 ns), the PFD-driven pump current, the
 filter and the divider's delay in parallel. It then runs the PFD, pump and
 filter in lock with that capacitance, and the model, which takes the band
@@ -197,10 +202,11 @@ The whole loop on transistors takes about 5 s of CPU for each simulated
 nanosecond, so about 90 minutes a corner, which is beyond the bench's time
 limit. The loop bench therefore runs the two runs that the specification
 allows in its place. It first runs the logic's band search on transistors at
-vmid (only the bands that the search visits), reads f(vctrl) at the band it
+vmid (only the bands that the search visits and cannot decide from the bands
+measured so far), reads f(vctrl) at the band it
 keeps at four more points within 0.25 V of its estimated lock vctrl, and
-reads the clocks block's frequency and first feedback edge at two vctrl 50 mV
-apart about the lock point. The settling run starts from that band with the
+reads the clocks block's frequency at two vctrl 50 mV apart about the lock
+point. The settling run starts from that band with the
 feedback 0.5 ns late. Its oscillator is behavioural and locks where the
 clocks block does, with the clocks block's gain there and the curvature of
 the oscillator bench's five points. Its divider is behavioural up to the
@@ -210,13 +216,15 @@ detector through the cell's own output buffer and load, as in the PLL
 transistors. The ten-cycle run has every block on transistors: the
 oscillator runs 80 ns before the divider's reset is released, as in the
 clocks-block runs, vctrl is held at the clocks block's lock until 0.5 ns
-before the first reference edge, and the reference starts 0.3 ns before the
-first feedback edge (doc/notes/loop-ten-cycle-start.md). That edge is read
-from a run of the same deck up to it, with no reference edge, because an
-edge interpolated between the clocks-block runs can be a whole oscillator
-period off (doc/notes/loop-first-edge-slip.md); a ten-cycle run whose own
-first feedback edge lands more than 30 ps from that run's runs once more
-with the reference moved. The tail filters
+before the first reference edge, and the reference starts 0.3 ns before a
+feedback edge (doc/notes/loop-ten-cycle-start.md). The run finds that edge
+itself: it stops on the first feedback edge after the reset, answers it at
+once with one early reference edge under the hold, and starts the reference
+0.3 ns before the next one, because an edge interpolated between the
+clocks-block runs can be a whole oscillator period off
+(doc/notes/loop-first-edge-slip.md). The clocks-block runs stop half a
+nanosecond before the reset, since the loop bench reads only their
+frequency. The tail filters
 stay shorted in both runs, as they are until Lock. The two runs go side by
 side. The divider bench is driven at the tank's common mode and peak from the
 kept band's own search run, and the pump bench holds vctrl at the lock level.
@@ -517,6 +525,7 @@ error against time.
 | ngspice 45 | every simulation |
 | the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and the standard cells that the divider, PFD and drivers use |
 | Tcl 8.6 with tcltest, make | the bench scripts and the tests |
+| flock (util-linux) | the slots that hold the ngspice runs to one a core |
 | Python 3 with NumPy 2.4.6 and SciPy 1.17.1 | the loop model and its tests (`scripts/install.sh` installs the pinned versions) |
 | Icarus Verilog 13, Verilator | the logic bench, its reset test and the lint |
 | Magic 8.3 with the kit's sky130A technology | draws, checks and extracts the tank bank (`make layout`, `make bank-drc`) |
@@ -671,6 +680,7 @@ Other targets:
 | `make noise-check` | the noise bench at tt, then the free-running QVCO with seeded noise sources against the ISF estimate (about 30 CPU-minutes) |
 | `make plot-noise` | `doc/plots/phase_noise_tt.png` from the noise bench's last run at tt |
 | `make ledger` | the CPU ledger of the last sign-off run in `build/signoff` |
+| `make speed-probe` | the last sign-off's search run of band 17 at tt, three times alone, to scale a ledger by (run it on an idle machine) |
 | `make layout` | draws the bank (`layout/bank.tcl`), extracts it with wire and via resistance and reduces the network, in `build/layout/` |
 | `make bank` | `signoff run signoff/bank.toml`, the drawn bank alone |
 | `make bank-drc` | Magic's full rules on the bank, with the kit deck's varactor marker judged apart (`scripts/bank_drc.tcl`) |
