@@ -724,9 +724,13 @@ repaired with those.
        are always measured. The ten-cycle run finds its own first feedback
        edge and answers it with one early reference edge under the hold
        (doc/notes/loop-first-edge-slip.md).
-     - tests/slot.test, tests/search.test, tests/trim.test; the clean-clone
-       CI run's ledger in the README; the loop bench at tt against the tree
-       before (model_agreement's ten-cycle part 5.67 against 5.71 %).
+     - tests/slot.test, tests/search.test, tests/trim.test; the ledger of
+       the clean-clone CI run of 8781a69 in the README (65.6 minutes and
+       434.0 CPU-minutes, still over the 60 minutes and 380 CPU-minutes, so
+       ci_time and cpu_cut stay in ``signoff/pending``); the loop bench at
+       tt against the tree before (model_agreement's ten-cycle part 5.71 %
+       in both), and at ss and ff in that run (8.77 against 8.75 %, 12.07
+       against 12.08 %).
    * - Y-7
      - moderate
      - Every oscillator, loop-parameter and quadrature run at ss aborted on

@@ -52,30 +52,30 @@ specification that are not met or not built yet are listed in
 | Row | Figure at tt / ss / ff | Specification | Run | Source |
 |---|---|---|---|---|
 | osc_low: lowest band at 0.45 V, worse of both modes | 2.905 / 2.788 / 3.034 GHz | at most 3.12 GHz | `tuning` | schematic |
-| osc_high: highest band at VDD - 0.45 V | 3.533 / 3.419 / 3.650 GHz | at least 3.28 GHz | `tuning` | schematic |
-| osc_overlap: least overlap of adjacent bands | 64.7 / 51.7 / 71.4 MHz | at least 10 MHz | `tuning` | schematic |
+| osc_high: highest band at VDD - 0.45 V | 3.533 / 3.419 / 3.649 GHz | at least 3.28 GHz | `tuning` | schematic |
+| osc_overlap: least overlap of adjacent bands | 64.7 / 51.7 / 71.3 MHz | at least 10 MHz | `tuning` | schematic |
 | osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.449 GHz | at least 3.28 GHz | `tuning` at ss, -40 °C | schematic |
 | loop_bandwidth | 2.181 / 2.039 / 2.213 MHz | 1.5 to 3 MHz | `blocks` | model |
 | phase_margin | 66.6 / 69.4 / 63.3° | at least 55° | `blocks` | model |
 | lock_time: enable to lock, search included | 9.42 / 9.55 / 9.35 µs | at most 20 µs | `blocks` | model |
-| ref_spur (stretch -45 dBc) | -61.0 / -56.6 / -64.2 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
+| ref_spur (stretch -45 dBc) | -61.03 / -56.63 / -64.15 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
 | jitter, 10 kHz to 50 MHz | 0.532 / 0.581 / 0.601 ps | at most 1.5 ps | `noise` | model estimate |
-| jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 0.433, 0.080, 0.089, 0.247, 0.107, 0.039 ps; ss: 0.087, 0.501, 0.097, 0.083, 0.193, 0.153, 0.044 ps; ff: 0.137, 0.383, 0.056, 0.085, 0.424, 0.069, 0.033 ps | none | `noise` | model estimate |
+| jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 0.433, 0.080, 0.089, 0.247, 0.107, 0.039 ps; ss: 0.087, 0.501, 0.097, 0.083, 0.193, 0.153, 0.044 ps; ff: 0.136, 0.383, 0.056, 0.085, 0.424, 0.069, 0.033 ps | none | `noise` | model estimate |
 | phase noise at 1 MHz, free running (reported) | -106.9 / -110.3 / -102.9 dBc/Hz | none | `noise` | model estimate |
 | jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -231.1 / -231.2 / -229.3 dB | none | `noise`, with the power of the blocks it simulates (27.6 / 22.6 / 32.6 mW) | model estimate |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
 | power: supply power in lock at tt | 33.61 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 5.72 / 8.70 / 12.15 % (settling part 5.49 / 6.94 / 4.28 %, ten-cycle part 5.72 / 8.70 / 12.15 %; from the loop bench's runs at each corner after the first-edge fix, see below) | at most 20 % | `loop` | model against behavioural and schematic |
+| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 5.71 / 8.77 / 12.07 % (settling part 5.48 / 6.98 / 4.42 %, ten-cycle part 5.71 / 8.77 / 12.07 %) | at most 20 % | `loop` | model against behavioural and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 81 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
 | Kvco at the band the search keeps, at its lock vctrl | 129 / 126 / 124 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
-| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.67 to 49.72 / 49.75 to 52.73 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
-| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 48.01 to 49.42 / 49.01 to 52.37 / 49.29 to 50.26 % | 47 to 53 % | `duty` | schematic |
-| duty_i_ss_cold, duty_q_ss_cold: at ss, 1.71 V, -40 °C (project rows) | 49.80 to 52.01 %, 49.31 to 51.74 % | 47 to 53 % | `duty` at ss, -40 °C | schematic |
-| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.008 to 0.167 / 0.009 to 0.224° | at most 1.5° | `quadrature` | schematic |
-| iq_error_untrimmed (reported) | 0.92 to 5.97 / 0.12 to 3.74° | none | `quadrature` | schematic |
+| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.67 to 49.73 / 49.75 to 52.74 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
+| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 48.01 to 49.42 / 49.02 to 52.37 / 49.30 to 50.26 % | 47 to 53 % | `duty` | schematic |
+| duty_i_ss_cold, duty_q_ss_cold: at ss, 1.71 V, -40 °C (project rows) | 49.79 to 52.03 %, 49.32 to 51.74 % | 47 to 53 % | `duty` at ss, -40 °C | schematic |
+| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.029 to 0.313 / 0.004 to 0.109° | at most 1.5° | `quadrature` | schematic |
+| iq_error_untrimmed (reported) | 0.11 to 6.38 / 0.005 to 3.69° | none | `quadrature` | schematic |
 | tail_settle, tail_settle_ss_cold: worst tail current's error at 1.3 µs (project rows, tt / ss / ss at -40 °C) | 0.0005 / 0.0003 / 0.0012 % | at most 0.5 % | `bias` | schematic |
 | trim_range: I-Q capacitance at code ±63 (project row) | 0.668 / 0.672 / 0.625 % of the tank capacitance | at least 0.6 % | `trim` | schematic |
-| trim_step: largest I/Q step between adjacent codes (project row) | 0.30 / 0.15 / 0.41° | at most 0.5° | `trim` | schematic |
+| trim_step: largest I/Q step between adjacent codes (project row) | 0.30 / 0.16 / 0.41° | at most 0.5° | `trim` | schematic |
 | trim_monotonic (project row) | 1 / 1 / 1 | 1 | `trim` | schematic |
 | iq_sensitivity S (project row, reported) | 49.0 / 25.0 / 70.5 rad | none | `trim` | schematic |
 | vmax_core_varactor, vmax_trim_varactor (project rows, tt / ff) | 0.85 / 0.85 V, 1.37 / 1.40 V | at most 2.071 V | `trim` | schematic |
@@ -84,35 +84,30 @@ specification that are not met or not built yet are listed in
 | bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 46.8 / 34.1 / 69.1 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
 | Bank area and wiring capacitance | 44834 µm², 1474 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
 
-The figures above come from the clean-clone CI run of this tree (CI
-below), whose transients ran on KLU (doc/notes/klu-solver.md).
+The figures above come from the clean-clone CI run of commit 8781a69 (CI
+below), whose transients ran on KLU where KLU held and on the default solver
+where it aborted (doc/notes/klu-solver.md, and the solver paragraph below).
 `signoff run signoff/himqo.toml` ended `SIGNOFF OPEN` with only the logic's
 flow rows open, and `signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on
 one 'tool:' row: the kit's Magic deck marks every trim varactor gate, which
 `make bank-drc` judges in its place (doc/notes/bank-varactor-drc.md).
-Against the figures that this table gave before, from runs on the default
-solver, the jitter moved by at most 1 fs, the coverage and loop rows by
-at most 0.2 %, and the reference spur by up to 0.85 dB at ff (-63.3 to
--64.2 dBc, where the earlier figure came from the cells before the pump's
-bias filters). In that CI run the ten-cycle part of model_agreement at tt
-went from 8.29 to 16.86 %: one of the two clocks-block runs that predicted
-the first feedback edge started its divider one oscillator period later,
-so the ten cycles on transistors started from 47 ps of phase error instead
-of about 230 ps, and the same few picoseconds of difference were a larger
-share of that smaller step (doc/notes/loop-first-edge-slip.md). The loop
-bench now reads that edge from a run of the ten-cycle deck itself; its
-runs at each corner on this tree (`signoff sim signoff/himqo.toml loop
---corner tt`, then ss and ff, schematic, on KLU) give the model_agreement
-figures in the table, 5.72 / 8.70 / 12.15 %, and the table in the section
-on the loop bench below. Against the CI run they lock at every corner, the
-static phase error moved by at most 0.02 ps, the power at tt by 0.011 mW
-and settle_us by 0.01 to 0.02 µs. The duty at ss reaches 52.73 %, 0.27 % inside its limit. The tail filters' new
-devices draw their own mismatch, so the quadrature samples differ from the
-CI run before (untrimmed 0.92 to 5.97° at tt against 0.20 to 9.31°), and
-their switches and capacitor moved S at ff from 62.5 to 70.5 rad and the
-trim's largest step there from 0.36 to 0.41°. The pump's UP/DN mismatch at
-ss, 1.71 V and -40 °C reads 2.52 % at 2 ns of skew against the plan's 2 %
-(doc/notes/pump-slow-cold.md, listed in `signoff/pending`).
+
+Against the figures that the README gave for the clean-clone CI run of
+62b48cf (the trimmed I/Q error 0.004 to 0.313°, duty_i 48.67 to 52.74 %,
+model_agreement 5.71 / 8.75 / 12.08 %) and the jitter that this table gave
+(0.532 / 0.581 / 0.601 ps), only model_agreement moved: at ss from 8.75
+to 8.77 % and at ff from 12.08 to 12.07 %. The ten-cycle run now finds its
+own first feedback edge and starts its reference one feedback period later
+than before (Loop bench at each corner, below), so its first error and its
+tail moved by a few tenths of a picosecond. Rows of the table whose last
+printed digit differs from the README before this run (osc_high and
+osc_overlap at ff, the reference spur, the duty and I/Q ranges, trim_step
+at ss) had been given from runs before the bank's netlist was made the same
+on every build, and were not compared with the run of 62b48cf, whose figures
+for them the README did not give. The duty at ss reaches 52.74 %, 0.26 %
+inside its limit. The pump's UP/DN mismatch at ss, 1.71 V and -40 °C reads
+2.52 % at 2 ns of skew against the plan's 2 % (doc/notes/pump-slow-cold.md,
+listed in `signoff/pending`).
 
 ### Tuning bench at each corner
 
@@ -127,11 +122,11 @@ over the bands where each mode held. It runs at tt, ss and ff and at ss and
 | Figure | tt | ss | ff | ss, -40 °C |
 |---|---|---|---|---|
 | f_low_ghz | 2.9049 | 2.7875 | 3.0337 | 2.7944 |
-| f_high_ghz | 3.5327 | 3.4189 | 3.6495 | 3.4490 |
-| overlap_mhz | 64.68 | 51.72 | 71.44 | 58.63 |
+| f_high_ghz | 3.5327 | 3.4187 | 3.6494 | 3.4490 |
+| overlap_mhz | 64.68 | 51.72 | 71.34 | 58.62 |
 | f_low_qlag_ghz | 2.9049 | 2.7875 | 3.0337 | 2.7944 |
-| f_high_qlag_ghz | 3.5327 | 3.4189 | 3.6495 | 3.4490 |
-| overlap_qlag_mhz | 64.68 | 51.72 | 71.44 | 58.63 |
+| f_high_qlag_ghz | 3.5327 | 3.4187 | 3.6494 | 3.4490 |
+| overlap_qlag_mhz | 64.68 | 51.72 | 71.34 | 58.62 |
 | bands_held_qlead | 0 | 0 | 0 | 0 |
 | pairs_judged_qlead | 0 | 0 | 0 | 0 |
 
@@ -142,8 +137,12 @@ resistors make Q lagging the only mode that holds
 mode's, and no Q-leading figure is printed. The bench runs only the first
 four points of the Q-leading sweep, since a sweep that has left that mode
 holds no band at both ends (CPU ledger below); the whole sweep still runs if
-the fourth point holds the Q-leading mode. The figures moved in the fourth
-digit from the CI run before with the tail filters' devices.
+the fourth point holds the Q-leading mode. Both sweeps run on ngspice's
+default solver from the start, because on KLU the Q-lagging sweep aborted
+on a band bit's edge 60.6 to 62.3 ns into its 593.5 ns at every corner
+(doc/notes/klu-solver.md). The figures come from the clean-clone CI run of
+8781a69, where the bench took 9.3 to 10.4 minutes and about 10 minutes of
+CPU a corner.
 
 ### Blocks bench at each corner
 
@@ -160,41 +159,43 @@ filter and the divider's delay in parallel. It then runs the PFD, pump and
 filter in lock with that capacitance, and the model, which takes the band
 spacing from the kept band and its checked neighbour. The band runs take 6 ps
 steps with the trapezoidal rule's frequency warping mapped back, and the
-capacitance run 4 ps (doc/notes/oscillator-run-step.md). In the CI run it
-took 12 to 20 minutes a corner at lower priority beside the loop bench, and
-about 12 minutes of CPU a corner (ledger below). The divider's delay is
-about 10 ps shorter than in the CI run before, because the divide-by-8 now
-drives fb with buf_4 (doc/notes/loop-feedback-edge.md).
+capacitance run 4 ps (doc/notes/oscillator-run-step.md). In the
+clean-clone CI run of 8781a69, which the table gives, it took 17.3 to 18.9
+minutes a corner at lower priority beside the loop bench, and about 10
+minutes of CPU a corner (ledger below). The search measured bands 16, 17
+and 18 at tt (the prediction decided bands 20 and 24), 16, 22, 23 and 24 at
+ss (20 decided), and six bands at ff, and kept bands 17, 23 and 10 as the
+search over every band it visits had kept them.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band | 17 | 23 | 10 |
-| vctrl_lock_v | 0.9039 | 0.7842 | 0.9515 |
-| kvco_mhz_per_v | 128.77 | 126.28 | 124.15 |
+| vctrl_lock_v | 0.9038 | 0.7842 | 0.9514 |
+| kvco_mhz_per_v | 128.70 | 126.28 | 124.17 |
 | vctrl_cap_pf | 0.878 | 0.684 | 1.112 |
 | divider_ok | 1 | 1 | 1 |
-| icp_ua | 291.07 | 233.76 | 365.95 |
-| icp_mismatch_pct | 0.266 | 0.345 | -0.561 |
+| icp_ua | 291.11 | 233.74 | 366.35 |
+| icp_mismatch_pct | 0.716 | 0.571 | 0.242 |
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
 | div_delay_ps | 831.0 | 1048.6 | 678.9 |
-| static_phase_ns | -0.0212 | -0.0394 | -0.0219 |
-| up_width_ps | 703.2 | 924.8 | 586.2 |
-| dn_width_ps | 728.6 | 968.6 | 611.4 |
-| vctrl_ripple_mv | 22.34 | 28.41 | 21.6 |
-| bandwidth_mhz | 2.182 | 2.039 | 2.21 |
+| static_phase_ns | -0.0181 | -0.0315 | -0.0113 |
+| up_width_ps | 706.3 | 924.3 | 587.3 |
+| dn_width_ps | 727.4 | 959.3 | 600.4 |
+| vctrl_ripple_mv | 22.16 | 27.12 | 19.16 |
+| bandwidth_mhz | 2.181 | 2.039 | 2.213 |
 | phase_margin_deg | 66.64 | 69.41 | 63.33 |
 | fc_over_fref | 0.0218 | 0.0204 | 0.0221 |
 | zero_hz | 3.788e+05 | 2.871e+05 | 5.102e+05 |
 | pole_hz | 1.389e+07 | 1.427e+07 | 1.372e+07 |
-| lock_time_us | 9.41 | 9.55 | 9.35 |
+| lock_time_us | 9.42 | 9.55 | 9.35 |
 | steps_us | 7.73 | 7.73 | 7.73 |
 | search_us | 3.77 | 3.77 | 3.77 |
-| acquire_us | 0.4 | 0.54 | 0.34 |
-| residual_offset_mhz | 21.23 | 22.55 | 19.6 |
-| spur_dbc | -60.93 | -56.49 | -63.33 |
-| spur_2_dbc | -67.21 | -62.7 | -69.64 |
+| acquire_us | 0.41 | 0.54 | 0.34 |
+| residual_offset_mhz | 21.22 | 22.55 | 19.59 |
+| spur_dbc | -61.03 | -56.63 | -64.15 |
+| spur_2_dbc | -67.05 | -62.79 | -70.12 |
 
 ### Loop bench at each corner
 
@@ -247,45 +248,43 @@ vctrl). One part is scored over the settling run, the other over the ten
 cycles on transistors (doc/model.md). The model takes Kvco at the lock vctrl
 from the clocks block and Icp from the pump bench at the lock vctrl.
 
-The table comes from the loop bench's runs on this tree after the
-first-edge fix (`signoff sim signoff/himqo.toml loop --corner C` at tt, ss
-and ff; schematic, transients on KLU), not from the CI run.
+The table comes from the clean-clone CI run of 8781a69 (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | settle_locked | 1 | 1 | 1 |
-| settle_us | 1.0700 | 1.1600 | 0.8700 |
-| static_phase_error_ps | -30.25 | -50.28 | -18.13 |
-| phase_error_spread_ps | 0.35 | 0.73 | 0.15 |
-| model_error_pct (the worse part) | 5.72 | 8.70 | 12.15 |
-| model_error_settle_pct | 5.49 | 6.94 | 4.28 |
-| model_error_transistor_pct | 5.72 | 8.70 | 12.15 |
+| settle_us | 1.0800 | 1.1900 | 0.8800 |
+| static_phase_error_ps | -30.23 | -50.29 | -18.12 |
+| phase_error_spread_ps | 0.34 | 0.70 | 0.15 |
+| model_error_pct (the worse part) | 5.71 | 8.77 | 12.07 |
+| model_error_settle_pct | 5.48 | 6.98 | 4.42 |
+| model_error_transistor_pct | 5.71 | 8.77 | 12.07 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_from_lock_ps | 250.48 | 256.67 | 248.24 |
-| transistor_tail_from_lock_ps | 53.93 | 75.35 | 37.93 |
-| transistor_tail_share | 0.215 | 0.294 | 0.153 |
-| start_offset_transistor_mhz | -1.088 | -0.179 | 1.022 |
+| transistor_first_from_lock_ps | 250.21 | 256.44 | 247.98 |
+| transistor_tail_from_lock_ps | 53.91 | 75.67 | 37.71 |
+| transistor_tail_share | 0.215 | 0.295 | 0.152 |
+| start_offset_transistor_mhz | -1.077 | -0.199 | 1.032 |
 | band | 17 | 23 | 10 |
 | power_mw | 33.609 | 29.096 | 37.197 |
-| iq_phase_deg | 90.82 | 90.23 | 91.47 |
+| iq_phase_deg | 90.83 | 90.23 | 91.46 |
 | q_lags | 1 | 1 | 1 |
 | duty_i_pct | 49.20 | 51.28 | 50.08 |
 | duty_q_pct | 49.21 | 51.28 | 50.08 |
 | duty_i_clkbuf_pct | 56.63 | 60.02 | 58.19 |
 | duty_q_clkbuf_pct | 56.64 | 60.02 | 58.19 |
-| kvco_mhz_per_v | 125.11 | 121.46 | 118.18 |
-| clock_kvco_mhz_per_v | 134.00 | 129.20 | 130.80 |
+| kvco_mhz_per_v | 125.11 | 121.43 | 118.19 |
+| clock_kvco_mhz_per_v | 134.00 | 129.40 | 130.60 |
 | vctrl_cap_pf | 0.878 | 0.684 | 1.112 |
 | icp_ua | 291.08 | 234.21 | 366.29 |
-| icp_mismatch_pct | 0.728 | 0.328 | 0.208 |
+| icp_mismatch_pct | 0.728 | 0.328 | 0.209 |
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
 | div_delay_ps | 831.0 | 1048.6 | 678.9 |
-| vctrl_lock_v | 0.8949 | 0.7952 | 0.9327 |
+| vctrl_lock_v | 0.8949 | 0.7953 | 0.9326 |
 | first_feedback_ns | 85.152 | 85.648 | 85.340 |
 
 iq_phase_deg and the duty cycles are read at clk_i and clk_q, which carry
@@ -300,19 +299,21 @@ and ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md).
 The static phase error (settling run) is set by charge that the pump injects
 and shares at its switch edges, which the loop cancels by holding DN longer
 than UP (doc/notes/pump-static-phase.md), and by the fb edge at the
-detector. With fb through the divide-by-8's own buf_4 it reads -30.3, -50.3
+detector. With fb through the divide-by-8's own buf_4 it reads -30.2, -50.3
 and -18.1 ps; with the buf_1 that the cell had before, the settling run at ss
 locked with fb 113 ps early, outside the bench's 100 ps rule
-(doc/notes/loop-feedback-edge.md). The ten cycles start -1.09, -0.18 and
-1.02 MHz off, from vctrl's mean over the nanosecond before their first edge
+(doc/notes/loop-feedback-edge.md). The ten cycles start -1.08, -0.20 and
+1.03 MHz off, from vctrl's mean over the nanosecond before their first edge
 against the clocks block's lock, which the model takes as its start offset,
-and their last three errors keep 0.22, 0.29 and 0.15 of the first from the
+and their last three errors keep 0.22, 0.30 and 0.15 of the first from the
 lock phase. Power reads 33.6 mW at tt and 37.2 mW at ff, where no power row
-applies. The three runs, side by side with nothing else running, took 40 to
-44 minutes a corner, two ngspice at a time; in the same runs the clocks-block
-runs took about twice the CPU that they took in the CI run, so the machine
-ran slower than then. In every corner the ten-cycle run's first feedback
-edge landed within 0.1 ps of the first-edge run's, so none ran twice.
+applies. In the CI run the bench took 26.1 to 30.3 minutes and about 41
+minutes of CPU a corner, its ngspice runs taking a free slot before any
+other bench's. Against the tree before, whose separate first-edge run found
+the same first feedback edge (85.152 ns at tt), the ten-cycle run at tt
+started 250.21 against 250.46 ps from lock and -1.077 against -1.088 MHz
+off, and model_agreement's ten-cycle part read 5.71 % in both
+(doc/notes/loop-first-edge-slip.md).
 
 A held-out start, `make loop-neighbour CORNER=ff` (band 11, the checked
 neighbour of the kept band 10, with fb 0.5 ns early and 0.3 ns early in the
@@ -357,28 +358,33 @@ slightly optimistic).
 |---|---|---|---|
 | band | 18 | 23 | 11 |
 | vctrl_lock_v | 0.7713 | 0.7842 | 0.8291 |
-| kvco_mhz_per_v | 133.64 | 126.28 | 106.69 |
-| kvco_kick_mhz_per_v | 106.42 | 117.92 | 79.22 |
+| kvco_mhz_per_v | 133.53 | 126.28 | 106.68 |
+| kvco_kick_mhz_per_v | 106.47 | 117.90 | 79.13 |
 | vctrl_cap_pf | 0.884 | 0.738 | 0.988 |
-| icp_ua | 291.07 | 233.76 | 365.95 |
-| up_width_ps | 712.7 | 934.9 | 595.1 |
-| dn_width_ps | 715.1 | 939.6 | 596.6 |
-| jitter_ps | 1.828 | 2.292 | 1.462 |
-| jitter_vco_ps | 0.08501 | 0.08659 | 0.1369 |
-| jitter_pump_ps | 1.814 | 2.28 | 1.429 |
-| jitter_r1_ps | 0.08038 | 0.09734 | 0.05625 |
-| jitter_ref_ps | 0.08868 | 0.08303 | 0.08457 |
-| jitter_bias_ps | 0.1224 | 0.08289 | 0.2416 |
-| jitter_div_ps | 0.1072 | 0.1531 | 0.06882 |
+| icp_ua | 291.11 | 233.74 | 366.35 |
+| up_width_ps | 712.7 | 934.9 | 595.2 |
+| dn_width_ps | 715.2 | 939.6 | 596.7 |
+| jitter_ps | 0.5322 | 0.5806 | 0.6007 |
+| jitter_vco_ps | 0.08503 | 0.08657 | 0.1359 |
+| jitter_pump_ps | 0.433 | 0.5007 | 0.3826 |
+| jitter_r1_ps | 0.08034 | 0.09734 | 0.05621 |
+| jitter_ref_ps | 0.08865 | 0.08303 | 0.0846 |
+| jitter_bias_ps | 0.2472 | 0.1929 | 0.4242 |
+| jitter_div_ps | 0.1072 | 0.1531 | 0.06885 |
 | jitter_buf_ps | 0.03936 | 0.04387 | 0.03319 |
-| pn_100khz_dbc | -73.45 | -78.39 | -68.17 |
-| pn_1mhz_dbc | -112.9 | -115.5 | -108.1 |
-| pn_10mhz_dbc | -141.9 | -141.7 | -139.7 |
+| pn_100khz_dbc | -70.39 | -74.13 | -66.36 |
+| pn_1mhz_dbc | -106.9 | -110.3 | -102.9 |
+| pn_10mhz_dbc | -141 | -141.3 | -138.4 |
 | power_mw | 27.55 | 22.58 | 32.62 |
-| fom_db | -220.4 | -219.3 | -221.6 |
-| cpu_s | 702 | 699 | 716 |
+| fom_db | -231.1 | -231.2 | -229.3 |
+| cpu_s | 872 | 875 | 872 |
+| wall_s | 1356 | 1198 | 808 |
 
-The figures come from the CI run below. kvco_kick_mhz_per_v is the gain that the kicks on vctrl read, 6 to 26 % below the band points' value, which the jitter uses.
+The figures come from the clean-clone CI run of 8781a69; the bench's .noise
+decks, kick runs and PFD run ran on the default solver (KLU breaks .noise),
+its band and bank runs on KLU where KLU held.
+kvco_kick_mhz_per_v is the gain that the kicks on vctrl read, 7 to 26 %
+below the band points' value, which the jitter uses.
 
 The pump's output groups copy one 25 µA unit twelve times at code 3, so the
 noise of its reference loop and replica reached vctrl with 22 dB of gain and
@@ -437,18 +443,19 @@ capacitance over every code by AC, and prints the range in % of C, the
 largest step in degrees (the largest capacitance step times the steepest
 slope measured), whether the code is monotonic, and the largest voltage on
 each core and trim varactor and between any two terminals of each band
-switch over a cycle, at that band and at band 31. In the CI run on the
-extracted bank S was 49.0, 25.0 and 70.5 rad at tt, ss and ff, the range
-0.668, 0.672 and 0.625 % of the tank capacitance a node, the largest step
-0.30, 0.15 and 0.41°, the code monotonic, and the varactors saw at most
+switch over a cycle, at that band and at band 31. In the clean-clone CI run
+of 8781a69 on the extracted bank S was 49.0, 25.0 and 70.5 rad at tt, ss and
+ff, the range 0.668, 0.672 and 0.625 % of the tank capacitance a node, the
+largest step 0.30, 0.16 and 0.41°, the code monotonic, and the varactors saw at most
 1.40 V against the kit's 2.071 V. The band switches saw at most 1.82 V at tt
 and 1.90 V at ff, both on a closed switch whose gate sits at VDD, against the
 kit's 1.95 V. An open switch's nodes are held near 1 V by an NMOS follower on
 its band bit, and it saw 1.54 and 1.65 V, where it saw 2.35 and 2.46 V with
 its nodes at VDD (doc/notes/bank-switch-overstress.md). S on the schematic
-bank is in doc/notes/qvco-sensitivity.md. The bench took 6.6 to 9.1 minutes
-of wall time and about 15 minutes of CPU a corner in the CI run, two ngspice
-at a time.
+bank is in doc/notes/qvco-sensitivity.md. The bench took 6.4 to 7.3 minutes
+of wall time and about 12 minutes of CPU a corner in that run. It predicts
+its band with the share of the bank's change that the tank sees, so that the
+band it runs first is the band it keeps (doc/notes/trim-band-prediction.md).
 
 The quadrature bench runs the clocks block with the bias cell and the
 extracted bank in both tanks at the corner's lock band and a held vctrl,
@@ -461,9 +468,11 @@ code that the slope between the two predicts, and keeps the best. Every
 bench run writes the bank's multi-finger varactors with the kit's vm, so
 that their mismatch is averaged over the drawn fingers
 (doc/notes/bank-trim-mismatch.md). A sample at ss starts at band 22, where
-most samples of the CI run before moved after a first run at band 21. In
-the CI run a sample took 3.6 to 10.7 minutes of wall time and 5.8 minutes of
-CPU on average (ledger below), within the plan's 6 minutes.
+most samples of an earlier CI run moved after a first run at band 21. In
+the clean-clone CI run of 8781a69 a sample took 3.6 to 10.4 minutes of wall
+time and 6.8 minutes of CPU on average (ledger below), above the plan's 6
+minutes; scaled by the speed probe (CI time and CPU, below) it is 5.8 to
+6.2 minutes.
 
 The duty bench runs each sample twice in one run folder: a 26 ns run of the
 QVCO with the bias cell, both extracted banks and the dividers at band 16,
@@ -550,125 +559,118 @@ sh scripts/install.sh && make loop
 sh scripts/install.sh && make test
 ```
 
-The clean-clone CI run of this tree (`time bash .ci/run` on a clean clone
-of commit 62b48cf, with an empty HOME and the locked limits' source folder
+`make loop`, every `make BENCH` target and CI print each bench's progress
+lines (search band, run, CPU, figure) as they come, led by the bench and
+corner (`scripts/progress.sh`, `scripts/console.tcl`); Magic's own lines go
+to logs in `build/layout` with its progress lines and verdict on the console.
+
+### CI time and CPU
+
+The clean-clone CI run of commit 8781a69 (`/usr/bin/time -v bash .ci/run`
+on a clean clone, with an empty HOME and the locked limits' source folder
 beside it, on this 8-core machine with nothing else running) exited 0 after
-3915 s from the end of the install to the end of the sign-off (65 minutes 19
-seconds in all with the install), and used 452 minutes of CPU (26902 s user
-and 216 s system): 3344 s for the spec checks of `signoff/himqo.toml`, 506 s
-for its three faults, and about two minutes for the layout, the unit tests and
-the bank's configuration. `signoff/himqo.toml` ended `SIGNOFF OPEN` with only
-the three flow rows open, and `signoff/bank.toml` `SIGNOFF OPEN` on its tool
-row. That is within the 75 minutes that CI is held to, but 2 over the 450
-CPU-minutes set for this tree, so the CPU stays in `signoff/pending`
-(ci_time). This machine ran about 1.5 times faster than in the CI run of
-97f9a20 (23.2 against 35.4 s of CPU for the search's band 17 at tt in the
-loop bench), which took 4560 s from the install's end (75 minutes 59 seconds
-in all) and 511 CPU-minutes; at that speed this run would again be over 75
-minutes.
+1 hour 5 minutes 34 seconds in all, 3934 s from the end of the install to
+the end of the sign-off, and used 434.0 minutes of CPU (25842 s user and
+196 s system). The spec checks of `signoff/himqo.toml` took 3179 s and its
+three faults 668 s, all three caught; `signoff/himqo.toml` ended `SIGNOFF
+OPEN` with only the three flow rows open, and `signoff/bank.toml` `SIGNOFF
+OPEN` on its licon.16 'tool:' row alone.
 
-The hand-in CI runs of 50499e2 and of c5e3412 failed: exit 2 after 6315 and
-6469 s, each with `SIGNOFF FAIL` on the spec group and the three faults
-caught, the second with 693 CPU-minutes in its ngspice runs and its loop
-bench at 47.6 to 48.8 minutes a corner. The part of their output that was
-kept names no failed row. Magic's resistance extraction numbered and ordered
-the bank's netlist differently on each build, so every build rounded
-differently and moved figures in their last digits; a row near its limit may
-have crossed it on the hand-in's build, which was not kept. The bank's netlist
-is now the same on every build (doc/notes/bank-extraction-order.md), so every
-run of this tree simulates the same netlist, and
-`make signoff` ends by printing every specification row not met, so that the
-kept tail of a CI log names it. Since this tree's bank netlist is new, its
-figures moved by rounding from the runs that the tables above name: the
-trimmed I/Q error reads 0.004 to 0.313 deg (tt sample 3 worst), duty_i 48.67
-to 52.74 % (ss sample 6), model_agreement 5.71 / 8.75 / 12.08 %, every row
-met as before, in the CI runs of 97f9a20 and of 62b48cf alike
-(`build/signoff/himqo/spec/table.md` of each; only these rows were compared).
+That is over the 60 minutes and 380 CPU-minutes that CI is held to on 8
+cores, so ci_time and cpu_cut stay in `signoff/pending`. The speed probe
+(`make speed-probe`: the loop bench's search deck of band 17 at tt from this
+run, its .save lines taken out, three times alone on the idle machine right
+after the run) read 34.3, 38.5 and 38.5 s of CPU, median 38.5 s, and a
+second time 35.5, 36.1 and 36.9 s, median 36.1 s, against the 33 s that
+the limits assume. Scaled by 33 s over those medians, the run's CPU is 372
+or 397 minutes and its time 56 or 60 minutes, so the scaled figures do not
+show the limits held either. The same deck with its .save took 30.9 s of
+CPU inside the CI run and 31.6 and 32.0 s alone after it, so the machine
+ran the run at the speed that the probe read.
 
-Every bench run prints each ngspice run's CPU time (user and system) in its
-log, and `make ledger` (`scripts/cpu_ledger.py`, which CI also runs after the
-sign-off) adds them up for each bench from signoff's run folders, with each
-run's wall time from the folder's file times. A run that aborts on KLU and
-runs again on the default solver is logged once, with the CPU of both. The
-ledger of the CI run of 62b48cf:
+Against the review's clean-clone run of 166aa7b on this machine kind (77.4
+minutes, 513.6 CPU-minutes, 508.3 of them in ngspice runs), the run took
+11.8 minutes and 79.6 CPU-minutes less. Every bench run prints each ngspice
+run's CPU time (user and system) in its log, and `make ledger`
+(`scripts/cpu_ledger.py`, which CI also runs after the sign-off) adds them
+up for each bench from signoff's run folders, with each run's wall time from
+the folder's file times. A run that aborts on KLU and runs again on the
+default solver is logged once, with the CPU of both. The ledger of the run
+of 8781a69, beside the review's ledger of 166aa7b:
 
-| Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) |
-|---|---|---|---|---|
-| loop | 3 | 49 | 32.5 to 33.6 | 141.0 |
-| quadrature | 16 | 16 | 4.6 to 11.8 | 113.5 |
-| tuning | 4 | 8 | 17.2 to 24.3 | 51.6 |
-| noise | 3 | 33 | 11.9 to 13.4 | 44.0 |
-| trim | 3 | 31 | 5.4 to 6.3 | 30.7 |
-| blocks | 3 | 34 | 12.3 to 12.7 | 30.6 |
-| fault lpf_r1_half | 3 | 34 | 4.1 to 4.6 | 19.9 |
-| duty | 32 | 64 | 0.3 to 0.5 | 12.9 |
-| fault c2c_driver_pullup_half | 8 | 16 | 0.4 to 0.5 | 3.3 |
-| bias | 3 | 3 | 0.1 to 0.1 | 0.2 |
-| logic | 1 | 0 | 0.2 to 0.2 | 0.0 |
-| fault logic_search_reversed | 1 | 0 | 0.1 to 0.1 | 0.0 |
-| all ngspice runs | | 288 | | 447.6 |
+| Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) | CPU in the run of 166aa7b (min) |
+|---|---|---|---|---|---|
+| loop | 3 | 43 | 26.1 to 30.3 | 123.3 | 152.5 |
+| quadrature | 16 | 16 | 3.6 to 10.4 | 108.2 | 108.0 |
+| noise | 3 | 33 | 13.5 to 22.6 | 43.7 | 45.0 |
+| tuning | 4 | 8 | 9.3 to 10.4 | 39.0 | 62.9 |
+| trim | 3 | 27 | 6.4 to 7.3 | 35.9 | 45.3 |
+| blocks | 3 | 31 | 17.3 to 18.9 | 30.4 | 38.2 |
+| fault lpf_r1_half | 3 | 31 | 5.0 to 6.4 | 25.0 | 30.9 |
+| duty | 32 | 64 | 0.5 to 0.7 | 19.2 | 20.2 |
+| fault c2c_driver_pullup_half | 8 | 16 | 0.5 to 0.6 | 4.3 | 5.1 |
+| bias | 3 | 3 | 0.1 to 0.1 | 0.3 | 0.3 |
+| logic | 1 | 0 | 0.3 to 0.3 | 0.0 | |
+| fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 | |
+| all ngspice runs | | 272 | | 429.2 | 508.3 |
 
-The spec checks are bound by CPU in this run: 447.6 CPU-minutes on 8 cores
-are 56 minutes, and the spec checks took 3344 s, while the longest bench, the
-loop bench, took at most 33.6 minutes. So a cut of the CPU, not of one
-bench's chain, shortens CI: the loop bench's first-edge runs took 405 to 456 s
-of CPU a corner, 21 CPU-minutes in all.
+The cuts of this tree, each shown at one corner:
 
-The loop bench's three extra ngspice runs against 52f437f are the first-edge
-runs, one a corner (Loop bench at each corner, above). The ledger of the CI
-run of 52f437f, which the paragraph and the cuts below discuss:
+| Cut | Before | After |
+|---|---|---|
+| Each ngspice run takes one of as many slots as the machine has cores (`scripts/slot.sh`, flock on slot files in `build/slots`, shared with signoff's fault copies) and frees it when ngspice ends; a run that finds no free slot waits, and the loop bench's runs take the next free slot first (`tests/slot.test`). | 166aa7b's run: up to 16 ngspice on 8 cores; band 16 at tt took 35.6 s of CPU in the loop bench and 53.7 s in the blocks bench, niced at the same time | 8781a69's run: at most 8; band 16 at tt took 32.4 s in the loop bench and 31.2 s in the blocks bench; the same deck, so the same figures |
+| The Q-lagging and Q-leading sweeps of the tuning bench run on the default solver from the start, where the Q-lagging sweep on KLU aborted 60.6 to 62.3 ns into its 593.5 ns at every corner and ran again whole. | tuning bench 62.9 CPU-minutes; tt 2.9049 / 3.5327 GHz, 64.68 MHz | 39.0 CPU-minutes; tt 2.9049 / 3.5327 GHz, 64.68 MHz |
+| The trim bench predicts its band with the share of the bank's change that the tank sees (0.953), so that its first band is the one it keeps (doc/notes/trim-band-prediction.md, `tests/trim.test`); the move to the next band stays as the fallback. | the first prediction 3.2177 against 3.2053 GHz at tt, base and detune run again at the next band at tt and ff; trim bench 45.3 CPU-minutes | tt predicts band 16 directly; 35.9 CPU-minutes; S, range, step and the voltages as before (49.03 rad, 0.6677 %, 0.30°, 0.847 / 1.369 / 1.82 V at tt) |
+| In the loop bench the two clocks-block runs stop half a nanosecond before the divider's reset, since only their frequency from 72.1 to 78.35 ns is read, and save only the four nodes that they read; the whole loop's runs still go past the reset for their first feedback edge. | the review's copy of parameters_1_low at tt, as the review measured it: 261.2 s of CPU to 95.01 ns, every vector kept | the same copy, as the review measured it: 216.3 s to 79.5 ns with .save, cycle edges the same to 15 digits; in this run clock_kvco_mhz_per_v reads 134.00 at tt as the loop table gave before |
+| The oscillator, sweep and ISF decks save only the nodes that they read. | band 17 at tt: 36.1 to 38.5 s of CPU alone (the speed probe, no .save) | 31.6 and 32.0 s alone; f 3.19951 GHz at vmid in both |
+| The search decides a step without a run when the bands measured so far predict its band more than half a band's spacing, for each band of distance, beyond the count's threshold; the band kept and its checked neighbour are always measured (`tests/search.test`, 15 band tables). | every visited band measured, bands 20 and 24 at tt among them | tt: bands 16, 17, 18 measured, 20 and 24 decided; ss: 16, 22, 23, 24 measured, 20 decided; ff: six bands measured; bands 17, 23 and 10 kept as before |
+| The ten-cycle run finds its own first feedback edge in its control block and answers it under the hold; the separate first-edge run and the rerun on a missed edge are gone (doc/notes/loop-first-edge-slip.md). | first-edge run 405 to 456 s of CPU a corner; tt: first edge 85.152 ns, ten-cycle part of model_agreement 5.71 %, first error from lock 250.46 ps, start offset -1.088 MHz | no first-edge run; tt: 85.152 ns, 5.71 %, 250.21 ps, -1.077 MHz; ss 8.77 against 8.75 %, ff 12.07 against 12.08 % |
 
-| Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) |
-|---|---|---|---|---|
-| quadrature | 16 | 16 | 7.0 to 12.9 | 152.3 |
-| loop | 3 | 46 | 21.4 to 22.3 | 111.2 |
-| noise | 3 | 33 | 13.0 to 15.0 | 53.0 |
-| trim | 3 | 31 | 7.2 to 9.3 | 45.2 |
-| fault lpf_r1_half | 3 | 34 | 7.5 to 9.3 | 41.1 |
-| tuning | 4 | 8 | 18.8 to 22.3 | 38.5 |
-| blocks | 3 | 34 | 9.0 to 17.8 | 32.1 |
-| duty | 32 | 64 | 0.6 to 1.0 | 24.5 |
-| fault c2c_driver_pullup_half | 8 | 16 | 0.7 to 1.0 | 6.1 |
-| bias | 3 | 3 | 0.1 to 0.1 | 0.2 |
-| logic | 1 | 0 | 0.3 to 0.3 | 0.0 |
-| fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 |
-| all ngspice runs | | 285 | | 504.3 |
+The ten-cycle run is the only cut that moves a figure: its reference starts
+one feedback period later, after one early reference edge that answers the
+first feedback edge, so its start differs by a few tenths of a picosecond.
 
-The loop bench took 111.2 CPU-minutes and 21.4 to 22.3 minutes a corner,
-against 181.4 and 34.5 to 35.9 in the tree before's unfinished run. Every
-quadrature sample at ss aborted on KLU at its initial time point and ran
-on the default solver, and the tt samples, on KLU, took 467 to 588 s of CPU
-each with all benches running beside them; the same tt sample 1 on KLU
-alone took 323 s. CPU time grows by about half when every core is busy, so
-the ledgers of two runs compare only under the same load. The run before
-the pump's bias filters, on the default solver, took 4154 s and 443
-CPU-minutes, 123.5 of them in the loop bench and 92.2 in the quadrature
-bench.
+CPU time grows when every core is busy: the clocks-block run
+parameters_1_low at tt, which took 216.3 s alone in the review's copy, took
+283.9 s in this run with all eight slots busy. So the ledgers of two runs
+compare only under the same load.
 
-The cuts below leave every figure that they touch as it was, shown at one
-corner before and after:
+Which solver each run took in the run of 8781a69 (its bench logs; a run
+that aborted on KLU keeps that attempt as `bench_klu.log`):
 
-| Cut | Before | After | CPU saved in CI |
-|---|---|---|---|
-| The tuning bench runs only the first four points of the Q-leading sweep, which left that mode by the first point at every corner in the CI run before; a sweep that has fallen into the Q-lagging mode stays there, as the Q-lagging sweep shows, and every high end comes after the low ends, so no band can hold the Q-leading mode at both ends. The whole sweep still runs if the fourth point holds that mode. | tt: 584 s of CPU for the Q-leading sweep; 2.9052 / 3.5315 GHz, 64.15 MHz, 0 bands held | tt: 53 s; 2.9052 / 3.5315 GHz, 64.15 MHz, 0 bands held (`signoff sim signoff/himqo.toml tuning --corner tt`) | about 35 minutes over four runs |
-| The duty bench's oscillator run, which reads the tank's levels, takes 6 ps steps, about 50 a cycle, instead of 3 ps. | tt sample 1: 39 s; levels 0.8806 / 0.8798 V, 0.6481 / 0.6447 V; duty 48.680 / 48.772 % | 24 s; 0.8807 / 0.8797 V, 0.6478 / 0.6447 V; duty 48.681 / 48.772 % | about 8 minutes in the spec checks and 2 in the fault |
-| The output-driver fault is caught by duty_i_ss_cold, which reruns 8 samples, instead of duty_i with 24; the slip reads 43.5 to 46.6 % at tt, ss and ff in the CI run before and 42.7 % at ss and -40 °C (sample 1 on the schematic bank), against at least 47 %. | 24 samples | 8 samples | about 11 minutes |
-| The quadrature bench starts ss samples at band 22, where the CI run before moved five of its eight samples from band 21 after a first run. | 4 runs for each ss sample | 3 runs for the samples that lock at band 22 | about 12 minutes |
-| Every transient and AC run takes ngspice's KLU solver with a pivot threshold of 1e-2; the noise bench's decks keep the default solver, because KLU breaks .noise, and a run that aborts on KLU runs again on the default solver. This cut changes figures by the solver's rounding, so it is not one of the cuts that leave every figure as it was (README table above). | the tree before's clean-clone CI run, default solver: loop bench 181.4 CPU-minutes over three corners, 34.5 to 35.9 minutes a corner; model_agreement at ss 10.03 % | this tree's clean-clone CI run, KLU: loop bench 111.2 CPU-minutes, 21.4 to 22.3 minutes a corner; model_agreement at ss 10.04 % | about 70 minutes in the loop bench; the whole run's total is given above |
+| Solver | Runs |
+|---|---|
+| KLU at a pivot threshold of 1e-2 | every transient at tt and ff except those below; at ss the divider, pump, filter, spur, settling and ten-cycle runs, 4 of the blocks bench's 10 band runs and 2 of the loop bench's 4, every duty run (ss and ss at -40 °C), the Q-leading sweep's start and the trim bench's bank sweeps |
+| KLU aborted, run again whole on the default solver | at ss every quadrature sample, the loop bench's clocks-block and three tuning runs, 6 of the blocks bench's band runs and both capacitance runs, the trim bench's oscillator runs and the noise bench's oscillator and tuning runs; the bias bench at every corner; at tt the trim bench's band 31 run and 2 of the 8 duty oscillator runs |
+| The default solver from the start | the tuning bench's Q-lagging sweeps; the noise bench's .noise decks (KLU breaks .noise), its ISF kick runs and its PFD run |
 
-The loop bench's runs now go at normal priority and every other bench's at
-nice 5, so the loop bench, the longest chain of runs, is not stretched by
-the others; that changes no CPU time. Against the cuts, the noise bench
-adds about 13 CPU-minutes a corner, the bias bench a few seconds, and the
-settling run, now with the divide-by-8 on transistors at 20 ps steps, about
-2 minutes a corner.
+KLU at ss was not mended: at a threshold of 1e-3 it takes those runs past
+their first time point, but then needs about five times the default
+solver's Newton iterations (doc/notes/klu-solver.md), so an aborted run
+costs only the seconds of its attempt.
 
-The first four cuts add up to about 67 CPU-minutes against the 100 that
-were asked for with no figure changed; the solver's cut changes figures by
-rounding and, at tt, the ten-cycle start (above). The missing cut and the
-CI time stay listed in `signoff/pending`.
+On a 2-core machine the run's 434 CPU-minutes would need at least 217
+minutes, with the loop bench's chain (26 to 30 minutes a corner here, 41
+CPU-minutes a corner) far shorter than that; CPU, not the chain, sets the
+time. To fit 120 minutes on 2 cores CI needs at most about 240 CPU-minutes
+at this machine's speed, about 194 fewer than this run. Runs on two cores
+contend less than eight on eight, which this run's figures do not show.
 
-Other targets:
+Cuts not made, which would bring the total towards 380 and 320
+CPU-minutes, each estimated from this run's ledger and not yet tried; each
+moves figures and must be shown before and after:
+
+| Cut | Estimated saving |
+|---|---|
+| The quadrature sample runs its second and third trim codes on from the settled first code, altering the trim bits, instead of starting each code again from the operating point (42 ns at tt and 36 ns at ss before 8 cycles today); the trim units would then have to settle within the run | about a third of the bench's 108.2 CPU-minutes |
+| The noise bench's two ISF kick runs (isf and unkicked, 9.5 to 10.5 CPU-minutes a corner on the default solver) take KLU, as the oscillator runs of the other benches do at tt and ff | about 10 to 15 CPU-minutes |
+| The loop bench's two clocks-block runs (8.2 to 9.5 CPU-minutes a corner) start from the kept band's search run's settled state instead of from power-up | about 10 CPU-minutes |
+| The blocks bench, which the lpf_r1_half fault reruns at every corner, keeps the band that the loop bench's search measured at the same corner in the same run, and reruns only the filter-side runs | up to about 25 CPU-minutes, if signoff's fault copy can reach those runs |
+
+
+### Other targets
+
+The other targets:
 
 | Target | What it runs |
 |---|---|

@@ -105,11 +105,11 @@ or clk_q with its 100 fF of wire and a clkbuf_16 input. Duty cycle is judged
 there, under 8 fixed-seed mismatch samples, by the duty bench
 (`signoff sim signoff/himqo.toml duty`, schematic).
 
-| Figure (bench duty, schematic, 8 samples) | tt | ss | ff |
+| Figure (bench duty, schematic, 8 samples, clean-clone CI run of 8781a69) | tt | ss | ff |
 |---|---|---|---|
-| Duty at clk_i (%) | 49.07 to 50.60 | 48.76 to 51.32 | 48.97 to 49.95 |
-| Duty at clk_q (%) | 49.40 to 50.19 | 49.58 to 50.96 | 49.40 to 50.00 |
-| Duty at the clkbuf_16 output, ungated (%) | 55.9 to 58.7 | 54.5 to 60.3 | 56.8 to 58.5 |
+| Duty at clk_i (%) | 48.67 to 49.73 | 49.75 to 52.74 | 49.53 to 50.35 |
+| Duty at clk_q (%) | 48.01 to 49.42 | 49.02 to 52.37 | 49.30 to 50.26 |
+| Duty at the clkbuf_16 output, ungated (%) | 53.3 to 58.3 | 50.2 to 65.0 | 56.2 to 59.0 |
 | Supply current of one buffer (mA) | 2.70 to 2.79 | 2.50 to 2.56 | 2.80 to 2.90 |
 
 One 3.2 GHz buffer draws 4.89 mW at tt with its load, and the divider's
@@ -237,25 +237,25 @@ The IP has no I/Q detector. The PHY measures the I/Q error at clk_i and clk_q
 (at test or in its training) and writes the trim code t (-63 to +63) into the
 trim register (0x2) with forced trim set. A positive code adds t trim cells to
 each node of tank I, a negative one -t cells to tank Q, and each cell adds
-about 0.25 fF a node. A code step moves the I/Q phase by at most 0.36° at ff,
+about 0.25 fF a node. A code step moves the I/Q phase by at most 0.41° at ff,
 where the oscillator is most sensitive to its tanks' mismatch.
 
-| Figure (trim bench, extracted bank in both tanks, no mismatch, CI run in the README) | tt | ss | ff |
+| Figure (trim bench, extracted bank in both tanks, no mismatch, schematic, clean-clone CI run of 8781a69) | tt | ss | ff |
 |---|---|---|---|
 | Band nearest 3.2 GHz at vctrl = VDD/2 | 16 | 22 | 9 |
-| Sensitivity S, I/Q phase over dC/C of tank I | 45.7 rad | 25.0 rad | 62.5 rad |
+| Sensitivity S, I/Q phase over dC/C of tank I | 49.0 rad | 25.0 rad | 70.5 rad |
 | I-Q capacitance at code ±63, in % of the tank capacitance a node | 0.668 % | 0.672 % | 0.625 % |
-| Smaller I/Q phase change at code +63 or -63 | 15.7° | 8.9° | 17.7° |
-| Largest step between adjacent codes | 0.28° | 0.15° | 0.36° |
+| Smaller I/Q phase change at code +63 or -63 | 16.3° | 8.9° | 18.6° |
+| Largest step between adjacent codes | 0.30° | 0.16° | 0.41° |
 | Code order | monotonic | monotonic | monotonic |
-| Largest voltage on a core varactor, a trim varactor (kit: 2.071 V) | 0.84 V, 1.37 V | 0.79 V, 1.34 V | 0.85 V, 1.40 V |
+| Largest voltage on a core varactor, a trim varactor (kit: 2.071 V) | 0.85 V, 1.37 V | 0.79 V, 1.34 V | 0.85 V, 1.40 V |
 | Largest voltage between two terminals of a band switch (kit: 1.95 V) | 1.82 V | 1.73 V | 1.90 V |
 | The same on an open switch, its nodes held near 1 V | 1.54 V | 1.40 V | 1.65 V |
 
-| Figure (bench quadrature, 8 samples, extracted bank in both tanks, CI run in the README) | tt | ss |
+| Figure (bench quadrature, 8 samples, extracted bank in both tanks, schematic, clean-clone CI run of 8781a69) | tt | ss |
 |---|---|---|
-| Error at clk_i and clk_q before trim | 0.20 to 9.31° | 0.91 to 6.60° |
-| Error after the trim search (at most 1.5°) | 0.02 to 0.48° | 0.02 to 0.35° |
+| Error at clk_i and clk_q before trim | 0.11 to 6.38° | 0.005 to 3.69° |
+| Error after the trim search (at most 1.5°) | 0.03 to 0.31° | 0.004 to 0.11° |
 
 The bench's search takes code 0, one probe and the code that the slope
 predicts, as a PHY's training might, and keeps the best of the three.
