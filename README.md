@@ -309,11 +309,27 @@ and their last three errors keep 0.22, 0.30 and 0.15 of the first from the
 lock phase. Power reads 33.6 mW at tt and 37.2 mW at ff, where no power row
 applies. In the CI run the bench took 26.1 to 30.3 minutes and about 41
 minutes of CPU a corner, its ngspice runs taking a free slot before any
-other bench's. Against the tree before, whose separate first-edge run found
-the same first feedback edge (85.152 ns at tt), the ten-cycle run at tt
-started 250.21 against 250.46 ps from lock and -1.077 against -1.088 MHz
-off, and model_agreement's ten-cycle part read 5.71 % in both
-(doc/notes/loop-first-edge-slip.md).
+other bench's.
+
+The ten-cycle run now finds its own first feedback edge
+(doc/notes/loop-first-edge-slip.md). The tree before it, 166aa7b, run with
+`signoff sim signoff/himqo.toml loop --corner tt,ss` on this machine after
+the CI run, gave every figure of the table above at tt and ss to the
+printed digit, first_feedback_ns (85.152 and 85.648 ns) among them, except
+these, which the ten-cycle run's later start moves:
+
+| Figure | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|
+| model_error_pct, model_error_transistor_pct | 5.71 | 5.71 | 8.75 | 8.77 |
+| transistor_first_from_lock_ps | 250.46 | 250.21 | 256.68 | 256.44 |
+| transistor_tail_from_lock_ps | 53.87 | 53.91 | 75.32 | 75.67 |
+| transistor_tail_share | 0.215 | 0.215 | 0.293 | 0.295 |
+| start_offset_transistor_mhz | -1.088 | -1.077 | -0.179 | -0.199 |
+| iq_phase_deg | 90.82 | 90.83 | 90.23 | 90.23 |
+| CPU of the first-edge and ten-cycle runs (s) | 397 + 963 | 926 | 397 + 836 | 969 |
+
+The CPU before comes from that run with two benches' runs beside each
+other, the CPU now from the CI run with eight.
 
 A held-out start, `make loop-neighbour CORNER=ff` (band 11, the checked
 neighbour of the kept band 10, with fb 0.5 ns early and 0.3 ns early in the
@@ -624,7 +640,7 @@ The cuts of this tree, each shown at one corner:
 | In the loop bench the two clocks-block runs stop half a nanosecond before the divider's reset, since only their frequency from 72.1 to 78.35 ns is read, and save only the four nodes that they read; the whole loop's runs still go past the reset for their first feedback edge. | the review's copy of parameters_1_low at tt, as the review measured it: 261.2 s of CPU to 95.01 ns, every vector kept | the same copy, as the review measured it: 216.3 s to 79.5 ns with .save, cycle edges the same to 15 digits; in this run clock_kvco_mhz_per_v reads 134.00 at tt as the loop table gave before |
 | The oscillator, sweep and ISF decks save only the nodes that they read. | band 17 at tt: 36.1 to 38.5 s of CPU alone (the speed probe, no .save) | 31.6 and 32.0 s alone; f 3.19951 GHz at vmid in both |
 | The search decides a step without a run when the bands measured so far predict its band more than half a band's spacing, for each band of distance, beyond the count's threshold; the band kept and its checked neighbour are always measured (`tests/search.test`, 15 band tables). | every visited band measured, bands 20 and 24 at tt among them | tt: bands 16, 17, 18 measured, 20 and 24 decided; ss: 16, 22, 23, 24 measured, 20 decided; ff: six bands measured; bands 17, 23 and 10 kept as before |
-| The ten-cycle run finds its own first feedback edge in its control block and answers it under the hold; the separate first-edge run and the rerun on a missed edge are gone (doc/notes/loop-first-edge-slip.md). | first-edge run 405 to 456 s of CPU a corner; tt: first edge 85.152 ns, ten-cycle part of model_agreement 5.71 %, first error from lock 250.46 ps, start offset -1.088 MHz | no first-edge run; tt: 85.152 ns, 5.71 %, 250.21 ps, -1.077 MHz; ss 8.77 against 8.75 %, ff 12.07 against 12.08 % |
+| The ten-cycle run finds its own first feedback edge in its control block and answers it under the hold; the separate first-edge run and the rerun on a missed edge are gone (doc/notes/loop-first-edge-slip.md). | first-edge run 397 s of CPU a corner at tt and ss (405 to 456 s in an earlier CI run); tt: first edge 85.152 ns, ten-cycle part of model_agreement 5.71 %, first error from lock 250.46 ps, start offset -1.088 MHz | no first-edge run; tt: 85.152 ns, 5.71 %, 250.21 ps, -1.077 MHz; ss 8.77 against 8.75 %, ff 12.07 against 12.08 % |
 
 The ten-cycle run is the only cut that moves a figure: its reference starts
 one feedback period later, after one early reference edge that answers the

@@ -58,7 +58,12 @@ At tt the run read against the tree before (first-edge run and ten-cycle
 run, same cells, the clean-clone CI run's other runs replayed): first edge
 85.152 ns both, ten-cycle part of model_agreement 5.71 % both, first error
 from lock 250.21 against 250.46 ps, tail share 0.215 both, start offset
--1.077 against -1.088 MHz, power 33.609 mW both. The separate first-edge run
+-1.077 against -1.088 MHz, power 33.609 mW both. At ss, the tree before run
+with `signoff sim signoff/himqo.toml loop --corner ss` against the
+clean-clone CI run of 8781a69: first edge 85.648 ns both, ten-cycle part of
+model_agreement 8.75 against 8.77 %, first error from lock 256.68 against
+256.44 ps, start offset -0.179 against -0.199 MHz, every other loop figure
+the same to the printed digit (README, Loop bench at each corner). The separate first-edge run
 (410 to 580 s of CPU a corner) and the ten-cycle rerun on a missed edge are
 gone. The whole-loop run outside CI still places its reference from the
 edge interpolated between its clocks-block runs, which it runs on past the
