@@ -151,7 +151,9 @@ proc searchBand {} {
           of [search::target $search::checkCycles]) after [dict get $found rounds] rounds\
           and [dict size [dict get $found visited]] bands measured"
     if {[llength [dict get $found decided]]} {
-        puts "pll: the prediction decided band [join [dict get $found decided] {, }] beyond doubt, so they were not measured"
+        set decided [dict get $found decided]
+        puts "pll: the prediction decided [expr {[llength $decided] > 1 ? {bands} : {band}}] [join $decided {, }]\
+              beyond doubt, without a run"
     }
     return $found
 }
