@@ -47,18 +47,19 @@ Cld outd 0 10f $ TSPC clock input estimate
 .control
 set num_threads=1
 
-* Simulate 10 ns with steps fine enough for duty
-tran 1.5p 10n 0 1.5p
+* Simulate 20 ns with steps fine enough for duty, and read after 16 ns, when the
+* AC-coupled stages have settled
+tran 1.5p 20n 0 1.5p
 meas tran vsup avg v(vdd) from=1n to=2n
 let half = vsup/2
 
 echo "progress: measuring the output swings"
-meas tran outi_high max v(outi) from=7n to=9.5n
-meas tran outi_low min v(outi) from=7n to=9.5n
-meas tran outd_high max v(outd) from=7n to=9.5n
-meas tran outd_low min v(outd) from=7n to=9.5n
-meas tran clki_high max v(clki) from=7n to=9.5n
-meas tran clki_low min v(clki) from=7n to=9.5n
+meas tran outi_high max v(outi) from=16n to=19.5n
+meas tran outi_low min v(outi) from=16n to=19.5n
+meas tran outd_high max v(outd) from=16n to=19.5n
+meas tran outd_low min v(outd) from=16n to=19.5n
+meas tran clki_high max v(clki) from=16n to=19.5n
+meas tran clki_low min v(clki) from=16n to=19.5n
 let swing_outi_v = outi_high - outi_low
 let swing_outd_v = outd_high - outd_low
 let swing_clki_v = clki_high - clki_low
@@ -67,8 +68,8 @@ echo "swing_outd_v = $&swing_outd_v"
 echo "swing_clki_v = $&swing_clki_v"
 
 echo "progress: measuring the 3.2 GHz buffers"
-meas tran ir1 when v(ckp)=v(ckn) rise=1 td=7n
-meas tran ir2 when v(ckp)=v(ckn) rise=2 td=7n
+meas tran ir1 when v(ckp)=v(ckn) rise=1 td=16n
+meas tran ir2 when v(ckp)=v(ckn) rise=2 td=16n
 meas tran or1 when v(outi)=half rise=1 td=$&ir1
 meas tran of1 when v(outi)=half fall=1 td=$&or1
 meas tran or2 when v(outi)=half rise=2 td=$&ir1
@@ -88,18 +89,18 @@ let delay_i_c2c_ps = (or1 - ir1)*1e12
 let q_after_i_ps = (qr1 - cr1)*1e12
 
 echo "progress: measuring the divider buffer"
-meas tran dr1 when v(outd)=half rise=1 td=7n
+meas tran dr1 when v(outd)=half rise=1 td=16n
 meas tran df1 when v(outd)=half fall=1 td=$&dr1
-meas tran dr2 when v(outd)=half rise=2 td=7n
+meas tran dr2 when v(outd)=half rise=2 td=16n
 let duty_div_pct = 100*(df1 - dr1)/(dr2 - dr1)
 let fdiv_ghz = 1e-9/(dr2 - dr1)
 
 echo "progress: measuring currents"
-meas tran avg_i avg i(Vmi) from=7n to=9.5n
-meas tran avg_q avg i(Vmq) from=7n to=9.5n
-meas tran avg_d avg i(Vmd) from=7n to=9.5n
-meas tran avg_div avg i(Vmdiv) from=7n to=9.5n
-meas tran avg_all avg i(V1) from=7n to=9.5n
+meas tran avg_i avg i(Vmi) from=16n to=19.5n
+meas tran avg_q avg i(Vmq) from=16n to=19.5n
+meas tran avg_d avg i(Vmd) from=16n to=19.5n
+meas tran avg_div avg i(Vmdiv) from=16n to=19.5n
+meas tran avg_all avg i(V1) from=16n to=19.5n
 let i_c2c_3g2_ma = avg_i*1e3
 let i_c2c_swap_ma = avg_q*1e3
 let i_c2c_1g6_ma = avg_d*1e3
@@ -129,8 +130,8 @@ set halfv = "$&half"
 echo "progress: tank amplitude 0.4 V"
 alterparam apk=0.4
 reset
-tran 1.5p 6n 0 1.5p
-meas tran ar1 when v(outi)=$halfv rise=1 td=5n
+tran 1.5p 18n 0 1.5p
+meas tran ar1 when v(outi)=$halfv rise=1 td=16n
 meas tran acr1 when v(clki)=$halfv rise=1 td=$&ar1
 meas tran acf1 when v(clki)=$halfv fall=1 td=$&acr1
 meas tran acr2 when v(clki)=$halfv rise=2 td=$&ar1
@@ -140,8 +141,8 @@ echo "duty_clki_amp0p40_pct = $&duty_clki_amp0p40_pct"
 echo "progress: tank amplitude 0.7 V"
 alterparam apk=0.7
 reset
-tran 1.5p 6n 0 1.5p
-meas tran ar1 when v(outi)=$halfv rise=1 td=5n
+tran 1.5p 18n 0 1.5p
+meas tran ar1 when v(outi)=$halfv rise=1 td=16n
 meas tran acr1 when v(clki)=$halfv rise=1 td=$&ar1
 meas tran acf1 when v(clki)=$halfv fall=1 td=$&acr1
 meas tran acr2 when v(clki)=$halfv rise=2 td=$&ar1

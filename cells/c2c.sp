@@ -31,17 +31,30 @@ Xsbn w z foot vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 Xsbp w z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt at the kit's shortest length, trip point near mid-supply
 Xfoot foot en vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cuts the crossbar current when off, twice the NMOS above it
 
-* output drivers
-Xinv2n v w foot2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of the biased stage, so both trip points move together over corners and temperature
-Xfoot2 foot2 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the biased stage's foot
-Xinv2p v w vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of the biased stage's PMOS
-Xinv3n u v vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out 2.8 into the driver
-Xinv3p u v vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4:1, the driver's large gate needs the stronger pull-up
+* second self-biased stage, AC-coupled, so it slices w at w's own mean and the first
+* stage's trip point, which mismatch moves by several mV, no longer sets the duty
+Xcouple2 w z2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 215 fF, as the first stage's, so z2 keeps most of w's swing
+Xfeed2 v z2 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, half the first stage's, so z2 settles within the duty bench's 16 ns at ss
+Xinv2n v z2 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the first stage, which keeps its gain at ss and -40 C
+Xfoot2 foot2 en vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the first stage's foot, and cuts the crossbar current when off
+Xinv2p v z2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the first stage's PMOS
+
+* predriver, AC-coupled and self-biased, so it slices v at v's own mean
+Xcouple3 v z3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 175 fF, three times the predriver's gate, a lighter load on the weak second stage
+Xfeed3 u z3 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, settles with z2
+Xinv3n u z3 foot3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out 3 into the driver
+Xinv3p u z3 vdd vdd sky130_fd_pr__pfet_01v8 w=20.3 l=0.15 ad=5.89 as=5.89 pd=41.18 ps=41.18 $ 3.4:1, a weaker pull-up than the driver's, which lengthens the output's high time; the two ratios together centre the duty
+Xfoot3 foot3 en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ four times the NMOS above it, cuts the crossbar current when off
+Xup3 u en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds u and z3 high when off, so the driver rests low
+
+* output driver
 Xinv4n out u vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives 100 fF of wire and a clkbuf_16 input rail to rail at 3.2 GHz
-Xinv4p out u vdd vdd sky130_fd_pr__pfet_01v8 w=61 l=0.15 ad=17.69 as=17.69 pd=122.58 ps=122.58 $ 3.4:1, centres the output duty over tt, ss and ff and at ss and -40 C
+Xinv4p out u vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.15 ad=22.62 as=22.62 pd=156.58 ps=156.58 $ 4.3:1, with the predriver's 3.4:1 centres the output duty over tt, ss and ff and at ss and -40 C
 
 * internal wiring
 Cwy y vss 3f $ wire estimate
 Cwz z vss 2f $ wire estimate
+Cwz2 z2 vss 2f $ wire estimate
+Cwz3 z3 vss 2f $ wire estimate
 Cwout out vss 2f $ wire estimate
 .ends c2c

@@ -86,3 +86,7 @@ The buffer's supply current at tt rose from 2.65 to 2.80 mA to 2.79 to 2.92 mA o
 ## Fault
 
 The deliberate fault c2c_driver_pullup_half (tests/faults/c2c_driver_pullup_half.patch) halves the driver's PMOS to 30.5 um. With seed 1 it gives 43.9 % at tt, 43.5 % at ss and 45.8 % at ff on clk_i, so the duty rows fail at every corner.
+
+## Later
+
+At ss the replica's trip point against the first stage's still moved the duty, by 2.88 % at clk_q on sample 35, which read 53.74 %. The second stage and the predriver are now AC-coupled and self-biased (c2c-duty-mismatch-ss.md).
