@@ -22,6 +22,7 @@ capacitors high) and ff (1.89 V, -40 °C, low).
 | ref | in | 100 MHz reference, CMOS |
 | clk_i, clk_q | out | 3.2 GHz clocks, each for a sky130_fd_sc_hd__clkbuf_16 and 100 fF of wire |
 | rst_n | in | holds the divider until the oscillator runs |
+| lock | in | the logic's lock output; while it is low, the tail and pump bias filters are shorted |
 | b0..b4 | in | band code (b4 is the MSB) |
 | ti0..ti5, tq0..tq5 | in | trim bits of the I and Q banks: a code t > 0 sets t on ti, a code t < 0 sets -t on tq (bit 0 least significant) |
 | icp0..icp2 | in | pump current, (3 + code) × 50 µA |
@@ -99,25 +100,30 @@ Each clock input loads its tank by about 37 fF.
 
 ### CML-to-CMOS buffer (c2c)
 
-The buffer is a differential pair with resistor loads, AC-coupled into a
-self-biased inverter and three more inverters, the last of which drives clk_i
-or clk_q with its 100 fF of wire and a clkbuf_16 input. Duty cycle is judged
-there, under 8 fixed-seed mismatch samples, by the duty bench
-(`signoff sim signoff/himqo.toml duty`, schematic).
+The buffer is a differential pair with resistor loads, whose y side is
+AC-coupled into a self-biased inverter; a second self-biased inverter and the
+predriver are each AC-coupled to the stage before, and the driver takes clk_i
+or clk_q with its 100 fF of wire and a clkbuf_16 input. Each AC-coupled stage
+slices its input at that input's own mean, so no stage's trip point, which
+mismatch moves, sets the duty. Duty cycle is judged at clk_i and clk_q by the
+duty bench (`signoff sim signoff/himqo.toml duty`, schematic with the
+extracted bank in the oscillator run), under 8 fixed-seed mismatch samples at
+tt, ss and ff and at ss, 1.71 V, -40 °C, and under 40 at ss.
 
-| Figure (bench duty, schematic, 8 samples, clean-clone CI run of 8781a69) | tt | ss | ff |
-|---|---|---|---|
-| Duty at clk_i (%) | 48.67 to 49.73 | 49.75 to 52.74 | 49.53 to 50.35 |
-| Duty at clk_q (%) | 48.01 to 49.42 | 49.02 to 52.37 | 49.30 to 50.26 |
-| Duty at the clkbuf_16 output, ungated (%) | 53.3 to 58.3 | 50.2 to 65.0 | 56.2 to 59.0 |
-| Supply current of one buffer (mA) | 2.70 to 2.79 | 2.50 to 2.56 | 2.80 to 2.90 |
+| Figure (bench duty, schematic, `signoff sim signoff/himqo.toml duty -j 8` at commit 3177afc) | tt (8) | ss (40) | ff (8) | ss, -40 °C (8) |
+|---|---|---|---|---|
+| Duty at clk_i (%) | 50.45 to 50.67 | 50.97 to 51.88 | 50.78 to 50.93 | 48.98 to 49.43 |
+| Duty at clk_q (%) | 50.01 to 50.57 | 50.67 to 51.85 | 50.50 to 50.83 | 48.57 to 49.26 |
+| Duty of clk_i less that of clk_q (%, absolute) | 0.00 to 0.44 | 0.01 to 0.83 | 0.00 to 0.29 | 0.03 to 0.41 |
+| Duty at the clkbuf_16 output, ungated (%) | 57.6 to 61.0 | 55.7 to 66.8 | 58.5 to 60.6 | 66.2 to 72.5 |
+| Supply current of one buffer (mA) | 2.83 to 2.98 | 2.44 to 2.58 | 3.18 to 3.34 | 2.19 to 2.40 |
+| Tank to clk_i delay (ps) | 229 to 231 | 277 to 281 | 178 to 180 | 261 to 267 |
 
-One 3.2 GHz buffer draws 4.89 mW at tt with its load, and the divider's
-buffer 2.55 mW (bench c2c, schematic), against 1.47 mW and 1.35 mW before its
-last stages were sized for the 100 fF (doc/notes/c2c-output-load.md). At ss,
-1.71 V, -40 °C the buffer swings 1.89 V at 48.3 % duty (bench c2c), and the
-duty bench with the ss tank values reads 47.4 % at clk_i and 47.0 % at clk_q
-there without mismatch, which leaves little margin outside the rows.
+One 3.2 GHz buffer draws 5.18 mW at tt with its load, and the divider's
+buffer 3.11 mW (bench c2c at tt, schematic). At ss, 1.71 V, -40 °C the buffer
+swings 1.85 V at clk_i with 49.3 % duty and no mismatch (bench c2c, schematic).
+The duty bench reads from 16 ns to 20 ns after the clock starts, and over that
+window the duty moves by at most 0.06 % in any sample.
 
 ### Phase-order detector (qorder)
 
@@ -233,10 +239,11 @@ at every corner run (bench osc_mode), so the Q-leading sweep holds no band.
 
 ### I/Q phase error and trim
 
-The IP has no I/Q detector. The PHY measures the I/Q error at clk_i and clk_q
-(at test or in its training) and writes the trim code t (-63 to +63) into the
-trim register (0x2) with forced trim set. A positive code adds t trim cells to
-each node of tank I, a negative one -t cells to tank Q, and each cell adds
+The IP has no I/Q detector. The PHY measures the I/Q error between the rising
+edges of clk_i and clk_q in its training, at the temperature of use, and writes
+the trim code t (-63 to +63) that cancels it into the trim register (0x2) with
+forced trim set. A code found at one temperature does not hold at another.
+A positive code adds t trim cells to each node of tank I, a negative one -t cells to tank Q, and each cell adds
 about 0.25 fF a node. A code step moves the I/Q phase by at most 0.41° at ff,
 where the oscillator is most sensitive to its tanks' mismatch.
 
@@ -254,11 +261,16 @@ where the oscillator is most sensitive to its tanks' mismatch.
 
 | Figure (bench quadrature, 8 samples, extracted bank in both tanks, schematic, clean-clone CI run of 8781a69) | tt | ss |
 |---|---|---|
-| Error at clk_i and clk_q before trim | 0.11 to 6.38° | 0.005 to 3.69° |
-| Error after the trim search (at most 1.5°) | 0.03 to 0.31° | 0.004 to 0.11° |
+| Error between the rising edges of clk_i and clk_q before trim | 0.11 to 6.38° | 0.005 to 3.69° |
+| Error between the rising edges after the trim search (at most 1.5°) | 0.03 to 0.31° | 0.004 to 0.11° |
 
 The bench's search takes code 0, one probe and the code that the slope
 predicts, as a PHY's training might, and keeps the best of the three.
+
+The falling edges also move by the difference between the duty cycles of clk_i
+and clk_q, 3.6° for each 1 % of difference, which the trim does not cancel. Over
+the duty bench's samples that difference reaches 0.83 % at ss, or 3.0° (table
+under CML-to-CMOS buffer).
 
 ### Tank bank (bank, drawn)
 

@@ -143,8 +143,9 @@ same edge, so a change of sign never sets bits on both tanks.
 | +64 to +127 | +63 | 63 | 0 |
 | -64 to -128 | -63 | 0 | 63 |
 
-The IP has no I/Q detector. You measure the I/Q error at test or in the PHY's
-training and write the code that cancels it.
+The IP has no I/Q detector. You measure the I/Q error between the rising edges
+of clk_i and clk_q in the PHY's training, at the temperature of use, and write the
+code that cancels it. A code found at one temperature does not hold at another.
 
 The code's width is the parameter TRIM_WIDTH of `himqo_logic` (default 7).
 Each bank then gets TRIM_WIDTH - 1 bits and the clamp is
