@@ -758,3 +758,31 @@ repaired with those.
      - X-11 was wrong about lvs: signoff's lvs multiplies a device by m alone.
      - None needed: the varactor_vm 'tool:' row stays in signoff/pending.
      - ``signoff run signoff/bank.toml`` (lvs).
+
+Sixth round
+-----------
+
+The sixth table holds the cases that a review found on the output buffers'
+duty over more mismatch samples and on the datasheet's pins and trim text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Z-1
+     - moderate
+     - Sample 35 at ss read 53.74 % duty at clk_q.
+     - Second stage and predriver AC-coupled and self-biased; driver re-centred
+       (doc/notes/c2c-duty-mismatch-ss.md).
+     - duty_i_ss_40, duty_q_ss_40 (``duty``).
+   * - Z-2
+     - minor
+     - The datasheet left out the lock pin and said one trim at test holds.
+     - Lock pin listed; trim tied to training at the temperature of use; rising
+       edges named.
+     - The datasheet.

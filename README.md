@@ -56,23 +56,24 @@ specification that are not met or not built yet are listed in
 | osc_overlap: least overlap of adjacent bands | 64.7 / 51.7 / 71.3 MHz | at least 10 MHz | `tuning` | schematic |
 | osc_high_ss_cold: highest band at ss, 1.71 V, -40 °C | 3.449 GHz | at least 3.28 GHz | `tuning` at ss, -40 °C | schematic |
 | loop_bandwidth | 2.181 / 2.039 / 2.213 MHz | 1.5 to 3 MHz | `blocks` | model |
-| phase_margin | 66.6 / 69.4 / 63.3° | at least 55° | `blocks` | model |
+| phase_margin | 66.7 / 69.4 / 63.4° | at least 55° | `blocks` | model |
 | lock_time: enable to lock, search included | 9.42 / 9.55 / 9.35 µs | at most 20 µs | `blocks` | model |
 | ref_spur (stretch -45 dBc) | -61.03 / -56.63 / -64.15 dBc | at most -42 dBc | `blocks` (ripple of the PFD, pump and filter in lock, simulated Kvco) | schematic ripple, model sideband |
-| jitter, 10 kHz to 50 MHz | 0.532 / 0.581 / 0.601 ps | at most 1.5 ps | `noise` | model estimate |
-| jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 0.433, 0.080, 0.089, 0.247, 0.107, 0.039 ps; ss: 0.087, 0.501, 0.097, 0.083, 0.193, 0.153, 0.044 ps; ff: 0.136, 0.383, 0.056, 0.085, 0.424, 0.069, 0.033 ps | none | `noise` | model estimate |
+| jitter, 10 kHz to 50 MHz | 0.526 / 0.569 / 0.599 ps | at most 1.5 ps | `noise` | model estimate |
+| jitter by source: oscillator, pump, R1, reference (assumed), bias, dividers, buffers | tt: 0.085, 0.433, 0.080, 0.089, 0.247, 0.076, 0.027 ps; ss: 0.087, 0.501, 0.097, 0.083, 0.193, 0.106, 0.030 ps; ff: 0.136, 0.383, 0.056, 0.085, 0.424, 0.052, 0.024 ps | none | `noise` | model estimate |
 | phase noise at 1 MHz, free running (reported) | -106.9 / -110.3 / -102.9 dBc/Hz | none | `noise` | model estimate |
-| jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -231.1 / -231.2 / -229.3 dB | none | `noise`, with the power of the blocks it simulates (27.6 / 22.6 / 32.6 mW) | model estimate |
+| jitter-power figure of merit, 10 log10(jitter² · power) (reported) | -231.1 / -231.3 / -229.2 dB | none | `noise`, with the power of the blocks it simulates (27.9 / 22.7 / 33.4 mW) | model estimate |
 | lock_typical, lock_corners | 1 / 1 / 1 | at least 1 | `loop` | behavioural settling run and schematic ten-cycle run |
-| power: supply power in lock at tt | 33.61 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
-| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 5.71 / 8.77 / 12.07 % (settling part 5.48 / 6.98 / 4.42 %, ten-cycle part 5.71 / 8.77 / 12.07 %) | at most 20 % | `loop` | model against behavioural and schematic |
+| power: supply power in lock at tt | 34.06 mW | at most 36 mW | `loop` at tt, ten-cycle run | schematic |
+| model_agreement: phase-step responses, the worse of the model against the settling run and against the ten cycles on transistors | 6.34 / 10.48 / 11.29 % (settling part 5.44 / 6.95 / 4.19 %, ten-cycle part 6.34 / 10.48 / 11.29 %) | at most 20 % | `loop` | model against behavioural and schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures, 81 cases, 0 unknowns | 0, at least 6, 0 | `logic` | Icarus |
 | Kvco at the band the search keeps, at its lock vctrl | 129 / 126 / 124 MHz/V | 100 to 150 MHz/V (plan) | `blocks` | schematic |
-| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 48.67 to 49.73 / 49.75 to 52.74 / 49.53 to 50.35 % | 47 to 53 % | `duty` | schematic |
-| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 48.01 to 49.42 / 49.02 to 52.37 / 49.30 to 50.26 % | 47 to 53 % | `duty` | schematic |
-| duty_i_ss_cold, duty_q_ss_cold: at ss, 1.71 V, -40 °C (project rows) | 49.79 to 52.03 %, 49.32 to 51.74 % | 47 to 53 % | `duty` at ss, -40 °C | schematic |
-| iq_error: I/Q error at clk_i and clk_q after trim, 8 samples (tt / ss) | 0.029 to 0.313 / 0.004 to 0.109° | at most 1.5° | `quadrature` | schematic |
-| iq_error_untrimmed (reported) | 0.11 to 6.38 / 0.005 to 3.69° | none | `quadrature` | schematic |
+| duty_i: clk_i duty, 8 mismatch samples, untrimmed | 50.45 to 50.67 / 51.12 to 51.72 / 50.78 to 50.93 % | 47 to 53 % | `duty` | schematic |
+| duty_q: clk_q duty, 8 mismatch samples, untrimmed | 50.01 to 50.57 / 50.70 to 51.46 / 50.50 to 50.83 % | 47 to 53 % | `duty` | schematic |
+| duty_i_ss_cold, duty_q_ss_cold: at ss, 1.71 V, -40 °C (project rows) | 48.98 to 49.43 %, 48.57 to 49.26 % | 47 to 53 % | `duty` at ss, -40 °C | schematic |
+| duty_i_ss_40, duty_q_ss_40: at ss, 40 mismatch samples (project rows) | 50.97 to 51.88 %, 50.67 to 51.85 % | 47 to 53 % | `duty` at ss | schematic |
+| iq_error: I/Q error between the rising edges of clk_i and clk_q after trim, 8 samples (tt / ss) | 0.011 to 0.258 / 0.006 to 0.253° | at most 1.5° | `quadrature` | schematic |
+| iq_error_untrimmed (reported) | 0.66 to 7.35 / 0.76 to 2.96° | none | `quadrature` | schematic |
 | tail_settle, tail_settle_ss_cold: worst tail current's error at 1.3 µs (project rows, tt / ss / ss at -40 °C) | 0.0005 / 0.0003 / 0.0012 % | at most 0.5 % | `bias` | schematic |
 | trim_range: I-Q capacitance at code ±63 (project row) | 0.668 / 0.672 / 0.625 % of the tank capacitance | at least 0.6 % | `trim` | schematic |
 | trim_step: largest I/Q step between adjacent codes (project row) | 0.30 / 0.16 / 0.41° | at most 0.5° | `trim` | schematic |
@@ -84,7 +85,7 @@ specification that are not met or not built yet are listed in
 | bank_q: Q of one tank's bank at 3.2 GHz, band 0 | 46.8 / 34.1 / 69.1 | at least 30 | `bank` of `signoff/bank.toml` | extracted |
 | Bank area and wiring capacitance | 44834 µm², 1474 fF | none | `signoff/bank.toml` (lvs, pex) | extracted |
 
-The figures above come from the clean-clone CI run of commit 8781a69 (CI
+The figures above come from the clean-clone CI run of commit 7eb4976 (CI
 below), whose transients ran on KLU where KLU held and on the default solver
 where it aborted (doc/notes/klu-solver.md, and the solver paragraph below).
 `signoff run signoff/himqo.toml` ended `SIGNOFF OPEN` with only the logic's
@@ -92,22 +93,19 @@ flow rows open, and `signoff run signoff/bank.toml` ended `SIGNOFF OPEN` on
 one 'tool:' row: the kit's Magic deck marks every trim varactor gate, which
 `make bank-drc` judges in its place (doc/notes/bank-varactor-drc.md).
 
-Against the figures that the README gave for the clean-clone CI run of
-62b48cf (the trimmed I/Q error 0.004 to 0.313°, duty_i 48.67 to 52.74 %,
-model_agreement 5.71 / 8.75 / 12.08 %) and the jitter that this table gave
-(0.532 / 0.581 / 0.601 ps), only model_agreement moved: at ss from 8.75
-to 8.77 % and at ff from 12.08 to 12.07 %. The ten-cycle run now finds its
-own first feedback edge and starts its reference one feedback period later
-than before (Loop bench at each corner, below), so its first error and its
-tail moved by a few tenths of a picosecond. Rows of the table whose last
-printed digit differs from the README before this run (osc_high and
-osc_overlap at ff, the reference spur, the duty and I/Q ranges, trim_step
-at ss) had been given from runs before the bank's netlist was made the same
-on every build, and were not compared with the run of 62b48cf, whose figures
-for them the README did not give. The duty at ss reaches 52.74 %, 0.26 %
-inside its limit. The pump's UP/DN mismatch at ss, 1.71 V and -40 °C reads
-2.52 % at 2 ns of skew against the plan's 2 % (doc/notes/pump-slow-cold.md,
-listed in `signoff/pending`).
+Against the clean-clone CI run of 8781a69, the output buffer's second stage
+and predriver are now AC-coupled and self-biased
+(doc/notes/c2c-duty-mismatch-ss.md). The rows whose benches hold no buffer
+(tuning, trim, bias, the bank) read as before to the printed digit, and so do
+the loop bandwidth, lock time and reference spur. The rest moved with the
+buffers, which also carry the feedback through the divider: the duty at ss
+now reaches 51.88 % over 40 samples, 1.12 % inside its limit, against
+52.74 % over 8 before; power rose from 33.61 to 34.06 mW; model_agreement
+went from 5.71 / 8.77 / 12.07 % to 6.34 / 10.48 / 11.29 %; and the jitter
+from 0.532 / 0.581 / 0.601 ps to 0.526 / 0.569 / 0.599 ps, with the
+dividers' and buffers' shares lower. The pump's UP/DN mismatch at ss, 1.71 V
+and -40 °C reads 2.52 % at 2 ns of skew against the plan's 2 %
+(doc/notes/pump-slow-cold.md, listed in `signoff/pending`).
 
 ### Tuning bench at each corner
 
@@ -141,7 +139,7 @@ the fourth point holds the Q-leading mode. Both sweeps run on ngspice's
 default solver from the start, because on KLU the Q-lagging sweep aborted
 on a band bit's edge 60.6 to 62.3 ns into its 593.5 ns at every corner
 (doc/notes/klu-solver.md). The figures come from the clean-clone CI run of
-8781a69, where the bench took 9.3 to 10.4 minutes and about 10 minutes of
+7eb4976, where the bench took 13.0 to 16.3 minutes and about 15 minutes of
 CPU a corner.
 
 ### Blocks bench at each corner
@@ -160,8 +158,8 @@ filter in lock with that capacitance, and the model, which takes the band
 spacing from the kept band and its checked neighbour. The band runs take 6 ps
 steps with the trapezoidal rule's frequency warping mapped back, and the
 capacitance run 4 ps (doc/notes/oscillator-run-step.md). In the
-clean-clone CI run of 8781a69, which the table gives, it took 17.3 to 18.9
-minutes a corner at lower priority beside the loop bench, and about 10
+clean-clone CI run of 7eb4976, which the table gives, it took 23.1 to 32.5
+minutes a corner at lower priority beside the loop bench, and about 13
 minutes of CPU a corner (ledger below). The search measured bands 16, 17
 and 18 at tt (the prediction decided bands 20 and 24), 16, 22, 23 and 24 at
 ss (20 decided), and six bands at ff, and kept bands 17, 23 and 10 as the
@@ -179,13 +177,13 @@ search over every band it visits had kept them.
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
-| div_delay_ps | 831.0 | 1048.6 | 678.9 |
+| div_delay_ps | 810.7 | 1030.0 | 655.6 |
 | static_phase_ns | -0.0181 | -0.0315 | -0.0113 |
 | up_width_ps | 706.3 | 924.3 | 587.3 |
 | dn_width_ps | 727.4 | 959.3 | 600.4 |
 | vctrl_ripple_mv | 22.16 | 27.12 | 19.16 |
 | bandwidth_mhz | 2.181 | 2.039 | 2.213 |
-| phase_margin_deg | 66.64 | 69.41 | 63.33 |
+| phase_margin_deg | 66.66 | 69.42 | 63.35 |
 | fc_over_fref | 0.0218 | 0.0204 | 0.0221 |
 | zero_hz | 3.788e+05 | 2.871e+05 | 5.102e+05 |
 | pole_hz | 1.389e+07 | 1.427e+07 | 1.372e+07 |
@@ -248,44 +246,44 @@ vctrl). One part is scored over the settling run, the other over the ten
 cycles on transistors (doc/model.md). The model takes Kvco at the lock vctrl
 from the clocks block and Icp from the pump bench at the lock vctrl.
 
-The table comes from the clean-clone CI run of 8781a69 (schematic).
+The table comes from the clean-clone CI run of 7eb4976 (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | settle_locked | 1 | 1 | 1 |
-| settle_us | 1.0800 | 1.1900 | 0.8800 |
-| static_phase_error_ps | -30.23 | -50.29 | -18.12 |
-| phase_error_spread_ps | 0.34 | 0.70 | 0.15 |
+| settle_us | 1.0800 | 1.1900 | 0.8900 |
+| static_phase_error_ps | -30.26 | -50.28 | -17.09 |
+| phase_error_spread_ps | 0.35 | 0.71 | 0.09 |
 | model_error_pct (the worse part) | 5.71 | 8.77 | 12.07 |
-| model_error_settle_pct | 5.48 | 6.98 | 4.42 |
-| model_error_transistor_pct | 5.71 | 8.77 | 12.07 |
+| model_error_settle_pct | 5.44 | 6.95 | 4.19 |
+| model_error_transistor_pct | 6.34 | 10.48 | 11.29 |
 | transistor_count_min | 32 | 32 | 32 |
 | transistor_count_max | 32 | 32 | 32 |
 | transistor_correction | 1 | 1 | 1 |
-| transistor_first_from_lock_ps | 250.21 | 256.44 | 247.98 |
-| transistor_tail_from_lock_ps | 53.91 | 75.67 | 37.71 |
-| transistor_tail_share | 0.215 | 0.295 | 0.152 |
-| start_offset_transistor_mhz | -1.077 | -0.199 | 1.032 |
+| transistor_first_from_lock_ps | 250.34 | 256.55 | 247.00 |
+| transistor_tail_from_lock_ps | 55.77 | 74.82 | 37.40 |
+| transistor_tail_share | 0.223 | 0.292 | 0.151 |
+| start_offset_transistor_mhz | -0.935 | 0.386 | 0.858 |
 | band | 17 | 23 | 10 |
-| power_mw | 33.609 | 29.096 | 37.197 |
-| iq_phase_deg | 90.83 | 90.23 | 91.46 |
+| power_mw | 34.061 | 29.136 | 38.288 |
+| iq_phase_deg | 90.81 | 90.29 | 91.44 |
 | q_lags | 1 | 1 | 1 |
-| duty_i_pct | 49.20 | 51.28 | 50.08 |
-| duty_q_pct | 49.21 | 51.28 | 50.08 |
-| duty_i_clkbuf_pct | 56.63 | 60.02 | 58.19 |
-| duty_q_clkbuf_pct | 56.64 | 60.02 | 58.19 |
+| duty_i_pct | 50.50 | 51.30 | 50.79 |
+| duty_q_pct | 50.50 | 51.30 | 50.79 |
+| duty_i_clkbuf_pct | 58.85 | 62.30 | 59.27 |
+| duty_q_clkbuf_pct | 58.85 | 62.29 | 59.27 |
 | kvco_mhz_per_v | 125.11 | 121.43 | 118.19 |
-| clock_kvco_mhz_per_v | 134.00 | 129.40 | 130.60 |
+| clock_kvco_mhz_per_v | 133.80 | 129.20 | 130.60 |
 | vctrl_cap_pf | 0.878 | 0.684 | 1.112 |
 | icp_ua | 291.08 | 234.21 | 366.29 |
 | icp_mismatch_pct | 0.728 | 0.328 | 0.209 |
 | r1_kohm | 12.001 | 14.179 | 10.025 |
 | c1_pf | 35.011 | 39.093 | 31.114 |
 | c2_pf | 0.1034 | 0.1186 | 0.0893 |
-| div_delay_ps | 831.0 | 1048.6 | 678.9 |
-| vctrl_lock_v | 0.8949 | 0.7953 | 0.9326 |
-| first_feedback_ns | 85.152 | 85.648 | 85.340 |
+| div_delay_ps | 810.7 | 1030.0 | 655.6 |
+| vctrl_lock_v | 0.8948 | 0.7953 | 0.9327 |
+| first_feedback_ns | 85.132 | 85.629 | 85.317 |
 
 iq_phase_deg and the duty cycles are read at clk_i and clk_q, which carry
 a clkbuf_16 input and the 100 fF wire estimate each, without mismatch; the
@@ -299,37 +297,17 @@ and ff, within the plan's 100 to 150 MHz/V (doc/notes/qvco-kvco-corners.md).
 The static phase error (settling run) is set by charge that the pump injects
 and shares at its switch edges, which the loop cancels by holding DN longer
 than UP (doc/notes/pump-static-phase.md), and by the fb edge at the
-detector. With fb through the divide-by-8's own buf_4 it reads -30.2, -50.3
-and -18.1 ps; with the buf_1 that the cell had before, the settling run at ss
+detector. With fb through the divide-by-8's own buf_4 it reads -30.3, -50.3
+and -17.1 ps; with the buf_1 that the cell had before, the settling run at ss
 locked with fb 113 ps early, outside the bench's 100 ps rule
-(doc/notes/loop-feedback-edge.md). The ten cycles start -1.08, -0.20 and
-1.03 MHz off, from vctrl's mean over the nanosecond before their first edge
+(doc/notes/loop-feedback-edge.md). The ten cycles start -0.94, 0.39 and
+0.86 MHz off, from vctrl's mean over the nanosecond before their first edge
 against the clocks block's lock, which the model takes as its start offset,
-and their last three errors keep 0.22, 0.30 and 0.15 of the first from the
-lock phase. Power reads 33.6 mW at tt and 37.2 mW at ff, where no power row
-applies. In the CI run the bench took 26.1 to 30.3 minutes and about 41
+and their last three errors keep 0.22, 0.29 and 0.15 of the first from the
+lock phase. Power reads 34.1 mW at tt and 38.3 mW at ff, where no power row
+applies. In the CI run the bench took 35.6 to 41.6 minutes and about 55
 minutes of CPU a corner, its ngspice runs taking a free slot before any
 other bench's.
-
-The ten-cycle run now finds its own first feedback edge
-(doc/notes/loop-first-edge-slip.md). The tree before it, 166aa7b, run with
-`signoff sim signoff/himqo.toml loop --corner tt,ss` on this machine after
-the CI run, gave every figure of the table above at tt and ss to the
-printed digit, first_feedback_ns (85.152 and 85.648 ns) among them, except
-these, which the ten-cycle run's later start moves:
-
-| Figure | tt before | tt now | ss before | ss now |
-|---|---|---|---|---|
-| model_error_pct, model_error_transistor_pct | 5.71 | 5.71 | 8.75 | 8.77 |
-| transistor_first_from_lock_ps | 250.46 | 250.21 | 256.68 | 256.44 |
-| transistor_tail_from_lock_ps | 53.87 | 53.91 | 75.32 | 75.67 |
-| transistor_tail_share | 0.215 | 0.215 | 0.293 | 0.295 |
-| start_offset_transistor_mhz | -1.088 | -1.077 | -0.179 | -0.199 |
-| iq_phase_deg | 90.82 | 90.83 | 90.23 | 90.23 |
-| CPU of the first-edge and ten-cycle runs (s) | 397 + 963 | 926 | 397 + 836 | 969 |
-
-The CPU before comes from that run with two benches' runs beside each
-other, the CPU now from the CI run with eight.
 
 A held-out start, `make loop-neighbour CORNER=ff` (band 11, the checked
 neighbour of the kept band 10, with fb 0.5 ns early and 0.3 ns early in the
@@ -380,23 +358,23 @@ slightly optimistic).
 | icp_ua | 291.11 | 233.74 | 366.35 |
 | up_width_ps | 712.7 | 934.9 | 595.2 |
 | dn_width_ps | 715.2 | 939.6 | 596.7 |
-| jitter_ps | 0.5322 | 0.5806 | 0.6007 |
+| jitter_ps | 0.526 | 0.5691 | 0.5986 |
 | jitter_vco_ps | 0.08503 | 0.08657 | 0.1359 |
 | jitter_pump_ps | 0.433 | 0.5007 | 0.3826 |
 | jitter_r1_ps | 0.08034 | 0.09734 | 0.05621 |
 | jitter_ref_ps | 0.08865 | 0.08303 | 0.0846 |
 | jitter_bias_ps | 0.2472 | 0.1929 | 0.4242 |
-| jitter_div_ps | 0.1072 | 0.1531 | 0.06885 |
-| jitter_buf_ps | 0.03936 | 0.04387 | 0.03319 |
+| jitter_div_ps | 0.076 | 0.1063 | 0.05193 |
+| jitter_buf_ps | 0.02749 | 0.0298 | 0.024 |
 | pn_100khz_dbc | -70.39 | -74.13 | -66.36 |
 | pn_1mhz_dbc | -106.9 | -110.3 | -102.9 |
 | pn_10mhz_dbc | -141 | -141.3 | -138.4 |
-| power_mw | 27.55 | 22.58 | 32.62 |
-| fom_db | -231.1 | -231.2 | -229.3 |
-| cpu_s | 872 | 875 | 872 |
-| wall_s | 1356 | 1198 | 808 |
+| power_mw | 27.94 | 22.71 | 33.4 |
+| fom_db | -231.1 | -231.3 | -229.2 |
+| cpu_s | 1085 | 1099 | 1047 |
+| wall_s | 1449 | 1270 | 693 |
 
-The figures come from the clean-clone CI run of 8781a69; the bench's .noise
+The figures come from the clean-clone CI run of 7eb4976; the bench's .noise
 decks, kick runs and PFD run ran on the default solver (KLU breaks .noise),
 its band and bank runs on KLU where KLU held.
 kvco_kick_mhz_per_v is the gain that the kicks on vctrl read, 7 to 26 %
@@ -428,7 +406,8 @@ the same sources. Run once at tt (outside CI, on the noise bench's tt run
 before the CI run below), it read -122.43 dBc/Hz from the transient against
 -124.06 dBc/Hz from the ISF, a difference of +1.63 dB, and took 813 s of CPU.
 `make plot-noise` draws `doc/plots/phase_noise_tt.png`, the closed-loop phase
-noise by source at tt, from the noise bench's last run at tt.
+noise by source at tt, from the noise bench's last run at tt; the plot in the
+tree comes from the noise bench's tt run in the clean-clone CI run of 7eb4976.
 
 ### Bias settling and the tail filters
 
@@ -460,7 +439,7 @@ largest step in degrees (the largest capacitance step times the steepest
 slope measured), whether the code is monotonic, and the largest voltage on
 each core and trim varactor and between any two terminals of each band
 switch over a cycle, at that band and at band 31. In the clean-clone CI run
-of 8781a69 on the extracted bank S was 49.0, 25.0 and 70.5 rad at tt, ss and
+of 7eb4976 on the extracted bank S was 49.0, 25.0 and 70.5 rad at tt, ss and
 ff, the range 0.668, 0.672 and 0.625 % of the tank capacitance a node, the
 largest step 0.30, 0.16 and 0.41°, the code monotonic, and the varactors saw at most
 1.40 V against the kit's 2.071 V. The band switches saw at most 1.82 V at tt
@@ -468,8 +447,8 @@ and 1.90 V at ff, both on a closed switch whose gate sits at VDD, against the
 kit's 1.95 V. An open switch's nodes are held near 1 V by an NMOS follower on
 its band bit, and it saw 1.54 and 1.65 V, where it saw 2.35 and 2.46 V with
 its nodes at VDD (doc/notes/bank-switch-overstress.md). S on the schematic
-bank is in doc/notes/qvco-sensitivity.md. The bench took 6.4 to 7.3 minutes
-of wall time and about 12 minutes of CPU a corner in that run. It predicts
+bank is in doc/notes/qvco-sensitivity.md. The bench took 7.6 to 8.5 minutes
+of wall time and about 14 minutes of CPU a corner in that run. It predicts
 its band with the share of the bank's change that the tank sees, so that the
 band it runs first is the band it keeps (doc/notes/trim-band-prediction.md).
 
@@ -485,10 +464,10 @@ bench run writes the bank's multi-finger varactors with the kit's vm, so
 that their mismatch is averaged over the drawn fingers
 (doc/notes/bank-trim-mismatch.md). A sample at ss starts at band 22, where
 most samples of an earlier CI run moved after a first run at band 21. In
-the clean-clone CI run of 8781a69 a sample took 3.6 to 10.4 minutes of wall
-time and 6.8 minutes of CPU on average (ledger below), above the plan's 6
-minutes; scaled by the speed probe (CI time and CPU, below) it is 5.8 to
-6.2 minutes.
+the clean-clone CI run of 7eb4976 a sample took 8.1 to 13.3 minutes of wall
+time and 9.9 minutes of CPU on average (ledger below), above the plan's 6
+minutes; scaled by the speed probe (CI time and CPU, below) it is 7.6
+minutes.
 
 The duty bench runs each sample twice in one run folder: a 26 ns run of the
 QVCO with the bias cell, both extracted banks and the dividers at band 16,
@@ -496,12 +475,15 @@ which measures each tank's common mode and peak swing, then the two output
 buffers with the bias cell, driven at those levels through 175 Ω a side by
 3.2 GHz sines, each output carrying a clkbuf_16 input and 100 fF. It reads
 the duty at clk_i and clk_q from 16 to 20 ns, fails where an output drops a
-pulse, and prints the clkbuf_16 outputs' duty (53 to 72 %) as figures that
-gate nothing. The oscillator run takes 6 ps steps, and a sample takes about
-36 s of CPU. The buffer's
-self-biased inverter and second stage are low-Vt devices, the second a
-replica of the first, so the duty holds at ss, 1.71 V and -40 °C
-(doc/notes/c2c-slow-cold-mismatch.md).
+pulse, and prints the clkbuf_16 outputs' duty (56 to 73 %) as figures that
+gate nothing. The oscillator run takes 6 ps steps, and a sample took about
+45 s of CPU in the CI run. The buffer's
+first two stages are low-Vt self-biased inverters, and its second stage and
+predriver are each AC-coupled to the stage before, so every stage slices its
+input at that input's own mean and no trip point that mismatch moves sets the
+duty (doc/notes/c2c-duty-mismatch-ss.md). Besides 8 samples at tt, ss and ff
+and at ss, 1.71 V and -40 °C, the bench runs 40 samples at ss, where the
+duty's mean sits furthest from 50 %.
 
 ### Whole loop on transistors
 
@@ -582,13 +564,13 @@ to logs in `build/layout` with its progress lines and verdict on the console.
 
 ### CI time and CPU
 
-The clean-clone CI run of commit 8781a69 (`/usr/bin/time -v bash .ci/run`
+The clean-clone CI run of commit 7eb4976 (`/usr/bin/time -v bash .ci/run`
 on a clean clone, with an empty HOME and the locked limits' source folder
 beside it, on this 8-core machine with nothing else running) exited 0 after
-1 hour 5 minutes 34 seconds in all, 3934 s from the end of the install to
-the end of the sign-off, and used 434.0 minutes of CPU (25842 s user and
-196 s system). The spec checks of `signoff/himqo.toml` took 3179 s and its
-three faults 668 s, all three caught; `signoff/himqo.toml` ended `SIGNOFF
+1 hour 31 minutes 38 seconds in all, 5491 s from the end of the install to
+the end of the sign-off, and used 612.4 minutes of CPU (36482 s user and
+263 s system). The spec checks of `signoff/himqo.toml` took 4451 s and its
+three faults 925 s, all three caught; `signoff/himqo.toml` ended `SIGNOFF
 OPEN` with only the three flow rows open, and `signoff/bank.toml` `SIGNOFF
 OPEN` on its licon.16 'tool:' row alone.
 
@@ -596,68 +578,63 @@ That is over the 60 minutes and 380 CPU-minutes that CI is held to on 8
 cores, so ci_time and cpu_cut stay in `signoff/pending`. The speed probe
 (`make speed-probe`: the loop bench's search deck of band 17 at tt from this
 run, its .save lines taken out, three times alone on the idle machine right
-after the run) read 34.3, 38.5 and 38.5 s of CPU, median 38.5 s, and a
-second time 35.5, 36.1 and 36.9 s, median 36.1 s, against the 33 s that
-the limits assume. Scaled by 33 s over those medians, the run's CPU is 372
-or 397 minutes and its time 56 or 60 minutes, so the scaled figures do not
-show the limits held either. The same deck with its .save took 30.9 s of
-CPU inside the CI run and 31.6 and 32.0 s alone after it, so the machine
-ran the run at the speed that the probe read.
+after the run) read 48.5, 42.7 and 36.7 s of CPU, median 42.7 s, and a
+second time 40.5, 48.2 and 42.7 s, median 42.7 s, against the 33 s that the
+limits assume and 36.1 and 38.5 s after the run of 8781a69. Scaled by 33 s
+over 42.7 s, the run's CPU is 473 minutes and its time 71 minutes.
 
-Against the review's clean-clone run of 166aa7b on this machine kind (77.4
-minutes, 513.6 CPU-minutes, 508.3 of them in ngspice runs), the run took
-11.8 minutes and 79.6 CPU-minutes less. Every bench run prints each ngspice
-run's CPU time (user and system) in its log, and `make ledger`
+Against the run of 8781a69 (434.0 CPU-minutes, 429.2 in ngspice runs), this
+run holds two changes: the rows duty_i_ss_40 and duty_q_ss_40 add 32 duty
+samples at ss, and the output buffer's second stage and predriver are
+AC-coupled and self-biased. On this machine at the same time, the tree
+before the buffer change (0b60d15) and this one took 510.7 and 513.1 s of
+CPU for quadrature sample 1 at tt, 527.8 and 533.5 s for sample 2, and 17.8
+and 18.8 s, 17.3 and 17.4 s for the duty bench's buffer runs of samples 1
+and 2 at tt; the buffer change adds about 1 % to a quadrature sample. The rest of the growth follows the
+machine's speed: the tuning bench, which holds no buffer and whose figures
+did not move, took 59.9 CPU-minutes against 39.0. Every bench run prints
+each ngspice run's CPU time (user and system) in its log, and `make ledger`
 (`scripts/cpu_ledger.py`, which CI also runs after the sign-off) adds them
 up for each bench from signoff's run folders, with each run's wall time from
 the folder's file times. A run that aborts on KLU and runs again on the
 default solver is logged once, with the CPU of both. The ledger of the run
-of 8781a69, beside the review's ledger of 166aa7b:
+of 7eb4976, beside that of 8781a69:
 
-| Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) | CPU in the run of 166aa7b (min) |
+| Bench | Runs | ngspice runs logged one by one | Wall time a run (min) | CPU (min) | CPU in the run of 8781a69 (min) |
 |---|---|---|---|---|---|
-| loop | 3 | 43 | 26.1 to 30.3 | 123.3 | 152.5 |
-| quadrature | 16 | 16 | 3.6 to 10.4 | 108.2 | 108.0 |
-| noise | 3 | 33 | 13.5 to 22.6 | 43.7 | 45.0 |
-| tuning | 4 | 8 | 9.3 to 10.4 | 39.0 | 62.9 |
-| trim | 3 | 27 | 6.4 to 7.3 | 35.9 | 45.3 |
-| blocks | 3 | 31 | 17.3 to 18.9 | 30.4 | 38.2 |
-| fault lpf_r1_half | 3 | 31 | 5.0 to 6.4 | 25.0 | 30.9 |
-| duty | 32 | 64 | 0.5 to 0.7 | 19.2 | 20.2 |
-| fault c2c_driver_pullup_half | 8 | 16 | 0.5 to 0.6 | 4.3 | 5.1 |
+| loop | 3 | 43 | 35.6 to 41.6 | 164.7 | 123.3 |
+| quadrature | 16 | 16 | 8.1 to 13.3 | 158.3 | 108.2 |
+| tuning | 4 | 8 | 13.0 to 16.3 | 59.9 | 39.0 |
+| noise | 3 | 33 | 11.6 to 24.2 | 53.9 | 43.7 |
+| duty | 64 | 128 | 0.6 to 0.9 | 47.6 | 19.2 (32 runs) |
+| trim | 3 | 27 | 7.6 to 8.5 | 41.5 | 35.9 |
+| blocks | 3 | 31 | 23.1 to 32.5 | 38.3 | 30.4 |
+| fault lpf_r1_half | 3 | 31 | 6.9 to 8.6 | 34.5 | 25.0 |
+| fault c2c_driver_pullup_half | 8 | 16 | 0.7 to 1.0 | 6.8 | 4.3 |
 | bias | 3 | 3 | 0.1 to 0.1 | 0.3 | 0.3 |
-| logic | 1 | 0 | 0.3 to 0.3 | 0.0 | |
-| fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 | |
-| all ngspice runs | | 272 | | 429.2 | 508.3 |
+| logic | 1 | 0 | 0.3 to 0.3 | 0.0 | 0.0 |
+| fault logic_search_reversed | 1 | 0 | 0.2 to 0.2 | 0.0 | 0.0 |
+| all ngspice runs | | 336 | | 605.8 | 429.2 |
 
-The cuts of this tree, each shown at one corner:
-
-| Cut | Before | After |
-|---|---|---|
-| Each ngspice run takes one of as many slots as the machine has cores (`scripts/slot.sh`, flock on slot files in `build/slots`, shared with signoff's fault copies) and frees it when ngspice ends; a run that finds no free slot waits, and the loop bench's runs take the next free slot first (`tests/slot.test`). | 166aa7b's run: up to 16 ngspice on 8 cores; band 16 at tt took 35.6 s of CPU in the loop bench and 53.7 s in the blocks bench, niced at the same time | 8781a69's run: at most 8; band 16 at tt took 32.4 s in the loop bench and 31.2 s in the blocks bench; the same deck, so the same figures |
-| The Q-lagging and Q-leading sweeps of the tuning bench run on the default solver from the start, where the Q-lagging sweep on KLU aborted 60.6 to 62.3 ns into its 593.5 ns at every corner and ran again whole. | tuning bench 62.9 CPU-minutes; tt 2.9049 / 3.5327 GHz, 64.68 MHz | 39.0 CPU-minutes; tt 2.9049 / 3.5327 GHz, 64.68 MHz |
-| The trim bench predicts its band with the share of the bank's change that the tank sees (0.953), so that its first band is the one it keeps (doc/notes/trim-band-prediction.md, `tests/trim.test`); the move to the next band stays as the fallback. | the first prediction 3.2177 against 3.2053 GHz at tt, base and detune run again at the next band at tt and ff; trim bench 45.3 CPU-minutes | tt predicts band 16 directly; 35.9 CPU-minutes; S, range, step and the voltages as before (49.03 rad, 0.6677 %, 0.30°, 0.847 / 1.369 / 1.82 V at tt) |
-| In the loop bench the two clocks-block runs stop half a nanosecond before the divider's reset, since only their frequency from 72.1 to 78.35 ns is read, and save only the four nodes that they read; the whole loop's runs still go past the reset for their first feedback edge. | the review's copy of parameters_1_low at tt, as the review measured it: 261.2 s of CPU to 95.01 ns, every vector kept | the same copy, as the review measured it: 216.3 s to 79.5 ns with .save, cycle edges the same to 15 digits; in this run clock_kvco_mhz_per_v reads 134.00 at tt as the loop table gave before |
-| The oscillator, sweep and ISF decks save only the nodes that they read. | band 17 at tt: 36.1 to 38.5 s of CPU alone (the speed probe, no .save) | 31.6 and 32.0 s alone; f 3.19951 GHz at vmid in both |
-| The search decides a step without a run when the bands measured so far predict its band more than half a band's spacing, for each band of distance, beyond the count's threshold; the band kept and its checked neighbour are always measured (`tests/search.test`, 15 band tables). | every visited band measured, bands 20 and 24 at tt among them | tt: bands 16, 17, 18 measured, 20 and 24 decided; ss: 16, 22, 23, 24 measured, 20 decided; ff: six bands measured; bands 17, 23 and 10 kept as before |
-| The ten-cycle run finds its own first feedback edge in its control block and answers it under the hold; the separate first-edge run and the rerun on a missed edge are gone (doc/notes/loop-first-edge-slip.md). | first-edge run 397 s of CPU a corner at tt and ss (405 to 456 s in an earlier CI run); tt: first edge 85.152 ns, ten-cycle part of model_agreement 5.71 %, first error from lock 250.46 ps, start offset -1.088 MHz | no first-edge run; tt: 85.152 ns, 5.71 %, 250.21 ps, -1.077 MHz; ss 8.77 against 8.75 %, ff 12.07 against 12.08 % |
-
-The ten-cycle run is the only cut that moves a figure: its reference starts
-one feedback period later, after one early reference edge that answers the
-first feedback edge, so its start differs by a few tenths of a picosecond.
-
+The cuts that the run of 8781a69 brought (one ngspice run a core in shared
+slots, `scripts/slot.sh` and `tests/slot.test`; the tuning sweeps on the
+default solver from the start; the trim bench's band predicted with the
+bank's share, doc/notes/trim-band-prediction.md; the clocks-block runs
+stopped before the reset with a .save; a .save in every oscillator deck;
+search steps decided by prediction, `tests/search.test`; the ten-cycle run's
+own first edge, doc/notes/loop-first-edge-slip.md) are all in this tree.
 CPU time grows when every core is busy: the clocks-block run
-parameters_1_low at tt, which took 216.3 s alone in the review's copy, took
-283.9 s in this run with all eight slots busy. So the ledgers of two runs
-compare only under the same load.
+parameters_1_low at tt took 216.3 s alone in a copy of the run of 166aa7b
+and 283.9 s with all eight slots busy in the run of 8781a69. So the ledgers
+of two runs compare only under the same load and speed.
 
-Which solver each run took in the run of 8781a69 (its bench logs; a run
+Which solver each run took in the run of 7eb4976 (its bench logs; a run
 that aborted on KLU keeps that attempt as `bench_klu.log`):
 
 | Solver | Runs |
 |---|---|
-| KLU at a pivot threshold of 1e-2 | every transient at tt and ff except those below; at ss the divider, pump, filter, spur, settling and ten-cycle runs, 4 of the blocks bench's 10 band runs and 2 of the loop bench's 4, every duty run (ss and ss at -40 °C), the Q-leading sweep's start and the trim bench's bank sweeps |
-| KLU aborted, run again whole on the default solver | at ss every quadrature sample, the loop bench's clocks-block and three tuning runs, 6 of the blocks bench's band runs and both capacitance runs, the trim bench's oscillator runs and the noise bench's oscillator and tuning runs; the bias bench at every corner; at tt the trim bench's band 31 run and 2 of the 8 duty oscillator runs |
+| KLU at a pivot threshold of 1e-2 | every transient at tt and ff except those below; at ss the divider, pump, filter, spur, settling and ten-cycle runs, the blocks bench's band16 and band24 runs and the loop bench's, 30 of the 40 duty oscillator runs and all 8 at ss and -40 °C, the Q-leading sweep's start and the trim bench's bank sweeps |
+| KLU aborted, run again whole on the default solver | at ss every quadrature sample, the loop bench's two clocks-block runs, three tuning runs and band22 and band23 runs, the blocks bench's band22, band23, band and vcap runs, 10 of the 40 duty oscillator runs (samples 9, 10, 16, 18, 20, 22, 23, 34, 35 and 38), the trim bench's oscillator runs and the noise bench's open and tune23 runs; the bias bench at every corner; at tt the trim bench's open run and the duty oscillator runs of samples 1 and 3 |
 | The default solver from the start | the tuning bench's Q-lagging sweeps; the noise bench's .noise decks (KLU breaks .noise), its ISF kick runs and its PFD run |
 
 KLU at ss was not mended: at a threshold of 1e-3 it takes those runs past
@@ -665,24 +642,23 @@ their first time point, but then needs about five times the default
 solver's Newton iterations (doc/notes/klu-solver.md), so an aborted run
 costs only the seconds of its attempt.
 
-On a 2-core machine the run's 434 CPU-minutes would need at least 217
-minutes, with the loop bench's chain (26 to 30 minutes a corner here, 41
-CPU-minutes a corner) far shorter than that; CPU, not the chain, sets the
-time. To fit 120 minutes on 2 cores CI needs at most about 240 CPU-minutes
-at this machine's speed, about 194 fewer than this run. Runs on two cores
-contend less than eight on eight, which this run's figures do not show.
+On a 2-core machine the run's 612 CPU-minutes would need at least 306
+minutes, or 237 at the speed the limits assume, with the loop bench's chain
+(36 to 42 minutes a corner here, about 55 CPU-minutes a corner) far shorter
+than that; CPU, not the chain, sets the time. To fit 120 minutes on 2 cores
+CI needs at most about 240 CPU-minutes. Runs on two cores contend less than
+eight on eight, which this run's figures do not show.
 
 Cuts not made, which would bring the total towards 380 and 320
-CPU-minutes, each estimated from this run's ledger and not yet tried; each
-moves figures and must be shown before and after:
+CPU-minutes, each estimated from the ledgers and not yet tried; each moves
+figures and must be shown before and after:
 
 | Cut | Estimated saving |
 |---|---|
-| The quadrature sample runs its second and third trim codes on from the settled first code, altering the trim bits, instead of starting each code again from the operating point (42 ns at tt and 36 ns at ss before 8 cycles today); the trim units would then have to settle within the run | about a third of the bench's 108.2 CPU-minutes |
-| The noise bench's two ISF kick runs (isf and unkicked, 9.5 to 10.5 CPU-minutes a corner on the default solver) take KLU, as the oscillator runs of the other benches do at tt and ff | about 10 to 15 CPU-minutes |
-| The loop bench's two clocks-block runs (8.2 to 9.5 CPU-minutes a corner) start from the kept band's search run's settled state instead of from power-up | about 10 CPU-minutes |
-| The blocks bench, which the lpf_r1_half fault reruns at every corner, keeps the band that the loop bench's search measured at the same corner in the same run, and reruns only the filter-side runs | up to about 25 CPU-minutes, if signoff's fault copy can reach those runs |
-
+| The quadrature sample runs its second and third trim codes on from the settled first code, altering the trim bits, instead of starting each code again from the operating point (42 ns at tt and 36 ns at ss before 8 cycles today); the trim units would then have to settle within the run | about a third of the bench's CPU |
+| The noise bench's two ISF kick runs (isf and unkicked, on the default solver) take KLU, as the oscillator runs of the other benches do at tt and ff | about 10 to 15 CPU-minutes at the limits' speed |
+| The loop bench's two clocks-block runs start from the kept band's search run's settled state instead of from power-up | about 10 CPU-minutes at the limits' speed |
+| The blocks bench, which the lpf_r1_half fault reruns at every corner, keeps the band that the loop bench's search measured at the same corner in the same run, and reruns only the filter-side runs | up to about 25 CPU-minutes at the limits' speed, if signoff's fault copy can reach those runs |
 
 ### Other targets
 

@@ -51,7 +51,8 @@ run (behavioural oscillator and divider fitted to the transistor benches),
 and power, I/Q phase, duty and the divide count from its ten reference cycles
 on transistors (schematic).
 
-The static phase error (-33 ps at tt in the loop bench's settling run) is set by
+The static phase error (-30.3 ps at tt in the loop bench's settling run, clean-clone
+CI run of 7eb4976) is set by
 charge that the pump injects and shares at its switch edges, about 5 fC a
 cycle with aligned edges, which the loop cancels by holding DN about 33 ps
 longer than UP. The pump's current mismatch accounts for about 1 fC of it
@@ -110,7 +111,7 @@ duty bench (`signoff sim signoff/himqo.toml duty`, schematic with the
 extracted bank in the oscillator run), under 8 fixed-seed mismatch samples at
 tt, ss and ff and at ss, 1.71 V, -40 °C, and under 40 at ss.
 
-| Figure (bench duty, schematic, `signoff sim signoff/himqo.toml duty -j 8` at commit 3177afc) | tt (8) | ss (40) | ff (8) | ss, -40 °C (8) |
+| Figure (bench duty, schematic, clean-clone CI run of 7eb4976) | tt (8) | ss (40) | ff (8) | ss, -40 °C (8) |
 |---|---|---|---|---|
 | Duty at clk_i (%) | 50.45 to 50.67 | 50.97 to 51.88 | 50.78 to 50.93 | 48.98 to 49.43 |
 | Duty at clk_q (%) | 50.01 to 50.57 | 50.67 to 51.85 | 50.50 to 50.83 | 48.57 to 49.26 |
@@ -247,7 +248,7 @@ A positive code adds t trim cells to each node of tank I, a negative one -t cell
 about 0.25 fF a node. A code step moves the I/Q phase by at most 0.41° at ff,
 where the oscillator is most sensitive to its tanks' mismatch.
 
-| Figure (trim bench, extracted bank in both tanks, no mismatch, schematic, clean-clone CI run of 8781a69) | tt | ss | ff |
+| Figure (trim bench, extracted bank in both tanks, no mismatch, schematic, clean-clone CI run of 7eb4976) | tt | ss | ff |
 |---|---|---|---|
 | Band nearest 3.2 GHz at vctrl = VDD/2 | 16 | 22 | 9 |
 | Sensitivity S, I/Q phase over dC/C of tank I | 49.0 rad | 25.0 rad | 70.5 rad |
@@ -259,10 +260,10 @@ where the oscillator is most sensitive to its tanks' mismatch.
 | Largest voltage between two terminals of a band switch (kit: 1.95 V) | 1.82 V | 1.73 V | 1.90 V |
 | The same on an open switch, its nodes held near 1 V | 1.54 V | 1.40 V | 1.65 V |
 
-| Figure (bench quadrature, 8 samples, extracted bank in both tanks, schematic, clean-clone CI run of 8781a69) | tt | ss |
+| Figure (bench quadrature, 8 samples, extracted bank in both tanks, schematic, clean-clone CI run of 7eb4976) | tt | ss |
 |---|---|---|
-| Error between the rising edges of clk_i and clk_q before trim | 0.11 to 6.38° | 0.005 to 3.69° |
-| Error between the rising edges after the trim search (at most 1.5°) | 0.03 to 0.31° | 0.004 to 0.11° |
+| Error between the rising edges of clk_i and clk_q before trim | 0.66 to 7.35° | 0.76 to 2.96° |
+| Error between the rising edges after the trim search (at most 1.5°) | 0.011 to 0.258° | 0.006 to 0.253° |
 
 The bench's search takes code 0, one probe and the code that the slope
 predicts, as a PHY's training might, and keeps the best of the three.
