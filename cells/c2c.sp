@@ -42,7 +42,7 @@ Xinv2p v z2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=3
 * predriver, AC-coupled and self-biased, so it slices v at v's own mean
 Xcouple3 v z3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 175 fF, three times the predriver's gate, a lighter load on the weak second stage
 Xfeed3 u z3 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, settles with z2
-Xinv3n u z3 foot3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out 3 into the driver
+Xinv3n u z3 foot3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out 3.7 into the driver
 Xinv3p u z3 vdd vdd sky130_fd_pr__pfet_01v8 w=20.3 l=0.15 ad=5.89 as=5.89 pd=41.18 ps=41.18 $ 3.4:1, a weaker pull-up than the driver's, which lengthens the output's high time; the two ratios together centre the duty
 Xfoot3 foot3 en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ four times the NMOS above it, cuts the crossbar current when off
 Xup3 u en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds u and z3 high when off, so the driver rests low
