@@ -32,7 +32,7 @@ Xsbp w z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.5
 Xfoot foot en vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cuts the crossbar current when off, twice the NMOS above it
 
 * second self-biased stage, AC-coupled, so it slices w at w's own mean and the first
-* stage's trip point, which mismatch moves by several mV, no longer sets the duty
+* stage's trip point, which mismatch moves, no longer sets the duty
 Xcouple2 w z2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 215 fF, as the first stage's, so z2 keeps most of w's swing
 Xfeed2 v z2 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, half the first stage's, so z2 settles within the duty bench's 16 ns at ss
 Xinv2n v z2 foot2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the first stage, which keeps its gain at ss and -40 C
