@@ -574,6 +574,13 @@ three faults 925 s, all three caught; `signoff/himqo.toml` ended `SIGNOFF
 OPEN` with only the three flow rows open, and `signoff/bank.toml` `SIGNOFF
 OPEN` on its licon.16 'tool:' row alone.
 
+A second clean-clone CI run, of 3b87268 (which differs from 7eb4976 only in
+comments, documents and the pending reasons), exited 0 after 1 hour 55
+minutes 9 seconds, 6909 s from the end of the install, and used 747.9
+CPU-minutes (44569 s user, 303 s system), with every figure of the table
+above the same; its speed probe right after read medians of 79.4 and
+71.7 s, which scale it to 311 or 344 CPU-minutes and 53 or 58 minutes.
+
 That is over the 60 minutes and 380 CPU-minutes that CI is held to on 8
 cores, so ci_time and cpu_cut stay in `signoff/pending`. The speed probe
 (`make speed-probe`: the loop bench's search deck of band 17 at tt from this
