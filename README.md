@@ -579,7 +579,7 @@ comments, documents and the pending reasons), exited 0 after 1 hour 55
 minutes 9 seconds, 6909 s from the end of the install, and used 747.9
 CPU-minutes (44569 s user, 303 s system), with every figure of the table
 above the same; its speed probe right after read medians of 79.4 and
-71.7 s, which scale it to 311 or 344 CPU-minutes and 53 or 58 minutes.
+71.7 s, which scale it to 311 or 344 CPU-minutes and 48 or 53 minutes.
 
 That is over the 60 minutes and 380 CPU-minutes that CI is held to on 8
 cores, so ci_time and cpu_cut stay in `signoff/pending`. The speed probe
